@@ -1,0 +1,33 @@
+* Input-referred noise of converter and loops
+.include cells/channel.spice
+.include cells/rings.spice
+.include cells/sampler.spice
+
+* supplies, bias current, clock held low
+Vvdd vdd 0 {vdd}
+Vvddd vddd 0 {vddd}
+Ibias vdd ibias 10u
+Vclk clkin 0 0
+
+* charge amplifier output, 1 kohm rsil in series with each input
+.param vcm=0.2
+Vinp inp_src 0 dc {vcm} ac 1
+Vinn inn_src 0 dc {vcm}
+XRinp inp_src inp 0 rsil w=1u l=145.3u
+XRinn inn_src inn 0 rsil w=1u l=145.3u
+
+Xdut vdd vddd 0 inp inn ibias clkin clk qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 qa10
++ qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 channel
+.include benches/qload.inc
+
+* ring supplies carry the ring current error of each loop
+.noise v(xdut.vra, xdut.vrb) vinp dec 20 1 1meg 1
+
+.control
+run
+setplot noise2
+let vin_uv = inoise_total*1e6
+print vin_uv
+print all
+.endc
+.end

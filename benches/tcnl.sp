@@ -1,0 +1,26 @@
+* Tuning-curve nonlinearity, loops closed
+.include cells/channel.spice
+.include cells/rings.spice
+.include cells/sampler.spice
+.include benches/sources.inc
+.include benches/qload.inc
+.include benches/levels9.inc
+
+* channel under test, samplers clocked
+Xdut vdd vddd 0 inp inn ibias clkin clk qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 qa10
++ qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 channel
+
+.save v(xdut.xrings.ba0) v(xdut.xrings.ban0) v(xdut.xrings.bb0) v(xdut.xrings.bbn0)
+.tran 0.1n 3.4u
+
+.control
+run
+
+* ring phase 0 as the samplers see it
+let ring_a = v(xdut.xrings.ba0) - v(xdut.xrings.ban0)
+let ring_b = v(xdut.xrings.bb0) - v(xdut.xrings.bbn0)
+set wr_singlescale
+set wr_vecnames
+wrdata tcnl_wave.txt ring_a ring_b
+.endc
+.end

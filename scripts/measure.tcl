@@ -1,0 +1,392 @@
+# Bench measurements
+package require Tcl 8.6
+package provide measure 1.0
+
+namespace eval measure {
+    namespace export *
+}
+
+# Read a numeric table
+# Lines starting with '#' and one leading header line of names are skipped. Every other line must
+# hold exactly the same number of numbers, else the file is refused.
+proc measure::read_table {path {columns 0}} {
+    if {![file readable $path]} {
+        error "measure: cannot read $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $rows] == 0 && ![string is double -strict [lindex $fields 0]]} {
+            continue
+        }
+        foreach field $fields {
+            if {![string is double -strict $field] || [string match -nocase *nan* $field]
+                    || [string match -nocase *inf* $field] || abs($field) > 1e300} {
+                error "measure: $path line $number: '$field' is not a number"
+            }
+        }
+        if {$columns == 0} {
+            set columns [llength $fields]
+        }
+        if {[llength $fields] != $columns} {
+            error "measure: $path line $number: [llength $fields] fields, expected $columns"
+        }
+        lappend rows $fields
+    }
+    if {[llength $rows] == 0} {
+        error "measure: $path holds no data"
+    }
+    return $rows
+}
+
+# Take one column of a table
+proc measure::column {rows index} {
+    set values {}
+    foreach row $rows {
+        lappend values [lindex $row $index]
+    }
+    return $values
+}
+
+# Parse a SPICE number with its scale suffix
+proc measure::spice_number {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    set text [string tolower [string trim $text]]
+    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([a-z]*)$} $text -> mantissa suffix]} {
+        error "measure: '$text' is not a SPICE number"
+    }
+    if {$suffix eq ""} {
+        return [expr {double($mantissa)}]
+    }
+    foreach {name scale} $scales {
+        if {[string match $name* $suffix]} {
+            return [expr {$mantissa * $scale}]
+        }
+    }
+    error "measure: '$text' has an unknown scale"
+}
+
+# Read the numeric .param values of a deck
+# The last definition wins, as in ngspice. Expressions in braces are not evaluated and are skipped.
+proc measure::deck_params {path} {
+    if {![file readable $path]} {
+        error "measure: cannot read deck $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set params [dict create]
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^\s*\.param\s+(.*)$} $line -> body]} {
+            continue
+        }
+        foreach {- name value} [regexp -all -inline {([A-Za-z_]\w*)\s*=\s*([^\s{}]+)} $body] {
+            if {![catch {spice_number $value} number]} {
+                dict set params [string tolower $name] $number
+            }
+        }
+    }
+    return $params
+}
+
+# Fetch deck parameters that must be there
+proc measure::require {params args} {
+    set values {}
+    foreach name $args {
+        if {![dict exists $params $name]} {
+            error "measure: the deck sets no .param $name"
+        }
+        lappend values [dict get $params $name]
+    }
+    return $values
+}
+
+# Find rising crossings
+# Times where the signal passes the threshold going up, linearly interpolated.
+proc measure::rising_crossings {times values threshold} {
+    if {[llength $times] != [llength $values]} {
+        error "measure: [llength $times] times against [llength $values] values"
+    }
+    set found {}
+    set previous_time [lindex $times 0]
+    set previous [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        if {$time < $previous_time} {
+            error "measure: time runs backwards at $time"
+        }
+        if {$previous < $threshold && $value >= $threshold} {
+            set share [expr {($threshold - $previous) / ($value - $previous)}]
+            lappend found [expr {$previous_time + $share * ($time - $previous_time)}]
+        }
+        set previous_time $time
+        set previous $value
+    }
+    return $found
+}
+
+# Mean frequency over a window
+# Whole periods between the first and the last crossing inside [start, stop].
+proc measure::window_frequency {crossings start stop} {
+    set inside {}
+    foreach time $crossings {
+        if {$time >= $start && $time <= $stop} {
+            lappend inside $time
+        }
+    }
+    if {[llength $inside] < 3} {
+        error "measure: [llength $inside] crossings between $start and $stop, need 3 or more"
+    }
+    return [expr {([llength $inside] - 1) / ([lindex $inside end] - [lindex $inside 0])}]
+}
+
+# Largest deviation from the endpoint line
+# Two-point gain and offset correction through the first and last points. Returns the deviation as
+# a percentage of the span and the index of the worst point.
+proc measure::endpoint_deviation {xs ys} {
+    if {[llength $xs] != [llength $ys] || [llength $xs] < 3} {
+        error "measure: need three or more points with equal counts"
+    }
+    set x0 [lindex $xs 0]
+    set x1 [lindex $xs end]
+    set y0 [lindex $ys 0]
+    set y1 [lindex $ys end]
+    set span [expr {$y1 - $y0}]
+    if {$x1 == $x0 || $span == 0} {
+        error "measure: the end points span nothing"
+    }
+    set worst 0.0
+    set where 0
+    set index 0
+    foreach x $xs y $ys {
+        set line [expr {$y0 + ($x - $x0) * $span / ($x1 - $x0)}]
+        set deviation [expr {abs($y - $line)}]
+        if {$deviation > $worst} {
+            set worst $deviation
+            set where $index
+        }
+        incr index
+    }
+    return [list [expr {100.0 * $worst / abs($span)}] $where]
+}
+
+# One Fourier coefficient of a sampled signal
+# Trapezoidal sums of v cos and v sin over exactly [start, stop], with the signal interpolated at
+# both ends and its mean over the window removed, so that an offset does not leak into a tone when
+# the time points miss the window's ends. The window should hold a whole number of periods.
+# Returns the complex amplitude {re im} of v = re cos(wt) - im sin(wt), that is, of
+# Re{(re + j im) exp(jwt)}.
+proc measure::fourier {times values frequency start stop} {
+    set length [expr {$stop - $start}]
+    if {$length <= 0} {
+        error "measure: empty Fourier window"
+    }
+    # rounding of the last time point is forgiven, a missing stretch is not
+    set slack [expr {1e-6 * $length}]
+    if {[lindex $times 0] > $start + $slack || [lindex $times end] < $stop - $slack} {
+        error "measure: the signal does not cover $start to $stop"
+    }
+    set start [expr {max($start, [lindex $times 0])}]
+    set stop [expr {min($stop, [lindex $times end])}]
+
+    # window with interpolated ends
+    set window_times {}
+    set window_values {}
+    set previous_time ""
+    foreach time $times value $values {
+        if {$previous_time ne "" && $previous_time < $start && $time > $start} {
+            lappend window_times $start
+            lappend window_values [expr {$previous + ($value - $previous) * ($start - $previous_time) / ($time - $previous_time)}]
+        }
+        if {$time >= $start && $time <= $stop} {
+            lappend window_times $time
+            lappend window_values $value
+        }
+        if {$previous_time ne "" && $previous_time < $stop && $time > $stop} {
+            lappend window_times $stop
+            lappend window_values [expr {$previous + ($value - $previous) * ($stop - $previous_time) / ($time - $previous_time)}]
+            break
+        }
+        set previous_time $time
+        set previous $value
+    }
+
+    # mean over the window
+    set area 0.0
+    foreach t0 [lrange $window_times 0 end-1] t1 [lrange $window_times 1 end] \
+            v0 [lrange $window_values 0 end-1] v1 [lrange $window_values 1 end] {
+        set area [expr {$area + 0.5 * ($t1 - $t0) * ($v0 + $v1)}]
+    }
+    set mean [expr {$area / $length}]
+
+    # sums against the tone
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    set cosine 0.0
+    set sine 0.0
+    set previous_time ""
+    foreach time $window_times value $window_values {
+        set c [expr {($value - $mean) * cos($omega * $time)}]
+        set s [expr {($value - $mean) * sin($omega * $time)}]
+        if {$previous_time ne ""} {
+            set step [expr {$time - $previous_time}]
+            set cosine [expr {$cosine + 0.5 * $step * ($c + $previous_c)}]
+            set sine [expr {$sine + 0.5 * $step * ($s + $previous_s)}]
+        }
+        set previous_time $time
+        set previous_c $c
+        set previous_s $s
+    }
+    return [list [expr {2.0 * $cosine / $length}] [expr {-2.0 * $sine / $length}]]
+}
+
+# Complex arithmetic on {re im}
+proc measure::divide {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set norm [expr {$br * $br + $bi * $bi}]
+    if {$norm == 0} {
+        error "measure: division by a zero phasor"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]]
+}
+
+proc measure::magnitude {a} {
+    lassign $a re im
+    return [expr {hypot($re, $im)}]
+}
+
+proc measure::phase_deg {a} {
+    lassign $a re im
+    return [expr {atan2($im, $re) * 180.0 / acos(-1)}]
+}
+
+# Unity-gain frequency and phase margin of a loop gain
+# Tones ascending in frequency with their complex loop gains T. The first fall of |T| through 1 is
+# interpolated on log frequency; the phase is unwrapped from the lowest tone. A loop gain that never
+# falls through 1 within the tones is undecided and refused.
+proc measure::loop_margins {frequencies gains} {
+    if {[llength $frequencies] != [llength $gains] || [llength $frequencies] < 2} {
+        error "measure: need two or more tones with their gains"
+    }
+    set phases {}
+    set previous ""
+    foreach gain $gains {
+        set phase [phase_deg $gain]
+        if {$previous ne ""} {
+            while {$phase - $previous > 180} { set phase [expr {$phase - 360}] }
+            while {$phase - $previous < -180} { set phase [expr {$phase + 360}] }
+        }
+        lappend phases $phase
+        set previous $phase
+    }
+    for {set index 1} {$index < [llength $frequencies]} {incr index} {
+        set f0 [lindex $frequencies [expr {$index - 1}]]
+        set f1 [lindex $frequencies $index]
+        if {$f1 <= $f0} {
+            error "measure: tones must ascend"
+        }
+        set m0 [magnitude [lindex $gains [expr {$index - 1}]]]
+        set m1 [magnitude [lindex $gains $index]]
+        if {$m0 >= 1.0 && $m1 < 1.0} {
+            set share [expr {log($m0) / (log($m0) - log($m1))}]
+            set ugf [expr {exp(log($f0) + $share * (log($f1) - log($f0)))}]
+            set p0 [lindex $phases [expr {$index - 1}]]
+            set p1 [lindex $phases $index]
+            set phase [expr {$p0 + $share * ($p1 - $p0)}]
+            return [list $ugf [expr {180.0 + $phase}]]
+        }
+    }
+    error "measure: the loop gain does not fall through 1 between [lindex $frequencies 0] and [lindex $frequencies end] Hz"
+}
+
+# Means of steps
+# Samples {time value}; each level starts at start + k dwell. The first settle samples of a level
+# are dropped and the next count are averaged. A level short of samples is refused.
+proc measure::step_means {samples start dwell levels settle count} {
+    set means {}
+    for {set level 0} {$level < $levels} {incr level} {
+        set from [expr {$start + $level * $dwell}]
+        set to [expr {$from + $dwell}]
+        set inside {}
+        foreach sample $samples {
+            lassign $sample time value
+            if {$time > $from && $time <= $to} {
+                lappend inside $value
+            }
+        }
+        if {[llength $inside] < $settle + $count} {
+            error "measure: level $level has [llength $inside] samples, needs [expr {$settle + $count}]"
+        }
+        set used [lrange $inside $settle [expr {$settle + $count - 1}]]
+        lappend means [expr {[tcl::mathop::+ {*}$used] / double($count)}]
+    }
+    return $means
+}
+
+# Settling of a frequency
+# Per-cycle frequencies from successive crossings, averaged over a few cycles. Returns the time
+# after start at which the averaged frequency last lay outside tolerance of the final value, and
+# the final value (mean over the last tail seconds).
+proc measure::settle_time {crossings start tail tolerance {average 4}} {
+    if {[llength $crossings] < $average + 2} {
+        error "measure: [llength $crossings] crossings are too few to judge settling"
+    }
+    set end [lindex $crossings end]
+    set final [window_frequency $crossings [expr {$end - $tail}] $end]
+    # Before its first crossing the ring was not running, which counts as outside.
+    set last_out [expr {max($start, [lindex $crossings 0])}]
+    for {set index $average} {$index < [llength $crossings]} {incr index} {
+        set t0 [lindex $crossings [expr {$index - $average}]]
+        set t1 [lindex $crossings $index]
+        set frequency [expr {$average / ($t1 - $t0)}]
+        if {abs($frequency - $final) > $tolerance * $final && $t1 > $last_out} {
+            set last_out $t1
+        }
+    }
+    return [list [expr {$last_out - $start}] $final]
+}
+
+# Folder of the run being measured
+# A post script measures $SIGNOFF_DIR, or the folder given as its first argument.
+proc measure::run_folder {argv} {
+    if {[llength $argv] > 0} {
+        set folder [lindex $argv 0]
+    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
+        set folder $::env(SIGNOFF_DIR)
+    } else {
+        error "measure: no run folder (SIGNOFF_DIR unset and no argument)"
+    }
+    if {![file isdirectory $folder]} {
+        error "measure: $folder is not a folder"
+    }
+    return $folder
+}
+
+# Deck parameters of a run
+# signoff writes the deck that ran as run.sp in the run folder.
+proc measure::run_params {folder} {
+    return [deck_params [file join $folder run.sp]]
+}
+
+# Run a measurement and fail loudly
+proc measure::main {name body} {
+    if {[catch {uplevel #0 $body} message]} {
+        puts stderr "$name: $message"
+        puts "$name: failed: $message"
+        exit 1
+    }
+    exit 0
+}
+
+# Print a figure as signoff reads it
+proc measure::figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}

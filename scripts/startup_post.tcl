@@ -1,0 +1,21 @@
+# Start-up settling and mode
+source [file join [file dirname [info script]] measure.tcl]
+
+measure::main startup {
+    set folder [measure::run_folder $argv]
+    set params [measure::run_params $folder]
+    lassign [measure::require $params tramp] ramp
+
+    # cold start counts from the supply ramp's end, the dead state from time 0
+    foreach state {cold dead} supply_final [list $ramp 0.0] {
+        set rows [measure::read_table [file join $folder startup_$state.txt] 3]
+        set times [measure::column $rows 0]
+        foreach ring {A B} column {1 2} {
+            set crossings [measure::rising_crossings $times [measure::column $rows $column] 0.0]
+            lassign [measure::settle_time $crossings $supply_final 0.3e-6 0.01] settle final
+            puts [format "%s start, ring %s: settled %.3f us after the supply, %.3f MHz" $state $ring [expr {$settle * 1e6}] [expr {$final / 1e6}]]
+            measure::figure settle_us [expr {$settle * 1e6}]
+            measure::figure fmid_mhz [expr {$final / 1e6}]
+        }
+    }
+}

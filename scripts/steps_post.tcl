@@ -1,0 +1,45 @@
+# Whole-channel DC steps
+source [file join [file dirname [info script]] measure.tcl]
+
+measure::main steps {
+    set folder [measure::run_folder $argv]
+    set params [measure::run_params $folder]
+    lassign [measure::require $params tstart tdwell nlevels nsettle nmean] start dwell levels settle count
+    set rows [measure::read_table [file join $folder codes.txt] 9]
+
+    # codes at each sample
+    set samples {}
+    set unflagged 0
+    foreach row $rows {
+        lassign $row time valid overrange code
+        if {$time * 1e-9 > $start - $dwell} {
+            if {!$valid} {
+                error "sample at $time ns is not valid"
+            }
+            if {$overrange} {
+                incr unflagged
+            }
+            lappend samples [list [expr {$time * 1e-9}] $code]
+        }
+    }
+    puts "over-range flags in the measured steps: $unflagged"
+
+    # means against the endpoint line
+    set means [measure::step_means $samples [expr {$start - $dwell}] $dwell [expr {int($levels)}] [expr {int($settle)}] [expr {int($count)}]]
+    set indices {}
+    for {set level 0} {$level < [llength $means]} {incr level} {
+        lappend indices $level
+        puts [format "level %d: mean code %+.4f" $level [lindex $means $level]]
+    }
+    for {set level 1} {$level < [llength $means]} {incr level} {
+        if {[lindex $means $level] <= [lindex $means [expr {$level - 1}]]} {
+            puts "codes do not rise with the input at level $level"
+        }
+    }
+    lassign [measure::endpoint_deviation $indices $means] percent worst
+    set span [expr {abs([lindex $means end] - [lindex $means 0])}]
+    puts [format "span %.3f LSB, worst level %d" $span $worst]
+    measure::figure error_pct_fs $percent
+    measure::figure quant_bound_pct [expr {100.0 * 0.25 / $span}]
+    measure::figure span_lsb $span
+}
