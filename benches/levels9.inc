@@ -1,7 +1,7 @@
 * Nine input levels for the tuning curve
 
 * plan: nine levels, the first ends at tstart, each measured over its last tmeas
-.param tstart=0.6u tdwell=350n tmeas=200n nlevels=9
+.param tstart=0.85u tdwell=200n tmeas=130n nlevels=9
 .param vfs=0.25 vcm=0.2 tedge=2n
 .param lev0={-vfs} lev1={-vfs*3/4} lev2={-vfs/2} lev3={-vfs/4} lev4=0
 .param lev5={vfs/4} lev6={vfs/2} lev7={vfs*3/4} lev8={vfs}

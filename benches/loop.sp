@@ -4,13 +4,13 @@
 .include benches/sources.inc
 .include benches/qload.inc
 
-* plan: +FS settles and is measured, then -FS; tones on a 1 MHz grid
-.param tsettle=0.6u tmeas=1u vfs=0.25 vcm=0.2 vtone=2m
-.param tone1=1meg tone2=2meg tone3=3meg tone4=4meg tone5=6meg tone6=8meg tone7=10meg tone8=13meg tone9=16meg tone10=20meg tone11=25meg tone12=30meg
+* plan: +FS from start-up, measured over tmeas, then -FS after tswitch; tones on a 2 MHz grid
+.param tfirst=1u tswitch=0.4u tmeas=0.5u vfs=0.25 vcm=0.2 vtone=2m
+.param tone1=2meg tone2=4meg tone3=6meg tone4=8meg tone5=10meg tone6=12meg tone7=14meg tone8=16meg tone9=18meg tone10=20meg tone11=24meg tone12=30meg
 
 * differential input at +FS, then -FS
-Vinp inp_src 0 pwl(0 {vcm+vfs/2} {tsettle+tmeas} {vcm+vfs/2} {tsettle+tmeas+2n} {vcm-vfs/2})
-Vinn inn_src 0 pwl(0 {vcm-vfs/2} {tsettle+tmeas} {vcm-vfs/2} {tsettle+tmeas+2n} {vcm+vfs/2})
+Vinp inp_src 0 pwl(0 {vcm+vfs/2} {tfirst+tmeas} {vcm+vfs/2} {tfirst+tmeas+2n} {vcm-vfs/2})
+Vinn inn_src 0 pwl(0 {vcm-vfs/2} {tfirst+tmeas} {vcm-vfs/2} {tfirst+tmeas+2n} {vcm+vfs/2})
 
 * converter, bias and loops as in the channel, OTA outputs apart from TUNE
 Xbias vdd 0 ibias ibconv ibotaa ibotab bias
@@ -58,7 +58,7 @@ Cw_tunea tunea 0 10f
 Cw_tuneb tuneb 0 10f
 
 .save v(ota_a) v(tunea) v(ota_b) v(tuneb) v(vra) v(vrb)
-.tran 0.1n 3.2u
+.tran 0.5n 2.4u
 
 .control
 run
@@ -67,9 +67,9 @@ set wr_vecnames
 wrdata loop_wave.txt v(ota_a) v(tunea) v(ota_b) v(tuneb)
 
 * ring supplies at each end
-meas tran vra_pos avg v(vra) from=0.6u to=1.6u
-meas tran vrb_pos avg v(vrb) from=0.6u to=1.6u
-meas tran vra_neg avg v(vra) from=2.2u to=3.2u
-meas tran vrb_neg avg v(vrb) from=2.2u to=3.2u
+meas tran vra_pos avg v(vra) from=1u to=1.5u
+meas tran vrb_pos avg v(vrb) from=1u to=1.5u
+meas tran vra_neg avg v(vra) from=1.9u to=2.4u
+meas tran vrb_neg avg v(vrb) from=1.9u to=2.4u
 .endc
 .end

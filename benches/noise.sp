@@ -21,13 +21,15 @@ Xdut vdd vddd 0 inp inn ibias clkin clk qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 
 .include benches/qload.inc
 
 * ring supplies carry the ring current error of each loop
+* The rings sit at their static equilibrium here, so their own devices' noise is not that of the
+* oscillating ring; it belongs to jitter and is listed but not counted.
 .noise v(xdut.vra, xdut.vrb) vinp dec 20 1 1meg 1
 
 .control
 run
 setplot noise2
-let vin_uv = inoise_total*1e6
-print vin_uv
+let vin_all_uv = inoise_total*1e6
+print vin_all_uv
 print all
 .endc
 .end

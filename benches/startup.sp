@@ -6,7 +6,7 @@
 .include benches/qload.inc
 
 * mid-scale input
-.param vcm=0.2 tstop=2.5u
+.param vcm=0.2
 Vinp inp_src 0 {vcm}
 Vinn inn_src 0 {vcm}
 
@@ -24,7 +24,7 @@ set wr_singlescale
 set wr_vecnames
 
 * every node at 0 V, supplies ramped over tramp
-tran 0.1n 2.5u uic
+tran 0.5n 1.8u uic
 let ring_a = v(xdut.xrings.ba0) - v(xdut.xrings.ban0)
 let ring_b = v(xdut.xrings.bb0) - v(xdut.xrings.bbn0)
 wrdata startup_cold.txt ring_a ring_b
@@ -33,7 +33,7 @@ wrdata startup_cold.txt ring_a ring_b
 alterparam tramp=1p
 alterparam tune0=1
 reset
-tran 0.1n 2.5u uic
+tran 0.5n 1.8u uic
 let ring_a = v(xdut.xrings.ba0) - v(xdut.xrings.ban0)
 let ring_b = v(xdut.xrings.bb0) - v(xdut.xrings.bbn0)
 wrdata startup_dead.txt ring_a ring_b

@@ -26,7 +26,7 @@ Cw_vra vra 0 10f
 Cw_vrb vrb 0 10f
 
 .save v(xrings.ba0) v(xrings.ban0) v(xrings.bb0) v(xrings.bbn0) i(vmirror_a) i(vmirror_b) i(vcore)
-.tran 0.1n 3.4u
+.tran 0.5n 2.45u
 
 .control
 run
@@ -41,8 +41,8 @@ wrdata tcnl_wave.txt ring_a ring_b
 * ring current per converter current at mid-scale
 let mirror_sum = i(vmirror_a) + i(vmirror_b)
 let ring_sum = -i(vcore) - mirror_sum
-meas tran mirror_avg avg mirror_sum from=1.85u to=2.0u
-meas tran ring_avg avg ring_sum from=1.85u to=2.0u
+meas tran mirror_avg avg mirror_sum from=1.52u to=1.65u
+meas tran ring_avg avg ring_sum from=1.52u to=1.65u
 let gain = ring_avg/mirror_avg
 print gain
 .endc

@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] measure.tcl]
 measure::main loop {
     set folder [measure::run_folder $argv]
     set params [measure::run_params $folder]
-    lassign [measure::require $params tsettle tmeas] settle window
+    lassign [measure::require $params tfirst tswitch tmeas] first switch window
     set tones {}
     dict for {name value} $params {
         if {[regexp {^tone[0-9]+$} $name]} {
@@ -19,7 +19,7 @@ measure::main loop {
 
     # T = -V(OTA output) / V(TUNE) at each tone, loop A and B, +FS then -FS
     foreach end {+FS -FS} phase {0 1} {
-        set start [expr {$phase * ($settle + $window) + $settle}]
+        set start [expr {$first + $phase * ($window + $switch)}]
         set stop [expr {$start + $window}]
         # the window and one point beyond each end
         set inside {}

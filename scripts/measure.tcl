@@ -134,8 +134,10 @@ proc measure::rising_crossings {times values threshold} {
 }
 
 # Mean frequency over a window
-# Whole periods between the first and the last crossing inside [start, stop].
-proc measure::window_frequency {crossings start stop} {
+# Whole periods between the first and the last crossing inside [start, stop]. With a group, the
+# periods counted are the largest whole multiple of group that fits, so that a pattern repeating
+# every group periods averages out; with too few periods for one group, all are counted.
+proc measure::window_frequency {crossings start stop {group 1}} {
     set inside {}
     foreach time $crossings {
         if {$time >= $start && $time <= $stop} {
@@ -145,7 +147,11 @@ proc measure::window_frequency {crossings start stop} {
     if {[llength $inside] < 3} {
         error "measure: [llength $inside] crossings between $start and $stop, need 3 or more"
     }
-    return [expr {([llength $inside] - 1) / ([lindex $inside end] - [lindex $inside 0])}]
+    set periods [expr {[llength $inside] - 1}]
+    if {$periods >= $group} {
+        set periods [expr {$group * ($periods / $group)}]
+    }
+    return [expr {$periods / ([lindex $inside $periods] - [lindex $inside 0])}]
 }
 
 # Largest deviation from the endpoint line

@@ -18,7 +18,7 @@ measure::main noise {
     foreach line [split $text \n] {
         if {[regexp {^inoise_total = (\S+)$} $line -> value]} {
             set total $value
-        } elseif {[regexp {^inoise_total_n\.(\S+)\.(n[^=]*\S) = (\S+)$} $line -> instance name value]} {
+        } elseif {[regexp {^inoise_total_[nr]\.(\S+)\.([nr][^=]*\S) = (\S+)$} $line -> instance name value]} {
             dict lappend entries $instance [list $name $value]
         }
     }
@@ -49,8 +49,18 @@ measure::main noise {
 
     # largest first
     set ranked [lsort -real -decreasing -stride 2 -index 1 $blocks]
-    foreach {block square} [lrange $ranked 0 15] {
-        puts [format "contributor %-28s %8.2f uV rms, input-referred" $block [expr {sqrt($square) * 1e6}]]
+    set counted 0.0
+    foreach {block square} $ranked {
+        set loop_or_converter [regexp {^xdut\.(xconv|xbias|xloop[ab])$|starving and copy devices} $block]
+        if {$loop_or_converter} {
+            set counted [expr {$counted + $square}]
+        }
+        puts [format "contributor %-50s %8.2f uV rms, input-referred%s" $block [expr {sqrt($square) * 1e6}] \
+            [expr {$loop_or_converter ? "" : ", not counted"}]]
     }
-    puts [format "total %.2f uV rms, input-referred, 1 Hz to 1 MHz" [expr {$total * 1e6}]]
+    if {$counted == 0} {
+        error "no converter or loop device among the contributions"
+    }
+    puts [format "all devices %.2f uV rms, input-referred, 1 Hz to 1 MHz" [expr {$total * 1e6}]]
+    measure::figure vin_uv [expr {sqrt($counted) * 1e6}]
 }

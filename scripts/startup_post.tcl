@@ -13,6 +13,13 @@ measure::main startup {
         foreach ring {A B} column {1 2} {
             set crossings [measure::rising_crossings $times [measure::column $rows $column] 0.0]
             lassign [measure::settle_time $crossings $supply_final 0.3e-6 0.01] settle final
+            # the final value itself must be still, else the run ended too early
+            set end [lindex $crossings end]
+            set early [measure::window_frequency $crossings [expr {$end - 0.3e-6}] [expr {$end - 0.15e-6}]]
+            set late [measure::window_frequency $crossings [expr {$end - 0.15e-6}] $end]
+            if {abs($late - $early) > 0.0025 * $late} {
+                error [format "%s start, ring %s still drifts at the end: %.3f then %.3f MHz" $state $ring [expr {$early / 1e6}] [expr {$late / 1e6}]]
+            }
             puts [format "%s start, ring %s: settled %.3f us after the supply, %.3f MHz" $state $ring [expr {$settle * 1e6}] [expr {$final / 1e6}]]
             measure::figure settle_us [expr {$settle * 1e6}]
             measure::figure fmid_mhz [expr {$final / 1e6}]

@@ -19,8 +19,9 @@ measure::main tcnl {
         set stop [expr {$start + $level * $dwell}]
         set from [expr {$stop - $window}]
         set input [expr {-$full_scale + 2.0 * $full_scale * $level / ($levels - 1)}]
-        set fa [measure::window_frequency $crossings_a $from $stop]
-        set fb [measure::window_frequency $crossings_b $from $stop]
+        # the round-trip counter's state repeats every four ring cycles, and so does its ripple
+        set fa [measure::window_frequency $crossings_a $from $stop 4]
+        set fb [measure::window_frequency $crossings_b $from $stop 4]
         lappend inputs $input
         lappend ring_a $fa
         lappend ring_b $fb

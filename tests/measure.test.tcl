@@ -128,6 +128,18 @@ check rising_not_falling_edge {
     near [lindex $crossings 0] 1.05e-9 1e-15 "first rising crossing"
     near [llength $crossings] 5 0 count
 }
+check frequency_over_whole_groups {
+    # periods of 9, 11, 10, 10 ns repeat every four: the mean is 100 MHz only over whole groups
+    set crossings {0}
+    set time 0
+    for {set index 0} {$index < 9} {incr index} {
+        set time [expr {$time + [lindex {9e-9 11e-9 10e-9 10e-9} [expr {$index % 4}]]}]
+        lappend crossings $time
+    }
+    near [measure::window_frequency $crossings 0 1 4] 100e6 1 "grouped"
+    near [measure::window_frequency $crossings 0 1] [expr {9 / 89e-9}] 1 "ungrouped"
+    near [measure::window_frequency {0 9e-9 20e-9} 0 1 4] 1e8 1 "fewer periods than a group"
+}
 check frequency_refuses_too_few_crossings {
     refuses {measure::window_frequency {1e-9 2e-9} 0 1} "*need 3 or more*"
 }

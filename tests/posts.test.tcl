@@ -153,9 +153,13 @@ check noise_groups_blocks {
     if {![regexp {contributor xdut.xconv\s+(\S+) uV} $output -> converter]} { error "no converter line: $output" }
     near $converter 50.0 0.01 "converter 30 and 40 uV"
     if {![regexp {contributor xdut.xloopa\s+(\S+) uV} $output -> loop]} { error "no loop line: $output" }
-    near $loop 12.0 0.01 "loop"
+    near $loop 15.0 0.01 "loop 12 and 9 uV"
+    if {![regexp {contributor xdut.xrings.xcore\s+(\S+) uV rms, input-referred, not counted} $output -> ring]} { error "ring not listed apart: $output" }
+    near $ring 90.0 0.01 "ring inverter"
     set first [lindex [regexp -inline -line {^contributor (\S+)} $output] 1]
-    if {$first ne "xdut.xconv"} { error "largest listed first is $first" }
+    if {$first ne "xdut.xrings.xcore"} { error "largest listed first is $first" }
+    # converter 50, loop 15, starving device 20: 55.9 uV, the ring's 90 uV left out
+    near [lindex [figures $output vin_uv] 0] [expr {sqrt(50 ** 2 + 15 ** 2 + 20 ** 2)}] 0.01 vin_uv
 }
 check noise_refuses_log_without_total {
     set folder [file join $scratch noise_empty]
@@ -175,7 +179,7 @@ check loop_known_margins {
     set folder [file join $scratch loop]
     file mkdir $folder
     set tones {1e6 2e6 4e6 8e6 13e6 20e6 30e6}
-    set params ".param tsettle=0.2u tmeas=1u\n.param"
+    set params ".param tfirst=0.2u tswitch=0.2u tmeas=1u\n.param"
     set index 0
     foreach tone $tones { append params " tone[incr index]=$tone" }
     write [file join $folder run.sp] "$params\n"
@@ -229,7 +233,7 @@ check loop_known_margins {
 check loop_refuses_short_wave {
     set folder [file join $scratch loop_short]
     file mkdir $folder
-    write [file join $folder run.sp] ".param tsettle=0.2u tmeas=1u tone1=1meg tone2=2meg\n"
+    write [file join $folder run.sp] ".param tfirst=0.2u tswitch=0.2u tmeas=1u tone1=1meg tone2=2meg\n"
     write [file join $folder loop_wave.txt] "time x_a y_a x_b y_b\n0 0.6 0.6 0.6 0.6\n"
     lassign [post loop_post.tcl $folder] status output
     if {$status == 0} { error "passed on a wave without the windows" }
@@ -264,6 +268,25 @@ check startup_known_settling {
     near [lindex $settle 1] [expr {0.1 + 0.335 - 0.05}] 0.05 "ring B cold"
     near [lindex $mode 0] 60 0.05 "ring A mode"
     near [lindex $mode 1] 70 0.1 "ring B mode"
+}
+check startup_refuses_ring_still_drifting {
+    # 20 MHz exp(-t / 1 us) is still 1.5 MHz off at the end of a 1.5 us run
+    set folder [file join $scratch startup_drift]
+    file mkdir $folder
+    write [file join $folder run.sp] ".param tramp=50n\n"
+    foreach state {cold dead} {
+        set handle [open [file join $folder startup_$state.txt] w]
+        puts $handle "time ring_a ring_b"
+        set phase 0.0
+        for {set time 0.0} {$time <= 1.5e-6} {set time [expr {$time + 50e-12}]} {
+            set phase [expr {$phase + 50e-12 * (50e6 + 20e6 * exp(-$time / 1e-6))}]
+            set value [expr {-cos(2 * acos(-1) * $phase)}]
+            puts $handle [format "%.6e %.5f %.5f" $time $value $value]
+        }
+        close $handle
+    }
+    lassign [post startup_post.tcl $folder] status output
+    if {$status == 0 || ![string match "*still drifts*" $output]} { error "exit $status: $output" }
 }
 check startup_refuses_dead_ring {
     set folder [file join $scratch startup_dead]

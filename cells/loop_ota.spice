@@ -1,0 +1,53 @@
+* current loop amplifier
+.subckt loop_ota VDD VSS Y VR OUT IB
+
+* sense resistor, 16 kohm
+Xsense0 Y sense1 VSS rsil w=0.5u l=143u
+Xsense1 sense1 sense2 VSS rsil w=0.5u l=143u
+Xsense2 sense2 sense3 VSS rsil w=0.5u l=143u
+Xsense3 sense3 sense4 VSS rsil w=0.5u l=143u
+Xsense4 sense4 sense5 VSS rsil w=0.5u l=143u
+Xsense5 sense5 sense6 VSS rsil w=0.5u l=143u
+Xsense6 sense6 sense7 VSS rsil w=0.5u l=143u
+Xsense7 sense7 VR VSS rsil w=0.5u l=143u
+
+* bias
+Xbias_diode IB IB VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA keeps the total under 20 uA
+Xbias_copy nbias IB VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA
+Xsink_diode nbias nbias VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1 uA unit
+Xtail common nbias VSS VSS sg13_lv_nmos w=8u l=4u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u $ 8 uA, Vdsat 0.1 V below VR - VGS
+
+* first stage
+Xinput_plus first Y common VSS sg13_lv_nmos w=6.5u l=0.5u as=2.21p ad=2.21p ps=13.68u pd=13.68u $ 4 uA, gm 0.1 mS
+Xinput_minus mirror VR common VSS sg13_lv_nmos w=6.5u l=0.5u as=2.21p ad=2.21p ps=13.68u pd=13.68u $ VGS 0.33 V keeps VDS margin at VR 0.75 V
+Xload_diode mirror mirror VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ low overdrive, VSG 0.42 V at ss_cold
+Xload_mirror first mirror VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ mirror pole above 80 MHz
+
+* second stage
+Xoutput_source OUT first VDD VDD sg13_lv_pmos w=45u l=0.5u ng=4 as=11.925p ad=8.55p ps=69.62u pd=46.52u $ 9/4 of a load, gm2 0.2 mS
+Xoutput_sink OUT nbias VSS VSS sg13_lv_nmos w=9u l=4u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u $ 9 uA
+
+* compensation
+* The nulling zero sits just below the TUNE pole and gives the lead that the
+* highest ring current needs; a smaller resistor lost 60 degrees of margin.
+Xnulling OUT zero VSS rsil w=0.5u l=465u
+Xmiller zero first cap_cmim w=56u l=56u
+
+* recovery leg
+* Detector trips at 0.37 V at tt, 0.29 V at ff_hot and 0.45 V at ss_cold, the
+* spread of one NMOS threshold.
+Xdetector_source detect IB VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.5 uA
+Xdetector detect VR VSS VSS sg13_lv_nmos w=0.25u l=2u as=0.085p ad=0.085p ps=1.18u pd=1.18u $ 4 uA per square at trip
+Xinverter_p release detect VDD VDD sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, idle at the rails
+Xinverter_n release detect VSS VSS sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, idle at the rails
+Xpull_down OUT detect VSS VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ pulls TUNE low
+Xclamp first release VDD VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ turns the second stage off
+
+Cwfirst first VSS 2.8f $ wire estimate
+Cwmirror mirror VSS 2.2f $ wire estimate
+Cwcommon common VSS 1.9f $ wire estimate
+Cwnbias nbias VSS 2.5f $ wire estimate
+Cwzero zero VSS 1.6f $ wire estimate
+Cwdetect detect VSS 2.8f $ wire estimate
+Cwrelease release VSS 1.9f $ wire estimate
+.ends

@@ -1,0 +1,140 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and who worked
+concrete cases through it by hand: headroom, range, stability and start-up at the worst corner,
+the logic's sequences, and the CPU time of the longest run. A second review of the plan found four
+more cases. Each finding below gives its failing case, its severity, the fix or the reason for none,
+and the test or run that covers it. A test named for a later stage does not exist yet; its part
+stands in ``signoff/pending``.
+
+Severity: *blocks* means the design cannot meet its specification without the fix; *costs* means a
+row loses its margin or fails at one corner.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1
+     - With a copy ratio k = 3.5 and RY = 2 kohm, an OTA input noise v becomes a ring current
+       error (k+1) v / RY; a 10.9 nV/rtHz OTA alone gives about 250 uV at the input against
+       200 uV.
+     - blocks
+     - Copy device equal to the starving device (k = 1), RY of 16 kohm inside ``loop_ota``, OTA
+       first stage at a few microamps.
+     - ``noise`` bench at every corner, listing its largest contributors.
+   * - DR-2
+     - Loop gain follows the ring current, so at ss_cold and +FS ring B's loop crosses over at
+       3 to 5 MHz and ring A's phase margin drops to 53 to 59 degrees; a mid-scale bench sees
+       neither.
+     - costs
+     - The loop bench injects in both loops at +FS and at -FS and judges every end.
+     - ``loop`` bench at every corner.
+   * - DR-3
+     - With RY inside the core and TUNE tied to Y, the open-loop reference tied VR to the copy
+       diode and its gain fell to 0.04 to 0.08.
+     - costs
+     - RY moved into ``loop_ota``; the reference has no ``loop_ota`` and ties TUNE to Y.
+     - ``tcnl_open`` prints its gain beside its nonlinearity.
+   * - DR-4
+     - At ss_cold and +FS, VR = 0.85 V leaves the OTA's NMOS pair out of saturation and the
+       residual error reaches 6 to 20% of span at the top.
+     - costs
+     - Ring sized so that VR stays within 0.50 to 0.75 V; long-channel PMOS mirror load; pair
+       length set for a threshold near 0.3 V.
+     - ``loop`` bench prints VR at both ends; ``tcnl`` at ss_cold.
+   * - DR-5
+     - A fixed window on A + B raised over-range in range and the held code moved a 16-cycle
+       mean by up to 2/16 LSB.
+     - costs
+     - Over-range comes from each ring's own advance; d is never held; s is a monitor only.
+     - Logic test with centre frequencies shifted by +-15%; ``steps`` at every corner.
+   * - DR-6
+     - At +2 FS ring A advances 35 steps and ring B 3.5 per sample; modulo 28 both wrap and d
+       reads -24.5 LSB for a true +31.5 with no flag.
+     - blocks
+     - A 2-bit round-trip count per ring makes the position known modulo 56; over-range from
+       each ring's advance.
+     - Logic test up to 55 steps per sample; over-range run (second stage).
+   * - DR-7
+     - After +2 FS at ss_cold ring B's current reaches zero, TUNE goes to VDD, VR falls to 0 V
+       and the OTA's NMOS pair is off: the loop stays dead. A 0 V power-up can land there too.
+     - blocks
+     - A recovery leg in ``loop_ota`` pulls TUNE low while VR is below 0.3 V.
+     - ``startup`` bench from all nodes at 0 V and from TUNE at VDD; over-range run (second
+       stage).
+   * - DR-8
+     - An input common mode of 0.35 V leaves the converter's tail in triode at ss_cold and +FS.
+     - costs
+     - Input common mode 0.20 V; each input device in its own n-well tied to its source.
+     - ``conv`` bench prints the tail and load margins at +-1.1 FS at every corner.
+   * - DR-9
+     - A weak-inversion pair at modulation 0.5 to 0.63 gives 0.26 to 0.31% nonlinearity alone
+       at ss_cold.
+     - costs
+     - Pair modulation at most 0.33, with a fixed current subtracted at each output so that the
+       rings still swing +-60%.
+     - ``conv`` bench, stretch row ``conv_nl`` at 0.10%; ``tcnl``.
+   * - DR-10
+     - The endpoint line carries quantization too, so the step error reaches 0.25 LSB, 0.74% of
+       a 33.6 LSB span, before any analog error.
+     - costs
+     - Analog error budget of 0.2% on the steps run; span as wide as the rows allow.
+     - ``steps`` prints ``quant_bound_pct`` beside ``error_pct_fs``.
+   * - DR-11
+     - At the plan's own simulation rate the CPU budgets did not add up, and CI would take 56 to
+       72 minutes.
+     - costs
+     - Rate measured on the first whole-channel deck; budgets checked against it; mismatch at
+       the typical corner only.
+     - Run times per bench recorded in ``doc/simulation_cost.md``.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R2-1
+     - A 7-stage ring always has one adjacent pair at equal levels, so comparing adjacent phases
+       leaves one latch deciding on its offset, and a stale phase-0 bit can misread the round
+       count by 13 steps.
+     - blocks
+     - Each latch compares a ring buffer with its own complement (both polarities leave
+       ``ring_core``); the decoder reads C only between 4 and 10 steps after phase 0 rises and D
+       elsewhere, a quarter cycle from the edges at which each changes.
+     - Logic test samples nodes mid-transition as random bits; ``steps``.
+   * - R2-2
+     - The rings' charge per cycle rises with frequency, which leaves an odd-order error of about
+       0.2% of span at tt and more at ss_cold, beyond its share of the 0.3% row.
+     - costs
+     - Balance the converter's compressive cubic against the rings' expansive one, corner by
+       corner.
+     - ``tcnl`` at every corner and in mismatch.
+   * - R2-3
+     - The samplers and the logic share the rising clock edge; with a routed clock tree, a fast
+       sampler output can be captured new while a slow one is captured old.
+     - blocks
+     - The logic registers the samples on the falling edge, when the latches are stable; the
+       flow's inputs are to be constrained with the samplers' simulated clock-to-Q range.
+     - Logic test; flow (third stage).
+   * - R2-4
+     - At ff_hot the span narrows to about 28 LSB and the quantization bound alone is 0.9% of full
+       scale, so the steps row depends on the rings' starting phases.
+     - costs
+     - A typical span of at least 38 LSB; the steps bench prints the bound beside the error.
+     - ``steps`` at every corner.

@@ -1,0 +1,42 @@
+// Ring phase decode
+// One ring's sample word to its position modulo 56 (14 steps a cycle, 4 cycles).
+// q[6:0] ring node levels, q[8:7] round count C, q[10:9] count D taken at node 0's fall.
+`timescale 1ns/1ps
+module phase_decode (
+  input  logic [10:0] q,
+  output logic [5:0]  position
+);
+
+  // node levels against the reset pattern
+  logic [6:0] changed;
+  assign changed = q[6:0] ^ 7'b0101010;
+
+  // steps since the reset pattern
+  logic [2:0] count;
+  assign count = ((3'(changed[0]) + 3'(changed[1])) + (3'(changed[2]) + 3'(changed[3])))
+               + ((3'(changed[4]) + 3'(changed[5])) + 3'(changed[6]));
+
+  // phase within the cycle, 0..13
+  logic [3:0] phase;
+  assign phase = changed[0]     ? {1'b0, count}
+               : (count == 3'd0) ? 4'd0
+               :                   4'd14 - {1'b0, count};
+
+  // steps since node 0 rose, 0..13
+  logic [3:0] since_rise;
+  assign since_rise = (phase == 4'd0) ? 4'd13 : phase - 4'd1;
+
+  // round count, read away from the edges at which it changes
+  // C settles up to 3.5 steps after node 0 rises and D up to 4.3 steps after it falls (ss_cold,
+  // top of the span), so C is read 5 to 11 steps after the rise and D elsewhere.
+  logic [1:0] count_c, count_d, round;
+  assign count_c = q[8:7];
+  assign count_d = q[10:9];
+  assign round = (since_rise >= 4'd5 && since_rise <= 4'd11) ? count_c
+               : (since_rise >= 4'd12)                       ? count_d
+               :                                               count_d + 2'd1;
+
+  // 14 round + since_rise, at most 55
+  assign position = 6'd14 * {4'd0, round} + {2'd0, since_rise};
+
+endmodule

@@ -1,0 +1,79 @@
+# cotrackring
+
+A current-feedback-linearized ring-oscillator ADC channel for the energy readout of a CZT
+positron-emission mammography ASIC, in IHP SG13G2 at 1.2 V (1.08 to 1.32 V, 0 to 85 C). A
+source-degenerated converter turns the differential input into two antiphase currents. Each current
+sets the supply current of one 7-stage current-starved ring through a loop that copies the ring's
+supply current and forces it equal to the converter's output, which removes the starving mirror's
+error. StrongARM flip-flops latch every ring phase and a 2-bit round-trip count at 50 MHz, and the
+logic decodes each ring's position modulo 56, takes its advance per sample and subtracts ring B from
+ring A.
+
+```
+ INP ─┐           IOUTA ┌────────────┐TUNEA ┌─────────────────────────┐ BA, BAN  ┌───────────┐ QA0..10
+      │ ┌───────┐ ─────►│ loop_ota A │─────►│ ring_core               │─────────►│ sampler A │──────┐
+      ├►│vi_conv│       │ RY, OTA    │◄─Y,VR│  MS, MC = MS, ring A    │ roundtrip A ─ C, D ─►│      │
+ INN ─┘ └───────┘       └────────────┘      │  MS, MC = MS, ring B    │ roundtrip B ─ C, D ─►│      │
+    ▲         │   IOUTB ┌────────────┐TUNEB │  decaps on VRA, VRB     │─────────►│ sampler B │────┐ │
+    │         └────────►│ loop_ota B │─────►└─────────────────────────┘ BB, BBN  └───────────┘    │ │
+  bias ◄─ IBIAS (10 uA) └────────────┘               CLKIN ─► clk_buf ─► CLK (22 saff, logic)     ▼ ▼
+                                              vco_logic: decode, difference, A - B, ovr ─► d, s, valid
+```
+
+## Results
+
+Figures come from `signoff sim` and `signoff run` on the schematic (no block is drawn yet), named by
+the run that made them. The corners are the specification's: tt (1.2 V, 25 C), ss_cold (ss, 1.08 V,
+0 C, rsil lowest) and ff_hot (ff, 1.32 V, 85 C, rsil highest). Every row not met, and every part
+not built yet, is listed in `signoff/pending` with its best figure.
+
+RESULTS_TABLE
+
+## Tools
+
+The project needs `signoff`, the sign-off command of this design flow (`signoff help`). It judges
+every row of the specification from the benches in `signoff/channel.toml`. Only a run whose last
+line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the
+pending list.
+
+It also needs ngspice 45 with the IHP SG13G2 kit's OSDI models (under `$PDK_ROOT/ihp-sg13g2`),
+Icarus Verilog 13 with ngspice's `d_cosim` bridge (`ivlng.so`), Tcl 8.6 and GNU make.
+
+## Use
+
+```
+make          # compile the logic and run the whole channel at the typical corner
+make test     # measurement and logic tests, then signoff run on every configuration
+```
+
+`make bench BENCH=tcnl CORNER=ss_cold` runs one bench at one corner. A whole `signoff run` takes
+well over an hour on eight cores; `doc/simulation_cost.md` gives the time of each bench.
+
+## Interface
+
+| port | direction | function |
+|---|---|---|
+| VDD | supply | analog supply, 1.08 to 1.32 V |
+| VDDD | supply | samplers, clock buffer and logic |
+| VSS | supply | ground |
+| INP, INN | input | differential input, 0.5 V peak-to-peak full scale, common mode 0.20 V |
+| IBIAS | input | 10 uA bias current into the channel |
+| CLKIN | input | 50 MHz sampling clock |
+| CLK | output | buffered sampling clock for the logic |
+| QA0..QA10, QB0..QB10 | output | samples of each ring: Q0..Q6 the phases, Q7, Q8 the round count C, Q9, Q10 its copy D |
+
+The logic `vco_logic` takes QA and QB and gives `d` (signed, A - B, in ring steps per sample),
+`s` (A + B, a monitor), `ovr` (either ring's advance outside 6 to 34 steps; `d` is never held) and
+`valid`.
+
+## Files
+
+| folder | contents |
+|---|---|
+| `cells/` | one SPICE subcircuit a block; `channel.spice`, `rings.spice` and `sampler.spice` are levels |
+| `benches/` | ngspice decks, one for each row of the specification |
+| `scripts/` | Tcl measurements that the benches' post steps run |
+| `rtl/` | the logic in SystemVerilog and its co-simulation wrapper |
+| `tests/` | tests of the measurements and of the logic; `tests/cases/` holds their inputs |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review, design failures and simulation cost |

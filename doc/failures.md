@@ -1,0 +1,94 @@
+# Design failures
+
+Each entry is a failure met while designing the first cut, with its cause and its fix. Figures
+come from block simulations on the schematic at the corner named.
+
+## Converter and bias
+
+**A plain NMOS output mirror had 78 kohm of output resistance.** The kit's NMOS shows strong
+drain-induced barrier lowering even at L = 12 um, so the ring supply's swing bent the copy by
+about 0.08% of span. Fix: a regulated cascode at each output, 27 Mohm over 0.45 to 0.8 V.
+
+**A wide-swing cascode on the input side pushed devices into triode (0.12 to 0.26% nonlinearity).**
+There is no room between the pair drain (0.29 V at most at ff_hot) and a cascode over the load.
+Fix: the cascode was dropped and the output regulator holds the mirror drain instead.
+
+**NMOS subtraction sinks on the pair drains added 0.066% nonlinearity.** Their output conductance
+against the logarithmic swing of that node bends the transfer. Fix: PMOS sources at the regulated
+mirror drains (0.045% at tt).
+
+**Converter noise was 87 uV, mostly flicker.** Fix: loads and mirrors at L = 6 um (75 uV at tt).
+What remains is thermal noise set by the headroom of the pair's drains.
+
+**The bias mirror gave 8 to 12% too much current.** Its copies sit at 0.5 to 0.9 V against a
+0.35 V diode. Fix: cascoded copies.
+
+**A 1 uA OTA bias copy drawn as one 4 um finger against 10 um fingers gave 0.68 uA.** The
+compensation zero moved and the phase margin at ss_cold fell to 26 degrees. Fix: equal finger
+widths. The loop's phase margin depends on the OTA bias current, which remains a hazard.
+
+**The converter took 1.9 us to start from 0 V.** 30 pF of PMOS gate capacitance follows VDD up the
+ramp and was discharged by only 10 uA. Fix: a 20 uA converter reference and L = 4 um (0.8 us), for
+about 2.6 uV more noise.
+
+## Loop amplifier
+
+**A wrong sign in the current-injection formula gave a false notch in the loop gain.** Fix: the
+formula was checked on a loop with a known answer first.
+
+**The nulling resistor does not track the second stage's 1/gm across corners.** At ff_hot the
+rsil is about 30% high while the second stage's gm falls, and with the copy device in weak
+inversion this leaves 46.8 degrees at the top ring current on the block bench. Not fixed yet.
+
+**The recovery leg trips between 0.29 and 0.45 V across corners.** The spread is one NMOS
+threshold. A resistive reference would compensate it but needs megohms, which rsil at 7 ohm/sq
+makes impractical. Not fixed yet.
+
+## Rings and round-trip counter
+
+**The first ring ran 27 to 88 MHz with VR of 0.49 to 0.59 V at tt and 0.39 to 0.49 V at ff_hot.**
+It had too much charge per volt, and wide devices hold VR low. Fix: 12 fF of cap_cmim per node
+and 2/5 um inverters (30.7 to 104.7 MHz over 14 to 56 uA at tt).
+
+**Narrower ring devices made the odd-order bend worse (0.25 to 0.3% of span, rings alone).** They
+run in stronger inversion, so VR climbs more per microamp. Fix: the widths were kept and the ring
+and buffer PMOS wells moved to VDD, whose reverse body bias lifts VR by about 0.05 V and narrows
+its range. The rings alone still bend 0.15 to 0.22% (A - B), above their 0.12% budget.
+
+**A stepped-current bench scattered by 0.4%.** Its time step was coarse and its averages did not
+span whole multiples of the counter's four-cycle pattern. Fix: 50 ps maximum step, 120 ns of
+settling and whole multiples of four cycles.
+
+**Transmission-gate flip-flops clocked from the phase-0 buffer gave C 2.6 ns after the edge at tt,
+against 2.37 ns.** About 24 gates loaded CLKIN and gave a 1.3 ns edge. Fix: clocked-inverter slaves
+with CLKIN on their NMOS clock devices. Wire estimates inside the counter then slowed C from 1.9 to
+2.7 ns, which larger output stages took back.
+
+**At ss_cold the counter's rising outputs settle 2.6 to 3.1 ns after the edge at the top of the
+span, against a quarter period of 2.6 ns.** The NMOS threshold (about 0.6 V) is close to VR there,
+and the local clock inverter switches late. A faster master clock and a shorter channel were tried;
+the shorter channel miscounted. Fix in the logic: C is read 5 to 11 steps after phase 0 rises and
+D elsewhere, which leaves 1.5 steps for C and 0.7 steps for D at that corner.
+
+## Samplers and logic
+
+**A latch hung directly on the StrongARM outputs made 5 mV decisions follow the previous output.**
+The latch's PMOS gates loaded those nodes by its state. Fix: two inverters, in the same state every
+cycle, between the StrongARM and a NAND latch.
+
+**Input capacitance was 5.4 fF with a 1.5 um pair.** Fix: 1.2 um, 4.4 fF.
+
+**Icarus accepted `$fstrobe($signed(d))` at compile time and refused it at run time**, so under
+d_cosim no code file appeared. Fix: an intermediate signed wire.
+
+**The whole-channel run read two clock edges per cycle.** The logic's input bridge had two
+thresholds, and a clock between them reached Icarus as unknown, so 0 to X and X to 1 were both
+rising edges. Fix: one threshold at half the supply.
+
+## Simulation
+
+**The first whole-channel run timed out.** It simulated 2.6 us of 5.48 us in 40 minutes. About 1000
+PSP devices are evaluated at every Newton iteration, and 0.1 ns as the longest step held the
+simulator back while the rings started. Fix: a longer maximum step (0.5 ns; the ring frequency
+moved by 4 parts in 10^5), shorter tuning-curve, loop and start-up runs, and time limits that fit
+the CI budget. The rates are in `doc/simulation_cost.md`.
