@@ -23,6 +23,9 @@ Xdut vdd vddd 0 inp inn ibias clkin clk qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 
 * ring supplies carry the ring current error of each loop
 * The rings sit at their static equilibrium here, so their own devices' noise is not that of the
 * oscillating ring; it belongs to jitter and is listed but not counted.
+* A 10 Gohm shunt on every node and Gear integration let the operating point converge at ss_cold,
+* where the static rings otherwise stop gmin and source stepping; the shunts add 1.3 fA/rtHz.
+.option method=gear rshunt=1e10
 .noise v(xdut.vra, xdut.vrb) vinp dec 20 1 1meg 1
 
 .control

@@ -2,14 +2,14 @@
 .subckt loop_ota VDD VSS Y VR OUT IB
 
 * sense resistor, 16 kohm
-Xsense0 Y sense1 VSS rsil w=0.5u l=143u
-Xsense1 sense1 sense2 VSS rsil w=0.5u l=143u
-Xsense2 sense2 sense3 VSS rsil w=0.5u l=143u
-Xsense3 sense3 sense4 VSS rsil w=0.5u l=143u
-Xsense4 sense4 sense5 VSS rsil w=0.5u l=143u
-Xsense5 sense5 sense6 VSS rsil w=0.5u l=143u
-Xsense6 sense6 sense7 VSS rsil w=0.5u l=143u
-Xsense7 sense7 VR VSS rsil w=0.5u l=143u
+Xsense0 Y sense1 VSS rsil w=0.5u l=143u $ 2 kohm of RY; 16 kohm keeps 2 v / RY small
+Xsense1 sense1 sense2 VSS rsil w=0.5u l=143u $ 2 kohm of RY; 16 kohm keeps 2 v / RY small
+Xsense2 sense2 sense3 VSS rsil w=0.5u l=143u $ 2 kohm of RY; 16 kohm keeps 2 v / RY small
+Xsense3 sense3 sense4 VSS rsil w=0.5u l=143u $ 2 kohm of RY; 16 kohm keeps 2 v / RY small
+Xsense4 sense4 sense5 VSS rsil w=0.5u l=143u $ 2 kohm of RY; 16 kohm keeps 2 v / RY small
+Xsense5 sense5 sense6 VSS rsil w=0.5u l=143u $ 2 kohm of RY; 16 kohm keeps 2 v / RY small
+Xsense6 sense6 sense7 VSS rsil w=0.5u l=143u $ 2 kohm of RY; 16 kohm keeps 2 v / RY small
+Xsense7 sense7 VR VSS rsil w=0.5u l=143u $ 2 kohm of RY; 16 kohm keeps 2 v / RY small
 
 * bias
 Xbias_diode IB IB VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA keeps the total under 20 uA
@@ -30,8 +30,8 @@ Xoutput_sink OUT nbias VSS VSS sg13_lv_nmos w=9u l=4u ng=9 as=1.86p ad=1.86p ps=
 * compensation
 * The nulling zero sits just below the TUNE pole and gives the lead that the
 * highest ring current needs; a smaller resistor lost 60 degrees of margin.
-Xnulling OUT zero VSS rsil w=0.5u l=465u
-Xmiller zero first cap_cmim w=56u l=56u
+Xnulling OUT zero VSS rsil w=0.5u l=465u $ 6.5 kohm puts the zero just below the TUNE pole
+Xmiller zero first cap_cmim w=56u l=56u $ 4.7 pF for 60 degrees at the highest ring current
 
 * recovery leg
 * Detector trips at 0.37 V at tt, 0.29 V at ff_hot and 0.45 V at ss_cold, the

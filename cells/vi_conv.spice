@@ -15,16 +15,16 @@ Xinput_n da INN sa sa sg13_lv_pmos w=160u l=0.5u ng=8 as=36.4p ad=30.4p ps=203.6
 Xinput_p db INP sb sb sg13_lv_pmos w=160u l=0.5u ng=8 as=36.4p ad=30.4p ps=203.64u pd=163.04u $ INP raises IOUTA through the B side
 
 * degeneration, 10.8 kohm for m = 0.6 at tt
-Xdegeneration0 sa degeneration1 VSS rsil w=0.5u l=77u
-Xdegeneration1 degeneration1 degeneration2 VSS rsil w=0.5u l=77u
-Xdegeneration2 degeneration2 degeneration3 VSS rsil w=0.5u l=77u
-Xdegeneration3 degeneration3 degeneration4 VSS rsil w=0.5u l=77u
-Xdegeneration4 degeneration4 degeneration5 VSS rsil w=0.5u l=77u
-Xdegeneration5 degeneration5 degeneration6 VSS rsil w=0.5u l=77u
-Xdegeneration6 degeneration6 degeneration7 VSS rsil w=0.5u l=77u
-Xdegeneration7 degeneration7 degeneration8 VSS rsil w=0.5u l=77u
-Xdegeneration8 degeneration8 degeneration9 VSS rsil w=0.5u l=77u
-Xdegeneration9 degeneration9 sb VSS rsil w=0.5u l=77u
+Xdegeneration0 sa degeneration1 VSS rsil w=0.5u l=77u $ 1.08 kohm each; 10.8 kohm sets m = 0.6 at tt
+Xdegeneration1 degeneration1 degeneration2 VSS rsil w=0.5u l=77u $ 1.08 kohm each; 10.8 kohm sets m = 0.6 at tt
+Xdegeneration2 degeneration2 degeneration3 VSS rsil w=0.5u l=77u $ 1.08 kohm each; 10.8 kohm sets m = 0.6 at tt
+Xdegeneration3 degeneration3 degeneration4 VSS rsil w=0.5u l=77u $ 1.08 kohm each; 10.8 kohm sets m = 0.6 at tt
+Xdegeneration4 degeneration4 degeneration5 VSS rsil w=0.5u l=77u $ 1.08 kohm each; 10.8 kohm sets m = 0.6 at tt
+Xdegeneration5 degeneration5 degeneration6 VSS rsil w=0.5u l=77u $ 1.08 kohm each; 10.8 kohm sets m = 0.6 at tt
+Xdegeneration6 degeneration6 degeneration7 VSS rsil w=0.5u l=77u $ 1.08 kohm each; 10.8 kohm sets m = 0.6 at tt
+Xdegeneration7 degeneration7 degeneration8 VSS rsil w=0.5u l=77u $ 1.08 kohm each; 10.8 kohm sets m = 0.6 at tt
+Xdegeneration8 degeneration8 degeneration9 VSS rsil w=0.5u l=77u $ 1.08 kohm each; 10.8 kohm sets m = 0.6 at tt
+Xdegeneration9 degeneration9 sb VSS rsil w=0.5u l=77u $ 1.08 kohm each; 10.8 kohm sets m = 0.6 at tt
 
 * loads
 Xload_a da da VSS VSS sg13_lv_nmos w=240u l=6u ng=12 as=51.6p ad=45.6p ps=285.16u pd=244.56u $ W/L 40 keeps da <= 0.29 V at ff_hot

@@ -14,10 +14,12 @@ measure::main startup {
             set crossings [measure::rising_crossings $times [measure::column $rows $column] 0.0]
             lassign [measure::settle_time $crossings $supply_final 0.3e-6 0.01] settle final
             # the final value itself must be still, else the run ended too early
+            # Half the settling band: at mid-scale the two rings run 0.2 MHz apart and pull each
+            # other, which moves each by about 0.2% over a few microseconds.
             set end [lindex $crossings end]
             set early [measure::window_frequency $crossings [expr {$end - 0.3e-6}] [expr {$end - 0.15e-6}]]
             set late [measure::window_frequency $crossings [expr {$end - 0.15e-6}] $end]
-            if {abs($late - $early) > 0.0025 * $late} {
+            if {abs($late - $early) > 0.005 * $late} {
                 error [format "%s start, ring %s still drifts at the end: %.3f then %.3f MHz" $state $ring [expr {$early / 1e6}] [expr {$late / 1e6}]]
             }
             puts [format "%s start, ring %s: settled %.3f us after the supply, %.3f MHz" $state $ring [expr {$settle * 1e6}] [expr {$final / 1e6}]]

@@ -1,0 +1,30 @@
+# Simulation cost
+
+Every ngspice run uses one thread. The figures below were read from named runs on the eight-core
+machine that also runs CI; where other runs shared the machine, that is said.
+
+## Rate of the whole channel
+
+The first whole-channel deck (`benches/steps.sp`, tt) simulated 2.6 us in 40 minutes with 0.1 ns
+as its longest step, while five other runs shared the machine (run `dev.steps`, schematic). That
+is 15 CPU-minutes per simulated microsecond, four times the plan's 3.6. Three causes were measured
+on 0.4 to 0.8 us pieces of the same deck:
+
+| change | effect |
+|---|---|
+| KLU instead of Sparse 1.3 | none (413 s against 416 s for 0.4 us); the device models take 87% of the time |
+| longest step 0.5 ns instead of 0.1 ns | 1.2 times faster once the rings run (421 s against 508 s for 0.8 us); ring frequency moved by 4 parts in 10^5 |
+| no logic bridges | 1.8 times faster (107 s against 193 s for 0.5 us) |
+
+About 1000 PSP devices are evaluated at every Newton iteration, 64% of them in the 22 samplers, and
+the rings' edges hold the step near 80 ps. The bridges into the logic add a breakpoint at every
+sampler output edge. With the 0.5 ns longest step the whole channel runs at 8 CPU-minutes per
+microsecond with the logic and 5 without it.
+
+## Run time of each bench
+
+RUN_TIMES
+
+The plan's budgets (steps 20 minutes a corner, CI 45 minutes on eight cores) are not met: the steps
+bench alone needs its 5.48 us, and sixteen tuning-curve runs (three corners, ten mismatch samples and
+the open-loop reference) come before it in the order that signoff runs the rows.
