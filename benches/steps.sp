@@ -36,8 +36,6 @@ Xdut vdd vddd 0 inp inn ibias clkin clk qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 
 
 .save i(vvdd) i(vvddd) v(vdd) v(vddd)
 
-* Gear integration: the trapezoidal rule stopped on a too small step at ss_cold while powering up.
-.option method=gear
 .tran 0.5n 5.48u
 
 .control

@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and who worked
-concrete cases through it by hand: headroom, range, stability and start-up at the worst corner,
-the logic's sequences, and the CPU time of the longest run. A second review of the plan found four
-more cases. Each finding below gives its failing case, its severity, the fix or the reason for none,
+The plan was reviewed before any design work, apart from its making, by working concrete cases
+through it by hand: headroom, range, stability and start-up at the worst corner, the logic's
+sequences, and the CPU time of the longest run. A second reading of the plan found four more
+cases. Each finding below gives its failing case, its severity, the fix or the reason for none,
 and the test or run that covers it. A test named for a later stage does not exist yet; its part
 stands in ``signoff/pending``.
 
@@ -97,8 +97,8 @@ First review
        the typical corner only.
      - Run times per bench recorded in ``doc/simulation_cost.md``.
 
-Second review
--------------
+Second reading
+--------------
 
 .. list-table::
    :header-rows: 1
@@ -138,3 +138,38 @@ Second review
      - costs
      - A typical span of at least 38 LSB; the steps bench prints the bound beside the error.
      - ``steps`` at every corner.
+
+Status after the first whole run
+--------------------------------
+
+Run ``ci1`` (schematic, every corner, ten mismatch samples) shows the following for the findings
+above. Each open row stands in ``signoff/pending`` with its figures.
+
+* DR-1: the noise bench lists its contributors. Converter and loops give 176 uV at tt, 220 uV at
+  ff_hot and 234 uV at ss_cold. The copy and starving devices lead at tt and ff_hot, the loop
+  amplifiers at ss_cold. The row is open.
+* DR-2: phase margin 93 to 108 degrees at tt and 56 to 83 degrees at ss_cold, unity gain at 6.1 MHz or
+  more. At ff_hot the crossover lies above the highest tone (30 MHz), so the bench needs higher
+  tones there. Both loop rows are open.
+* DR-3: the reference's gain is 0.99 to 1.05, and its nonlinearity 0.31% at tt and 0.37% at
+  ff_hot, against 0.39% and 0.17% with the loops.
+* DR-4: VR stays within 0.54 to 0.63 V at tt and 0.58 to 0.70 V at ss_cold; at ff_hot it falls to
+  0.47 V at the lowest ring current, below the 0.50 V the plan allows, where the samplers still
+  resolve.
+* DR-5, DR-6: the logic test passes 8020 checks, including advances up to 55 and centre
+  frequencies shifted by 15%.
+* DR-7: start-up settles in 0.75 to 0.95 us at tt and ff_hot from both start states. At ss_cold the
+  run from TUNE at VDD stops on a too small time step at the bias input, so the row is open.
+* DR-8, DR-9: the converter's tail margin is 0.059 V at ss_cold and its load margin 0.014 V at
+  ff_hot; its own nonlinearity is 0.038 to 0.045%.
+* DR-10: the steps error is 0.20% at tt (quantization bound 0.57%) and 0.14% at ff_hot (bound
+  0.68%).
+* DR-11: the whole channel runs at 8.6 CPU-minutes per simulated microsecond, and CI takes about 70
+  minutes (``doc/simulation_cost.md``).
+* R2-1: fixed in the cells and the logic. The round-count windows were moved once more after the
+  counter's settling at ss_cold was measured (C read 5 to 11 steps after the rise).
+* R2-2: the rings alone bend 0.15 to 0.22% (A - B), and the loop channel reads 0.39% at tt, so the
+  tuning-curve row is open.
+* R2-3: fixed in the logic; the flow's input constraint waits for the flow.
+* R2-4: the span is 43.9 LSB at tt and 37.0 LSB at ff_hot, and the project row ``steps_span`` holds
+  it at 38 LSB or more at tt.

@@ -239,23 +239,33 @@ check loop_refuses_short_wave {
     if {$status == 0} { error "passed on a wave without the windows" }
 }
 
-# start-up: a ring starting at 0.3 us at 60 MHz, the other at 0.1 us gliding in
-check startup_known_settling {
-    set folder [file join $scratch startup]
-    file mkdir $folder
+# Both start-up files of a folder, each ring's frequency a function of time (0 before it runs)
+proc startup_waves {folder frequency_a frequency_b} {
     write [file join $folder run.sp] ".param tramp=50n\n"
     foreach state {cold dead} {
         set handle [open [file join $folder startup_$state.txt] w]
         puts $handle "time ring_a ring_b"
         set phase_a 0.0
         set phase_b 0.0
-        for {set time 0.0} {$time <= 1.5e-6} {set time [expr {$time + 50e-12}]} {
-            if {$time > 0.3e-6} { set phase_a [expr {$phase_a + 50e-12 * 60e6}] }
-            if {$time > 0.1e-6} { set phase_b [expr {$phase_b + 50e-12 * (70e6 - 20e6 * exp(-($time - 0.1e-6) / 100e-9))}] }
-            puts $handle [format "%.6e %.5f %.5f" $time [expr {$time > 0.3e-6 ? -cos(2 * acos(-1) * $phase_a) : -1}] [expr {-cos(2 * acos(-1) * $phase_b)}]]
+        for {set step 0} {$step <= 30000} {incr step} {
+            set time [expr {$step * 50e-12}]
+            set fa [apply $frequency_a $time]
+            set fb [apply $frequency_b $time]
+            set phase_a [expr {$phase_a + 50e-12 * $fa}]
+            set phase_b [expr {$phase_b + 50e-12 * $fb}]
+            puts $handle [format "%.6e %.5f %.5f" $time [expr {$fa > 0 ? -cos(2 * acos(-1) * $phase_a) : -1}] \
+                [expr {$fb > 0 ? -cos(2 * acos(-1) * $phase_b) : -1}]]
         }
         close $handle
     }
+}
+
+# start-up: a ring starting at 0.3 us at 60 MHz, the other at 0.1 us gliding in
+check startup_known_settling {
+    set folder [file join $scratch startup]
+    file mkdir $folder
+    startup_waves $folder {{time} {expr {$time > 0.3e-6 ? 60e6 : 0}}} \
+        {{time} {expr {$time > 0.1e-6 ? 70e6 - 20e6 * exp(-($time - 0.1e-6) / 100e-9) : 0}}}
     lassign [post startup_post.tcl $folder] status output
     if {$status} { error "exit $status: $output" }
     set settle [figures $output settle_us]
@@ -273,18 +283,8 @@ check startup_refuses_ring_still_drifting {
     # 20 MHz exp(-t / 1 us) is still 1.5 MHz off at the end of a 1.5 us run
     set folder [file join $scratch startup_drift]
     file mkdir $folder
-    write [file join $folder run.sp] ".param tramp=50n\n"
-    foreach state {cold dead} {
-        set handle [open [file join $folder startup_$state.txt] w]
-        puts $handle "time ring_a ring_b"
-        set phase 0.0
-        for {set time 0.0} {$time <= 1.5e-6} {set time [expr {$time + 50e-12}]} {
-            set phase [expr {$phase + 50e-12 * (50e6 + 20e6 * exp(-$time / 1e-6))}]
-            set value [expr {-cos(2 * acos(-1) * $phase)}]
-            puts $handle [format "%.6e %.5f %.5f" $time $value $value]
-        }
-        close $handle
-    }
+    set glide {{time} {expr {50e6 + 20e6 * exp(-$time / 1e-6)}}}
+    startup_waves $folder $glide $glide
     lassign [post startup_post.tcl $folder] status output
     if {$status == 0 || ![string match "*still drifts*" $output]} { error "exit $status: $output" }
 }

@@ -27,7 +27,29 @@ the run that made them. The corners are the specification's: tt (1.2 V, 25 C), s
 0 C, rsil lowest) and ff_hot (ff, 1.32 V, 85 C, rsil highest). Every row not met, and every part
 not built yet, is listed in `signoff/pending` with its best figure.
 
-RESULTS_TABLE
+| row | limit | tt | ss_cold | ff_hot | state |
+|---|---|---|---|---|---|
+| steps_tt, steps: error of 16-cycle means from the endpoint line | 1% of FS | 0.20% (span 43.9 LSB) | not met: misread rounds | 0.14% (span 37.0 LSB) | tt met, open at ss_cold |
+| power, analog channel and samplers | 2 mW | 0.64 mW | | | met |
+| tcnl: tuning-curve nonlinearity, loops closed | 0.3% of span | 0.39% | not measured | 0.17% | open |
+| tcnl_mismatch, ten samples at tt | 0.3% | 0.19 to 0.84% (nine ran) | | | open |
+| tcnl_open: the same rings without loops (reference) | printed | 0.31%, gain 1.02 | not measured, gain 0.99 | 0.37%, gain 1.05 | reference |
+| ring_span_low, ring_span_high | 40 / 100 MHz | 31.5 to 110.5 MHz | | | met |
+| loop_pm, phase margin at +FS and -FS | 55 deg | 93 to 108 deg | 56 to 83 deg | not measured | open |
+| loop_ugf, unity-gain frequency | 5 MHz | 10.6 to 24.9 MHz | 6.1 to 11.1 MHz | not measured | open |
+| noise, converter and loops, 1 Hz to 1 MHz | 200 uV | 176 uV | 234 uV | 220 uV | open |
+| startup, settling to 1% | 2 us | 0.75 to 0.95 us | not measured | 0.84 to 0.86 us | open |
+| startup_mode, frequency at mid-scale | 40 to 100 MHz | 72.9 to 73.2 MHz | not measured | 85.8 MHz | open |
+| conv_nl, converter alone (project row, stretch) | 0.10% | 0.045% | 0.038% | 0.038% | met |
+| conv_tail_margin, conv_load_margin (project rows) | 0.05 V, 0 V | 0.22 V, 0.097 V | 0.059 V, 0.147 V | 0.40 V, 0.014 V | met |
+| steps_span (project row) | 38 LSB | 43.9 LSB | | | met |
+| sndr, model_agreement, logic rows, flow rows | | | | | not built |
+
+Figures are from run `ci1`, a whole `signoff run` on a clean clone at commit 58c436a with
+trapezoidal integration, except the noise at ss_cold, which comes from the same deck with the
+operating-point aids that the noise bench now carries (run `ci2`). The steps figures at ss_cold
+are described in `signoff/pending`. `doc/design_review.rst` lists what
+each row's bench covers.
 
 ## Tools
 

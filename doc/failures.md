@@ -92,3 +92,28 @@ PSP devices are evaluated at every Newton iteration, and 0.1 ns as the longest s
 simulator back while the rings started. Fix: a longer maximum step (0.5 ns; the ring frequency
 moved by 4 parts in 10^5), shorter tuning-curve, loop and start-up runs, and time limits that fit
 the CI budget. The rates are in `doc/simulation_cost.md`.
+
+## Corners
+
+**Runs stopped on a too small time step during power-up.** The steps bench at ss_cold stopped at
+41 ns, one tuning-curve mismatch sample at 305 ns and the start-up run from TUNE at VDD at ss_cold
+at 87 ns, the last two at node ibias, where the bench's ideal 10 uA source feeds the unpowered
+bias diode. Gear integration carries the steps bench past that point at ss_cold, but it made the
+whole-channel run 1.5 to 2 times slower, beyond what CI allows, so the bench keeps the
+trapezoidal rule and the row stays open. All three stay open until the benches get a bias source
+with a real output impedance, which removes the cause.
+
+**The noise bench found no operating point at ss_cold.** The static rings defeat gmin and source
+stepping. Fix: a 10 Gohm shunt on every node and Gear integration.
+
+**At ss_cold the ring at the top of the span runs at 107 MHz and its round-trip counter misses
+edges.** The converter's span is 26% wider at ss_cold (rsil lowest), which takes that ring past the
+95 MHz at which the counter was checked. The position is then misread by whole rounds. Not fixed.
+
+**The tuning-curve bench's first window opens before the ring at -FS runs at ss_cold.** That ring
+starts after about 0.85 us, and the window opens at 0.72 us. Not fixed: the bench needs its first
+level to end at 1.1 us, with longer windows against the samplers' beat.
+
+**At ff_hot the loop's crossover lies above 30 MHz, the highest tone.** The loop bench then has no
+unity-gain point to report. Not fixed: the bench needs tones up to about 60 MHz, clear of the
+50 MHz clock.

@@ -23,7 +23,22 @@ microsecond with the logic and 5 without it.
 
 ## Run time of each bench
 
-RUN_TIMES
+Wall time of each run in run `ci1`, the first whole `signoff run` on a clean clone, with eight runs
+sharing the eight cores (schematic, trapezoidal integration in every bench):
+
+| bench | simulated | tt | ss_cold | ff_hot | CPU-minutes per us (tt) |
+|---|---|---|---|---|---|
+| steps | 5.48 us | 2844 s | stopped at 41 ns | 2726 s | 8.6 |
+| tcnl | 2.05 us | 587 s | 678 s | 549 s | 4.8 |
+| tcnl, ten mismatch samples at tt | 2.05 us | 544 to 621 s | | | 4.8 |
+| tcnl_open | 2.05 us | 513 s | 550 s | 507 s | 4.2 |
+| loop | 2.4 us | 584 s | 697 s | 548 s | 4.1 |
+| startup | 2 x 1.3 us | 688 s | stopped at 87 ns of the second | 669 s | 4.4 |
+| noise | .noise | 17 s | 403 s (no operating point) | 13 s | |
+| conv | .dc | 1 s | 0 s | 0 s | |
+
+The spec check took 4015 s and the whole of CI 68 minutes. The sixteen tuning-curve runs fill the
+cores for about 20 minutes before the steps runs start, and the steps runs set the end.
 
 The plan's budgets (steps 20 minutes a corner, CI 45 minutes on eight cores) are not met: the steps
 bench alone needs its 5.48 us, and sixteen tuning-curve runs (three corners, ten mismatch samples and
