@@ -29,7 +29,7 @@ not built yet, is listed in `signoff/pending` with its best figure.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| steps_tt, steps: error of 16-cycle means from the endpoint line | 1% of FS | 0.20% (span 43.9 LSB) | not met: misread rounds | 0.14% (span 37.0 LSB) | tt met, open at ss_cold |
+| steps_tt, steps: error of 16-cycle means from the endpoint line | 1% of FS | 0.20% (span 43.9 LSB) | stops at 41 ns; a Gear run misreads rounds | 0.14% (span 37.0 LSB) | tt met, open at ss_cold |
 | power, analog channel and samplers | 2 mW | 0.64 mW | | | met |
 | tcnl: tuning-curve nonlinearity, loops closed | 0.3% of span | 0.39% | not measured | 0.17% | open |
 | tcnl_mismatch, ten samples at tt | 0.3% | 0.19 to 0.84% (nine ran) | | | open |
