@@ -14,8 +14,8 @@ measure::main startup {
             set crossings [measure::rising_crossings $times [measure::column $rows $column] 0.0]
             lassign [measure::settle_time $crossings $supply_final 0.3e-6 0.01] settle final
             # the final value itself must be still, else the run ended too early
-            # Half the settling band: at mid-scale the two rings run 0.2 MHz apart and pull each
-            # other, which moves each by about 0.2% over a few microseconds.
+            # Half the settling band: at mid-scale both rings still wander by about 0.2% after
+            # 1 us at tt (run ci1), a slow common motion whose cause is not yet known.
             set end [lindex $crossings end]
             set early [measure::window_frequency $crossings [expr {$end - 0.3e-6}] [expr {$end - 0.15e-6}]]
             set late [measure::window_frequency $crossings [expr {$end - 0.15e-6}] $end]
