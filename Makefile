@@ -30,8 +30,10 @@ bench: logic
 test: test-scripts test-rtl signoff
 
 test-scripts:
-	tclsh tests/measure.test.tcl
-	tclsh tests/posts.test.tcl
+	@for test in tests/*.test.tcl; do \
+	  echo "tclsh $$test"; \
+	  tclsh $$test || exit 1; \
+	done
 
 test-rtl:
 	tclsh tests/rtl/run.tcl

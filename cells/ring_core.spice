@@ -6,8 +6,8 @@
 * The ring and buffer PMOS wells sit on VDD, not on VR: the reverse body bias raises |Vth|,
 * so VR climbs less with current and f(I) bends less.
 * ring A supply pair
-XMSA VRA TUNEA VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8 as=8.5p ad=6.8p ps=53.4u pd=42.72u ; 90 uA at VSD 0.15 V
-XMCA YA TUNEA VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8 as=8.5p ad=6.8p ps=53.4u pd=42.72u ; equal to MS, k = 1
+XMSA VRA TUNEA VDD VDD sg13_lv_pmos w=40u l=2u ng=8 as=8.5p ad=6.8p ps=53.4u pd=42.72u ; 80 um2 against flicker, 57 uA saturated at VSD 0.33 V at ss_cold
+XMCA YA TUNEA VDD VDD sg13_lv_pmos w=40u l=2u ng=8 as=8.5p ad=6.8p ps=53.4u pd=42.72u ; equal to MS, k = 1
 * ring A stages
 XMRNA0 ra1 ra0 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; minimum L, Vth near 0.5 V
 XMRPA0 ra1 ra0 VRA VDD sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 2.5 x NMOS, well on VDD
@@ -70,8 +70,8 @@ XMBPA6 BA6 BAN6 VRA VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.
 * ring A decap
 XCDA VRA VSS cap_cmim w=31.6u l=31.6u ; ripple near 20 mV
 * ring B supply pair
-XMSB VRB TUNEB VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8 as=8.5p ad=6.8p ps=53.4u pd=42.72u ; 90 uA at VSD 0.15 V
-XMCB YB TUNEB VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8 as=8.5p ad=6.8p ps=53.4u pd=42.72u ; equal to MS, k = 1
+XMSB VRB TUNEB VDD VDD sg13_lv_pmos w=40u l=2u ng=8 as=8.5p ad=6.8p ps=53.4u pd=42.72u ; 80 um2 against flicker, 57 uA saturated at VSD 0.33 V at ss_cold
+XMCB YB TUNEB VDD VDD sg13_lv_pmos w=40u l=2u ng=8 as=8.5p ad=6.8p ps=53.4u pd=42.72u ; equal to MS, k = 1
 * ring B stages
 XMRNB0 rb1 rb0 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; minimum L, Vth near 0.5 V
 XMRPB0 rb1 rb0 VRB VDD sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 2.5 x NMOS, well on VDD
