@@ -6,7 +6,7 @@ RTL := rtl/phase_decode.sv rtl/first_diff.sv rtl/ring_sub.sv rtl/vco_logic.sv
 COSIM := build/logic/vco_cosim.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic channel bench test test-scripts test-rtl signoff clean
+.PHONY: all logic channel bench crossed test test-scripts test-rtl signoff clean
 
 # whole channel at the typical corner
 all: channel
@@ -25,6 +25,11 @@ BENCH ?= steps
 CORNER ?= tt
 bench: logic
 	signoff sim signoff/channel.toml $(BENCH) --corner $(CORNER) --out build/signoff/bench.$(BENCH).$(CORNER)
+
+# crossed corners, outside CI: the shortest bench of each block
+CROSSED := ss_hot_high,ss_cold_passives,ff_cold_low,ff_hot_low,ff_hot_passives
+crossed: logic
+	signoff sim corners/crossed.toml conv noise counter loop --corner $(CROSSED) --out build/crossed
 
 # script and logic tests, then every sign-off configuration
 test: test-scripts test-rtl signoff

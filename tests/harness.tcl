@@ -1,0 +1,73 @@
+# Test harness for the measurement scripts
+set here [file dirname [file normalize [info script]]]
+set scripts [file join $here .. scripts]
+set cases [file join $here cases]
+
+set passed 0
+set failed 0
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] scripts_test_[pid]]
+file mkdir $scratch
+
+proc check {name script} {
+    global passed failed
+    if {[catch {uplevel 1 $script} result]} {
+        incr failed
+        puts "FAIL $name: $result"
+    } else {
+        incr passed
+        puts "ok   $name"
+    }
+}
+
+proc near {got want tolerance what} {
+    if {abs($got - $want) > $tolerance} {
+        error "$what got $got, want $want within $tolerance"
+    }
+}
+
+proc write {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# Run a post script on a folder: {exit output}
+proc post {script folder} {
+    global scripts
+    set code [catch {exec tclsh [file join $scripts $script] $folder 2>@1} output options]
+    if {$code} {
+        set status [lindex [dict get $options -errorcode] end]
+        return [list $status $output]
+    }
+    return [list 0 $output]
+}
+
+# The figures a post script printed
+proc figures {output name} {
+    set values {}
+    foreach line [split $output \n] {
+        if {[regexp "^$name = (\\S+)\$" $line -> value]} {
+            lappend values $value
+        }
+    }
+    return $values
+}
+
+# A post script must refuse the folder
+proc refuses {script folder pattern} {
+    lassign [post $script $folder] status output
+    if {$status == 0} {
+        error "passed where it must fail: $output"
+    }
+    if {![string match $pattern $output]} {
+        error "failed for another reason: $output"
+    }
+}
+
+# Summary line, and the exit status
+proc finish {suite} {
+    global passed failed scratch
+    file delete -force $scratch
+    puts "$suite: $passed passed, $failed failed"
+    exit [expr {$failed > 0}]
+}
