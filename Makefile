@@ -6,7 +6,7 @@ RTL := rtl/phase_decode.sv rtl/first_diff.sv rtl/ring_sub.sv rtl/vco_logic.sv
 COSIM := build/logic/vco_cosim.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic channel bench test test-scripts test-rtl signoff clean
+.PHONY: all logic layout picture channel bench test test-scripts test-rtl signoff clean
 
 # whole channel at the typical corner
 all: channel
@@ -17,13 +17,32 @@ $(COSIM): $(RTL) rtl/vco_cosim.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ $(RTL) rtl/vco_cosim.sv
 
-channel: logic
+# ring core layout, drawn afresh every time (about 2 s)
+MAGIC ?= magic
+KLAYOUT ?= klayout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYERS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ring_core.tcl \
+	  < /dev/null > magic.log 2>&1 || { cat magic.log; exit 1; }
+	test -s build/layout/ring_core.mag && test -s build/layout/ring_core.gds
+	! grep -i error build/layout/magic.log
+
+# picture of the drawn core for the datasheet
+picture: layout
+	$(KLAYOUT) -zz -r scripts/layout_png.py -rd gds=build/layout/ring_core.gds \
+	  -rd lyp=$(LAYERS) -rd png=doc/ring_core.png
+
+channel: logic layout
 	signoff sim signoff/channel.toml steps --corner tt
 
 # one bench at one corner: make bench BENCH=tcnl CORNER=ss_cold
 BENCH ?= steps
 CORNER ?= tt
-bench: logic
+bench: logic layout
 	signoff sim signoff/channel.toml $(BENCH) --corner $(CORNER) --out build/signoff/bench.$(BENCH).$(CORNER)
 
 # script and logic tests, then every sign-off configuration
@@ -38,7 +57,7 @@ test-scripts:
 test-rtl:
 	tclsh tests/rtl/run.tcl
 
-signoff: logic
+signoff: logic layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

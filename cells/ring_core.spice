@@ -31,13 +31,6 @@ XCRA3 ra3 VSS cap_cmim w=2.85u l=2.85u ; sets 70 MHz at 35 uA
 XCRA4 ra4 VSS cap_cmim w=2.85u l=2.85u ; sets 70 MHz at 35 uA
 XCRA5 ra5 VSS cap_cmim w=2.85u l=2.85u ; sets 70 MHz at 35 uA
 XCRA6 ra6 VSS cap_cmim w=2.85u l=2.85u ; sets 70 MHz at 35 uA
-CwA0 ra0 VSS 3.1f ; wire estimate
-CwA1 ra1 VSS 3.1f ; wire estimate
-CwA2 ra2 VSS 3.1f ; wire estimate
-CwA3 ra3 VSS 3.1f ; wire estimate
-CwA4 ra4 VSS 3.1f ; wire estimate
-CwA5 ra5 VSS 3.1f ; wire estimate
-CwA6 ra6 VSS 3.1f ; wire estimate
 * ring A output buffers
 XMBNAN0 BAN0 ra0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; edge within a stage delay
 XMBPAN0 BAN0 ra0 VRA VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; 2.5 x NMOS
@@ -68,7 +61,8 @@ XMBPAN6 BAN6 ra6 VRA VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5
 XMBNA6 BA6 BAN6 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches complement delay
 XMBPA6 BA6 BAN6 VRA VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; 2.5 x NMOS
 * ring A decap
-XCDA VRA VSS cap_cmim w=31.6u l=31.6u ; ripple near 20 mV
+XCDA0 VRA VSS cap_cmim w=22.33u l=22.33u ; two halves of 1.50 pF, ripple near 20 mV; the kit's generator stops at 30 um
+XCDA1 VRA VSS cap_cmim w=22.33u l=22.33u ; same area and perimeter capacitance as one 31.6 um square
 * ring B supply pair
 XMSB VRB TUNEB VDD VDD sg13_lv_pmos w=40u l=2u ng=8 as=8.5p ad=6.8p ps=53.4u pd=42.72u ; 80 um2 against flicker, 57 uA saturated at VSD 0.33 V at ss_cold
 XMCB YB TUNEB VDD VDD sg13_lv_pmos w=40u l=2u ng=8 as=8.5p ad=6.8p ps=53.4u pd=42.72u ; equal to MS, k = 1
@@ -95,13 +89,6 @@ XCRB3 rb3 VSS cap_cmim w=2.85u l=2.85u ; sets 70 MHz at 35 uA
 XCRB4 rb4 VSS cap_cmim w=2.85u l=2.85u ; sets 70 MHz at 35 uA
 XCRB5 rb5 VSS cap_cmim w=2.85u l=2.85u ; sets 70 MHz at 35 uA
 XCRB6 rb6 VSS cap_cmim w=2.85u l=2.85u ; sets 70 MHz at 35 uA
-CwB0 rb0 VSS 3.1f ; wire estimate
-CwB1 rb1 VSS 3.1f ; wire estimate
-CwB2 rb2 VSS 3.1f ; wire estimate
-CwB3 rb3 VSS 3.1f ; wire estimate
-CwB4 rb4 VSS 3.1f ; wire estimate
-CwB5 rb5 VSS 3.1f ; wire estimate
-CwB6 rb6 VSS 3.1f ; wire estimate
 * ring B output buffers
 XMBNBN0 BBN0 rb0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; edge within a stage delay
 XMBPBN0 BBN0 rb0 VRB VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; 2.5 x NMOS
@@ -132,5 +119,6 @@ XMBPBN6 BBN6 rb6 VRB VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5
 XMBNB6 BB6 BBN6 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches complement delay
 XMBPB6 BB6 BBN6 VRB VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; 2.5 x NMOS
 * ring B decap
-XCDB VRB VSS cap_cmim w=31.6u l=31.6u ; ripple near 20 mV
+XCDB0 VRB VSS cap_cmim w=22.33u l=22.33u ; two halves of 1.50 pF, ripple near 20 mV; the kit's generator stops at 30 um
+XCDB1 VRB VSS cap_cmim w=22.33u l=22.33u ; same area and perimeter capacitance as one 31.6 um square
 .ends ring_core
