@@ -1,7 +1,4 @@
 # Ring core layout
-# Run from the output folder: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ring_core.tcl
-# Ring A lies at x < 0, ring B is its mirror image at x > 0. Each ring is drawn in u, the distance
-# from the axis, and y. Lengths are in um.
 
 # Stage row: NMOS tops at y = 0, PMOS bottoms at pmos_bottom, signal tracks between them
 set pmos_bottom 6.3
@@ -29,6 +26,8 @@ set vss_drop 40.5
 set stage_order {0 6 1 5 2 4 3}
 
 # Drawing in u
+# Ring A lies at x < 0 and ring B is its mirror image. Each ring is drawn in u, the distance from
+# the axis, so one procedure draws both. Lengths are in um.
 proc x_of {u} {
     return [expr {$::side * $u}]
 }

@@ -122,3 +122,22 @@ unity-gain point to report. Not fixed: the bench needs tones up to about 60 MHz,
 wander by about 0.2% after 1 us (run ci1), and the check on the last 0.3 us allowed only 0.25%.
 Fix: the check allows half of the 1% settling band; a test with a ring 1.5 MHz off at the end still
 fails. The cause of the slow common motion is not yet known.
+
+## Ring core layout
+
+**The 31.6 um decoupling capacitor could not be drawn.** The kit's cap_cmim generator stops at
+30 um a side. Fix: two 22.33 um capacitors in parallel on each ring supply, which keep the area
+and perimeter capacitance of the 31.6 um square (1.503 pF).
+
+**The first layout script had about 1000 Magic DRC errors, all at vias.** Magic paints a via as its
+contact area only, without the metal enclosure that the cut needs. Fix: every via is painted with
+0.05 um of metal around it on both layers (0.35 um of TopMetal1 around TopVia1).
+
+**A node capacitor's via left a 0.1 um metal3 notch beside the gate's via stack (M3.b).** Fix: the
+via to metal4 is stacked on the gate's own via stack.
+
+**The substrate tap's pSD came within 0.32 um of the ring NMOS (pSD.j, 0.33 um).** Fix: the tap
+moved 0.15 um further from the devices, under the middle of the ground rail.
+
+**A gate via stack came 0.175 um from a PMOS gate pad (M1.b).** The pad had been widened towards
+the source side to carry the gate line away from the drain. Fix: the PMOS row moved up by 0.1 um.
