@@ -1,12 +1,12 @@
 # Layout picture
-# Generated picture: klayout -zz -r scripts/layout_png.py -rd gds=GDS -rd lyp=LYP -rd png=PNG
 import klayout.lay as lay
 import klayout.db as pya
 
 # Check the inputs
+# Run as klayout -zz -r scripts/layout_png.py -rd gds=GDS -rd lyp=LYP -rd png=PNG (make picture).
 for name in ("gds", "lyp", "png"):
     if name not in globals():
-        raise SystemExit(f"layout_png: -rd {name}=... is missing")
+        raise RuntimeError(f"layout_png: -rd {name}=... is missing")
 
 # Draw the layers that show the devices, the metals and the capacitors
 view = lay.LayoutView()
