@@ -141,3 +141,11 @@ moved 0.15 um further from the devices, under the middle of the ground rail.
 
 **A gate via stack came 0.175 um from a PMOS gate pad (M1.b).** The pad had been widened towards
 the source side to carry the gate line away from the drain. Fix: the PMOS row moved up by 0.1 um.
+
+**At ss_cold the tuning-curve run on the extracted core gave no figure.** The drawn ring nodes carry
+8.3 to 9.5 fF of wiring against the 3.1 fF estimate, so the rings run about 6% slower (30.2 to
+106.9 MHz at tt against 32.2 to 114.1 MHz). At ss_cold ring B at the bottom of the span falls to
+about 17 MHz and leaves two rising edges in the bench's 130 ns window, where the measurement needs
+three (run `tcnl_ss1`). The schematic core gives 18.7 MHz there and a figure of 3.45%, most of it
+from level 0, which is read while ring A is still starting (run `tcnl_ss_sch`). Not fixed: the
+bench needs longer windows and a settled first level.
