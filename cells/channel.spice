@@ -15,6 +15,7 @@ Xrings VDD VDDD VSS tunea tuneb ya yb vra vrb CLKIN CLK QA0 QA1 QA2 QA3 QA4 QA5 
 + QB0 QB1 QB2 QB3 QB4 QB5 QB6 QB7 QB8 QB9 QB10 rings
 
 * wire estimates between blocks
+Cw_ibias IBIAS VSS 10f
 Cw_ibconv ibconv VSS 10f
 Cw_ibotaa ibotaa VSS 10f
 Cw_ibotab ibotab VSS 10f

@@ -173,3 +173,87 @@ above. Each open row stands in ``signoff/pending`` with its figures.
 * R2-3: fixed in the logic; the flow's input constraint waits for the flow.
 * R2-4: the span is 43.9 LSB at tt and 37.0 LSB at ff_hot, and the project row ``steps_span`` holds
   it at 38 LSB or more at tt.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was reviewed by reading every cell and bench and by rerunning its benches at
+the corners named below. Each finding gives the failing case measured on that channel, its
+severity, the fix, and the bench or row that covers it. Rows named here that the specification
+does not have are the project's own rows in ``signoff/channel.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RV-1
+     - At tt the loop channel read 0.39% against 0.31% open. Level 0 was measured while ring A
+       was still settling, the later levels had 70 ns to settle, and 100 ns pieces of one ring
+       scattered by 0.4 MHz.
+     - blocks
+     - Every level, the first too, is reached by a step and settles at least 4.5 loop time
+       constants; frequency from a least-squares fit over all edges in windows of whole
+       four-cycle patterns; the nonlinearity from each half of the window.
+     - ``tcnl`` and ``tcnl_open`` print both halves; project row ``tcnl_resolution`` at most
+       0.05% at tt, ss_cold and ff_hot.
+   * - RV-2
+     - At tt and mid-scale both rings still moved by 0.2% between 1.0 and 1.3 us. A converter
+       bias node held about 20 pF of PMOS gate on one 20 uA diode.
+     - costs
+     - The slow node found from its time constant and shortened (``loop_ota``, ``vi_conv``,
+       ``bias``).
+     - ``startup`` prints the drift over its last 0.3 us (project row ``startup_drift`` at most
+       0.05% of span); ``steps`` prints each level's first and last 8 cycles.
+   * - RV-3
+     - Noise 234 uV at ss_cold and 220 uV at ff_hot; at tt the starving and copy devices gave
+       139 uV of 176 uV.
+     - blocks
+     - Starving and copy devices at 40/2 um (four times the gate area), the loop amplifier's
+       input pair larger.
+     - ``noise`` at every corner, with its contributors.
+   * - RV-4
+     - At ff_hot and +FS the loop gain was still 1.69 at the highest tone (30 MHz), and the block
+       bench gave 46.8 degrees; the larger starving devices add 1 pF on TUNE.
+     - blocks
+     - Loop amplifier resized around the new TUNE capacitance; tones up to twice the highest
+       crossover, clear of 50 and 100 MHz, with voltage and current injection.
+     - ``loop`` at every corner, both loops, both ends.
+   * - RV-5
+     - The ss_cold runs of ``steps``, ``startup`` and one mismatch sample stopped at power-up at
+       node ibias, fed by an ideal 10 uA source.
+     - blocks
+     - The bench current ramps with the supply in every transient bench.
+     - ``steps``, ``startup`` and ``tcnl_mismatch`` run to their end at ss_cold.
+   * - RV-6
+     - At ss_cold the counter on VR (about 0.6 V, near the NMOS threshold) settled 2.6 to 3.1 ns
+       after the edge, 4.6 steps at 107 MHz, 0.4 step short of the read window's margin.
+     - blocks
+     - The counter moves to VDDD behind a PMOS-input comparator that restores phase 0 from its
+       0..VR swing; the decoder's windows stay.
+     - ``counter`` at -FS, +FS and 1.3 FS (project row ``counter_margin_steps`` at least 1 step,
+       every corner).
+   * - RV-7
+     - The steps runs started after the sixteen tuning-curve runs and CI took 68 minutes.
+     - costs
+     - The locked rows list the steps first, and the lock was copied again.
+     - The whole CI time in ``doc/simulation_cost.md``.
+   * - RV-8
+     - At tt the sampling clock moved VR by 5 mV at each edge, shifted a ring at 92.6 MHz by
+       0.75% and made its four-cycle frequency wander by 0.4%; the counter on VR alternated the
+       period by 300 ps.
+     - costs
+     - The counter leaves VR (RV-6); what the samplers' kickback leaves is measured.
+     - ``kick`` at tt, clock on and off, at mid-scale and with ring A within 1 MHz of 100 MHz
+       (project rows ``kick_shift_pct`` at most 0.35% and ``kick_wander_pct`` at most 0.18%,
+       a tenth of a step per sample).
+   * - RV-9
+     - A rise under 10 ns from -FS toward +FS lost 1% of the summed codes for a fifth of the
+       range and 5 to 6% for the full range; the loop amplifier slewed at 1.7 V/us.
+     - costs
+     - The loop amplifier kept linear for a full-range step in under 10 ns.
+     - ``pulse`` at every corner (project row ``pulse_energy_nl_pct`` at most 0.3%).
