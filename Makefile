@@ -5,6 +5,7 @@ IVERILOG ?= iverilog
 RTL := rtl/phase_decode.sv rtl/first_diff.sv rtl/ring_sub.sv rtl/vco_logic.sv
 COSIM := build/logic/vco_cosim.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BESIDE := $(filter-out signoff/channel.toml,$(CONFIGS))
 
 .PHONY: all logic layout picture channel bench crossed test test-scripts test-rtl signoff clean
 
@@ -50,7 +51,8 @@ CROSSED := ss_hot_high,ss_cold_passives,ff_cold_low,ff_hot_low,ff_hot_passives
 crossed: logic layout
 	signoff sim corners/crossed.toml conv noise counter loop --corner $(CROSSED) --out build/crossed
 
-# script and logic tests, then every sign-off configuration
+# script and logic tests, then every sign-off configuration; the small ones run beside the
+# channel on two of the eight cores
 test: test-scripts test-rtl signoff
 
 test-scripts:
@@ -63,10 +65,19 @@ test-rtl:
 	tclsh tests/rtl/run.tcl
 
 signoff: logic layout
-	@for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build
+	@pids=""; \
+	for config in $(BESIDE); do \
+	  log=build/$$(basename $$config .toml).signoff.log; \
+	  echo "signoff run $$config -j 2, beside the channel, into $$log"; \
+	  signoff run $$config -j 2 > $$log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; \
+	echo "signoff run signoff/channel.toml -j 6"; \
+	signoff run signoff/channel.toml -j 6 || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(BESIDE); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 clean:
 	rm -rf build
