@@ -29,6 +29,9 @@ Xdut vdd vddd 0 inp inn ibias clkin clk qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 
 .noise v(xdut.vra, xdut.vrb) vinp dec 20 1 1meg 1
 
 .control
+* operating point of the loops, against a loop sitting at a rail
+op
+print v(xdut.vra) v(xdut.vrb) v(xdut.ya) v(xdut.yb) v(xdut.tunea) v(xdut.tuneb)
 run
 setplot noise2
 let vin_all_uv = inoise_total*1e6

@@ -10,8 +10,8 @@ Xdiode middle middle VSS VSS sg13_lv_nmos w=40u l=4u ng=10 as=8.8p ad=7.6p ps=52
 Xdiode_cascode IBIAS IBIAS middle VSS sg13_lv_nmos w=20u l=1u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u $ weak inversion, compliance 0.4 V
 
 * converter copy
-Xconverter converter_middle middle VSS VSS sg13_lv_nmos w=80u l=4u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u $ 20 uA, twice the diode
-Xconverter_cascode IBCONV IBIAS converter_middle VSS sg13_lv_nmos w=40u l=1u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u $ cascode
+Xconverter converter_middle middle VSS VSS sg13_lv_nmos w=160u l=4u ng=40 as=32.4p ad=31.2p ps=192.2u pd=183.6u $ 40 uA, four times the diode, for the converter's start-up
+Xconverter_cascode IBCONV IBIAS converter_middle VSS sg13_lv_nmos w=80u l=1u ng=40 as=16.2p ad=15.6p ps=104.2u pd=95.6u $ cascode
 
 * loop copies
 Xloop_a loop_middle_a middle VSS VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1 uA, one finger

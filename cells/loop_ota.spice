@@ -18,20 +18,22 @@ Xsink_diode nbias nbias VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68
 Xtail common nbias VSS VSS sg13_lv_nmos w=8u l=4u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u $ 8 uA, Vdsat 0.1 V below VR - VGS
 
 * first stage
-Xinput_plus first Y common VSS sg13_lv_nmos w=6.5u l=0.5u as=2.21p ad=2.21p ps=13.68u pd=13.68u $ 4 uA, gm 0.1 mS
-Xinput_minus mirror VR common VSS sg13_lv_nmos w=6.5u l=0.5u as=2.21p ad=2.21p ps=13.68u pd=13.68u $ VGS 0.33 V keeps VDS margin at VR 0.75 V
+Xinput_plus first Y common VSS sg13_lv_nmos w=13u l=1u ng=2 as=4.42p ad=2.47p ps=27.36u pd=13.76u $ 4 uA, gm 0.1 mS; 13 um2 against flicker
+Xinput_minus mirror VR common VSS sg13_lv_nmos w=13u l=1u ng=2 as=4.42p ad=2.47p ps=27.36u pd=13.76u $ VDS 0.1 V above Vdsat at VR 0.77 V, ss_cold
 Xload_diode mirror mirror VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ low overdrive, VSG 0.42 V at ss_cold
 Xload_mirror first mirror VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ mirror pole above 80 MHz
 
 * second stage
-Xoutput_source OUT first VDD VDD sg13_lv_pmos w=45u l=0.5u ng=4 as=11.925p ad=8.55p ps=69.62u pd=46.52u $ 9/4 of a load, gm2 0.2 mS
-Xoutput_sink OUT nbias VSS VSS sg13_lv_nmos w=9u l=4u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u $ 9 uA
+Xoutput_source OUT first VDD VDD sg13_lv_pmos w=75u l=0.25u ng=8 as=17.06p ad=14.25p ps=97.39u pd=78.04u $ gm2 0.6 mS into 1.4 pF of TUNE; short L keeps the gate small
+Xoutput_sink OUT nbias VSS VSS sg13_lv_nmos w=30u l=4u ng=30 as=6.0p ad=5.7p ps=44.0u pd=41.4u $ 30 uA, in proportion to TUNE's 1.3 pF
 
 * compensation
-* The nulling zero sits just below the TUNE pole and gives the lead that the
-* highest ring current needs; a smaller resistor lost 60 degrees of margin.
-Xnulling OUT zero VSS rsil w=0.5u l=465u $ 6.5 kohm puts the zero just below the TUNE pole
-Xmiller zero first cap_cmim w=56u l=56u $ 4.7 pF for 60 degrees at the highest ring current
+* The second-stage pole lies near 50 MHz, so the zero no longer has to track it
+* closely: the nulling resistor 20% either side of 3.2 kohm keeps 63 degrees at
+* ff_hot. Above about 4.5 kohm the loop gain flattens at gm1 Rz gm_MC RY > 1
+* and crosses near 50 MHz.
+Xnulling OUT zero VSS rsil w=0.5u l=228.6u $ 3.2 kohm, about 2 / gm2
+Xmiller zero first cap_cmim w=45.5u l=45.5u $ 3.1 pF, 6.3 MHz at the lowest ring current, ss_cold
 
 * recovery leg
 * Detector trips at 0.37 V at tt, 0.29 V at ff_hot and 0.45 V at ss_cold, the

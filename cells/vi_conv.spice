@@ -2,9 +2,11 @@
 .subckt vi_conv VDD VSS INP INN IB IOUTA IOUTB
 
 * bias diode
-* A 20 uA reference, not 10 uA, so that the 15 pF of tail and source gates
-* settles within 0.5 us after the supply ramp; L = 4 um for the same reason.
-Xbias_diode IB IB VDD VDD sg13_lv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ 20 uA, four 10u fingers
+* About 15 pF of tail and source gates hang on this line. It starts at VDD after
+* the supply ramp, so the reference must first slew it down and then settle it
+* with the diode's gm: 40 uA does both in 0.7 us (0.03% of I0), where 20 uA
+* left 0.1% after 1 us. The gate area stays, because it sets the flicker noise.
+Xbias_diode IB IB VDD VDD sg13_lv_pmos w=80u l=4u ng=8 as=20.6p ad=15.2p ps=122.2u pd=83.04u $ 40 uA, eight 10u fingers
 
 * tails
 Xtail_a sa IB VDD VDD sg13_lv_pmos w=160u l=4u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u $ 80 uA keeps x = 21/80 = 0.26 at full scale

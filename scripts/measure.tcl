@@ -396,3 +396,77 @@ proc measure::main {name body} {
 proc measure::figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
+
+# Complex product of {re im}
+proc measure::multiply {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+# Phasor at a frequency between two measured ones
+# Log magnitude and phase are interpolated on log frequency, the phase along the shorter way round.
+proc measure::interpolate_phasor {f0 a0 f1 a1 frequency} {
+    if {$f0 <= 0 || $f1 <= $f0 || $frequency < $f0 || $frequency > $f1} {
+        error "measure: $frequency Hz does not lie between $f0 and $f1 Hz"
+    }
+    set m0 [magnitude $a0]
+    set m1 [magnitude $a1]
+    if {$m0 == 0 || $m1 == 0} {
+        error "measure: cannot interpolate a zero phasor"
+    }
+    set p0 [phase_deg $a0]
+    set p1 [phase_deg $a1]
+    while {$p1 - $p0 > 180} { set p1 [expr {$p1 - 360}] }
+    while {$p1 - $p0 < -180} { set p1 [expr {$p1 + 360}] }
+    set share [expr {log($frequency / $f0) / log($f1 / $f0)}]
+    set magnitude [expr {exp(log($m0) + $share * (log($m1) - log($m0)))}]
+    set phase [expr {($p0 + $share * ($p1 - $p0)) * acos(-1) / 180.0}]
+    return [list [expr {$magnitude * cos($phase)}] [expr {$magnitude * sin($phase)}]]
+}
+
+# Loop gain from voltage and current injection
+# Tv = -V(driver side) / V(load side) for a voltage in series at the break; Ti = I(into the driver) /
+# I(into the load) for a current into the same point. T = (Tv Ti - 1) / (Tv + Ti + 2), which holds
+# whatever the impedances on either side (Middlebrook).
+proc measure::combine_injections {voltage_gain current_gain} {
+    set numerator [multiply $voltage_gain $current_gain]
+    lset numerator 0 [expr {[lindex $numerator 0] - 1.0}]
+    lassign $voltage_gain vr vi
+    lassign $current_gain cr ci
+    return [divide $numerator [list [expr {$vr + $cr + 2.0}] [expr {$vi + $ci}]]]
+}
+
+# Ratio of driver to load impedance at the injection point
+# From the same two gains: Zdriver / Zload = (1 + Tv) / (1 + Ti).
+proc measure::impedance_ratio {voltage_gain current_gain} {
+    lassign $voltage_gain vr vi
+    lassign $current_gain cr ci
+    return [divide [list [expr {1.0 + $vr}] $vi] [list [expr {1.0 + $cr}] $ci]]
+}
+
+# Rows of a table inside a window, with one row beyond each end
+proc measure::window_rows {rows start stop} {
+    set inside {}
+    set before ""
+    foreach row $rows {
+        set time [lindex $row 0]
+        if {$time < $start} {
+            set before $row
+        } elseif {$time <= $stop} {
+            if {$before ne "" && [llength $inside] == 0} {
+                lappend inside $before
+            }
+            lappend inside $row
+        } else {
+            lappend inside $row
+            break
+        }
+    }
+    # rounding of the last time point is forgiven, a missing stretch is not
+    set slack [expr {1e-6 * ($stop - $start)}]
+    if {[llength $inside] < 3 || [lindex $inside 0 0] > $start + $slack || [lindex $inside end 0] < $stop - $slack} {
+        error "measure: the table does not cover $start to $stop"
+    }
+    return $inside
+}

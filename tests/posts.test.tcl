@@ -169,75 +169,7 @@ check noise_refuses_log_without_total {
     if {$status == 0} { error "passed without a total" }
 }
 
-# loop gain: a two-pole loop, A = 300, poles at 30 kHz and 25 MHz, on both rings and both ends
-proc two_pole {frequency} {
-    set x1 [expr {$frequency / 3e4}]
-    set x2 [expr {$frequency / 25e6}]
-    return [measure::divide {300 0} [list [expr {1 - $x1 * $x2}] [expr {$x1 + $x2}]]]
-}
-check loop_known_margins {
-    set folder [file join $scratch loop]
-    file mkdir $folder
-    set tones {1e6 2e6 4e6 8e6 13e6 20e6 30e6}
-    set params ".param tfirst=0.2u tswitch=0.2u tmeas=1u\n.param"
-    set index 0
-    foreach tone $tones { append params " tone[incr index]=$tone" }
-    write [file join $folder run.sp] "$params\n"
-    # y = inj / (1 + T) and x = -T y at each tone; ring B has the loop gain halved
-    set handle [open [file join $folder loop_wave.txt] w]
-    puts $handle "time x_a y_a x_b y_b"
-    set phasors {}
-    foreach tone $tones {
-        set gain [two_pole $tone]
-        foreach scale {1.0 0.5} {
-            lassign $gain re im
-            set scaled [list [expr {$re * $scale}] [expr {$im * $scale}]]
-            set y [measure::divide {0.002 0} [list [expr {1 + [lindex $scaled 0]}] [lindex $scaled 1]]]
-            set x [list [expr {-([lindex $scaled 0] * [lindex $y 0] - [lindex $scaled 1] * [lindex $y 1])}] \
-                        [expr {-([lindex $scaled 0] * [lindex $y 1] + [lindex $scaled 1] * [lindex $y 0])}]]
-            lappend phasors $x $y
-        }
-    }
-    for {set time 0.0} {$time <= 2.4e-6} {set time [expr {$time + 0.5e-9}]} {
-        set row [list $time 0.6 0.6 0.6 0.6]
-        set index 0
-        foreach tone $tones {
-            set omega [expr {2 * acos(-1) * $tone * $time}]
-            foreach column {1 2 3 4} {
-                lassign [lindex $phasors [expr {4 * $index + $column - 1}]] re im
-                lset row $column [expr {[lindex $row $column] + $re * cos($omega) - $im * sin($omega)}]
-            }
-            incr index
-        }
-        puts $handle [join $row " "]
-    }
-    close $handle
-    lassign [post loop_post.tcl $folder] status output
-    if {$status} { error "exit $status: $output" }
-    set ugf [figures $output ugf_mhz]
-    set margin [figures $output pm_deg]
-    near [llength $ugf] 4 0 "ugf count"
-    # exact unity-gain frequencies and margins of A and A/2
-    foreach scale {1.0 0.5} index {0 1} {
-        set fu 1e7
-        for {set step 0} {$step < 80} {incr step} {
-            set m [expr {$scale * [measure::magnitude [two_pole $fu]]}]
-            set fu [expr {$fu * $m ** 0.5}]
-        }
-        set pm [expr {180 + [measure::phase_deg [two_pole $fu]]}]
-        near [lindex $ugf $index] [expr {$fu / 1e6}] [expr {0.03 * $fu / 1e6}] "ugf $scale"
-        near [lindex $margin $index] $pm 1.5 "margin $scale"
-        near [lindex $ugf [expr {$index + 2}]] [expr {$fu / 1e6}] [expr {0.03 * $fu / 1e6}] "ugf $scale at -FS"
-    }
-}
-check loop_refuses_short_wave {
-    set folder [file join $scratch loop_short]
-    file mkdir $folder
-    write [file join $folder run.sp] ".param tfirst=0.2u tswitch=0.2u tmeas=1u tone1=1meg tone2=2meg\n"
-    write [file join $folder loop_wave.txt] "time x_a y_a x_b y_b\n0 0.6 0.6 0.6 0.6\n"
-    lassign [post loop_post.tcl $folder] status output
-    if {$status == 0} { error "passed on a wave without the windows" }
-}
+# loop gain: tests/loop.test.tcl
 
 # Both start-up files of a folder, each ring's frequency a function of time (0 before it runs)
 proc startup_waves {folder frequency_a frequency_b} {

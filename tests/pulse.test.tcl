@@ -1,0 +1,191 @@
+# Pulse-energy measurement tests
+set here [file dirname [file normalize [info script]]]
+set scripts [file join $here .. scripts]
+source [file join $scripts measure.tcl]
+
+set passed 0
+set failed 0
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] pulse_test_[pid]]
+file mkdir $scratch
+
+proc check {name script} {
+    global passed failed
+    if {[catch {uplevel 1 $script} result]} {
+        incr failed
+        puts "FAIL $name: $result"
+    } else {
+        incr passed
+        puts "ok   $name"
+    }
+}
+
+proc near {got want tolerance what} {
+    if {abs($got - $want) > $tolerance} {
+        error "$what got $got, want $want within $tolerance"
+    }
+}
+
+proc write {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc post {folder} {
+    global scripts
+    set code [catch {exec tclsh [file join $scripts pulse_post.tcl] $folder 2>@1} output options]
+    if {$code} {
+        return [list [lindex [dict get $options -errorcode] end] $output]
+    }
+    return [list 0 $output]
+}
+
+proc figure {output name} {
+    if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {
+        error "no $name in: $output"
+    }
+    return $value
+}
+
+# The deck's plan, as in benches/pulse.sp
+set plan {tstart 0.6e-6 tlevel 0.28e-6 tmeasdc 0.2e-6 tbase 0.35e-6 tpre 0.25e-6 tperiod 0.4e-6
+    trise 5e-9 tfall 200e-9 tedge 2e-9 vfs 0.25 h1 0.2 h2 0.6 h3 1.0}
+
+# Input at a time, written out again from the deck's PWL
+proc input_at {time} {
+    global plan
+    dict with plan {
+        set base [expr {-$vfs}]
+        set levels [list 0.0 $h1 $h2 $h3]
+        for {set level 1} {$level <= 3} {incr level} {
+            set from [expr {$tstart + ($level - 1) * $tlevel}]
+            if {$time > $from && $time <= $from + $tlevel} {
+                set share [expr {min(1.0, ($time - $from) / $tedge)}]
+                set height [expr {[lindex $levels [expr {$level - 1}]] + $share * ([lindex $levels $level] - [lindex $levels [expr {$level - 1}]])}]
+                return [list [expr {$base + 2 * $vfs * $height}] -1]
+            }
+        }
+        set back [expr {$tstart + 3 * $tlevel}]
+        if {$time > $back && $time <= $back + $tedge} {
+            return [list [expr {$base + 2 * $vfs * $h3 * (1 - ($time - $back) / $tedge)}] -1]
+        }
+        for {set pulse 0} {$pulse < 3} {incr pulse} {
+            set at [expr {$tstart + 3 * $tlevel + $tbase + $pulse * $tperiod}]
+            set elapsed [expr {$time - $at}]
+            set height [lindex $levels [expr {$pulse + 1}]]
+            if {$elapsed > 0 && $elapsed <= $trise} {
+                return [list [expr {$base + 2 * $vfs * $height * $elapsed / $trise}] $pulse]
+            } elseif {$elapsed > $trise && $elapsed < $trise + $tfall} {
+                return [list [expr {$base + 2 * $vfs * $height * (1 - ($elapsed - $trise) / $tfall)}] $pulse]
+            }
+        }
+        return [list $base -1]
+    }
+}
+
+# Ring waves: frequency = transfer(x); inside pulse k the excess is kept by 1 - loss(k). The edges
+# carry a four-cycle pattern of 0.02 cycle, as the round-trip counter gives them.
+proc ring_folder {folder transfer_a transfer_b losses {stop 2.99e-6}} {
+    global plan
+    file mkdir $folder
+    set text ".param"
+    dict for {name value} $plan { append text " $name=$value" }
+    write [file join $folder run.sp] "$text\n"
+    set base_a [apply $transfer_a -0.25]
+    set base_b [apply $transfer_b -0.25]
+    set phase_a 0.0
+    set phase_b 0.0
+    set step 0.05e-9
+    set handle [open [file join $folder pulse_wave.txt] w]
+    puts $handle "time ring_a ring_b"
+    set count [expr {int(round($stop / $step))}]
+    for {set index 0} {$index <= $count} {incr index} {
+        set time [expr {$index * $step}]
+        set pi2 [expr {2 * acos(-1)}]
+        set shown_a [expr {$phase_a + 0.02 * sin($pi2 * $phase_a / 4)}]
+        set shown_b [expr {$phase_b + 0.02 * sin($pi2 * $phase_b / 4)}]
+        puts $handle [format "%.6e %.6f %.6f" $time [expr {sin($pi2 * $shown_a)}] [expr {sin($pi2 * $shown_b)}]]
+        lassign [input_at [expr {$time + 0.5 * $step}]] input pulse
+        set kept [expr {$pulse < 0 ? 1.0 : 1.0 - [lindex $losses $pulse]}]
+        set fa [expr {$base_a + $kept * ([apply $transfer_a $input] - $base_a)}]
+        set fb [expr {$base_b + $kept * ([apply $transfer_b $input] - $base_b)}]
+        set phase_a [expr {$phase_a + $fa * $step}]
+        set phase_b [expr {$phase_b + $fb * $step}]
+    }
+    close $handle
+}
+
+set straight_a {{x} {expr {70e6 + 160e6 * $x}}}
+set straight_b {{x} {expr {70e6 - 160e6 * $x}}}
+set bent_a {{x} {expr {70e6 + 160e6 * $x + 60e6 * $x * $x + 200e6 * $x * $x * $x}}}
+set bent_b {{x} {expr {70e6 - 150e6 * $x + 40e6 * $x * $x}}}
+
+# With losses L, after the line through no pulse and the largest: h / h3 (L3 - L) / (1 - L3)
+proc want_deviation {heights losses} {
+    set worst 0.0
+    foreach height $heights loss $losses {
+        set deviation [expr {100.0 * $height / [lindex $heights end] * ([lindex $losses end] - $loss) / (1 - [lindex $losses end])}]
+        set worst [expr {max($worst, abs($deviation))}]
+    }
+    return $worst
+}
+
+check bent_transfer_without_loss_reads_zero {
+    set folder [file join $scratch bent]
+    ring_folder $folder $bent_a $bent_b {0 0 0}
+    lassign [post $folder] status output
+    if {$status} { error "exit $status: $output" }
+    near [figure $output energy_nl_pct] 0 0.01 "energy_nl_pct"
+    if {![regexp {pulse of 1.00 of the range: A-B (\S+) cycles} $output -> cycles]} { error "no largest pulse: $output" }
+    # A - B over the full pulse: 2 x 0.5 V x 160 MHz/V x 102.5 ns, plus the bends
+    if {$cycles < 15 || $cycles > 20} { error "largest pulse $cycles cycles" }
+}
+check growing_loss_worst_at_the_middle_pulse {
+    set folder [file join $scratch middle]
+    set losses {0.01 0.03 0.055}
+    ring_folder $folder $straight_a $straight_b $losses
+    lassign [post $folder] status output
+    if {$status} { error "exit $status: $output" }
+    near [figure $output energy_nl_pct] [want_deviation {0.2 0.6 1.0} $losses] 0.02 "energy_nl_pct"
+}
+check loss_worst_at_the_smallest_pulse {
+    set folder [file join $scratch smallest]
+    set losses {0.0 0.05 0.055}
+    ring_folder $folder $straight_a $straight_b $losses
+    lassign [post $folder] status output
+    if {$status} { error "exit $status: $output" }
+    near [figure $output energy_nl_pct] [want_deviation {0.2 0.6 1.0} $losses] 0.02 "energy_nl_pct"
+}
+check refuses_missing_wave {
+    set folder [file join $scratch missing]
+    file mkdir $folder
+    file copy -force [file join $scratch bent run.sp] $folder
+    lassign [post $folder] status output
+    if {$status == 0 || ![string match "*cannot read*" $output]} { error "exit $status: $output" }
+}
+check refuses_garbled_wave {
+    set folder [file join $scratch garbled]
+    file mkdir $folder
+    file copy -force [file join $scratch bent run.sp] $folder
+    write [file join $folder pulse_wave.txt] "time ring_a ring_b\n0 0.1 0.2\n1e-9 0.3 nan\n"
+    lassign [post $folder] status output
+    if {$status == 0 || ![string match "*not a number*" $output]} { error "exit $status: $output" }
+}
+check refuses_run_that_stops_early {
+    set folder [file join $scratch early]
+    ring_folder $folder $straight_a $straight_b {0 0 0} 2.7e-6
+    lassign [post $folder] status output
+    if {$status == 0 || ![string match "*before the last pulse*" $output]} { error "exit $status: $output" }
+}
+check refuses_deck_without_heights {
+    set folder [file join $scratch heights]
+    file mkdir $folder
+    file copy -force [file join $scratch bent pulse_wave.txt] $folder
+    write [file join $folder run.sp] ".param tstart=0.6u tlevel=0.28u tmeasdc=0.2u tbase=0.35u tpre=0.25u tperiod=0.4u trise=5n tfall=200n tedge=2n vfs=0.25\n"
+    lassign [post $folder] status output
+    if {$status == 0 || ![string match "*no .param h1*" $output]} { error "exit $status: $output" }
+}
+
+if {![info exists ::env(KEEP)]} { file delete -force $scratch }
+puts "pulse: $passed passed, $failed failed"
+exit [expr {$failed > 0}]
