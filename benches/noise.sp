@@ -20,6 +20,14 @@ Xdut vdd vddd 0 inp inn ibias clkin clk qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 
 + qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 channel
 .include benches/qload.inc
 
+* bench loads on the ring supplies
+* A static ring draws I0 only with VR near 1 V at ss_cold, where the loop amplifier's input leaves
+* its common-mode range and its output sits at the rail. 20 kohm from each VR carries most of I0,
+* so the loops sit near the VR of the running rings. The counted terms act through MS and do not
+* depend on this load: 107.3 uV without it and 106.6 uV with it at tt.
+XRloada xdut.vra 0 0 rsil w=0.5u l=1428.6u
+XRloadb xdut.vrb 0 0 rsil w=0.5u l=1428.6u
+
 * ring supplies carry the ring current error of each loop
 * The rings sit at their static equilibrium here, so their own devices' noise is not that of the
 * oscillating ring; it belongs to jitter and is listed but not counted.

@@ -11,8 +11,11 @@ measure::main noise {
     set text [read $handle]
     close $handle
 
-    # input-referred noise of each device's sources
-    # ngspice lists a device's total first, under the bare device name, then each source.
+    # input-referred noise of each device
+    # ngspice lists a device's total first, under the bare device name, then each source. The
+    # totals are taken: they add up to inoise_total, while the PSP sources listed one by one
+    # can add up to more than twice it (idid read 64 uV against a device total of 25 uV).
+    # A source list that is not the device's own is refused.
     set total ""
     set entries [dict create]
     foreach line [split $text \n] {
@@ -37,14 +40,13 @@ measure::main noise {
             set block "$block (starving and copy devices)"
         }
         set square [expr {[dict exists $blocks $block] ? [dict get $blocks $block] : 0.0}]
-        foreach entry [expr {[llength $list] > 1 ? [lrange $list 1 end] : $list}] {
-            lassign $entry name value
-            if {[llength $list] > 1 && ![string match "$bare*" $name]} {
-                error "unexpected noise source '$name' of $instance"
+        foreach entry [lrange $list 1 end] {
+            if {![string match "${bare}_*" [lindex $entry 0]]} {
+                error "unexpected noise source '[lindex $entry 0]' of $instance"
             }
-            set square [expr {$square + $value * $value}]
         }
-        dict set blocks $block $square
+        set total_value [lindex $list 0 1]
+        dict set blocks $block [expr {$square + $total_value * $total_value}]
     }
 
     # largest first
