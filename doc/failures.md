@@ -122,3 +122,60 @@ unity-gain point to report. Not fixed: the bench needs tones up to about 60 MHz,
 wander by about 0.2% after 1 us (run ci1), and the check on the last 0.3 us allowed only 0.25%.
 Fix: the check allows half of the 1% settling band; a test with a ring 1.5 MHz off at the end still
 fails. The cause of the slow common motion is not yet known.
+
+## Loop amplifier and converter dynamics, second cut
+
+Figures below are from the schematic. Those marked as an AC estimate come from a .ac deck with
+double injection in which each ring is replaced by its measured DC load; the others name their run.
+
+**With the 40/2 um starving devices the loop missed both of its rows.** TUNE then carries 1.3 pF,
+and the 9 uA second stage put its pole near 20 MHz: 4.35 MHz at the lowest ring current at ss_cold
+and 55.0 degrees at the highest at ff_hot (AC estimate). Fix: a 30 uA second stage whose output
+device is 75/0.25 um, so that its gate adds 0.13 pF to the first stage instead of 0.5 pF at
+150/0.5 um, with a 3.1 pF Miller capacitor and a 3.2 kohm nulling resistor: 63.0 to 87.6 degrees
+and 6.2 to 27.3 MHz over the three corners (runs loop2_tt, loop2_ss_cold, loop2_ff_hot).
+
+**A nulling resistor above about 4.5 kohm made the loop cross near 50 MHz.** Above the second-stage
+pole the amplifier's gain flattens at gm1 Rz, and with gm_MC RY up to 7 at ff_hot the loop gain
+then stays above 1 up to the next poles: 23 degrees at 4.5 kohm and -10 degrees at 6 kohm (AC
+estimate). Fix: 3.2 kohm, about 2 / gm2. It keeps at least 63 degrees from 2.6 to 3.8 kohm, which
+covers the rsil spread, so the resistor does not need to track the second stage.
+
+**Voltage injection alone read the phase margin 6 to 28 degrees high.** Near the crossover the
+amplifier's output impedance is 0.2 to 0.5 times that of TUNE, and the voltage-injection gain is
+then T (1 + Zs / Zl) + Zs / Zl: 83.8 degrees at 17.8 MHz against 69.8 degrees at 21.6 MHz for
+loop A at +FS (run loop1_tt). Fix: the loop bench injects a voltage and a current at interleaved
+tones and combines them, and prints the impedance ratio. Its tones now reach 62 MHz, which also
+fixes the missing crossover at ff_hot noted above.
+
+**The noise post added PSP's listed noise sources, which do not add up to the device total.** With
+the ring supplies loaded, one converter tail listed idid at 64 uV against its own total of 25 uV,
+and the sources of all devices added up to 273 uV against an inoise_total of 108 uV. Fix: the post
+adds the device totals, which match inoise_total within 3%.
+
+**At ss_cold the noise bench's static rings drew I0 only near VR = 1.04 V.** The loop amplifiers'
+input then left its common-mode range and TUNE sat at 0.09 V, so the bench read 15.8 mV (run
+noise2_ss_cold). Fix: 20 kohm of rsil from each ring supply to ground; VR sits at 0.51 to 0.65 V
+and the counted terms do not move (107.3 uV without the load and 106.6 uV with it at tt).
+
+**The slow settling mode was the converter's bias line.** About 15 pF of PMOS gate starts at VDD
+after the supply ramp; the 20 uA reference slewed it for 0.4 us and then settled it with a 105 ns
+time constant, leaving 0.1% of I0 at 1 us. Fix: a 40 uA reference, 0.03% at 0.7 us. With the
+loops and the core (no samplers), a step of a seventh of the range from -FS then settles to 0.01%
+of span within 240 ns at every corner, and the ring at -FS starts within 0.02% by 0.8 us.
+
+**A fast full-range pulse loses 13% of its ring phase.** Pulse bench at tt (run pulse1_tt): 98.8%,
+95.4% and 87.3% of the DC transfer's phase kept for a fifth, three fifths and the whole range,
+5.6% after two-point correction. A deck with the loops and the core shows the cause: for a 5 ns
+rise the first stage switches fully (Y - VR reaches -0.22 V against a linear range of about
+50 mV), so the integrator no longer integrates the current error. MC then delivers 7.5% less charge
+than the converter takes, and the ring, which gets the MS current less that difference, gets
+2 Q_MC - Q_in, 85% of it. With a 100 ns rise it keeps 99%. A first stage linear over 0.25 V needs
+about 25 uA a side with degeneration and loads whose noise and headroom do not fit at 1.08 V. Not
+fixed.
+
+**The converter's loads keep 14 mV of saturation margin at ff_hot.** They are diodes at L = 6 um,
+whose threshold is 0.08 V at ff_hot, so VDS - Vdsat stays near the threshold. Shorter loads raise
+it only to 20 mV at 4 um and 25 mV at 3 um, and a narrower input pair, which would give the loads
+room, takes the tails' margin at ss_cold to 24 mV at 80 um and below zero at 40 um (conv bench
+variants). Not fixed.
