@@ -28,10 +28,10 @@ Xoutput_source OUT first VDD VDD sg13_lv_pmos w=75u l=0.25u ng=8 as=17.06p ad=14
 Xoutput_sink OUT nbias VSS VSS sg13_lv_nmos w=30u l=4u ng=30 as=6.0p ad=5.7p ps=44.0u pd=41.4u $ 30 uA, in proportion to TUNE's 1.3 pF
 
 * compensation
-* The second-stage pole lies near 50 MHz, so the zero no longer has to track it
-* closely: the nulling resistor 20% either side of 3.2 kohm keeps 63 degrees at
-* ff_hot. Above about 4.5 kohm the loop gain flattens at gm1 Rz gm_MC RY > 1
-* and crosses near 50 MHz.
+* The second-stage pole lies near 50 MHz, so the zero need not track it: the
+* nulling resistor 19% either side of 3.2 kohm keeps 58 degrees at ff_hot. Above
+* about 4.5 kohm the loop gain flattens at gm1 Rz gm_MC RY > 1 and crosses near
+* 50 MHz.
 Xnulling OUT zero VSS rsil w=0.5u l=228.6u $ 3.2 kohm, about 2 / gm2
 Xmiller zero first cap_cmim w=45.5u l=45.5u $ 3.1 pF, 6.3 MHz at the lowest ring current, ss_cold
 

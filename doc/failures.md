@@ -138,8 +138,10 @@ and 6.2 to 27.3 MHz over the three corners (runs loop2_tt, loop2_ss_cold, loop2_
 **A nulling resistor above about 4.5 kohm made the loop cross near 50 MHz.** Above the second-stage
 pole the amplifier's gain flattens at gm1 Rz, and with gm_MC RY up to 7 at ff_hot the loop gain
 then stays above 1 up to the next poles: 23 degrees at 4.5 kohm and -10 degrees at 6 kohm (AC
-estimate). Fix: 3.2 kohm, about 2 / gm2. It keeps at least 63 degrees from 2.6 to 3.8 kohm, which
-covers the rsil spread, so the resistor does not need to track the second stage.
+estimate). Fix: 3.2 kohm, about 2 / gm2. The corners already carry rsil at its extremes (lowest
+at ss_cold, highest and hot at ff_hot) and keep 63 and 64 degrees, and 19% either side of the drawn
+value still leaves 58 degrees at ff_hot (AC estimate), so the resistor need not track the second
+stage.
 
 **Voltage injection alone read the phase margin 6 to 28 degrees high.** Near the crossover the
 amplifier's output impedance is 0.2 to 0.5 times that of TUNE, and the voltage-injection gain is
