@@ -15,13 +15,20 @@ Xsense7 sense7 VR VSS rsil w=0.5u l=143u $ 2 kohm of RY; 16 kohm keeps 2 v / RY 
 Xbias_diode IB IB VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA keeps the total under 20 uA
 Xbias_copy nbias IB VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA
 Xsink_diode nbias nbias VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1 uA unit
-Xtail common nbias VSS VSS sg13_lv_nmos w=8u l=4u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u $ 8 uA, Vdsat 0.1 V below VR - VGS
+Xtail_plus source_plus nbias VSS VSS sg13_lv_nmos w=16u l=4u ng=16 as=3.68p ad=3.04p ps=27.2u pd=22.4u $ 16 uA a side
+Xtail_minus source_minus nbias VSS VSS sg13_lv_nmos w=16u l=4u ng=16 as=3.68p ad=3.04p ps=27.2u pd=22.4u $ 16 uA a side
 
 * first stage
-Xinput_plus first Y common VSS sg13_lv_nmos w=13u l=1u ng=2 as=4.42p ad=2.47p ps=27.36u pd=13.76u $ 4 uA, gm 0.1 mS; 13 um2 against flicker
-Xinput_minus mirror VR common VSS sg13_lv_nmos w=13u l=1u ng=2 as=4.42p ad=2.47p ps=27.36u pd=13.76u $ VDS 0.1 V above Vdsat at VR 0.77 V, ss_cold
-Xload_diode mirror mirror VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ low overdrive, VSG 0.42 V at ss_cold
-Xload_mirror first mirror VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ mirror pole above 80 MHz
+* A fast full-range input leaves Y up to 0.25 V from VR. The pair is degenerated
+* so that it stays linear over that swing: a saturated first stage no longer
+* integrates the current error, and the charge that MC then misses is taken from
+* the ring twice (13% of a full-range pulse with an undegenerated pair at tt).
+* The loop gain goes as RY / Rdeg, so rsil drops out of it across corners.
+Xinput_plus first Y source_plus VSS sg13_lv_nmos w=13u l=1u ng=2 as=4.42p ad=2.47p ps=27.36u pd=13.76u $ 13 um2 against flicker
+Xinput_minus mirror VR source_minus VSS sg13_lv_nmos w=13u l=1u ng=2 as=4.42p ad=2.47p ps=27.36u pd=13.76u $ VDS 0.14 V above Vdsat at VR 0.77 V, ss_cold
+Xdegeneration source_plus source_minus VSS rsil w=0.5u l=1000u $ 14 kohm, linear over 16 uA x 17 kohm = 0.27 V
+Xload_diode mirror mirror VDD VDD sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ W/L 10 keeps the loads' noise under the pair's degeneration
+Xload_mirror first mirror VDD VDD sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ mirror pole near 100 MHz
 
 * second stage
 Xoutput_source OUT first VDD VDD sg13_lv_pmos w=75u l=0.25u ng=8 as=17.06p ad=14.25p ps=97.39u pd=78.04u $ gm2 0.6 mS into 1.4 pF of TUNE; short L keeps the gate small
@@ -47,7 +54,8 @@ Xclamp first release VDD VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u
 
 Cwfirst first VSS 2.8f $ wire estimate
 Cwmirror mirror VSS 2.2f $ wire estimate
-Cwcommon common VSS 1.9f $ wire estimate
+Cwsource_plus source_plus VSS 1.9f $ wire estimate
+Cwsource_minus source_minus VSS 1.9f $ wire estimate
 Cwnbias nbias VSS 2.5f $ wire estimate
 Cwzero zero VSS 1.6f $ wire estimate
 Cwdetect detect VSS 2.8f $ wire estimate
