@@ -9,7 +9,7 @@
 * Each pulse rises from -FS in trise and returns linearly over tfall, as a shaped charge amplifier
 * output does; each DC level lasts tlevel and is measured over its last tmeasdc. The baseline at
 * -FS is measured over the tpre before the first pulse, and each pulse's window lasts tperiod.
-.param tstart=0.6u tlevel=0.28u tmeasdc=0.2u tbase=0.35u tpre=0.25u tperiod=0.4u
+.param tstart=0.5u tlevel=0.28u tmeasdc=0.2u tbase=0.55u tpre=0.45u tperiod=0.4u
 .param trise=5n tfall=200n tedge=2n vfs=0.25 vcm=0.2
 .param h1=0.2 h2=0.6 h3=1.0
 
@@ -55,7 +55,7 @@ Xdut vdd vddd 0 inp inn ibias clkin clk qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 
 + qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 channel
 
 .save v(xdut.xrings.ba0) v(xdut.xrings.ban0) v(xdut.xrings.bb0) v(xdut.xrings.bbn0)
-.tran 0.5n 2.99u
+.tran 0.5n 3.09u
 
 .control
 run

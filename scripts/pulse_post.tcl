@@ -33,18 +33,49 @@ proc input_at {time plan} {
     }
 }
 
-# Mean frequency over whole four-cycle groups, at least one
-proc group_frequency {crossings from to} {
-    set count 0
+# Ring frequency and the four-cycle pattern of its crossings
+# The round-trip counter repeats every four cycles and so does the spacing of the crossings, so
+# crossing j is fitted as b(j mod 4) + j T: one period for all, one offset for each residue.
+# Returns {frequency offsets} with the crossing indices of the whole list; five crossings at least.
+proc ring_fit {crossings from to} {
+    set points {}
+    set index 0
     foreach time $crossings {
         if {$time >= $from && $time <= $to} {
-            incr count
+            lappend points [list $index $time]
         }
+        incr index
     }
-    if {$count < 5} {
-        error "[expr {$count - 1}] ring cycles between $from and $to, fewer than one group of four"
+    if {[llength $points] < 5} {
+        error "[expr {[llength $points] - 1}] ring cycles between $from and $to, fewer than four"
     }
-    return [measure::window_frequency $crossings $from $to 4]
+    foreach residue {0 1 2 3} {
+        set sum_j($residue) 0.0
+        set sum_t($residue) 0.0
+        set count($residue) 0
+    }
+    foreach point $points {
+        lassign $point j time
+        set residue [expr {$j % 4}]
+        set sum_j($residue) [expr {$sum_j($residue) + $j}]
+        set sum_t($residue) [expr {$sum_t($residue) + $time}]
+        incr count($residue)
+    }
+    set numerator 0.0
+    set denominator 0.0
+    foreach point $points {
+        lassign $point j time
+        set residue [expr {$j % 4}]
+        set dj [expr {$j - $sum_j($residue) / $count($residue)}]
+        set numerator [expr {$numerator + $dj * ($time - $sum_t($residue) / $count($residue))}]
+        set denominator [expr {$denominator + $dj * $dj}]
+    }
+    set period [expr {$numerator / $denominator}]
+    set offsets {}
+    foreach residue {0 1 2 3} {
+        lappend offsets [expr {($sum_t($residue) - $period * $sum_j($residue)) / $count($residue)}]
+    }
+    return [list [expr {1.0 / $period}] $offsets]
 }
 
 # Cubic through four points
@@ -76,31 +107,32 @@ proc expected_cycles {xs ys plan from to} {
     return $sum
 }
 
-# Measured excess cycles of one pulse over the baseline frequency
-# The window runs from the last crossing before the pulse to a crossing a whole number of
-# four-cycle groups later, because the round-trip counter repeats every four cycles and so does
-# the spacing of the crossings.
+# Measured excess cycles of one pulse over the baseline
+# From the last crossing before the pulse to the last one in its window. Each end is taken back to
+# the baseline's pattern by its own residue, so the window need not hold whole groups of four.
 proc measured_cycles {crossings at stop baseline returned} {
+    lassign $baseline frequency offsets
     set first ""
     set last ""
     set index 0
     foreach time $crossings {
         if {$time <= $at} {
             set first $index
-        } elseif {$time <= $stop && $first ne "" && ($index - $first) % 4 == 0} {
+        } elseif {$time <= $stop} {
             set last $index
         }
         incr index
     }
     if {$first eq "" || $last eq ""} {
-        error "no whole group of four cycles spans the pulse at $at"
+        error "no ring crossing before or inside the pulse at $at"
     }
     set t0 [lindex $crossings $first]
     set t1 [lindex $crossings $last]
     if {$t1 < $returned} {
         error "the window of the pulse at $at closes at $t1, before the ring is back at $returned"
     }
-    return [list [expr {($last - $first) - $baseline * ($t1 - $t0)}] $t0 $t1]
+    set shift [expr {[lindex $offsets [expr {$last % 4}]] - [lindex $offsets [expr {$first % 4}]]}]
+    return [list [expr {($last - $first) - $frequency * ($t1 - $t0 - $shift)}] $t0 $t1]
 }
 
 measure::main pulse {
@@ -128,10 +160,11 @@ measure::main pulse {
     set totals {}
     foreach ring {A B} column {1 2} {
         set crossings [measure::rising_crossings $times [measure::column $rows $column] 0.0]
-        set frequencies [list [group_frequency $crossings [expr {$first - $pre}] $first]]
+        set baseline [ring_fit $crossings [expr {$first - $pre}] $first]
+        set frequencies [list [lindex $baseline 0]]
         for {set level 1} {$level <= 3} {incr level} {
             set stop [expr {$start + $level * $dwell}]
-            lappend frequencies [group_frequency $crossings [expr {$stop - $measured}] $stop]
+            lappend frequencies [lindex [ring_fit $crossings [expr {$stop - $measured}] $stop] 0]
         }
         foreach input $inputs frequency $frequencies {
             puts [format "ring %s at %+.4f V: %.4f MHz" $ring $input [expr {$frequency / 1e6}]]
@@ -141,7 +174,7 @@ measure::main pulse {
         set pulse_totals {}
         for {set pulse 0} {$pulse < 3} {incr pulse} {
             set at [expr {$first + $pulse * $period}]
-            lassign [measured_cycles $crossings $at [expr {$at + $period}] [lindex $frequencies 0] \
+            lassign [measured_cycles $crossings $at [expr {$at + $period}] $baseline \
                 [expr {$at + $rise + $fall}]] cycles t0 t1
             set expected [expected_cycles $inputs $frequencies $plan $t0 $t1]
             puts [format "ring %s pulse %d: %.4f cycles over %.1f ns, %.4f from the DC transfer" \

@@ -48,7 +48,7 @@ proc figure {output name} {
 }
 
 # The deck's plan, as in benches/pulse.sp
-set plan {tstart 0.6e-6 tlevel 0.28e-6 tmeasdc 0.2e-6 tbase 0.35e-6 tpre 0.25e-6 tperiod 0.4e-6
+set plan {tstart 0.5e-6 tlevel 0.28e-6 tmeasdc 0.2e-6 tbase 0.55e-6 tpre 0.45e-6 tperiod 0.4e-6
     trise 5e-9 tfall 200e-9 tedge 2e-9 vfs 0.25 h1 0.2 h2 0.6 h3 1.0}
 
 # Input at a time, written out again from the deck's PWL
@@ -85,7 +85,7 @@ proc input_at {time} {
 
 # Ring waves: frequency = transfer(x); inside pulse k the excess is kept by 1 - loss(k). The edges
 # carry a four-cycle pattern of 0.02 cycle, as the round-trip counter gives them.
-proc ring_folder {folder transfer_a transfer_b losses {stop 2.99e-6}} {
+proc ring_folder {folder transfer_a transfer_b losses {stop 3.09e-6}} {
     global plan
     file mkdir $folder
     set text ".param"
@@ -156,6 +156,22 @@ check loss_worst_at_the_smallest_pulse {
     if {$status} { error "exit $status: $output" }
     near [figure $output energy_nl_pct] [want_deviation {0.2 0.6 1.0} $losses] 0.02 "energy_nl_pct"
 }
+check slow_ring_without_whole_groups {
+    # ring A at 14 MHz at -FS: its windows end part way through a group of four
+    set folder [file join $scratch slow]
+    set losses {0.01 0.03 0.055}
+    ring_folder $folder {{x} {expr {60e6 + 184e6 * $x}}} $straight_b $losses
+    lassign [post $folder] status output
+    if {$status} { error "exit $status: $output" }
+    near [figure $output energy_nl_pct] [want_deviation {0.2 0.6 1.0} $losses] 0.02 "energy_nl_pct"
+}
+check refuses_baseline_of_fewer_than_four_cycles {
+    # ring A at 7 MHz at -FS: 450 ns hold three cycles
+    set folder [file join $scratch too_slow]
+    ring_folder $folder {{x} {expr {60e6 + 212e6 * $x}}} $straight_b {0 0 0}
+    lassign [post $folder] status output
+    if {$status == 0 || ![string match "*fewer than four*" $output]} { error "exit $status: $output" }
+}
 check refuses_missing_wave {
     set folder [file join $scratch missing]
     file mkdir $folder
@@ -173,7 +189,7 @@ check refuses_garbled_wave {
 }
 check refuses_run_that_stops_early {
     set folder [file join $scratch early]
-    ring_folder $folder $straight_a $straight_b {0 0 0} 2.7e-6
+    ring_folder $folder $straight_a $straight_b {0 0 0} 2.8e-6
     lassign [post $folder] status output
     if {$status == 0 || ![string match "*before the last pulse*" $output]} { error "exit $status: $output" }
 }
@@ -181,7 +197,7 @@ check refuses_deck_without_heights {
     set folder [file join $scratch heights]
     file mkdir $folder
     file copy -force [file join $scratch bent pulse_wave.txt] $folder
-    write [file join $folder run.sp] ".param tstart=0.6u tlevel=0.28u tmeasdc=0.2u tbase=0.35u tpre=0.25u tperiod=0.4u trise=5n tfall=200n tedge=2n vfs=0.25\n"
+    write [file join $folder run.sp] ".param tstart=0.5u tlevel=0.28u tmeasdc=0.2u tbase=0.55u tpre=0.45u tperiod=0.4u trise=5n tfall=200n tedge=2n vfs=0.25\n"
     lassign [post $folder] status output
     if {$status == 0 || ![string match "*no .param h1*" $output]} { error "exit $status: $output" }
 }
