@@ -27,8 +27,8 @@ Xtail_minus source_minus nbias VSS VSS sg13_lv_nmos w=16u l=4u ng=16 as=3.68p ad
 Xinput_plus first Y source_plus VSS sg13_lv_nmos w=13u l=1u ng=2 as=4.42p ad=2.47p ps=27.36u pd=13.76u $ 13 um2 against flicker
 Xinput_minus mirror VR source_minus VSS sg13_lv_nmos w=13u l=1u ng=2 as=4.42p ad=2.47p ps=27.36u pd=13.76u $ VDS 0.14 V above Vdsat at VR 0.77 V, ss_cold
 Xdegeneration source_plus source_minus VSS rsil w=0.5u l=1000u $ 14 kohm, linear over 16 uA x 17 kohm = 0.27 V
-Xload_diode mirror mirror VDD VDD sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ W/L 10 keeps the loads' noise under the pair's degeneration
-Xload_mirror first mirror VDD VDD sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ mirror pole near 100 MHz
+Xload_diode mirror mirror VDD VDD sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ 2 um keeps the loads' flicker under the pair's degeneration
+Xload_mirror first mirror VDD VDD sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ W/L 20 for VSG: the input pair keeps 0.05 V at VR 0.7 V, ss_cold
 
 * second stage
 Xoutput_source OUT first VDD VDD sg13_lv_pmos w=75u l=0.25u ng=8 as=17.06p ad=14.25p ps=97.39u pd=78.04u $ gm2 0.6 mS into 1.4 pF of TUNE; short L keeps the gate small
