@@ -166,15 +166,21 @@ time constant, leaving 0.1% of I0 at 1 us. Fix: a 40 uA reference, 0.03% at 0.7 
 loops and the core (no samplers), a step of a seventh of the range from -FS then settles to 0.01%
 of span within 240 ns at every corner, and the ring at -FS starts within 0.02% by 0.8 us.
 
-**A fast full-range pulse loses 13% of its ring phase.** Pulse bench at tt (run pulse1_tt): 98.8%,
-95.4% and 87.3% of the DC transfer's phase kept for a fifth, three fifths and the whole range,
-5.6% after two-point correction. A deck with the loops and the core shows the cause: for a 5 ns
-rise the first stage switches fully (Y - VR reaches -0.22 V against a linear range of about
-50 mV), so the integrator no longer integrates the current error. MC then delivers 7.5% less charge
-than the converter takes, and the ring, which gets the MS current less that difference, gets
-2 Q_MC - Q_in, 85% of it. With a 100 ns rise it keeps 99%. A first stage linear over 0.25 V needs
-about 25 uA a side with degeneration and loads whose noise and headroom do not fit at 1.08 V. Not
-fixed.
+**A fast full-range pulse lost 13% of its ring phase.** Pulse bench at tt with an undegenerated
+input pair (run pulse1_tt): 98.8%, 95.4% and 87.3% of the DC transfer's phase kept for a fifth,
+three fifths and the whole range, 5.6% after two-point correction. A deck with the loops and the
+core showed the cause: for a 5 ns rise the first stage switched fully (Y - VR reached -0.22 V
+against a linear range of about 50 mV), so the integrator no longer integrated the current error.
+MC then delivered 7.5% less charge than the converter took, and the ring, which gets the MS current
+less that difference, got 2 Q_MC - Q_in, 85% of it. With a 100 ns rise it kept 99%. Fix: split
+tails of 16 uA with 14 kohm between the pair's sources, linear over about 0.27 V: 98.6% kept and
+0.70% after correction at tt (run pulse3_tt). Still above 0.3%, and worse at ss_cold, where ring A
+keeps 90.7% of a full-range pulse (run pulse3_ss_cold); the degeneration costs 8 to 12 uV of noise
+per loop. Not fixed.
+
+**The pulse bench cannot measure ss_cold.** There the rings run at 10 to 12 MHz at their slow end,
+so a 0.2 us DC window holds two cycles and the post refuses it (run pulse3_ss_cold). Windows long
+enough would take the run to about 3.9 us, 17 CPU-minutes. Not fixed.
 
 **The converter's loads keep 14 mV of saturation margin at ff_hot.** They are diodes at L = 6 um,
 whose threshold is 0.08 V at ff_hot, so VDS - Vdsat stays near the threshold. Shorter loads raise
