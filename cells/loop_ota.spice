@@ -40,7 +40,7 @@ Xoutput_sink OUT nbias VSS VSS sg13_lv_nmos w=30u l=4u ng=30 as=6.0p ad=5.7p ps=
 * about 4.5 kohm the loop gain flattens at gm1 Rz gm_MC RY > 1 and crosses near
 * 50 MHz.
 Xnulling OUT zero VSS rsil w=0.5u l=228.6u $ 3.2 kohm, about 2 / gm2
-Xmiller zero first cap_cmim w=45.5u l=45.5u $ 3.1 pF, 6.3 MHz at the lowest ring current, ss_cold
+Xmiller zero first cap_cmim w=45.5u l=45.5u $ 3.1 pF, 6.6 MHz at the lowest ring current, ss_cold
 
 * recovery leg
 * Detector trips at 0.37 V at tt, 0.29 V at ff_hot and 0.45 V at ss_cold, the
