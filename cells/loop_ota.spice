@@ -12,7 +12,7 @@ Xsense6 sense6 sense7 VSS rsil w=0.5u l=143u $ 2 kohm of RY; 16 kohm keeps 2 v /
 Xsense7 sense7 VR VSS rsil w=0.5u l=143u $ 2 kohm of RY; 16 kohm keeps 2 v / RY small
 
 * bias
-Xbias_diode IB IB VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA keeps the total under 20 uA
+Xbias_diode IB IB VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA reference
 Xbias_copy nbias IB VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA
 Xsink_diode nbias nbias VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1 uA unit
 Xtail_plus source_plus nbias VSS VSS sg13_lv_nmos w=16u l=4u ng=16 as=3.68p ad=3.04p ps=27.2u pd=22.4u $ 16 uA a side
@@ -25,10 +25,10 @@ Xtail_minus source_minus nbias VSS VSS sg13_lv_nmos w=16u l=4u ng=16 as=3.68p ad
 * the ring twice (13% of a full-range pulse with an undegenerated pair at tt).
 * The loop gain goes as RY / Rdeg, so rsil drops out of it across corners.
 Xinput_plus first Y source_plus VSS sg13_lv_nmos w=13u l=1u ng=2 as=4.42p ad=2.47p ps=27.36u pd=13.76u $ 13 um2 against flicker
-Xinput_minus mirror VR source_minus VSS sg13_lv_nmos w=13u l=1u ng=2 as=4.42p ad=2.47p ps=27.36u pd=13.76u $ VDS 0.14 V above Vdsat at VR 0.77 V, ss_cold
+Xinput_minus mirror VR source_minus VSS sg13_lv_nmos w=13u l=1u ng=2 as=4.42p ad=2.47p ps=27.36u pd=13.76u $ VDS 0.10 V above Vdsat at the top of VR, ss_cold
 Xdegeneration source_plus source_minus VSS rsil w=0.5u l=1000u $ 14 kohm, linear over 16 uA x 17 kohm = 0.27 V
 Xload_diode mirror mirror VDD VDD sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ 2 um keeps the loads' flicker under the pair's degeneration
-Xload_mirror first mirror VDD VDD sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ W/L 20 for VSG: the input pair keeps 0.05 V at VR 0.7 V, ss_cold
+Xload_mirror first mirror VDD VDD sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ W/L 20 keeps VSG low for the input pair's headroom
 
 * second stage
 Xoutput_source OUT first VDD VDD sg13_lv_pmos w=75u l=0.25u ng=8 as=17.06p ad=14.25p ps=97.39u pd=78.04u $ gm2 0.6 mS into 1.4 pF of TUNE; short L keeps the gate small
@@ -36,7 +36,7 @@ Xoutput_sink OUT nbias VSS VSS sg13_lv_nmos w=30u l=4u ng=30 as=6.0p ad=5.7p ps=
 
 * compensation
 * The second-stage pole lies near 50 MHz, so the zero need not track it: the
-* nulling resistor 19% either side of 3.2 kohm keeps 58 degrees at ff_hot. Above
+* nulling resistor 19% either side of 3.2 kohm kept 58 degrees at ff_hot (AC). Above
 * about 4.5 kohm the loop gain flattens at gm1 Rz gm_MC RY > 1 and crosses near
 * 50 MHz.
 Xnulling OUT zero VSS rsil w=0.5u l=228.6u $ 3.2 kohm, about 2 / gm2
