@@ -174,7 +174,9 @@ against a linear range of about 50 mV), so the integrator no longer integrated t
 MC then delivered 7.5% less charge than the converter took, and the ring, which gets the MS current
 less that difference, got 2 Q_MC - Q_in, 85% of it. With a 100 ns rise it kept 99%. Fix: split
 tails of 16 uA with 14 kohm between the pair's sources, linear over about 0.27 V: 98.6% kept and
-0.70% after correction at tt (run pulse3_tt). Still above 0.3%, and worse at ss_cold, where ring A
+0.70% after correction at tt (run pulse3_tt), with loads at 40/2 um for the pair's headroom and
+56.6 to 81.3 degrees and 6.6 to 19 MHz over the three corners (runs loop4_tt, loop4_ss_cold,
+loop4_ff_hot). Still above 0.3%, and worse at ss_cold, where ring A
 keeps 90.7% of a full-range pulse (run pulse3_ss_cold); the degeneration costs 8 to 12 uV of noise
 per loop. Not fixed.
 
