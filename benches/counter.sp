@@ -5,10 +5,10 @@
 .include benches/sources.inc
 .include benches/qload.inc
 
-* plan: -FS through start-up, then +FS, then 1.3 FS, which puts ring A at about 1.1 times the
-* top of the span; each level is measured over its last tmeas
-.param tstart=1.0u tdwell=0.25u tmeas=0.15u nlevels=3 vfs=0.25 vcm=0.2 tedge=2n
-.param lev0={-vfs} lev1={vfs} lev2={1.3*vfs}
+* plan: -FS through start-up, then +FS, then 1.4 FS, which puts ring A above 1.1 times the top of
+* the span; each level is measured over its last tmeas, after the loop's full-range transient
+.param tstart=1.2u tdwell=0.4u tmeas=0.2u nlevels=3 vfs=0.25 vcm=0.2 tedge=2n
+.param lev0={-vfs} lev1={vfs} lev2={1.4*vfs}
 
 * the decoder's read windows: C from 5 steps after phase 0 rises, D from 5 after it falls
 .param read_c_from=5 read_d_from=12
@@ -30,7 +30,7 @@ Xdut vdd vddd 0 inp inn ibias clkin clk qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 
 + v(xdut.xrings.bb0) v(xdut.xrings.bbn0) v(xdut.xrings.cb0) v(xdut.xrings.cb0n)
 + v(xdut.xrings.cb1) v(xdut.xrings.cb1n) v(xdut.xrings.db0) v(xdut.xrings.db0n)
 + v(xdut.xrings.db1) v(xdut.xrings.db1n)
-.tran 0.5n 1.5u
+.tran 0.5n 2.0u
 
 .control
 run

@@ -7,7 +7,7 @@
 
 * plan: mid-scale through start-up, then the level that puts ring A near 100 MHz, twice the
 * clock; each level is measured over its last tmeas, first with the clock running, then held low
-.param tstart=1.0u tdwell=0.5u tmeas=0.4u nlevels=2 vfs=0.25 vcm=0.2 tedge=2n
+.param tstart=1.2u tdwell=0.5u tmeas=0.4u nlevels=2 vfs=0.25 vcm=0.2 tedge=2n
 .param lev0=0 lev1={0.63*vfs}
 
 * differential input levels
@@ -24,14 +24,14 @@ set wr_singlescale
 set wr_vecnames
 
 * clock running
-tran 0.5n 1.5u
+tran 0.5n 1.7u
 let ring_a = v(xdut.xrings.ba0) - v(xdut.xrings.ban0)
 let ring_b = v(xdut.xrings.bb0) - v(xdut.xrings.bbn0)
 wrdata kick_on.txt ring_a ring_b
 
 * clock held low
 alter @vclk[pulse] = [ 0 0 5n 200p 200p 9.8n 20n ]
-tran 0.5n 1.5u
+tran 0.5n 1.7u
 let ring_a = v(xdut.xrings.ba0) - v(xdut.xrings.ban0)
 let ring_b = v(xdut.xrings.bb0) - v(xdut.xrings.bbn0)
 wrdata kick_off.txt ring_a ring_b

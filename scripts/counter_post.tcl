@@ -13,8 +13,10 @@ proc counter::crossings {times values} {
         [measure::rising_crossings $times $negated 0.0]]]
 }
 
-# Longest delay from a clock edge to the last bit change before the next edge
-# Bit 0 changes on every edge, so an edge without a change of bit 0 is a missed count.
+# Longest delay from a clock edge to the last bit change before the next edge, in ring steps
+# Each delay is counted in steps of its own cycle (14 steps from the edge to the next), so a ring
+# still changing frequency is judged cycle by cycle. Bit 0 changes on every edge, so an edge
+# without a change of bit 0 is a missed count.
 proc counter::settle {edges first_bit all_bits from to} {
     set worst ""
     for {set index 0} {$index < [llength $edges] - 1} {incr index} {
@@ -34,7 +36,7 @@ proc counter::settle {edges first_bit all_bits from to} {
         }
         foreach time $all_bits {
             if {$time > $edge && $time < $next} {
-                set delay [expr {$time - $edge}]
+                set delay [expr {14.0 * ($time - $edge) / ($next - $edge)}]
                 if {$worst eq "" || $delay > $worst} {
                     set worst $delay
                 }
@@ -75,9 +77,8 @@ measure::main counter {
             set stop [expr {$start + $level * $dwell}]
             set from [expr {$stop - $window}]
             set frequency [measure::window_frequency $rises $from $stop 4]
-            set step [expr {1.0 / (14.0 * $frequency)}]
-            set settle_c [expr {[counter::settle $rises $c0 [concat $c0 $c1] $from $stop] / $step}]
-            set settle_d [expr {[counter::settle $falls $d0 [concat $d0 $d1] $from $stop] / $step}]
+            set settle_c [counter::settle $rises $c0 [concat $c0 $c1] $from $stop]
+            set settle_d [counter::settle $falls $d0 [concat $d0 $d1] $from $stop]
             set margin_c [expr {$read_c - $settle_c}]
             set margin_d [expr {$read_d - 7.0 - $settle_d}]
             puts [format "ring %s, level %d: %.2f MHz, C settles in %.2f steps (margin %.2f), D in %.2f steps (margin %.2f)" \
