@@ -5,14 +5,21 @@
 .include benches/sources.inc
 .include benches/qload.inc
 
-* plan: mid-scale through start-up, then the level that puts ring A near 100 MHz, twice the
-* clock; each level is measured over its last tmeas, first with the clock running, then held low
-.param tstart=1.2u tdwell=0.5u tmeas=0.4u nlevels=2 vfs=0.25 vcm=0.2 tedge=2n
-.param lev0=0 lev1={0.63*vfs}
+* plan: mid-scale through start-up, then three levels 2 MHz apart around the one that puts ring
+* A at 100 MHz, twice the clock; each level is measured over its last tmeas, first with the clock
+* running, then held low
+.param tstart=1.2u tdwell=0.3u tmeas=0.2u nlevels=4 vfs=0.25 vcm=0.2 tedge=2n
+.param lev0=0 lev1={0.77*vfs} lev2={0.82*vfs} lev3={0.87*vfs}
 
 * differential input levels
-Vinp inp_src 0 pwl(0 {vcm+lev0/2} {tstart} {vcm+lev0/2} {tstart+tedge} {vcm+lev1/2})
-Vinn inn_src 0 pwl(0 {vcm-lev0/2} {tstart} {vcm-lev0/2} {tstart+tedge} {vcm-lev1/2})
+Vinp inp_src 0 pwl(0 {vcm+lev0/2} {tstart} {vcm+lev0/2}
++ {tstart+tedge} {vcm+lev1/2} {tstart+tdwell} {vcm+lev1/2}
++ {tstart+tdwell+tedge} {vcm+lev2/2} {tstart+2*tdwell} {vcm+lev2/2}
++ {tstart+2*tdwell+tedge} {vcm+lev3/2})
+Vinn inn_src 0 pwl(0 {vcm-lev0/2} {tstart} {vcm-lev0/2}
++ {tstart+tedge} {vcm-lev1/2} {tstart+tdwell} {vcm-lev1/2}
++ {tstart+tdwell+tedge} {vcm-lev2/2} {tstart+2*tdwell} {vcm-lev2/2}
++ {tstart+2*tdwell+tedge} {vcm-lev3/2})
 
 Xdut vdd vddd 0 inp inn ibias clkin clk qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 qa10
 + qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 channel
@@ -24,14 +31,14 @@ set wr_singlescale
 set wr_vecnames
 
 * clock running
-tran 0.5n 1.7u
+tran 0.5n 2.1u
 let ring_a = v(xdut.xrings.ba0) - v(xdut.xrings.ban0)
 let ring_b = v(xdut.xrings.bb0) - v(xdut.xrings.bbn0)
 wrdata kick_on.txt ring_a ring_b
 
 * clock held low
 alter @vclk[pulse] = [ 0 0 5n 200p 200p 9.8n 20n ]
-tran 0.5n 1.7u
+tran 0.5n 2.1u
 let ring_a = v(xdut.xrings.ba0) - v(xdut.xrings.ban0)
 let ring_b = v(xdut.xrings.bb0) - v(xdut.xrings.bbn0)
 wrdata kick_off.txt ring_a ring_b

@@ -24,13 +24,13 @@ XMRPA5 ra6 ra5 VRA VDD sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u 
 XMRNA6 ra0 ra6 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; minimum L, Vth near 0.5 V
 XMRPA6 ra0 ra6 VRA VDD sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 2.5 x NMOS, well on VDD
 * ring A node capacitors
-XCRA0 ra0 VSS cap_cmim w=3.3u l=5u ; 70 MHz at 35 uA with the counter off VR and the drawn wiring
-XCRA1 ra1 VSS cap_cmim w=3.3u l=5u ; 70 MHz at 35 uA with the counter off VR and the drawn wiring
-XCRA2 ra2 VSS cap_cmim w=3.3u l=5u ; 70 MHz at 35 uA with the counter off VR and the drawn wiring
-XCRA3 ra3 VSS cap_cmim w=3.3u l=5u ; 70 MHz at 35 uA with the counter off VR and the drawn wiring
-XCRA4 ra4 VSS cap_cmim w=3.3u l=5u ; 70 MHz at 35 uA with the counter off VR and the drawn wiring
-XCRA5 ra5 VSS cap_cmim w=3.3u l=5u ; 70 MHz at 35 uA with the counter off VR and the drawn wiring
-XCRA6 ra6 VSS cap_cmim w=3.3u l=5u ; 70 MHz at 35 uA with the counter off VR and the drawn wiring
+XCRA0 ra0 VSS cap_cmim w=2.85u l=2.85u ; sets 70 MHz at 35 uA
+XCRA1 ra1 VSS cap_cmim w=2.85u l=2.85u ; sets 70 MHz at 35 uA
+XCRA2 ra2 VSS cap_cmim w=2.85u l=2.85u ; sets 70 MHz at 35 uA
+XCRA3 ra3 VSS cap_cmim w=2.85u l=2.85u ; sets 70 MHz at 35 uA
+XCRA4 ra4 VSS cap_cmim w=2.85u l=2.85u ; sets 70 MHz at 35 uA
+XCRA5 ra5 VSS cap_cmim w=2.85u l=2.85u ; sets 70 MHz at 35 uA
+XCRA6 ra6 VSS cap_cmim w=2.85u l=2.85u ; sets 70 MHz at 35 uA
 * ring A output buffers
 XMBNAN0 BAN0 ra0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; edge within a stage delay
 XMBPAN0 BAN0 ra0 VRA VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; 2.5 x NMOS
@@ -82,13 +82,13 @@ XMRPB5 rb6 rb5 VRB VDD sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u 
 XMRNB6 rb0 rb6 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; minimum L, Vth near 0.5 V
 XMRPB6 rb0 rb6 VRB VDD sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 2.5 x NMOS, well on VDD
 * ring B node capacitors
-XCRB0 rb0 VSS cap_cmim w=3.3u l=5u ; 70 MHz at 35 uA with the counter off VR and the drawn wiring
-XCRB1 rb1 VSS cap_cmim w=3.3u l=5u ; 70 MHz at 35 uA with the counter off VR and the drawn wiring
-XCRB2 rb2 VSS cap_cmim w=3.3u l=5u ; 70 MHz at 35 uA with the counter off VR and the drawn wiring
-XCRB3 rb3 VSS cap_cmim w=3.3u l=5u ; 70 MHz at 35 uA with the counter off VR and the drawn wiring
-XCRB4 rb4 VSS cap_cmim w=3.3u l=5u ; 70 MHz at 35 uA with the counter off VR and the drawn wiring
-XCRB5 rb5 VSS cap_cmim w=3.3u l=5u ; 70 MHz at 35 uA with the counter off VR and the drawn wiring
-XCRB6 rb6 VSS cap_cmim w=3.3u l=5u ; 70 MHz at 35 uA with the counter off VR and the drawn wiring
+XCRB0 rb0 VSS cap_cmim w=2.85u l=2.85u ; sets 70 MHz at 35 uA
+XCRB1 rb1 VSS cap_cmim w=2.85u l=2.85u ; sets 70 MHz at 35 uA
+XCRB2 rb2 VSS cap_cmim w=2.85u l=2.85u ; sets 70 MHz at 35 uA
+XCRB3 rb3 VSS cap_cmim w=2.85u l=2.85u ; sets 70 MHz at 35 uA
+XCRB4 rb4 VSS cap_cmim w=2.85u l=2.85u ; sets 70 MHz at 35 uA
+XCRB5 rb5 VSS cap_cmim w=2.85u l=2.85u ; sets 70 MHz at 35 uA
+XCRB6 rb6 VSS cap_cmim w=2.85u l=2.85u ; sets 70 MHz at 35 uA
 * ring B output buffers
 XMBNBN0 BBN0 rb0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; edge within a stage delay
 XMBPBN0 BBN0 rb0 VRB VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; 2.5 x NMOS

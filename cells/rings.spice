@@ -6,9 +6,9 @@
 Xcore VDD VSS TUNEA TUNEB YA YB VRA VRB ba0 ba1 ba2 ba3 ba4 ba5 ba6 ban0 ban1 ban2 ban3 ban4 ban5 ban6
 + bb0 bb1 bb2 bb3 bb4 bb5 bb6 bbn0 bbn1 bbn2 bbn3 bbn4 bbn5 bbn6 ring_core
 
-* round-trip counters, restored to VDDD
-Xcounta VDDD VSS ba0 ban0 ca0 ca0n ca1 ca1n da0 da0n da1 da1n roundtrip
-Xcountb VDDD VSS bb0 bbn0 cb0 cb0n cb1 cb1n db0 db0n db1 db1n roundtrip
+* round-trip counters on each ring supply
+Xcounta VRA VSS ba0 ca0 ca0n ca1 ca1n da0 da0n da1 da1n roundtrip
+Xcountb VRB VSS bb0 cb0 cb0n cb1 cb1n db0 db0n db1 db1n roundtrip
 
 * sampling clock and samplers
 Xclock VDDD VSS CLKIN CLK clk_buf

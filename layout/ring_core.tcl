@@ -16,8 +16,8 @@ set supply_u 22.6
 set finger_pitch 2.38
 
 # Capacitors
-set node_cap_y -9.675
-set decap_y -25.15
+set node_cap_y -8.6
+set decap_y -23.0
 set decap_u {12.5 36.0}
 set vr_drop 45.0
 set vss_drop 40.5
@@ -256,7 +256,7 @@ proc ring {name} {
     paint_rect metal5 [expr {$u - 0.85}] -9.1 [expr {$u + 0.85}] -6.6
     via via4 [expr {$u - 0.15}] -7.1 [expr {$u + 0.15}] -6.8
     via via5 [expr {$u - 0.85}] -9.0 [expr {$u + 0.85}] -7.3
-    paint_rect metal6 [expr {$u - 1.2}] -14.65 [expr {$u + 1.2}] -7.3
+    paint_rect metal6 [expr {$u - 1.2}] -12.5 [expr {$u + 1.2}] -7.3
     foreach centre $::decap_u {
         place [dict get $devices decap] $centre $::decap_y
     }
@@ -266,8 +266,8 @@ proc ring {name} {
     # ground: capacitor bottom plates to the stage rail
     set u $::vss_drop
     stack $u [expr {([lindex $::vss_rail 0] + [lindex $::vss_rail 1]) / 2.0}] 0.3 {via1 via2 via3 via4}
-    paint_rect metal5 [expr {$u - 0.5}] -13.75 [expr {$u + 0.5}] [lindex $::vss_rail 1]
-    paint_rect metal5 0.5 -13.75 [expr {$u + 0.5}] -12.55
+    paint_rect metal5 [expr {$u - 0.5}] -11.6 [expr {$u + 0.5}] [lindex $::vss_rail 1]
+    paint_rect metal5 0.5 -11.6 [expr {$u + 0.5}] -10.4
     if {$name eq "A"} {
         port_label VSS metal1 20.0 -2.35
     }
@@ -281,7 +281,7 @@ set devices [dict create \
     buffer_p [device sg13g2::sg13_lv_pmos w 2.5 l 0.13 nf 1 guard 0 topc 0 botc 1 viasrc 0 viadrn 100 viagate 0 doports 0] \
     buffer_n [device sg13g2::sg13_lv_nmos w 1 l 0.13 nf 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 100 viagate 0 doports 0] \
     supply [device sg13g2::sg13_lv_pmos w 5 l 2 nf 18 guard 0 topc 1 botc 0 viasrc 100 viadrn 100 viagate 0 doports 0] \
-    node_cap [device sg13g2::cap_cmim w 3.3 l 5 doports 0] \
+    node_cap [device sg13g2::cap_cmim w 2.85 l 2.85 doports 0] \
     decap [device sg13g2::cap_cmim w 22.33 l 22.33 doports 0]]
 
 foreach {side name} {-1 A 1 B} {

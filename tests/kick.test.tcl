@@ -54,7 +54,7 @@ check kick_known_ring_b {
 }
 
 check kick_refuses_ring_away_from_100_mhz {
-    refuses kick_post.tcl [kick_folder away {{70e6 97e6} {70e6 80e6}} {{0 0} {0 0}} {{0 0} {0 0}}] "*not within 1 MHz*"
+    refuses kick_post.tcl [kick_folder away {{70e6 97e6} {70e6 80e6}} {{0 0} {0 0}} {{0 0} {0 0}}] "*no nearer to 100 MHz*"
 }
 
 check kick_refuses_missing_wave {
