@@ -72,8 +72,10 @@ measure::main counter {
         set c1 [counter::crossings $times [measure::column $rows [expr {$first_column + 2}]]]
         set d0 [counter::crossings $times [measure::column $rows [expr {$first_column + 3}]]]
         set d1 [counter::crossings $times [measure::column $rows [expr {$first_column + 4}]]]
+        # ring B at the last level lies below the span, where it may stop: it is not judged there
         set frequencies {}
-        for {set level 0} {$level < int($levels)} {incr level} {
+        set judged [expr {$ring eq "A" ? int($levels) : int($levels) - 1}]
+        for {set level 0} {$level < $judged} {incr level} {
             set stop [expr {$start + $level * $dwell}]
             set from [expr {$stop - $window}]
             set frequency [measure::window_frequency $rises $from $stop 4]
