@@ -1,27 +1,34 @@
 * Nine input levels for the tuning curve
 
-* plan: nine levels, the first ends at tstart, each measured over its last tmeas
-.param tstart=0.85u tdwell=200n tmeas=130n nlevels=9
+* plan: the rings start at level 1, then level 0 and each later level comes by a step
+* Each level settles tsettle after its edge, 4.5 time constants of a 6 MHz loop, and is then
+* measured over the rest; the end levels hold the slowest ring and get the longer window.
+.param tstart=1u tsettle=120n tmeas=280n tmeas_end=400n nlevels=9
 .param vfs=0.25 vcm=0.2 tedge=2n
+.param tlevel={tedge+tsettle+tmeas} tlevel_end={tedge+tsettle+tmeas_end}
+.param t0={tstart} t1={t0+tlevel_end} t2={t1+tlevel} t3={t2+tlevel} t4={t3+tlevel}
+.param t5={t4+tlevel} t6={t5+tlevel} t7={t6+tlevel} t8={t7+tlevel} tstop={t8+tlevel_end}
 .param lev0={-vfs} lev1={-vfs*3/4} lev2={-vfs/2} lev3={-vfs/4} lev4=0
 .param lev5={vfs/4} lev6={vfs/2} lev7={vfs*3/4} lev8={vfs}
 
 * differential input levels
-Vinp inp_src 0 pwl(0 {vcm+lev0/2} {tstart} {vcm+lev0/2}
-+ {tstart+tedge} {vcm+lev1/2} {tstart+tdwell} {vcm+lev1/2}
-+ {tstart+tdwell+tedge} {vcm+lev2/2} {tstart+2*tdwell} {vcm+lev2/2}
-+ {tstart+2*tdwell+tedge} {vcm+lev3/2} {tstart+3*tdwell} {vcm+lev3/2}
-+ {tstart+3*tdwell+tedge} {vcm+lev4/2} {tstart+4*tdwell} {vcm+lev4/2}
-+ {tstart+4*tdwell+tedge} {vcm+lev5/2} {tstart+5*tdwell} {vcm+lev5/2}
-+ {tstart+5*tdwell+tedge} {vcm+lev6/2} {tstart+6*tdwell} {vcm+lev6/2}
-+ {tstart+6*tdwell+tedge} {vcm+lev7/2} {tstart+7*tdwell} {vcm+lev7/2}
-+ {tstart+7*tdwell+tedge} {vcm+lev8/2})
-Vinn inn_src 0 pwl(0 {vcm-lev0/2} {tstart} {vcm-lev0/2}
-+ {tstart+tedge} {vcm-lev1/2} {tstart+tdwell} {vcm-lev1/2}
-+ {tstart+tdwell+tedge} {vcm-lev2/2} {tstart+2*tdwell} {vcm-lev2/2}
-+ {tstart+2*tdwell+tedge} {vcm-lev3/2} {tstart+3*tdwell} {vcm-lev3/2}
-+ {tstart+3*tdwell+tedge} {vcm-lev4/2} {tstart+4*tdwell} {vcm-lev4/2}
-+ {tstart+4*tdwell+tedge} {vcm-lev5/2} {tstart+5*tdwell} {vcm-lev5/2}
-+ {tstart+5*tdwell+tedge} {vcm-lev6/2} {tstart+6*tdwell} {vcm-lev6/2}
-+ {tstart+6*tdwell+tedge} {vcm-lev7/2} {tstart+7*tdwell} {vcm-lev7/2}
-+ {tstart+7*tdwell+tedge} {vcm-lev8/2})
+Vinp inp_src 0 pwl(0 {vcm+lev1/2} {t0} {vcm+lev1/2}
++ {t0+tedge} {vcm+lev0/2} {t1} {vcm+lev0/2}
++ {t1+tedge} {vcm+lev1/2} {t2} {vcm+lev1/2}
++ {t2+tedge} {vcm+lev2/2} {t3} {vcm+lev2/2}
++ {t3+tedge} {vcm+lev3/2} {t4} {vcm+lev3/2}
++ {t4+tedge} {vcm+lev4/2} {t5} {vcm+lev4/2}
++ {t5+tedge} {vcm+lev5/2} {t6} {vcm+lev5/2}
++ {t6+tedge} {vcm+lev6/2} {t7} {vcm+lev6/2}
++ {t7+tedge} {vcm+lev7/2} {t8} {vcm+lev7/2}
++ {t8+tedge} {vcm+lev8/2})
+Vinn inn_src 0 pwl(0 {vcm-lev1/2} {t0} {vcm-lev1/2}
++ {t0+tedge} {vcm-lev0/2} {t1} {vcm-lev0/2}
++ {t1+tedge} {vcm-lev1/2} {t2} {vcm-lev1/2}
++ {t2+tedge} {vcm-lev2/2} {t3} {vcm-lev2/2}
++ {t3+tedge} {vcm-lev3/2} {t4} {vcm-lev3/2}
++ {t4+tedge} {vcm-lev4/2} {t5} {vcm-lev4/2}
++ {t5+tedge} {vcm-lev5/2} {t6} {vcm-lev5/2}
++ {t6+tedge} {vcm-lev6/2} {t7} {vcm-lev6/2}
++ {t7+tedge} {vcm-lev7/2} {t8} {vcm-lev7/2}
++ {t8+tedge} {vcm-lev8/2})

@@ -1,10 +1,13 @@
 * Bench sources
 
-* supplies ramped from 0 V, and bias current
+* supplies ramped from 0 V
 .param tramp=20n
 Vvdd vdd 0 pwl(0 0 {tramp} {vdd})
 Vvddd vddd 0 pwl(0 0 {tramp} {vddd})
-Ibias vdd ibias 10u
+
+* bias current ramped with the supply
+* A fixed 10 uA into the unpowered bias diode stopped the ss_cold runs on a too small time step.
+Ibias vdd ibias pwl(0 0 {tramp} 10u)
 
 * charge amplifier output, 1 kohm rsil in series with each input
 XRinp inp_src inp 0 rsil w=1u l=145.3u

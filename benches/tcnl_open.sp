@@ -26,7 +26,10 @@ Cw_vra vra 0 10f
 Cw_vrb vrb 0 10f
 
 .save v(xrings.ba0) v(xrings.ban0) v(xrings.bb0) v(xrings.bbn0) i(vmirror_a) i(vmirror_b) i(vcore)
-.tran 0.5n 2.45u
+.tran 0.5n {tstop}
+
+* mid-scale window for the gain
+.csparam gain_from={t4+tedge+tsettle} gain_to={t5}
 
 .control
 run
@@ -41,8 +44,8 @@ wrdata tcnl_wave.txt ring_a ring_b
 * ring current per converter current at mid-scale
 let mirror_sum = i(vmirror_a) + i(vmirror_b)
 let ring_sum = -i(vcore) - mirror_sum
-meas tran mirror_avg avg mirror_sum from=1.52u to=1.65u
-meas tran ring_avg avg ring_sum from=1.52u to=1.65u
+meas tran mirror_avg avg mirror_sum from=$&gain_from to=$&gain_to
+meas tran ring_avg avg ring_sum from=$&gain_from to=$&gain_to
 let gain = ring_avg/mirror_avg
 print gain
 .endc

@@ -154,6 +154,123 @@ proc measure::window_frequency {crossings start stop {group 1}} {
     return [expr {$periods / ([lindex $inside $periods] - [lindex $inside 0])}]
 }
 
+# Frequency from a least-squares fit of edge times
+# Edge k is taken as cycle k. Each of the group phases of a repeating pattern gets its own time
+# offset, so that a pattern of periods repeating every group cycles does not bias the period; with
+# group 1 this is the plain line through the edges.
+proc measure::edge_fit {edges {group 1}} {
+    set count [llength $edges]
+    if {$count < 3} {
+        error "measure: $count edges are too few for a fit, need 3 or more"
+    }
+    set products 0.0
+    set squares 0.0
+    foreach {cycles times} [pattern_classes $edges $group] {
+        set cycle_mean [expr {[tcl::mathop::+ {*}$cycles] / double([llength $cycles])}]
+        set time_mean [expr {[tcl::mathop::+ {*}$times] / double([llength $times])}]
+        foreach cycle $cycles time $times {
+            set products [expr {$products + ($cycle - $cycle_mean) * ($time - $time_mean)}]
+            set squares [expr {$squares + ($cycle - $cycle_mean) ** 2}]
+        }
+    }
+    if {$squares == 0 || $products <= 0} {
+        error "measure: edge times do not ascend"
+    }
+    return [expr {$squares / $products}]
+}
+
+# Edges split by their phase in a pattern of group cycles: {cycles times} for each phase
+proc measure::pattern_classes {edges group} {
+    set classes {}
+    for {set phase 0} {$phase < $group} {incr phase} {
+        set cycles {}
+        set times {}
+        for {set index $phase} {$index < [llength $edges]} {incr index $group} {
+            lappend cycles $index
+            lappend times [lindex $edges $index]
+        }
+        lappend classes $cycles $times
+    }
+    return $classes
+}
+
+# Edges of whole groups inside a window
+# The latest edges inside [start, stop] spanning the largest whole multiple of unit cycles.
+proc measure::window_edges {crossings start stop unit} {
+    set inside {}
+    foreach time $crossings {
+        if {$time >= $start && $time <= $stop} {
+            lappend inside $time
+        }
+    }
+    set periods [expr {$unit * (max([llength $inside] - 1, 0) / $unit)}]
+    if {$periods == 0} {
+        error "measure: [llength $inside] edges between $start and $stop, fewer than $unit cycles"
+    }
+    return [lrange $inside end-$periods end]
+}
+
+# Level frequency from whole four-cycle groups
+# The latest edges inside [start, stop] that span a whole multiple of two groups are fitted
+# together and in their two halves, so that each half holds whole groups too. Returns the
+# frequencies {all first second}.
+proc measure::level_fit {crossings start stop {group 4}} {
+    set used [window_edges $crossings $start $stop [expr {2 * $group}]]
+    set half [expr {([llength $used] - 1) / 2}]
+    return [list [edge_fit $used $group] [edge_fit [lrange $used 0 $half] $group] \
+        [edge_fit [lrange $used $half end] $group]]
+}
+
+# Drift of a frequency over a window
+# Edge times of the latest whole four-cycle groups inside [start, stop] are fitted with a
+# quadratic in the cycle count, each phase of the pattern with its own offset. Returns the fitted
+# frequency at the middle edge and its change across the edges used, scaled to the window's length.
+proc measure::drift_fit {crossings start stop {group 4}} {
+    set used [window_edges $crossings $start $stop $group]
+    if {[llength $used] < 2 * $group + 1} {
+        error "measure: [llength $used] edges between $start and $stop, fewer than [expr {2 * $group}] cycles"
+    }
+    set middle [expr {([llength $used] - 1) / 2.0}]
+
+    # sums of the regressors, each removed of its mean within its phase
+    set s11 0.0
+    set s12 0.0
+    set s22 0.0
+    set r1 0.0
+    set r2 0.0
+    foreach {cycles times} [pattern_classes $used $group] {
+        set linear [lmap cycle $cycles {expr {$cycle - $middle}}]
+        set square [lmap x $linear {expr {$x * $x}}]
+        set count [expr {double([llength $cycles])}]
+        set mean1 [expr {[tcl::mathop::+ {*}$linear] / $count}]
+        set mean2 [expr {[tcl::mathop::+ {*}$square] / $count}]
+        set mean_time [expr {[tcl::mathop::+ {*}$times] / $count}]
+        foreach x1 $linear x2 $square time $times {
+            set u1 [expr {$x1 - $mean1}]
+            set u2 [expr {$x2 - $mean2}]
+            set s11 [expr {$s11 + $u1 * $u1}]
+            set s12 [expr {$s12 + $u1 * $u2}]
+            set s22 [expr {$s22 + $u2 * $u2}]
+            set r1 [expr {$r1 + $u1 * ($time - $mean_time)}]
+            set r2 [expr {$r2 + $u2 * ($time - $mean_time)}]
+        }
+    }
+    set determinant [expr {$s11 * $s22 - $s12 * $s12}]
+    if {$determinant <= 1e-9 * $s11 * $s22} {
+        error "measure: the edges between $start and $stop do not fix a quadratic"
+    }
+    # time = offset + period x + bend x^2 about the middle edge
+    set period [expr {($r1 * $s22 - $r2 * $s12) / $determinant}]
+    set bend [expr {($r2 * $s11 - $r1 * $s12) / $determinant}]
+    if {$period <= 0} {
+        error "measure: edge times do not ascend"
+    }
+    set first [expr {1.0 / ($period - 2.0 * $bend * $middle)}]
+    set last [expr {1.0 / ($period + 2.0 * $bend * $middle)}]
+    set covered [expr {[lindex $used end] - [lindex $used 0]}]
+    return [list [expr {1.0 / $period}] [expr {($last - $first) * ($stop - $start) / $covered}]]
+}
+
 # Largest deviation from the endpoint line
 # Two-point gain and offset correction through the first and last points. Returns the deviation as
 # a percentage of the span and the index of the worst point.
@@ -182,6 +299,28 @@ proc measure::endpoint_deviation {xs ys} {
         incr index
     }
     return [list [expr {100.0 * $worst / abs($span)}] $where]
+}
+
+# Signed deviations from the endpoint line
+# The same two-point correction as endpoint_deviation; each point's deviation in percent of span.
+proc measure::endpoint_residuals {xs ys} {
+    if {[llength $xs] != [llength $ys] || [llength $xs] < 3} {
+        error "measure: need three or more points with equal counts"
+    }
+    set x0 [lindex $xs 0]
+    set x1 [lindex $xs end]
+    set y0 [lindex $ys 0]
+    set y1 [lindex $ys end]
+    set span [expr {$y1 - $y0}]
+    if {$x1 == $x0 || $span == 0} {
+        error "measure: the end points span nothing"
+    }
+    set residuals {}
+    foreach x $xs y $ys {
+        set line [expr {$y0 + ($x - $x0) * $span / ($x1 - $x0)}]
+        lappend residuals [expr {100.0 * ($y - $line) / abs($span)}]
+    }
+    return $residuals
 }
 
 # One Fourier coefficient of a sampled signal
@@ -313,11 +452,12 @@ proc measure::loop_margins {frequencies gains} {
     error "measure: the loop gain does not fall through 1 between [lindex $frequencies 0] and [lindex $frequencies end] Hz"
 }
 
-# Means of steps
+# Samples of steps
 # Samples {time value}; each level starts at start + k dwell. The first settle samples of a level
-# are dropped and the next count are averaged. A level short of samples is refused.
-proc measure::step_means {samples start dwell levels settle count} {
-    set means {}
+# are dropped and the next count are returned, a list for each level. A level short of samples is
+# refused.
+proc measure::step_samples {samples start dwell levels settle count} {
+    set kept {}
     for {set level 0} {$level < $levels} {incr level} {
         set from [expr {$start + $level * $dwell}]
         set to [expr {$from + $dwell}]
@@ -331,8 +471,25 @@ proc measure::step_means {samples start dwell levels settle count} {
         if {[llength $inside] < $settle + $count} {
             error "measure: level $level has [llength $inside] samples, needs [expr {$settle + $count}]"
         }
-        set used [lrange $inside $settle [expr {$settle + $count - 1}]]
-        lappend means [expr {[tcl::mathop::+ {*}$used] / double($count)}]
+        lappend kept [lrange $inside $settle [expr {$settle + $count - 1}]]
+    }
+    return $kept
+}
+
+# Mean of a list
+proc measure::mean {values} {
+    if {[llength $values] == 0} {
+        error "measure: the mean of nothing"
+    }
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# Means of steps
+# The mean of each level's samples as step_samples keeps them.
+proc measure::step_means {samples start dwell levels settle count} {
+    set means {}
+    foreach used [step_samples $samples $start $dwell $levels $settle $count] {
+        lappend means [mean $used]
     }
     return $means
 }

@@ -24,12 +24,21 @@ measure::main steps {
     }
     puts "over-range flags in the measured steps: $unflagged"
 
-    # means against the endpoint line
-    set means [measure::step_means $samples [expr {$start - $dwell}] $dwell [expr {int($levels)}] [expr {int($settle)}] [expr {int($count)}]]
+    # means against the endpoint line, and the first and last halves of each mean
+    set kept [measure::step_samples $samples [expr {$start - $dwell}] $dwell [expr {int($levels)}] [expr {int($settle)}] [expr {int($count)}]]
+    set means {}
     set indices {}
-    for {set level 0} {$level < [llength $means]} {incr level} {
+    set half [expr {int($count) / 2}]
+    set level 0
+    foreach used $kept {
+        set mean [measure::mean $used]
+        set early [measure::mean [lrange $used 0 [expr {$half - 1}]]]
+        set late [measure::mean [lrange $used end-[expr {$half - 1}] end]]
+        lappend means $mean
         lappend indices $level
-        puts [format "level %d: mean code %+.4f" $level [lindex $means $level]]
+        puts [format "level %d: mean code %+.4f, first %d cycles %+.4f, last %d cycles %+.4f, change %+.4f" \
+            $level $mean $half $early $half $late [expr {$late - $early}]]
+        incr level
     }
     for {set level 1} {$level < [llength $means]} {incr level} {
         if {[lindex $means $level] <= [lindex $means [expr {$level - 1}]]} {

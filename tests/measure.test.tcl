@@ -147,6 +147,100 @@ check crossings_refuse_backward_time {
     refuses {measure::rising_crossings {0 2 1} {0 1 0} 0.5} "*backwards*"
 }
 
+# fits over edge times
+check edge_fit_known_period {
+    # 20 ns periods with a timing offset: 50 MHz
+    set edges {}
+    for {set index 0} {$index < 12} {incr index} { lappend edges [expr {3e-9 + $index * 20e-9}] }
+    near [measure::edge_fit $edges] 50e6 1e-3 frequency
+}
+check edge_fit_refuses_falling_times {
+    refuses {measure::edge_fit {3e-9 2e-9 1e-9}} "*do not ascend*"
+}
+check edge_fit_refuses_too_few {
+    refuses {measure::edge_fit {1e-9 2e-9}} "*too few*"
+}
+check level_fit_whole_groups_and_halves {
+    # periods of 9, 11, 10, 10 ns repeat every four: 100 MHz over whole groups; then 20 more
+    # cycles at 12.5 ns (80 MHz) in a window of their own, of which only the latest 16 are fitted
+    set edges {0}
+    set time 0
+    for {set index 0} {$index < 16} {incr index} {
+        set time [expr {$time + [lindex {9e-9 11e-9 10e-9 10e-9} [expr {$index % 4}]]}]
+        lappend edges $time
+    }
+    lassign [measure::level_fit $edges 0 1] all first second
+    near $all 100e6 1 "all"
+    near $first 100e6 1 "first half"
+    near $second 100e6 1 "second half"
+    # a plain line through the same edges is biased by the pattern
+    if {abs([measure::edge_fit $edges] - 100e6) < 1e4} { error "the pattern left no bias to remove" }
+    set from [expr {$time + 1e-12}]
+    for {set index 0} {$index < 20} {incr index} {
+        set time [expr {$time + 12.5e-9}]
+        lappend edges $time
+    }
+    lassign [measure::level_fit $edges $from 1] all first second
+    near $all 80e6 1 "latest 16 cycles"
+}
+check level_fit_halves_in_order {
+    # 8 cycles at 10 ns, then 8 at 12.5 ns: the first half is the faster
+    set edges {0}
+    set time 0
+    foreach period [concat [lrepeat 8 10e-9] [lrepeat 8 12.5e-9]] {
+        set time [expr {$time + $period}]
+        lappend edges $time
+    }
+    lassign [measure::level_fit $edges 0 1] all first second
+    near $first 100e6 1 "first half"
+    near $second 80e6 1 "second half"
+}
+check level_fit_refuses_short_window {
+    refuses {measure::level_fit {0 1e-8 2e-8 3e-8 4e-8 5e-8 6e-8 7e-8} 0 1} "*fewer than 8 cycles*"
+}
+check drift_fit_known_glide {
+    # f = 50 MHz + 1 MHz/us t: over 0.7 to 1.0 us a rise of 0.3 MHz; the frequency is that at
+    # the middle edge of the latest whole groups
+    set edges {}
+    set phase 0.0
+    for {set step 1} {$step <= 1000000} {incr step} {
+        set time [expr {$step * 1e-12}]
+        set phase [expr {$phase + 1e-12 * (50e6 + 1e12 * $time)}]
+        if {$phase >= [llength $edges] + 1} { lappend edges $time }
+    }
+    lassign [measure::drift_fit $edges 0.7e-6 1.0e-6] frequency drift
+    set used [measure::window_edges $edges 0.7e-6 1.0e-6 4]
+    set middle [lindex $used [expr {([llength $used] - 1) / 2}]]
+    near $frequency [expr {50e6 + 1e12 * $middle}] 2e3 frequency
+    near $drift 0.3e6 3e3 drift
+    # the same glide falling
+    set falling {}
+    foreach time [lreverse $edges] { lappend falling [expr {1e-6 - $time}] }
+    lassign [measure::drift_fit $falling 0 0.3e-6] frequency drift
+    near $drift -0.3e6 3e3 "falling drift"
+}
+check drift_fit_ignores_pattern {
+    # periods of 9, 11, 10, 10 ns at a steady 100 MHz: no drift
+    set edges {0}
+    set time 0
+    for {set index 0} {$index < 32} {incr index} {
+        set time [expr {$time + [lindex {9e-9 11e-9 10e-9 10e-9} [expr {$index % 4}]]}]
+        lappend edges $time
+    }
+    lassign [measure::drift_fit $edges 0 [lindex $edges end]] frequency drift
+    near $frequency 100e6 1 frequency
+    near $drift 0 1 drift
+}
+check drift_fit_refuses_few_edges {
+    refuses {measure::drift_fit {0 1e-8 2e-8 3e-8 4e-8} 0 1} "*fewer than 8 cycles*"
+}
+check endpoint_residuals_signed {
+    set residuals [measure::endpoint_residuals {0 1 2 3} {0 1.3 1.9 3}]
+    near [lindex $residuals 1] 10.0 1e-9 "above the line"
+    near [lindex $residuals 2] -3.3333333 1e-6 "below the line"
+    near [lindex $residuals 0] 0 1e-12 "end point"
+}
+
 # endpoint line
 check endpoint_deviation_known_bow {
     # y = x + 0.1 (x - 2)^2 - 0.4 on x = 0..4: ends 0 and 4, middle 1.6 against 2
@@ -234,6 +328,17 @@ check step_means_known {
     set means [measure::step_means $samples 0 600e-9 2 4 16]
     near [lindex $means 0] -4.5 1e-12 "first mean"
     near [lindex $means 1] 7 1e-12 "second mean"
+}
+check step_samples_keep_the_measured_cycles {
+    set samples {}
+    for {set index 0} {$index < 10} {incr index} {
+        lappend samples [list [expr {($index + 0.5) * 20e-9}] $index]
+    }
+    set kept [measure::step_samples $samples 0 100e-9 2 2 3]
+    if {$kept ne {{2 3 4} {7 8 9}}} { error "kept $kept" }
+}
+check mean_refuses_nothing {
+    refuses {measure::mean {}} "*mean of nothing*"
 }
 check step_means_refuse_short_level {
     refuses {measure::step_means {{1e-9 1} {2e-9 2}} 0 1e-6 1 12 16} "*needs 28*"

@@ -54,45 +54,142 @@ proc figures {output name} {
     return $values
 }
 
-# Differential ring waves at set frequencies, level by level
-proc ring_waves {path levels start dwell frequencies_a frequencies_b} {
+# Differential ring waves, each ring's phase in cycles a command prefix of time (0 while stopped)
+proc phase_waves {path stop phase_a phase_b} {
     set handle [open $path w]
     puts $handle "time ring_a ring_b"
-    set phase_a 0.0
-    set phase_b 0.0
     set step 20e-12
-    set stop [expr {$start + ($levels - 1) * $dwell}]
-    for {set time 0.0} {$time <= $stop} {set time [expr {$time + $step}]} {
-        set level [expr {$time <= $start ? 0 : int(ceil(($time - $start) / $dwell))}]
-        set phase_a [expr {$phase_a + $step * [lindex $frequencies_a $level]}]
-        set phase_b [expr {$phase_b + $step * [lindex $frequencies_b $level]}]
-        puts $handle [format "%.6e %.5f %.5f" $time [expr {sin(2 * acos(-1) * $phase_a)}] [expr {sin(2 * acos(-1) * $phase_b)}]]
+    for {set index 0} {$index * $step <= $stop + 1e-15} {incr index} {
+        set time [expr {$index * $step}]
+        set a [{*}$phase_a $time]
+        set b [{*}$phase_b $time]
+        puts $handle [format "%.6e %.5f %.5f" $time [expr {$a != 0 ? sin(2 * acos(-1) * $a) : -1}] \
+            [expr {$b != 0 ? sin(2 * acos(-1) * $b) : -1}]]
     }
     close $handle
 }
 
-# tuning curve: ring A bends up by 0.5 MHz at level 6, ring B is straight
-check tcnl_known_bow {
-    set folder [file join $scratch tcnl]
+# Tuning-curve plan of five levels: level starts 0.3, 0.602, 0.854, 1.106, 1.358 us, end 1.66 us
+set tcnl_plan ".param tstart=0.3u tsettle=50n tmeas=0.2u tmeas_end=0.25u nlevels=5\n.param vfs=0.25 tedge=2n\n"
+set tcnl_starts {0.3e-6 0.602e-6 0.854e-6 1.106e-6 1.358e-6 1.66e-6}
+proc level_of {time} {
+    global tcnl_starts
+    if {$time < [lindex $tcnl_starts 0]} {
+        return -1
+    }
+    for {set level 0} {$level < 4} {incr level} {
+        if {$time < [lindex $tcnl_starts [expr {$level + 1}]]} {
+            return $level
+        }
+    }
+    return 4
+}
+
+# A ring at set level frequencies, from level 1's before the first level
+# Each level's phase is counted back from its end, so that its last edge falls 0.01 cycle before
+# the end whatever the frequency; the ring rests for 5 ns at each level's start, so that the jump
+# of phase makes no edge at the end of the level before. With a
+# split, the level's last split_cycles cycles run split Hz faster.
+proc level_ring {frequencies {split_level none} {split 0.0} {split_cycles 0} {run_from 0.0}} {
+    return [list apply {{frequencies split_level split split_cycles run_from time} {
+        global tcnl_starts
+        if {$time < $run_from} {
+            return 0
+        }
+        set level [level_of $time]
+        if {$level >= 0 && $time < [lindex $tcnl_starts $level] + 5e-9} {
+            return 0
+        }
+        set frequency [lindex $frequencies [expr {$level < 0 ? 1 : $level}]]
+        set end [lindex $tcnl_starts [expr {$level + 1}]]
+        set phase [expr {$frequency * ($time - $end) + 0.01}]
+        if {$level == $split_level} {
+            set fast [expr {$frequency + $split}]
+            set boundary [expr {$end - ($split_cycles + 0.01) / $fast}]
+            if {$time > $boundary} {
+                set phase [expr {$fast * ($time - $end) + 0.01}]
+            } else {
+                set phase [expr {$frequency * ($time - $boundary) - $split_cycles}]
+            }
+        }
+        return $phase
+    }} $frequencies $split_level $split $split_cycles $run_from]
+}
+
+proc tcnl_case {name ring_a ring_b} {
+    global scratch tcnl_plan
+    set folder [file join $scratch $name]
     file mkdir $folder
-    write [file join $folder run.sp] ".param tstart=0.3u tdwell=0.2u tmeas=0.15u nlevels=5\n.param vfs=0.25\n"
-    set ring_a {40e6 55e6 70e6 85.5e6 100e6}
-    set ring_b {100e6 85e6 70e6 55e6 40e6}
-    ring_waves [file join $folder tcnl_wave.txt] 5 0.3e-6 0.2e-6 $ring_a $ring_b
+    write [file join $folder run.sp] $tcnl_plan
+    phase_waves [file join $folder tcnl_wave.txt] 1.66e-6 $ring_a $ring_b
+    return $folder
+}
+
+# tuning curve: ring A bends up by 0.5 MHz at level 3, ring B is straight
+check tcnl_known_bow {
+    set folder [tcnl_case tcnl [level_ring {40e6 55e6 70e6 85.5e6 100e6}] [level_ring {100e6 85e6 70e6 55e6 40e6}]]
     lassign [post tcnl_post.tcl $folder] status output
     if {$status} { error "exit $status: $output" }
-    # A - B spans 120 MHz, level 3 lies 0.5 MHz off the line: 0.4167%
-    near [lindex [figures $output nl_pct] 0] [expr {100 * 0.5 / 120}] 0.005 nl_pct
+    # A - B spans 120 MHz, level 3 lies 0.5 MHz off the line: 0.4167% in the window and both halves
+    near [lindex [figures $output nl_pct] 0] [expr {100 * 0.5 / 120}] 0.002 nl_pct
+    near [lindex [figures $output nl_first_pct] 0] [expr {100 * 0.5 / 120}] 0.002 nl_first_pct
+    near [lindex [figures $output resolution_pct] 0] 0 0.002 resolution_pct
     set minimum [figures $output fmin_mhz]
     set maximum [figures $output fmax_mhz]
     near [llength $minimum] 2 0 "fmin count"
-    near [lindex $minimum 0] 40 0.01 "ring A fmin"
-    near [lindex $maximum 1] 100 0.01 "ring B fmax"
+    near [lindex $minimum 0] 40 0.005 "ring A fmin"
+    near [lindex $maximum 0] 100 0.005 "ring A fmax"
+    near [lindex $minimum 1] 40 0.005 "ring B fmin"
+    near [lindex $maximum 1] 100 0.005 "ring B fmax"
+}
+
+# a level whose frequency falls by 0.5 MHz halfway through its window: the halves disagree
+check tcnl_known_resolution {
+    # level 3 holds 17 cycles of 200 ns, 16 are fitted: the first 8 at 85.5 MHz, the last 8 at 85.0
+    set folder [tcnl_case tcnl_split [level_ring {40e6 55e6 70e6 85.5e6 100e6} 3 -0.5e6 8] [level_ring {100e6 85e6 70e6 55e6 40e6}]]
+    lassign [post tcnl_post.tcl $folder] status output
+    if {$status} { error "exit $status: $output" }
+    near [lindex [figures $output nl_first_pct] 0] 0.4167 0.002 nl_first_pct
+    near [lindex [figures $output nl_second_pct] 0] 0 0.002 nl_second_pct
+    near [lindex [figures $output resolution_pct] 0] 0.4167 0.002 resolution_pct
+    # the whole window's fit lies between
+    set whole [lindex [figures $output nl_pct] 0]
+    if {$whole < 0.15 || $whole > 0.27} { error "nl_pct $whole is not between the halves" }
+}
+
+# the largest split wins, early or late
+check tcnl_resolution_worst_in_both_orders {
+    set ring_b [level_ring {100e6 85e6 70e6 55e6 40e6}]
+    set results {}
+    foreach {first_split last_split} {0.5e6 0.2e6 0.2e6 0.5e6} {
+        # level 1 split on ring A (11 cycles, 8 fitted), level 3 on ring B (11 cycles)
+        set ring_a [level_ring {40e6 55e6 70e6 85e6 100e6} 1 $first_split 4]
+        set ring_b [level_ring {100e6 85e6 70e6 55e6 40e6} 3 [expr {-$last_split}] 4]
+        set folder [tcnl_case tcnl_order_[llength $results] $ring_a $ring_b]
+        lassign [post tcnl_post.tcl $folder] status output
+        if {$status} { error "exit $status: $output" }
+        lappend results [lindex [figures $output resolution_pct] 0]
+    }
+    near [lindex $results 0] 0.4167 0.002 "early worst"
+    near [lindex $results 1] 0.4167 0.002 "late worst"
+}
+
+check tcnl_refuses_ring_starting_late {
+    set folder [tcnl_case tcnl_late [level_ring {40e6 55e6 70e6 85e6 100e6}] [level_ring {100e6 85e6 70e6 55e6 40e6} none 0 0 0.28e-6]]
+    lassign [post tcnl_post.tcl $folder] status output
+    if {$status == 0 || ![string match "*ring B first runs at 0.28*" $output]} { error "exit $status: $output" }
+}
+check tcnl_refuses_short_window {
+    # 150 ns at 40 MHz holds six cycles, fewer than two four-cycle groups
+    set folder [tcnl_case tcnl_short [level_ring {40e6 55e6 70e6 85e6 100e6}] [level_ring {100e6 85e6 70e6 55e6 40e6}]]
+    write [file join $folder run.sp] ".param tstart=0.3u tsettle=150n tmeas=0.1u tmeas_end=0.15u nlevels=5\n.param vfs=0.25 tedge=2n\n"
+    lassign [post tcnl_post.tcl $folder] status output
+    if {$status == 0 || ![string match "*fewer than 8 cycles*" $output]} { error "exit $status: $output" }
 }
 check tcnl_refuses_missing_wave {
     set folder [file join $scratch tcnl_missing]
     file mkdir $folder
-    write [file join $folder run.sp] ".param tstart=0.3u tdwell=0.2u tmeas=0.15u nlevels=5 vfs=0.25\n"
+    write [file join $folder run.sp] $tcnl_plan
     lassign [post tcnl_post.tcl $folder] status output
     if {$status == 0} { error "passed without a wave file: $output" }
 }
@@ -102,7 +199,18 @@ check tcnl_refuses_deck_without_plan {
     write [file join $folder run.sp] ".param tstart=0.3u\n"
     file copy -force [file join $scratch tcnl tcnl_wave.txt] $folder
     lassign [post tcnl_post.tcl $folder] status output
-    if {$status == 0 || ![string match "*no .param tdwell*" $output]} { error "exit $status: $output" }
+    if {$status == 0 || ![string match "*no .param tsettle*" $output]} { error "exit $status: $output" }
+}
+check tcnl_refuses_wave_cut_short {
+    set folder [file join $scratch tcnl_cut]
+    file mkdir $folder
+    write [file join $folder run.sp] $tcnl_plan
+    set handle [open [file join $scratch tcnl tcnl_wave.txt]]
+    set lines [lrange [split [read $handle] \n] 0 70000]
+    close $handle
+    write [file join $folder tcnl_wave.txt] [join $lines \n]
+    lassign [post tcnl_post.tcl $folder] status output
+    if {$status == 0} { error "passed on a wave that ends early: $output" }
 }
 
 # steps: three levels of codes, the middle one 0.2 LSB above the line
@@ -125,6 +233,29 @@ check steps_known_error {
     # means -10, 1/3, 10: line 0, span 20 LSB, error 1/3 LSB = 1.667%
     near [lindex [figures $output error_pct_fs] 0] [expr {100.0 / 3 / 20}] 1e-4 error_pct_fs
     near [lindex [figures $output quant_bound_pct] 0] 1.25 1e-6 quant_bound_pct
+}
+check steps_prints_first_and_last_halves {
+    # four measured cycles a level: level 1 climbs from 1 to 3, level 2 falls from 13 to 11
+    set folder [file join $scratch steps_halves]
+    file mkdir $folder
+    write [file join $folder run.sp] ".param tstart=0.2u tdwell=100n nlevels=3 nsettle=1 nmean=4\n"
+    set lines ""
+    foreach {level codes} {0 {0 -10 -10 -10 -10} 1 {9 1 1 3 3} 2 {0 13 13 11 11}} {
+        set index 0
+        foreach code $codes {
+            append lines "[expr {100 + $level * 100 + 10 + 20 * $index}] 1 0 $code 40 20 20 0 0\n"
+            incr index
+        }
+    }
+    write [file join $folder codes.txt] $lines
+    lassign [post steps_post.tcl $folder] status output
+    if {$status} { error "exit $status: $output" }
+    if {![string match "*level 1: mean code +2.0000, first 2 cycles +1.0000, last 2 cycles +3.0000, change +2.0000*" $output]} {
+        error "level 1 halves: $output"
+    }
+    if {![string match "*level 2: mean code +12.0000, first 2 cycles +13.0000, last 2 cycles +11.0000, change -2.0000*" $output]} {
+        error "level 2 halves: $output"
+    }
 }
 check steps_refuses_invalid_sample {
     set folder [file join $scratch steps_invalid]
@@ -279,14 +410,38 @@ check startup_known_settling {
     near [lindex $mode 0] 60 0.05 "ring A mode"
     near [lindex $mode 1] 70 0.1 "ring B mode"
 }
-check startup_refuses_ring_still_drifting {
-    # 20 MHz exp(-t / 1 us) is still 1.5 MHz off at the end of a 1.5 us run
+check startup_known_drift {
+    # ring A rises by 1 MHz per us, ring B falls by 0.5 MHz per us: over the last 0.3 us (1.2 to
+    # 1.5 us) 0.3 and 0.15 MHz, of a mid-scale frequency of 61.35 and 59.325 MHz
     set folder [file join $scratch startup_drift]
     file mkdir $folder
-    set glide {{time} {expr {50e6 + 20e6 * exp(-$time / 1e-6)}}}
-    startup_waves $folder $glide $glide
+    startup_waves $folder {{time} {expr {60e6 + 1e12 * $time}}} {{time} {expr {60e6 - 0.5e12 * $time}}}
     lassign [post startup_post.tcl $folder] status output
-    if {$status == 0 || ![string match "*still drifts*" $output]} { error "exit $status: $output" }
+    if {$status} { error "exit $status: $output" }
+    set drift [figures $output drift_pct]
+    near [llength $drift] 4 0 "drift count"
+    near [lindex $drift 0] [expr {100 * 0.3 / 61.35}] 0.005 "ring A drift"
+    near [lindex $drift 1] [expr {100 * 0.15 / 59.325}] 0.005 "ring B drift"
+    if {![string match "*ring A: *drift +0.48*" $output] || ![string match "*ring B: *drift -0.25*" $output]} {
+        error "drift signs not printed: $output"
+    }
+}
+check startup_drift_of_a_settled_ring {
+    # a still ring at 70 MHz: no drift
+    set folder [file join $scratch startup_still]
+    file mkdir $folder
+    startup_waves $folder {{time} {expr {70e6}}} {{time} {expr {$time > 0.2e-6 ? 65e6 : 0}}}
+    lassign [post startup_post.tcl $folder] status output
+    if {$status} { error "exit $status: $output" }
+    foreach value [figures $output drift_pct] { near $value 0 0.002 drift }
+}
+check startup_refuses_short_tail {
+    # the rings start 0.1 us before the end: too few edges in the last 0.3 us
+    set folder [file join $scratch startup_short]
+    file mkdir $folder
+    startup_waves $folder {{time} {expr {$time > 1.4e-6 ? 60e6 : 0}}} {{time} {expr {60e6}}}
+    lassign [post startup_post.tcl $folder] status output
+    if {$status == 0 || ![string match "*fewer than 8 cycles*" $output]} { error "exit $status: $output" }
 }
 check startup_refuses_dead_ring {
     set folder [file join $scratch startup_dead]
