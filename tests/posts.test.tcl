@@ -454,6 +454,111 @@ check startup_refuses_dead_ring {
     if {$status == 0} { error "passed with rings that never ran" }
 }
 
+# Over-range run: +2 FS to 0.4 us, mid-scale to 1.0 us, -2 FS to 1.3 us, mid-scale to 1.9 us
+# Options: codes after each return to mid-scale, a ring stopped in the last phase, TUNE off the
+# rail, and changes {index column value} to single code lines.
+proc overrange_case {name args} {
+    global scratch
+    set options [dict merge {
+        first {12 9 6 4} second {-9 -5 0} stopped "" tune_low 0 edits {}
+    } $args]
+    set folder [file join $scratch $name]
+    file mkdir $folder
+    write [file join $folder run.sp] ".param vdd=1.2\n.param tplus=0.4u tminus=0.3u tmid=0.6u\n"
+
+    # waves: rings at 50 and 55 MHz, TUNE at 0.6 V but for the starved ring in each over-range phase
+    set handle [open [file join $folder overrange_wave.txt] w]
+    puts $handle "time ring_a ring_b tune_a tune_b vr_a vr_b"
+    for {set step 0} {$step <= 3800} {incr step} {
+        set time [expr {$step * 0.5e-9}]
+        set ring_a [expr {sin(2 * acos(-1) * 50e6 * $time)}]
+        set ring_b [expr {sin(2 * acos(-1) * 55e6 * $time)}]
+        if {[dict get $options stopped] eq "B" && $step > 2600} { set ring_b -0.5 }
+        set tune_a 0.6
+        set tune_b 0.6
+        if {$step > 400 && $step <= 800} { set tune_b 1.19 }
+        if {$step > 2200 && $step <= 2600} { set tune_a [expr {[dict get $options tune_low] ? 1.1 : 1.19}] }
+        puts $handle [format "%.4e %.5f %.5f %.4f %.4f 0.6 0.6" $time $ring_a $ring_b $tune_a $tune_b]
+    }
+    close $handle
+
+    # codes every 20 ns from 10 ns: over-range codes flagged, recovery, then +-1 around 0
+    set lines [list "# time_ns valid ovr d s adv_a adv_b pos_a pos_b"]
+    for {set index 0} {$index < 95} {incr index} {
+        set time [expr {10 + 20 * $index}]
+        set valid [expr {$time > 50}]
+        if {$time < 400} {
+            lassign {1 40 0} overrange advance_a advance_b
+        } elseif {$time > 1000 && $time < 1300} {
+            lassign {1 0 40} overrange advance_a advance_b
+        } else {
+            set after [expr {$time < 1000 ? ($time - 390) / 20 : ($time - 1290) / 20}]
+            set recovery [dict get $options [expr {$time < 1000 ? "first" : "second"}]]
+            set code [expr {$after <= [llength $recovery] ? [lindex $recovery [expr {$after - 1}]] : ($after % 2 ? 1 : -1)}]
+            lassign [list 0 [expr {20 + $code}] 20] overrange advance_a advance_b
+        }
+        lappend lines [list $time $valid $overrange [expr {$advance_a - $advance_b}] 40 $advance_a $advance_b 0 0]
+    }
+    foreach {index column value} [dict get $options edits] {
+        lset lines $index $column $value
+    }
+    write [file join $folder codes.txt] [join $lines \n]\n
+    return $folder
+}
+
+check overrange_known_recovery {
+    # after +2 FS: 12 9 6 4 1 -1 ...: the mean of samples 5..8 is the first within 1 LSB of 0
+    # after -2 FS: -9 -5 0 1 -1 ...: samples 3..6
+    lassign [post overrange_post.tcl [overrange_case overrange]] status output
+    if {$status} { error "exit $status: $output" }
+    set cycles [figures $output recover_cycles]
+    near [llength $cycles] 2 0 "recover count"
+    near [lindex $cycles 0] 5 0 "after +2 FS"
+    near [lindex $cycles 1] 3 0 "after -2 FS"
+}
+check overrange_known_recovery_other_order {
+    lassign [post overrange_post.tcl [overrange_case overrange_swapped first {-9 -5 0} second {12 9 6 4}]] status output
+    if {$status} { error "exit $status: $output" }
+    set cycles [figures $output recover_cycles]
+    near [lindex $cycles 0] 3 0 "after +2 FS"
+    near [lindex $cycles 1] 5 0 "after -2 FS"
+}
+check overrange_refuses_held_code {
+    # line 60 is the sample at 1190 ns, at -2 FS: d kept at -25 while the advances give -40
+    lassign [post overrange_post.tcl [overrange_case overrange_held edits {60 3 -25}]] status output
+    if {$status == 0 || ![string match "*d is -25 at 1190 ns*held*" $output]} { error "exit $status: $output" }
+}
+check overrange_refuses_missing_flag {
+    # line 62, 1230 ns, at -2 FS after TUNE A reached the rail, without ovr
+    lassign [post overrange_post.tcl [overrange_case overrange_flag edits {62 2 0}]] status output
+    if {$status == 0 || ![string match "*1230.0 ns is out of range and carries no ovr*" $output]} { error "exit $status: $output" }
+}
+check overrange_refuses_tune_off_rail {
+    lassign [post overrange_post.tcl [overrange_case overrange_tune tune_low 1]] status output
+    if {$status == 0 || ![string match "*TUNE A ends the phase at 1.100 V*" $output]} { error "exit $status: $output" }
+}
+check overrange_refuses_stopped_ring {
+    lassign [post overrange_post.tcl [overrange_case overrange_stopped stopped B]] status output
+    if {$status == 0 || ![string match "*after -2 FS, ring B is stopped*" $output]} { error "exit $status: $output" }
+}
+check overrange_refuses_late_recovery {
+    # 22 samples 10 LSB off, of 30 at mid-scale: back only within the final 8
+    lassign [post overrange_post.tcl [overrange_case overrange_late second [lrepeat 22 10]]] status output
+    if {$status == 0 || ![string match "*after -2 FS, the code is not back*" $output]} { error "exit $status: $output" }
+}
+check overrange_refuses_missing_codes {
+    set folder [overrange_case overrange_nocodes]
+    file delete [file join $folder codes.txt]
+    lassign [post overrange_post.tcl $folder] status output
+    if {$status == 0 || ![string match "*cannot read*codes.txt*" $output]} { error "exit $status: $output" }
+}
+check overrange_refuses_garbled_wave {
+    set folder [overrange_case overrange_garbled]
+    write [file join $folder overrange_wave.txt] "time ring_a ring_b tune_a tune_b vr_a vr_b\n0 0 0 0.6 0.6 0.6\n"
+    lassign [post overrange_post.tcl $folder] status output
+    if {$status == 0 || ![string match "*expected 7*" $output]} { error "exit $status: $output" }
+}
+
 if {![info exists ::env(KEEP)]} { file delete -force $scratch }
 puts "posts: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

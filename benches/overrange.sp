@@ -1,0 +1,44 @@
+* Over-range and recovery
+.include cells/channel.spice
+.include cells/rings.spice
+.include cells/sampler.spice
+.include benches/sources.inc
+.include benches/qload.inc
+.include benches/logic.inc
+
+* plan: +2 FS from power-up, mid-scale, -2 FS, mid-scale
+* The first phase includes start-up so that the run fits its time; it lasts until the starved
+* ring's TUNE has reached the rail at every corner.
+.param tplus=1.0u tminus=0.4u tmid=0.5u
+.param vfs=0.25 vcm=0.2 tedge=2n
+.param t1={tplus} t2={t1+tmid} t3={t2+tminus} tstop={t3+tmid}
+
+* differential input: +2 FS, 0, -2 FS, 0
+Vinp inp_src 0 pwl(0 {vcm+vfs} {t1} {vcm+vfs} {t1+tedge} {vcm} {t2} {vcm}
++ {t2+tedge} {vcm-vfs} {t3} {vcm-vfs} {t3+tedge} {vcm})
+Vinn inn_src 0 pwl(0 {vcm-vfs} {t1} {vcm-vfs} {t1+tedge} {vcm} {t2} {vcm}
++ {t2+tedge} {vcm+vfs} {t3} {vcm+vfs} {t3+tedge} {vcm})
+
+* channel under test
+Xdut vdd vddd 0 inp inn ibias clkin clk qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 qa10
++ qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 channel
+
+.save v(xdut.xrings.ba0) v(xdut.xrings.ban0) v(xdut.xrings.bb0) v(xdut.xrings.bbn0)
++ v(xdut.tunea) v(xdut.tuneb) v(xdut.vra) v(xdut.vrb)
+.tran 0.5n {tstop}
+
+.control
+run
+
+* ring phase 0 as the samplers see it, loop outputs and ring supplies
+let ring_a = v(xdut.xrings.ba0) - v(xdut.xrings.ban0)
+let ring_b = v(xdut.xrings.bb0) - v(xdut.xrings.bbn0)
+let tune_a = v(xdut.tunea)
+let tune_b = v(xdut.tuneb)
+let vr_a = v(xdut.vra)
+let vr_b = v(xdut.vrb)
+set wr_singlescale
+set wr_vecnames
+wrdata overrange_wave.txt ring_a ring_b tune_a tune_b vr_a vr_b
+.endc
+.end

@@ -1,0 +1,156 @@
+# Over-range flags and recovery
+source [file join [file dirname [info script]] measure.tcl]
+
+# Samples of the codes inside (from, to]: a list of {time valid ovr d adv_a adv_b}
+proc phase_samples {rows from to} {
+    set samples {}
+    foreach row $rows {
+        lassign $row time valid overrange code - advance_a advance_b
+        set time [expr {$time * 1e-9}]
+        if {$time > $from && $time <= $to} {
+            lappend samples [list $time $valid $overrange $code $advance_a $advance_b]
+        }
+    }
+    return $samples
+}
+
+# Start of the last stretch of [from, to] over which a column stays at or above a level up to
+# to, or "" if it is below the level at to
+proc held_from {times values level from to} {
+    set start ""
+    foreach time $times value $values {
+        if {$time < $from} {
+            continue
+        }
+        if {$time > $to} {
+            break
+        }
+        if {$value < $level} {
+            set start ""
+        } elseif {$start eq ""} {
+            set start $time
+        }
+    }
+    return $start
+}
+
+measure::main overrange {
+    set folder [measure::run_folder $argv]
+    set params [measure::run_params $folder]
+    lassign [measure::require $params tplus tminus tmid vdd] plus minus middle supply
+    set edges [list $plus [expr {$plus + $middle}] [expr {$plus + $middle + $minus}] [expr {$plus + 2 * $middle + $minus}]]
+    lassign $edges t1 t2 t3 stop
+    set rows [measure::read_table [file join $folder codes.txt] 9]
+    set wave [measure::read_table [file join $folder overrange_wave.txt] 7]
+    set times [measure::column $wave 0]
+    if {[lindex $times end] < $stop - 1e-9} {
+        error [format "the wave ends at %.4f us, the plan at %.4f us" [expr {[lindex $times end] * 1e6}] [expr {$stop * 1e6}]]
+    }
+    set crossings(A) [measure::rising_crossings $times [measure::column $wave 1] 0.0]
+    set crossings(B) [measure::rising_crossings $times [measure::column $wave 2] 0.0]
+    set tune(A) [measure::column $wave 3]
+    set tune(B) [measure::column $wave 4]
+
+    # d is the difference of the advances on every valid sample, never held
+    set valid 0
+    foreach row $rows {
+        lassign $row time valid_flag - code - advance_a advance_b
+        if {$valid_flag} {
+            incr valid
+            if {$code != $advance_a - $advance_b} {
+                error "d is $code at $time ns, not the advances' difference [expr {$advance_a - $advance_b}]: it is held"
+            }
+        }
+    }
+    if {$valid == 0} {
+        error "no valid sample"
+    }
+    puts "valid samples: $valid, d equals A - B on each"
+
+    # over-range phases: the starved ring's TUNE holds the rail at the phase's end, and every
+    # valid sample from then on carries ovr
+    # The rail is taken as within 50 mV of the supply. Samples before the logic's reset ends are
+    # not valid and are counted apart.
+    foreach name {+2 -2} ring {B A} from [list 0.0 $t2] to [list $t1 $t3] {
+        set reached [held_from $times $tune($ring) [expr {$supply - 0.05}] $from $to]
+        if {$reached eq ""} {
+            set peak -1e9
+            set last 0.0
+            foreach time $times value $tune($ring) {
+                if {$time >= $from && $time <= $to} {
+                    set peak [expr {max($peak, $value)}]
+                    set last $value
+                }
+            }
+            error [format "at %s FS, TUNE %s ends the phase at %.3f V (peak %.3f V), off the %.3f V rail" \
+                $name $ring $last $peak $supply]
+        }
+        set flagged 0
+        set invalid 0
+        foreach sample [phase_samples $rows $reached $to] {
+            lassign $sample time valid_flag overrange
+            if {!$valid_flag} {
+                incr invalid
+                continue
+            }
+            if {!$overrange} {
+                error [format "at %s FS, the sample at %.1f ns is out of range and carries no ovr" $name [expr {$time * 1e9}]]
+            }
+            incr flagged
+        }
+        if {$flagged < 4} {
+            error "at $name FS, $flagged valid samples after TUNE $ring reached the rail, need 4 or more"
+        }
+        puts [format "%s FS: TUNE %s at the rail from %.3f us, ovr on all %d valid samples after (%d not valid)" \
+            $name $ring [expr {$reached * 1e6}] $flagged $invalid]
+    }
+
+    # recovery at mid-scale
+    # A single code carries up to 2 LSB of quantization, 1 LSB from each ring, so the code is
+    # judged as a mean of 4 cycles, whose quantization stays under 0.5 LSB. Sample k is back when
+    # the means of samples k..k+3 and of every later 4 cycles of the phase lie within 1 LSB of the
+    # phase's final mean (its last 8 samples).
+    foreach name {+2 -2} from [list $t1 $t3] to [list $t2 $stop] {
+        set samples [phase_samples $rows $from $to]
+        set codes {}
+        foreach sample $samples {
+            lassign $sample time valid_flag overrange code
+            if {!$valid_flag} {
+                error [format "after %s FS, the sample at %.1f ns is not valid" $name [expr {$time * 1e9}]]
+            }
+            lappend codes $code
+        }
+        set count [llength $codes]
+        if {$count < 20} {
+            error "after $name FS, $count samples at mid-scale, need 20 or more"
+        }
+        foreach sample [lrange $samples end-7 end] {
+            if {[lindex $sample 2]} {
+                error [format "after %s FS, ovr is still raised at %.1f ns" $name [expr {[lindex $sample 0] * 1e9}]]
+            }
+        }
+        set final [measure::mean [lrange $codes end-7 end]]
+        set back ""
+        for {set index [expr {$count - 4}]} {$index >= 0} {incr index -1} {
+            set mean [measure::mean [lrange $codes $index [expr {$index + 3}]]]
+            if {abs($mean - $final) > 1.0} {
+                break
+            }
+            set back [expr {$index + 1}]
+        }
+        if {$back eq "" || $back > $count - 11} {
+            error "after $name FS, the code is not back within 1 LSB of its final mean [format %+.3f $final] before the final 8 samples"
+        }
+
+        # both rings run at the end of the phase
+        foreach ring {A B} {
+            if {[catch {measure::window_frequency $crossings($ring) [expr {$to - 0.16e-6}] $to} frequency]} {
+                error "after $name FS, ring $ring is stopped at the end: $frequency"
+            }
+            set running($ring) $frequency
+        }
+        puts [format "after %s FS: back within 1 LSB of %+.3f after %d cycles; rings at %.2f and %.2f MHz" \
+            $name $final $back [expr {$running(A) / 1e6}] [expr {$running(B) / 1e6}]]
+        measure::figure recover_cycles $back
+    }
+}
