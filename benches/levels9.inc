@@ -2,12 +2,14 @@
 
 * plan: the rings start at level 1, then level 0 and each later level comes by a step
 * Each level settles tsettle after its edge, 4.5 time constants of a 6 MHz loop, and is then
-* measured over the rest; the end levels hold the slowest ring and get the longer window.
-.param tstart=1u tsettle=120n tmeas=280n tmeas_end=400n nlevels=9
+* measured over the rest. A window must hold eight cycles of the slower ring, which runs at
+* 16.8 MHz at the end levels and 29.5 MHz next to them at ss_cold, so those levels last longer.
+.param tstart=0.8u tsettle=120n tmeas=230n tmeas_near=310n tmeas_end=540n nlevels=9
 .param vfs=0.25 vcm=0.2 tedge=2n
-.param tlevel={tedge+tsettle+tmeas} tlevel_end={tedge+tsettle+tmeas_end}
-.param t0={tstart} t1={t0+tlevel_end} t2={t1+tlevel} t3={t2+tlevel} t4={t3+tlevel}
-.param t5={t4+tlevel} t6={t5+tlevel} t7={t6+tlevel} t8={t7+tlevel} tstop={t8+tlevel_end}
+.param tlevel={tedge+tsettle+tmeas} tlevel_near={tedge+tsettle+tmeas_near}
+.param tlevel_end={tedge+tsettle+tmeas_end}
+.param t0={tstart} t1={t0+tlevel_end} t2={t1+tlevel_near} t3={t2+tlevel} t4={t3+tlevel}
+.param t5={t4+tlevel} t6={t5+tlevel} t7={t6+tlevel} t8={t7+tlevel_near} tstop={t8+tlevel_end}
 .param lev0={-vfs} lev1={-vfs*3/4} lev2={-vfs/2} lev3={-vfs/4} lev4=0
 .param lev5={vfs/4} lev6={vfs/2} lev7={vfs*3/4} lev8={vfs}
 

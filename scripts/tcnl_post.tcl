@@ -4,8 +4,8 @@ source [file join [file dirname [info script]] measure.tcl]
 measure::main tcnl {
     set folder [measure::run_folder $argv]
     set params [measure::run_params $folder]
-    lassign [measure::require $params tstart tsettle tmeas tmeas_end tedge nlevels vfs] \
-        start settle window end_window edge levels full_scale
+    lassign [measure::require $params tstart tsettle tmeas tmeas_near tmeas_end tedge nlevels vfs] \
+        start settle window near_window end_window edge levels full_scale
     set levels [expr {int($levels)}]
     set rows [measure::read_table [file join $folder tcnl_wave.txt] 3]
     set times [measure::column $rows 0]
@@ -30,7 +30,13 @@ measure::main tcnl {
     }
     set level_start $start
     for {set level 0} {$level < $levels} {incr level} {
-        set length [expr {$level == 0 || $level == $levels - 1 ? $end_window : $window}]
+        set length $window
+        if {$level == 1 || $level == $levels - 2} {
+            set length $near_window
+        }
+        if {$level == 0 || $level == $levels - 1} {
+            set length $end_window
+        }
         set from [expr {$level_start + $edge + $settle}]
         set stop [expr {$from + $length}]
         set input [expr {-$full_scale + 2.0 * $full_scale * $level / ($levels - 1)}]

@@ -69,9 +69,9 @@ proc phase_waves {path stop phase_a phase_b} {
     close $handle
 }
 
-# Tuning-curve plan of five levels: level starts 0.3, 0.602, 0.854, 1.106, 1.358 us, end 1.66 us
-set tcnl_plan ".param tstart=0.3u tsettle=50n tmeas=0.2u tmeas_end=0.25u nlevels=5\n.param vfs=0.25 tedge=2n\n"
-set tcnl_starts {0.3e-6 0.602e-6 0.854e-6 1.106e-6 1.358e-6 1.66e-6}
+# Tuning-curve plan of five levels: level starts 0.3, 0.602, 0.874, 1.126, 1.398 us, end 1.7 us
+set tcnl_plan ".param tstart=0.3u tsettle=50n tmeas=0.2u tmeas_near=0.22u tmeas_end=0.25u nlevels=5\n.param vfs=0.25 tedge=2n\n"
+set tcnl_starts {0.3e-6 0.602e-6 0.874e-6 1.126e-6 1.398e-6 1.7e-6}
 proc level_of {time} {
     global tcnl_starts
     if {$time < [lindex $tcnl_starts 0]} {
@@ -121,7 +121,7 @@ proc tcnl_case {name ring_a ring_b} {
     set folder [file join $scratch $name]
     file mkdir $folder
     write [file join $folder run.sp] $tcnl_plan
-    phase_waves [file join $folder tcnl_wave.txt] 1.66e-6 $ring_a $ring_b
+    phase_waves [file join $folder tcnl_wave.txt] 1.7e-6 $ring_a $ring_b
     return $folder
 }
 
@@ -145,7 +145,7 @@ check tcnl_known_bow {
 
 # a level whose frequency falls by 0.5 MHz halfway through its window: the halves disagree
 check tcnl_known_resolution {
-    # level 3 holds 17 cycles of 200 ns, 16 are fitted: the first 8 at 85.5 MHz, the last 8 at 85.0
+    # level 3 holds 18 cycles in 220 ns, 16 are fitted: the first 8 at 85.5 MHz, the last 8 at 85.0
     set folder [tcnl_case tcnl_split [level_ring {40e6 55e6 70e6 85.5e6 100e6} 3 -0.5e6 8] [level_ring {100e6 85e6 70e6 55e6 40e6}]]
     lassign [post tcnl_post.tcl $folder] status output
     if {$status} { error "exit $status: $output" }
@@ -162,7 +162,7 @@ check tcnl_resolution_worst_in_both_orders {
     set ring_b [level_ring {100e6 85e6 70e6 55e6 40e6}]
     set results {}
     foreach {first_split last_split} {0.5e6 0.2e6 0.2e6 0.5e6} {
-        # level 1 split on ring A (11 cycles, 8 fitted), level 3 on ring B (11 cycles)
+        # level 1 split on ring A (12 cycles, 8 fitted), level 3 on ring B (12 cycles)
         set ring_a [level_ring {40e6 55e6 70e6 85e6 100e6} 1 $first_split 4]
         set ring_b [level_ring {100e6 85e6 70e6 55e6 40e6} 3 [expr {-$last_split}] 4]
         set folder [tcnl_case tcnl_order_[llength $results] $ring_a $ring_b]
@@ -182,7 +182,7 @@ check tcnl_refuses_ring_starting_late {
 check tcnl_refuses_short_window {
     # 150 ns at 40 MHz holds six cycles, fewer than two four-cycle groups
     set folder [tcnl_case tcnl_short [level_ring {40e6 55e6 70e6 85e6 100e6}] [level_ring {100e6 85e6 70e6 55e6 40e6}]]
-    write [file join $folder run.sp] ".param tstart=0.3u tsettle=150n tmeas=0.1u tmeas_end=0.15u nlevels=5\n.param vfs=0.25 tedge=2n\n"
+    write [file join $folder run.sp] ".param tstart=0.3u tsettle=150n tmeas=0.1u tmeas_near=0.12u tmeas_end=0.15u nlevels=5\n.param vfs=0.25 tedge=2n\n"
     lassign [post tcnl_post.tcl $folder] status output
     if {$status == 0 || ![string match "*fewer than 8 cycles*" $output]} { error "exit $status: $output" }
 }
