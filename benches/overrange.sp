@@ -7,9 +7,10 @@
 .include benches/logic.inc
 
 * plan: +2 FS from power-up, mid-scale, -2 FS, mid-scale
-* The first phase includes start-up so that the run fits its time; it lasts until the starved
-* ring's TUNE has reached the rail at every corner.
-.param tplus=1.0u tminus=0.4u tmid=0.5u
+* The first phase includes start-up so that the run fits its time. Each over-range phase lasts
+* until the starved ring's TUNE has reached the amplifier's upper limit, about 0.94 V at tt, which
+* it approaches at under 10 mV per 100 ns once its ring has stopped.
+.param tplus=0.8u tminus=0.55u tmid=0.45u
 .param vfs=0.25 vcm=0.2 tedge=2n
 .param t1={tplus} t2={t1+tmid} t3={t2+tminus} tstop={t3+tmid}
 

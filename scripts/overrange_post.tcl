@@ -67,24 +67,31 @@ measure::main overrange {
     }
     puts "valid samples: $valid, d equals A - B on each"
 
-    # over-range phases: the starved ring's TUNE holds the rail at the phase's end, and every
-    # valid sample from then on carries ovr
-    # The rail is taken as within 50 mV of the supply. Samples before the logic's reset ends are
-    # not valid and are counted apart.
+    # over-range phases: the starved ring's TUNE has reached its rail by the phase's end, and
+    # every valid sample carries ovr from the time TUNE came within 30 mV of its end value
+    # The rail is the amplifier's upper output limit, not the supply: TUNE is taken as there when
+    # it rises by less than 10 mV over the phase's last 100 ns. Samples before the logic's reset
+    # ends are not valid and are counted apart.
     foreach name {+2 -2} ring {B A} from [list 0.0 $t2] to [list $t1 $t3] {
-        set reached [held_from $times $tune($ring) [expr {$supply - 0.05}] $from $to]
-        if {$reached eq ""} {
-            set peak -1e9
-            set last 0.0
-            foreach time $times value $tune($ring) {
-                if {$time >= $from && $time <= $to} {
-                    set peak [expr {max($peak, $value)}]
-                    set last $value
-                }
+        set before ""
+        set last ""
+        foreach time $times value $tune($ring) {
+            if {$time > $to} {
+                break
             }
-            error [format "at %s FS, TUNE %s ends the phase at %.3f V (peak %.3f V), off the %.3f V rail" \
-                $name $ring $last $peak $supply]
+            if {$time <= $to - 0.1e-6} {
+                set before $value
+            }
+            set last $value
         }
+        if {$before eq "" || $last eq ""} {
+            error "at $name FS, no TUNE $ring in the wave"
+        }
+        if {$last - $before >= 0.01} {
+            error [format "at %s FS, TUNE %s still rises by %.1f mV in the last 100 ns, to %.3f V: the phase is too short" \
+                $name $ring [expr {($last - $before) * 1e3}] $last]
+        }
+        set reached [held_from $times $tune($ring) [expr {$last - 0.03}] $from $to]
         set flagged 0
         set invalid 0
         foreach sample [phase_samples $rows $reached $to] {
@@ -99,17 +106,17 @@ measure::main overrange {
             incr flagged
         }
         if {$flagged < 4} {
-            error "at $name FS, $flagged valid samples after TUNE $ring reached the rail, need 4 or more"
+            error "at $name FS, $flagged valid samples after TUNE $ring reached its rail, need 4 or more"
         }
-        puts [format "%s FS: TUNE %s at the rail from %.3f us, ovr on all %d valid samples after (%d not valid)" \
-            $name $ring [expr {$reached * 1e6}] $flagged $invalid]
+        puts [format "%s FS: TUNE %s at its %.3f V rail from %.3f us, ovr on all %d valid samples after (%d not valid)" \
+            $name $ring $last [expr {$reached * 1e6}] $flagged $invalid]
     }
 
     # recovery at mid-scale
     # A single code carries up to 2 LSB of quantization, 1 LSB from each ring, so the code is
     # judged as a mean of 4 cycles, whose quantization stays under 0.5 LSB. Sample k is back when
     # the means of samples k..k+3 and of every later 4 cycles of the phase lie within 1 LSB of the
-    # phase's final mean (its last 8 samples).
+    # phase's final mean (its last 8 samples), and k must come before those 8.
     foreach name {+2 -2} from [list $t1 $t3] to [list $t2 $stop] {
         set samples [phase_samples $rows $from $to]
         set codes {}
@@ -138,7 +145,7 @@ measure::main overrange {
             }
             set back [expr {$index + 1}]
         }
-        if {$back eq "" || $back > $count - 11} {
+        if {$back eq "" || $back > $count - 8} {
             error "after $name FS, the code is not back within 1 LSB of its final mean [format %+.3f $final] before the final 8 samples"
         }
 

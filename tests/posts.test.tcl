@@ -455,8 +455,8 @@ check startup_refuses_dead_ring {
 }
 
 # Over-range run: +2 FS to 0.4 us, mid-scale to 1.0 us, -2 FS to 1.3 us, mid-scale to 1.9 us
-# Options: codes after each return to mid-scale, a ring stopped in the last phase, TUNE off the
-# rail, and changes {index column value} to single code lines.
+# Options: codes after each return to mid-scale, a ring stopped in the last phase, TUNE A still
+# rising at the end of -2 FS, and changes {index column value} to single code lines.
 proc overrange_case {name args} {
     global scratch
     set options [dict merge {
@@ -477,7 +477,9 @@ proc overrange_case {name args} {
         set tune_a 0.6
         set tune_b 0.6
         if {$step > 400 && $step <= 800} { set tune_b 1.19 }
-        if {$step > 2200 && $step <= 2600} { set tune_a [expr {[dict get $options tune_low] ? 1.1 : 1.19}] }
+        if {$step > 2200 && $step <= 2600} {
+            set tune_a [expr {[dict get $options tune_low] ? 0.6 + 0.4 * ($step - 2200) / 400.0 : 1.19}]
+        }
         puts $handle [format "%.4e %.5f %.5f %.4f %.4f 0.6 0.6" $time $ring_a $ring_b $tune_a $tune_b]
     }
     close $handle
@@ -533,17 +535,18 @@ check overrange_refuses_missing_flag {
     lassign [post overrange_post.tcl [overrange_case overrange_flag edits {62 2 0}]] status output
     if {$status == 0 || ![string match "*1230.0 ns is out of range and carries no ovr*" $output]} { error "exit $status: $output" }
 }
-check overrange_refuses_tune_off_rail {
+check overrange_refuses_tune_short_of_rail {
+    # TUNE A climbs 0.4 V over 200 ns to the end of -2 FS: about 200 mV in the last 100 ns
     lassign [post overrange_post.tcl [overrange_case overrange_tune tune_low 1]] status output
-    if {$status == 0 || ![string match "*TUNE A ends the phase at 1.100 V*" $output]} { error "exit $status: $output" }
+    if {$status == 0 || ![string match "*at -2 FS, TUNE A still rises by 19?.? mV*" $output]} { error "exit $status: $output" }
 }
 check overrange_refuses_stopped_ring {
     lassign [post overrange_post.tcl [overrange_case overrange_stopped stopped B]] status output
     if {$status == 0 || ![string match "*after -2 FS, ring B is stopped*" $output]} { error "exit $status: $output" }
 }
 check overrange_refuses_late_recovery {
-    # 22 samples 10 LSB off, of 30 at mid-scale: back only within the final 8
-    lassign [post overrange_post.tcl [overrange_case overrange_late second [lrepeat 22 10]]] status output
+    # 23 samples 10 LSB off, of 30 at mid-scale: back only within the final 8
+    lassign [post overrange_post.tcl [overrange_case overrange_late second [lrepeat 23 10]]] status output
     if {$status == 0 || ![string match "*after -2 FS, the code is not back*" $output]} { error "exit $status: $output" }
 }
 check overrange_refuses_missing_codes {
