@@ -146,7 +146,8 @@ measure::main overrange {
             set back [expr {$index + 1}]
         }
         if {$back eq "" || $back > $count - 8} {
-            error "after $name FS, the code is not back within 1 LSB of its final mean [format %+.3f $final] before the final 8 samples"
+            set seen [expr {$back eq "" ? "never" : "only after $back cycles"}]
+            error "after $name FS, the code is not back within 1 LSB of its final mean [format %+.3f $final] before the final 8 samples ($seen of $count)"
         }
 
         # both rings run at the end of the phase

@@ -545,9 +545,9 @@ check overrange_refuses_stopped_ring {
     if {$status == 0 || ![string match "*after -2 FS, ring B is stopped*" $output]} { error "exit $status: $output" }
 }
 check overrange_refuses_late_recovery {
-    # 23 samples 10 LSB off, of 30 at mid-scale: back only within the final 8
-    lassign [post overrange_post.tcl [overrange_case overrange_late second [lrepeat 23 10]]] status output
-    if {$status == 0 || ![string match "*after -2 FS, the code is not back*" $output]} { error "exit $status: $output" }
+    # 22 samples 10 LSB off, of 30 at mid-scale: back at sample 23, inside the final 8
+    lassign [post overrange_post.tcl [overrange_case overrange_late second [lrepeat 22 10]]] status output
+    if {$status == 0 || ![string match "*after -2 FS, the code is not back*only after 23 cycles of 30*" $output]} { error "exit $status: $output" }
 }
 check overrange_refuses_missing_codes {
     set folder [overrange_case overrange_nocodes]

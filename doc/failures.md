@@ -122,3 +122,36 @@ unity-gain point to report. Not fixed: the bench needs tones up to about 60 MHz,
 wander by about 0.2% after 1 us (run ci1), and the check on the last 0.3 us allowed only 0.25%.
 Fix: the check allows half of the 1% settling band; a test with a ring 1.5 MHz off at the end still
 fails. The cause of the slow common motion is not yet known.
+
+## Benches
+
+**The bench's ideal bias current stopped the ss_cold runs at power-up.** Fix: the current ramps
+with the supply over its 20 ns in every transient bench. At ss_cold the start-up run (both start
+states), a tuning-curve run and the steps run (5.48 us, about 51 CPU-minutes) then reached their
+ends (runs `bench/startup_ss1`, `bench/tcnl_ss1`, `bench/steps_ss1`, schematic).
+
+**A least-squares line through a ring's edge times is biased by the round-trip counter's
+four-cycle pattern.** Over eight cycles of a 9, 11, 10, 10 ns pattern it reads 0.33% fast. Fix:
+each phase of the pattern gets its own time offset in the fit, which removes any pattern that
+repeats every four cycles.
+
+**At ss_cold the tuning-curve windows held too few cycles.** The slower ring runs at 16.8 MHz at
+the end levels and 29.5 MHz next to them (run `bench/tcnl_ss1`), so a 400 ns window held six
+cycles. Fix: windows of 540 ns at the end levels, 310 ns next to them and 230 ns inside, which hold
+eight cycles of the slower ring at every corner. The run then lasts 4.75 us, about 20 CPU-minutes
+at tt and about 25 at ss_cold, over the 20 that a run may cost there.
+
+**The tuning-curve bench resolves only 0.28% of span at tt.** The two halves of one level's window
+disagree by up to 0.24 MHz (run `bench/tcnl_tt2`, schematic), with no common sign from level to
+level, so it is not the loop's lag after the step. It is the wander of the ring's phase at the beat
+with the sampling clock, which the samplers' kickback on VR causes. Not fixed: longer windows do
+not fit the run's time, so the bench waits for the kickback to be taken off VR.
+
+**The start-up drift reads the same beat.** At ss_cold one four-cycle group in about five runs
+1.5% fast (period about 0.31 us), so a quadratic fit over the last 0.3 us reads 2.2 to 5.6% of
+span (run `bench/startup_ss1`). Not fixed, for the same reason.
+
+**TUNE never reaches the supply at over-range.** At tt the starved ring stops with VR at 0.40 V
+and its TUNE creeps to 0.94 V, the loop amplifier's upper output limit, at under 10 mV per 100 ns
+(run `bench/over_tt1`). Fix: the over-range check takes TUNE as at its rail when it rises by less
+than 10 mV in the last 100 ns of the phase. The -2 FS phase needed 0.55 us for that at tt.
