@@ -118,6 +118,15 @@ measure::main overrange {
     # the means of samples k..k+3 and of every later 4 cycles of the phase lie within 1 LSB of the
     # phase's final mean (its last 8 samples), and k must come before those 8.
     foreach name {+2 -2} from [list $t1 $t3] to [list $t2 $stop] {
+        # both rings run at the end of the phase
+        foreach ring {A B} {
+            if {[catch {measure::window_frequency $crossings($ring) [expr {$to - 0.16e-6}] $to} frequency]} {
+                error "after $name FS, ring $ring is stopped at the end: $frequency"
+            }
+            set running($ring) $frequency
+        }
+        puts [format "after %s FS: rings at %.2f and %.2f MHz at the end" $name [expr {$running(A) / 1e6}] [expr {$running(B) / 1e6}]]
+
         set samples [phase_samples $rows $from $to]
         set codes {}
         foreach sample $samples {
@@ -150,15 +159,7 @@ measure::main overrange {
             error "after $name FS, the code is not back within 1 LSB of its final mean [format %+.3f $final] before the final 8 samples ($seen of $count)"
         }
 
-        # both rings run at the end of the phase
-        foreach ring {A B} {
-            if {[catch {measure::window_frequency $crossings($ring) [expr {$to - 0.16e-6}] $to} frequency]} {
-                error "after $name FS, ring $ring is stopped at the end: $frequency"
-            }
-            set running($ring) $frequency
-        }
-        puts [format "after %s FS: back within 1 LSB of %+.3f after %d cycles; rings at %.2f and %.2f MHz" \
-            $name $final $back [expr {$running(A) / 1e6}] [expr {$running(B) / 1e6}]]
+        puts [format "after %s FS: back within 1 LSB of %+.3f after %d cycles" $name $final $back]
         measure::figure recover_cycles $back
     }
 }
