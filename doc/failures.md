@@ -138,20 +138,31 @@ repeats every four cycles.
 **At ss_cold the tuning-curve windows held too few cycles.** The slower ring runs at 16.8 MHz at
 the end levels and 29.5 MHz next to them (run `bench/tcnl_ss1`), so a 400 ns window held six
 cycles. Fix: windows of 540 ns at the end levels, 310 ns next to them and 230 ns inside, which hold
-eight cycles of the slower ring at every corner. The run then lasts 4.75 us, about 20 CPU-minutes
-at tt and about 25 at ss_cold, over the 20 that a run may cost there.
+eight cycles of the slower ring at every corner. The run then lasts 4.75 us and took 20 minutes at
+tt, 24 at ff_hot and 28 at ss_cold with six to eleven runs sharing the machine, over the 20
+CPU-minutes that a run may cost at ff_hot and ss_cold.
 
-**The tuning-curve bench resolves only 0.28% of span at tt.** The two halves of one level's window
-disagree by up to 0.24 MHz (run `bench/tcnl_tt2`, schematic), with no common sign from level to
-level, so it is not the loop's lag after the step. It is the wander of the ring's phase at the beat
-with the sampling clock, which the samplers' kickback on VR causes. Not fixed: longer windows do
-not fit the run's time, so the bench waits for the kickback to be taken off VR.
+**The tuning-curve bench resolves only 0.28% of span at tt, 0.43% at ff_hot and 1.1% at
+ss_cold.** The two halves of one level's window disagree by up to 0.24 MHz at tt and 1 MHz at
+ss_cold, where a ring runs near 100 MHz (runs `bench/tcnl_tt2`, `bench/tcnl_ff2`,
+`bench/tcnl_ss2`, schematic). The sign changes from level to level, so it is not the loop's lag
+after the step. It is the wander of the ring's phase at its beat with the sampling clock, which the
+samplers' kickback on VR causes, and it is slowest for a ring near 50 or 100 MHz. Not fixed: longer
+windows do not fit the run's time, so the bench waits for the kickback to be taken off VR.
 
-**The start-up drift reads the same beat.** At ss_cold one four-cycle group in about five runs
-1.5% fast (period about 0.31 us), so a quadratic fit over the last 0.3 us reads 2.2 to 5.6% of
+**The start-up drift reads the same beat.** At ss_cold about one four-cycle group in five is
+1.5% fast (every 0.31 us or so), so a quadratic fit over the last 0.3 us reads 2.2 to 5.6% of
 span (run `bench/startup_ss1`). Not fixed, for the same reason.
 
 **TUNE never reaches the supply at over-range.** At tt the starved ring stops with VR at 0.40 V
 and its TUNE creeps to 0.94 V, the loop amplifier's upper output limit, at under 10 mV per 100 ns
 (run `bench/over_tt1`). Fix: the over-range check takes TUNE as at its rail when it rises by less
 than 10 mV in the last 100 ns of the phase. The -2 FS phase needed 0.55 us for that at tt.
+
+**The code does not recover within 12 cycles after over-range.** At tt the 4-cycle mean is back
+within 1 LSB 18 cycles after +2 FS and 16 after -2 FS (run `bench/over_tt2`): the ring that ran at
+144 MHz needs about 8 cycles to come down while its TUNE slews from 0.55 V, and the stopped ring
+restarts after about 11. At ss_cold both rings run at 64.8 to 65.6 MHz 0.1 us after each return,
+but the logic reads every other advance a round (28 steps) high and raises ovr, as in the steps
+run there (29.5%, run `bench/steps_ss1`). Not fixed: the loop amplifier's slew and the round-trip
+counter at ss_cold.
