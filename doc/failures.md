@@ -161,8 +161,8 @@ than 10 mV in the last 100 ns of the phase. The -2 FS phase needed 0.55 us for t
 
 **The code does not recover within 12 cycles after over-range.** At tt the 4-cycle mean is back
 within 1 LSB 18 cycles after +2 FS and 16 after -2 FS (run `bench/over_tt2`): the ring that ran at
-144 MHz needs about 8 cycles to come down while its TUNE slews from 0.55 V, and the stopped ring
-restarts after about 11. At ss_cold both rings run at 64.8 to 65.6 MHz 0.1 us after each return,
+144 MHz is back in about 7 cycles, but the stopped ring restarts only after about 12, while its
+TUNE slews down from 0.94 V, and its loop takes 5 more. At ss_cold both rings run at 64.8 to 65.6 MHz 0.1 us after each return,
 but the logic reads every other advance a round (28 steps) high and raises ovr, as in the steps
 run there (29.5%, run `bench/steps_ss1`). Not fixed: the loop amplifier's slew and the round-trip
 counter at ss_cold.
