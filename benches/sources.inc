@@ -5,9 +5,11 @@
 Vvdd vdd 0 pwl(0 0 {tramp} {vdd})
 Vvddd vddd 0 pwl(0 0 {tramp} {vddd})
 
-* bias current ramped with the supply
+* bias current ramped over 20 ns
 * A fixed 10 uA into the unpowered bias diode stopped the ss_cold runs on a too small time step.
-Ibias vdd ibias pwl(0 0 {tramp} 10u)
+* The current keeps its ramp where a bench steps the supplies.
+.param tbias=20n
+Ibias vdd ibias pwl(0 0 {tbias} 10u)
 
 * charge amplifier output, 1 kohm rsil in series with each input
 XRinp inp_src inp 0 rsil w=1u l=145.3u

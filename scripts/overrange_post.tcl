@@ -14,26 +14,6 @@ proc phase_samples {rows from to} {
     return $samples
 }
 
-# Start of the last stretch of [from, to] over which a column stays at or above a level up to
-# to, or "" if it is below the level at to
-proc held_from {times values level from to} {
-    set start ""
-    foreach time $times value $values {
-        if {$time < $from} {
-            continue
-        }
-        if {$time > $to} {
-            break
-        }
-        if {$value < $level} {
-            set start ""
-        } elseif {$start eq ""} {
-            set start $time
-        }
-    }
-    return $start
-}
-
 measure::main overrange {
     set folder [measure::run_folder $argv]
     set params [measure::run_params $folder]
@@ -67,8 +47,8 @@ measure::main overrange {
     }
     puts "valid samples: $valid, d equals A - B on each"
 
-    # over-range phases: the starved ring's TUNE has reached its rail by the phase's end, and
-    # every valid sample carries ovr from the time TUNE came within 30 mV of its end value
+    # over-range phases: the starved ring leaves the range and its TUNE reaches its rail, and every
+    # valid sample from two clock periods after the ring's first slow cycle carries ovr
     # The rail is the amplifier's upper output limit, not the supply: TUNE is taken as there when
     # it rises by less than 10 mV over the phase's last 100 ns. Samples before the logic's reset
     # ends are not valid and are counted apart.
@@ -91,10 +71,30 @@ measure::main overrange {
             error [format "at %s FS, TUNE %s still rises by %.1f mV in the last 100 ns, to %.3f V: the phase is too short" \
                 $name $ring [expr {($last - $before) * 1e3}] $last]
         }
-        set reached [held_from $times $tune($ring) [expr {$last - 0.03}] $from $to]
+        # The starved ring is out of range from its last cycle faster than the lowest in-range
+        # frequency, an advance of 6 of 14 steps per 20 ns sample (21.4 MHz). A stopped ring's
+        # phase can still cross zero twice within a few ns at a clock edge's kickback, so a
+        # crossing within 5 ns of the one before is not an edge.
+        set slow $from
+        set previous ""
+        foreach time $crossings($ring) {
+            if {$previous ne "" && $time - $previous < 5e-9} {
+                continue
+            }
+            if {$time > $from && $time <= $to && $previous ne "" && $time - $previous < 46.7e-9} {
+                set slow $time
+            }
+            set previous $time
+        }
+        if {$slow > $to - 0.1e-6} {
+            error [format "at %s FS, ring %s still runs in range in the last 100 ns of the phase (edge at %.3f us)" $name $ring [expr {$slow * 1e6}]]
+        }
+        # The ring is out of range once it has gone 46.7 ns without an edge; the check starts two
+        # clock periods later, since a sample judges the advance over the 20 ns before it.
+        set out [expr {$slow + 46.7e-9}]
         set flagged 0
         set invalid 0
-        foreach sample [phase_samples $rows $reached $to] {
+        foreach sample [phase_samples $rows [expr {$out + 40e-9}] $to] {
             lassign $sample time valid_flag overrange
             if {!$valid_flag} {
                 incr invalid
@@ -106,10 +106,10 @@ measure::main overrange {
             incr flagged
         }
         if {$flagged < 4} {
-            error "at $name FS, $flagged valid samples after TUNE $ring reached its rail, need 4 or more"
+            error "at $name FS, $flagged valid samples after ring $ring left the range, need 4 or more"
         }
-        puts [format "%s FS: TUNE %s at its %.3f V rail from %.3f us, ovr on all %d valid samples after (%d not valid)" \
-            $name $ring $last [expr {$reached * 1e6}] $flagged $invalid]
+        puts [format "%s FS: ring %s below 21.4 MHz from %.3f us, TUNE %s at its %.3f V rail, ovr on all %d valid samples after (%d not valid)" \
+            $name $ring [expr {$out * 1e6}] $ring $last $flagged $invalid]
     }
 
     # recovery at mid-scale

@@ -455,18 +455,19 @@ check startup_refuses_dead_ring {
 }
 
 # Over-range run: +2 FS to 0.4 us, mid-scale to 1.0 us, -2 FS to 1.3 us, mid-scale to 1.9 us
-# Options: codes after each return to mid-scale, a ring stopped in the last phase, TUNE A still
-# rising at the end of -2 FS, and changes {index column value} to single code lines.
+# Options: codes after each return to mid-scale, a ring stopped in the last phase, ring A running
+# through -2 FS, TUNE A still rising at its end, and changes {index column value} to code lines.
 proc overrange_case {name args} {
     global scratch
     set options [dict merge {
-        first {12 9 6 4} second {-9 -5 0} stopped "" tune_low 0 edits {}
+        first {12 9 6 4} second {-9 -5 0} stopped "" running 0 tune_low 0 edits {}
     } $args]
     set folder [file join $scratch $name]
     file mkdir $folder
     write [file join $folder run.sp] ".param vdd=1.2\n.param tplus=0.4u tminus=0.3u tmid=0.6u\n"
 
-    # waves: rings at 50 and 55 MHz, TUNE at 0.6 V but for the starved ring in each over-range phase
+    # waves: rings at 50 and 55 MHz, but for the starved ring, stopped with its TUNE at 1.19 V, from
+    # 0.2 us in each over-range phase
     set handle [open [file join $folder overrange_wave.txt] w]
     puts $handle "time ring_a ring_b tune_a tune_b vr_a vr_b"
     for {set step 0} {$step <= 3800} {incr step} {
@@ -474,6 +475,8 @@ proc overrange_case {name args} {
         set ring_a [expr {sin(2 * acos(-1) * 50e6 * $time)}]
         set ring_b [expr {sin(2 * acos(-1) * 55e6 * $time)}]
         if {[dict get $options stopped] eq "B" && $step > 2600} { set ring_b -0.5 }
+        if {$step > 400 && $step <= 800} { set ring_b -0.5 }
+        if {$step > 2200 && $step <= 2600 && ![dict get $options running]} { set ring_a -0.5 }
         set tune_a 0.6
         set tune_b 0.6
         if {$step > 400 && $step <= 800} { set tune_b 1.19 }
@@ -539,6 +542,29 @@ check overrange_refuses_tune_short_of_rail {
     # TUNE A climbs 0.4 V over 200 ns to the end of -2 FS: about 200 mV in the last 100 ns
     lassign [post overrange_post.tcl [overrange_case overrange_tune tune_low 1]] status output
     if {$status == 0 || ![string match "*at -2 FS, TUNE A still rises by 19?.? mV*" $output]} { error "exit $status: $output" }
+}
+check overrange_refuses_starved_ring_running {
+    lassign [post overrange_post.tcl [overrange_case overrange_running running 1]] status output
+    if {$status == 0 || ![string match "*at -2 FS, ring A still runs in range in the last 100 ns*" $output]} { error "exit $status: $output" }
+}
+check overrange_ignores_a_lone_edge_of_a_stopped_ring {
+    # two crossings of ring A 1 ns apart at 1.25 us, 150 ns after it stopped, as a clock edge's
+    # kickback makes
+    set folder [overrange_case overrange_glitch]
+    set handle [open [file join $folder overrange_wave.txt]]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    lset lines 2501 1 0.2
+    lset lines 2502 1 -0.2
+    lset lines 2503 1 0.2
+    write [file join $folder overrange_wave.txt] [join $lines \n]\n
+    lassign [post overrange_post.tcl $folder] status output
+    if {$status || ![string match "*-2 FS: ring A below 21.4 MHz from 1.10*" $output]} { error "exit $status: $output" }
+}
+check overrange_flags_only_after_the_ring_stops {
+    # the sample at 1110 ns (line 56) lies within 40 ns of ring A's last edge, about 1.1 us: not judged
+    lassign [post overrange_post.tcl [overrange_case overrange_early edits {56 2 0}]] status output
+    if {$status} { error "exit $status: $output" }
 }
 check overrange_refuses_stopped_ring {
     lassign [post overrange_post.tcl [overrange_case overrange_stopped stopped B]] status output
