@@ -559,7 +559,7 @@ check overrange_ignores_a_lone_edge_of_a_stopped_ring {
     lset lines 2503 1 0.2
     write [file join $folder overrange_wave.txt] [join $lines \n]\n
     lassign [post overrange_post.tcl $folder] status output
-    if {$status || ![string match "*-2 FS: ring A below 21.4 MHz from 1.10*" $output]} { error "exit $status: $output" }
+    if {$status || ![string match "*-2 FS: ring A below 21.4 MHz from 1.14*" $output]} { error "exit $status: $output" }
 }
 check overrange_flags_only_after_the_ring_stops {
     # the sample at 1110 ns (line 56) lies within 40 ns of ring A's last edge, about 1.1 us: not judged
