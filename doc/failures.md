@@ -166,3 +166,11 @@ TUNE slews down from 0.94 V, and its loop takes 5 more. At ss_cold both rings ru
 but the logic reads every other advance a round (28 steps) high and raises ovr, as in the steps
 run there (29.5%, run `bench/steps_ss1`). Not fixed: the loop amplifier's slew and the round-trip
 counter at ss_cold.
+
+**A starved ring is not always stopped at over-range.** At ff_hot ring A still runs at about
+12.5 MHz at -2 FS with its TUNE at 1.03 V, and at +2 FS ring B's VR falls to 0.30 V, where the
+recovery leg trips and restarts the ring for about 50 ns near 0.65 us (run `bench/over_ff2`). A
+stopped ring's phase also crosses zero at some clock edges. Fix: the over-range check takes a ring
+as out of range once it has gone 46.7 ns (an advance of 6 steps a sample) without an edge,
+ignores crossings within 5 ns of another, and judges ovr from two clock periods later; the first
+phase lasts 0.9 us.
