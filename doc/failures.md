@@ -128,7 +128,10 @@ fails. The cause of the slow common motion is not yet known.
 **The bench's ideal bias current stopped the ss_cold runs at power-up.** Fix: the current ramps
 with the supply over its 20 ns in every transient bench. At ss_cold the start-up run (both start
 states), a tuning-curve run and the steps run (5.48 us, about 51 CPU-minutes) then reached their
-ends (runs `bench/startup_ss1`, `bench/tcnl_ss1`, `bench/steps_ss1`, schematic).
+ends (runs `bench/startup_ss1`, `bench/tcnl_ss1`, `bench/steps_ss1`, schematic). Where the
+start-up bench steps the supplies in 1 ps, a current stepped with them stopped the tt run at
+1.17 us on a too small time step at node ibias (run `bench/startup_tt2`), so the current now keeps
+its 20 ns ramp there too, and the tt run reached its end (run `bench/startup_tt3`).
 
 **A least-squares line through a ring's edge times is biased by the round-trip counter's
 four-cycle pattern.** Over eight cycles of a 9, 11, 10, 10 ns pattern it reads 0.33% fast. Fix:
