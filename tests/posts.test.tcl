@@ -54,45 +54,142 @@ proc figures {output name} {
     return $values
 }
 
-# Differential ring waves at set frequencies, level by level
-proc ring_waves {path levels start dwell frequencies_a frequencies_b} {
+# Differential ring waves, each ring's phase in cycles a command prefix of time (0 while stopped)
+proc phase_waves {path stop phase_a phase_b} {
     set handle [open $path w]
     puts $handle "time ring_a ring_b"
-    set phase_a 0.0
-    set phase_b 0.0
     set step 20e-12
-    set stop [expr {$start + ($levels - 1) * $dwell}]
-    for {set time 0.0} {$time <= $stop} {set time [expr {$time + $step}]} {
-        set level [expr {$time <= $start ? 0 : int(ceil(($time - $start) / $dwell))}]
-        set phase_a [expr {$phase_a + $step * [lindex $frequencies_a $level]}]
-        set phase_b [expr {$phase_b + $step * [lindex $frequencies_b $level]}]
-        puts $handle [format "%.6e %.5f %.5f" $time [expr {sin(2 * acos(-1) * $phase_a)}] [expr {sin(2 * acos(-1) * $phase_b)}]]
+    for {set index 0} {$index * $step <= $stop + 1e-15} {incr index} {
+        set time [expr {$index * $step}]
+        set a [{*}$phase_a $time]
+        set b [{*}$phase_b $time]
+        puts $handle [format "%.6e %.5f %.5f" $time [expr {$a != 0 ? sin(2 * acos(-1) * $a) : -1}] \
+            [expr {$b != 0 ? sin(2 * acos(-1) * $b) : -1}]]
     }
     close $handle
 }
 
-# tuning curve: ring A bends up by 0.5 MHz at level 6, ring B is straight
-check tcnl_known_bow {
-    set folder [file join $scratch tcnl]
+# Tuning-curve plan of five levels: level starts 0.3, 0.602, 0.874, 1.126, 1.398 us, end 1.7 us
+set tcnl_plan ".param tstart=0.3u tsettle=50n tmeas=0.2u tmeas_near=0.22u tmeas_end=0.25u nlevels=5\n.param vfs=0.25 tedge=2n\n"
+set tcnl_starts {0.3e-6 0.602e-6 0.874e-6 1.126e-6 1.398e-6 1.7e-6}
+proc level_of {time} {
+    global tcnl_starts
+    if {$time < [lindex $tcnl_starts 0]} {
+        return -1
+    }
+    for {set level 0} {$level < 4} {incr level} {
+        if {$time < [lindex $tcnl_starts [expr {$level + 1}]]} {
+            return $level
+        }
+    }
+    return 4
+}
+
+# A ring at set level frequencies, from level 1's before the first level
+# Each level's phase is counted back from its end, so that its last edge falls 0.01 cycle before
+# the end whatever the frequency; the ring rests for 5 ns at each level's start, so that the jump
+# of phase makes no edge at the end of the level before. With a
+# split, the level's last split_cycles cycles run split Hz faster.
+proc level_ring {frequencies {split_level none} {split 0.0} {split_cycles 0} {run_from 0.0}} {
+    return [list apply {{frequencies split_level split split_cycles run_from time} {
+        global tcnl_starts
+        if {$time < $run_from} {
+            return 0
+        }
+        set level [level_of $time]
+        if {$level >= 0 && $time < [lindex $tcnl_starts $level] + 5e-9} {
+            return 0
+        }
+        set frequency [lindex $frequencies [expr {$level < 0 ? 1 : $level}]]
+        set end [lindex $tcnl_starts [expr {$level + 1}]]
+        set phase [expr {$frequency * ($time - $end) + 0.01}]
+        if {$level == $split_level} {
+            set fast [expr {$frequency + $split}]
+            set boundary [expr {$end - ($split_cycles + 0.01) / $fast}]
+            if {$time > $boundary} {
+                set phase [expr {$fast * ($time - $end) + 0.01}]
+            } else {
+                set phase [expr {$frequency * ($time - $boundary) - $split_cycles}]
+            }
+        }
+        return $phase
+    }} $frequencies $split_level $split $split_cycles $run_from]
+}
+
+proc tcnl_case {name ring_a ring_b} {
+    global scratch tcnl_plan
+    set folder [file join $scratch $name]
     file mkdir $folder
-    write [file join $folder run.sp] ".param tstart=0.3u tdwell=0.2u tmeas=0.15u nlevels=5\n.param vfs=0.25\n"
-    set ring_a {40e6 55e6 70e6 85.5e6 100e6}
-    set ring_b {100e6 85e6 70e6 55e6 40e6}
-    ring_waves [file join $folder tcnl_wave.txt] 5 0.3e-6 0.2e-6 $ring_a $ring_b
+    write [file join $folder run.sp] $tcnl_plan
+    phase_waves [file join $folder tcnl_wave.txt] 1.7e-6 $ring_a $ring_b
+    return $folder
+}
+
+# tuning curve: ring A bends up by 0.5 MHz at level 3, ring B is straight
+check tcnl_known_bow {
+    set folder [tcnl_case tcnl [level_ring {40e6 55e6 70e6 85.5e6 100e6}] [level_ring {100e6 85e6 70e6 55e6 40e6}]]
     lassign [post tcnl_post.tcl $folder] status output
     if {$status} { error "exit $status: $output" }
-    # A - B spans 120 MHz, level 3 lies 0.5 MHz off the line: 0.4167%
-    near [lindex [figures $output nl_pct] 0] [expr {100 * 0.5 / 120}] 0.005 nl_pct
+    # A - B spans 120 MHz, level 3 lies 0.5 MHz off the line: 0.4167% in the window and both halves
+    near [lindex [figures $output nl_pct] 0] [expr {100 * 0.5 / 120}] 0.002 nl_pct
+    near [lindex [figures $output nl_first_pct] 0] [expr {100 * 0.5 / 120}] 0.002 nl_first_pct
+    near [lindex [figures $output resolution_pct] 0] 0 0.002 resolution_pct
     set minimum [figures $output fmin_mhz]
     set maximum [figures $output fmax_mhz]
     near [llength $minimum] 2 0 "fmin count"
-    near [lindex $minimum 0] 40 0.01 "ring A fmin"
-    near [lindex $maximum 1] 100 0.01 "ring B fmax"
+    near [lindex $minimum 0] 40 0.005 "ring A fmin"
+    near [lindex $maximum 0] 100 0.005 "ring A fmax"
+    near [lindex $minimum 1] 40 0.005 "ring B fmin"
+    near [lindex $maximum 1] 100 0.005 "ring B fmax"
+}
+
+# a level whose frequency falls by 0.5 MHz halfway through its window: the halves disagree
+check tcnl_known_resolution {
+    # level 3 holds 18 cycles in 220 ns, 16 are fitted: the first 8 at 85.5 MHz, the last 8 at 85.0
+    set folder [tcnl_case tcnl_split [level_ring {40e6 55e6 70e6 85.5e6 100e6} 3 -0.5e6 8] [level_ring {100e6 85e6 70e6 55e6 40e6}]]
+    lassign [post tcnl_post.tcl $folder] status output
+    if {$status} { error "exit $status: $output" }
+    near [lindex [figures $output nl_first_pct] 0] 0.4167 0.002 nl_first_pct
+    near [lindex [figures $output nl_second_pct] 0] 0 0.002 nl_second_pct
+    near [lindex [figures $output resolution_pct] 0] 0.4167 0.002 resolution_pct
+    # the whole window's fit lies between
+    set whole [lindex [figures $output nl_pct] 0]
+    if {$whole < 0.15 || $whole > 0.27} { error "nl_pct $whole is not between the halves" }
+}
+
+# the largest split wins, early or late
+check tcnl_resolution_worst_in_both_orders {
+    set ring_b [level_ring {100e6 85e6 70e6 55e6 40e6}]
+    set results {}
+    foreach {first_split last_split} {0.5e6 0.2e6 0.2e6 0.5e6} {
+        # level 1 split on ring A (12 cycles, 8 fitted), level 3 on ring B (12 cycles)
+        set ring_a [level_ring {40e6 55e6 70e6 85e6 100e6} 1 $first_split 4]
+        set ring_b [level_ring {100e6 85e6 70e6 55e6 40e6} 3 [expr {-$last_split}] 4]
+        set folder [tcnl_case tcnl_order_[llength $results] $ring_a $ring_b]
+        lassign [post tcnl_post.tcl $folder] status output
+        if {$status} { error "exit $status: $output" }
+        lappend results [lindex [figures $output resolution_pct] 0]
+    }
+    near [lindex $results 0] 0.4167 0.002 "early worst"
+    near [lindex $results 1] 0.4167 0.002 "late worst"
+}
+
+check tcnl_refuses_ring_starting_late {
+    set folder [tcnl_case tcnl_late [level_ring {40e6 55e6 70e6 85e6 100e6}] [level_ring {100e6 85e6 70e6 55e6 40e6} none 0 0 0.28e-6]]
+    lassign [post tcnl_post.tcl $folder] status output
+    if {$status == 0 || ![string match "*ring B first runs at 0.28*" $output]} { error "exit $status: $output" }
+}
+check tcnl_refuses_short_window {
+    # 150 ns at 40 MHz holds six cycles, fewer than two four-cycle groups
+    set folder [tcnl_case tcnl_short [level_ring {40e6 55e6 70e6 85e6 100e6}] [level_ring {100e6 85e6 70e6 55e6 40e6}]]
+    write [file join $folder run.sp] ".param tstart=0.3u tsettle=150n tmeas=0.1u tmeas_near=0.12u tmeas_end=0.15u nlevels=5\n.param vfs=0.25 tedge=2n\n"
+    lassign [post tcnl_post.tcl $folder] status output
+    if {$status == 0 || ![string match "*fewer than 8 cycles*" $output]} { error "exit $status: $output" }
 }
 check tcnl_refuses_missing_wave {
     set folder [file join $scratch tcnl_missing]
     file mkdir $folder
-    write [file join $folder run.sp] ".param tstart=0.3u tdwell=0.2u tmeas=0.15u nlevels=5 vfs=0.25\n"
+    write [file join $folder run.sp] $tcnl_plan
     lassign [post tcnl_post.tcl $folder] status output
     if {$status == 0} { error "passed without a wave file: $output" }
 }
@@ -102,7 +199,18 @@ check tcnl_refuses_deck_without_plan {
     write [file join $folder run.sp] ".param tstart=0.3u\n"
     file copy -force [file join $scratch tcnl tcnl_wave.txt] $folder
     lassign [post tcnl_post.tcl $folder] status output
-    if {$status == 0 || ![string match "*no .param tdwell*" $output]} { error "exit $status: $output" }
+    if {$status == 0 || ![string match "*no .param tsettle*" $output]} { error "exit $status: $output" }
+}
+check tcnl_refuses_wave_cut_short {
+    set folder [file join $scratch tcnl_cut]
+    file mkdir $folder
+    write [file join $folder run.sp] $tcnl_plan
+    set handle [open [file join $scratch tcnl tcnl_wave.txt]]
+    set lines [lrange [split [read $handle] \n] 0 70000]
+    close $handle
+    write [file join $folder tcnl_wave.txt] [join $lines \n]
+    lassign [post tcnl_post.tcl $folder] status output
+    if {$status == 0} { error "passed on a wave that ends early: $output" }
 }
 
 # steps: three levels of codes, the middle one 0.2 LSB above the line
@@ -125,6 +233,29 @@ check steps_known_error {
     # means -10, 1/3, 10: line 0, span 20 LSB, error 1/3 LSB = 1.667%
     near [lindex [figures $output error_pct_fs] 0] [expr {100.0 / 3 / 20}] 1e-4 error_pct_fs
     near [lindex [figures $output quant_bound_pct] 0] 1.25 1e-6 quant_bound_pct
+}
+check steps_prints_first_and_last_halves {
+    # four measured cycles a level: level 1 climbs from 1 to 3, level 2 falls from 13 to 11
+    set folder [file join $scratch steps_halves]
+    file mkdir $folder
+    write [file join $folder run.sp] ".param tstart=0.2u tdwell=100n nlevels=3 nsettle=1 nmean=4\n"
+    set lines ""
+    foreach {level codes} {0 {0 -10 -10 -10 -10} 1 {9 1 1 3 3} 2 {0 13 13 11 11}} {
+        set index 0
+        foreach code $codes {
+            append lines "[expr {100 + $level * 100 + 10 + 20 * $index}] 1 0 $code 40 20 20 0 0\n"
+            incr index
+        }
+    }
+    write [file join $folder codes.txt] $lines
+    lassign [post steps_post.tcl $folder] status output
+    if {$status} { error "exit $status: $output" }
+    if {![string match "*level 1: mean code +2.0000, first 2 cycles +1.0000, last 2 cycles +3.0000, change +2.0000*" $output]} {
+        error "level 1 halves: $output"
+    }
+    if {![string match "*level 2: mean code +12.0000, first 2 cycles +13.0000, last 2 cycles +11.0000, change -2.0000*" $output]} {
+        error "level 2 halves: $output"
+    }
 }
 check steps_refuses_invalid_sample {
     set folder [file join $scratch steps_invalid]
@@ -212,14 +343,38 @@ check startup_known_settling {
     near [lindex $mode 0] 60 0.05 "ring A mode"
     near [lindex $mode 1] 70 0.1 "ring B mode"
 }
-check startup_refuses_ring_still_drifting {
-    # 20 MHz exp(-t / 1 us) is still 1.5 MHz off at the end of a 1.5 us run
+check startup_known_drift {
+    # ring A rises by 1 MHz per us, ring B falls by 0.5 MHz per us: over the last 0.3 us (1.2 to
+    # 1.5 us) 0.3 and 0.15 MHz, of a mid-scale frequency of 61.35 and 59.325 MHz
     set folder [file join $scratch startup_drift]
     file mkdir $folder
-    set glide {{time} {expr {50e6 + 20e6 * exp(-$time / 1e-6)}}}
-    startup_waves $folder $glide $glide
+    startup_waves $folder {{time} {expr {60e6 + 1e12 * $time}}} {{time} {expr {60e6 - 0.5e12 * $time}}}
     lassign [post startup_post.tcl $folder] status output
-    if {$status == 0 || ![string match "*still drifts*" $output]} { error "exit $status: $output" }
+    if {$status} { error "exit $status: $output" }
+    set drift [figures $output drift_pct]
+    near [llength $drift] 4 0 "drift count"
+    near [lindex $drift 0] [expr {100 * 0.3 / 61.35}] 0.005 "ring A drift"
+    near [lindex $drift 1] [expr {100 * 0.15 / 59.325}] 0.005 "ring B drift"
+    if {![string match "*ring A: *drift +0.48*" $output] || ![string match "*ring B: *drift -0.25*" $output]} {
+        error "drift signs not printed: $output"
+    }
+}
+check startup_drift_of_a_settled_ring {
+    # a still ring at 70 MHz: no drift
+    set folder [file join $scratch startup_still]
+    file mkdir $folder
+    startup_waves $folder {{time} {expr {70e6}}} {{time} {expr {$time > 0.2e-6 ? 65e6 : 0}}}
+    lassign [post startup_post.tcl $folder] status output
+    if {$status} { error "exit $status: $output" }
+    foreach value [figures $output drift_pct] { near $value 0 0.002 drift }
+}
+check startup_refuses_short_tail {
+    # the rings start 0.1 us before the end: too few edges in the last 0.3 us
+    set folder [file join $scratch startup_short]
+    file mkdir $folder
+    startup_waves $folder {{time} {expr {$time > 1.4e-6 ? 60e6 : 0}}} {{time} {expr {60e6}}}
+    lassign [post startup_post.tcl $folder] status output
+    if {$status == 0 || ![string match "*fewer than 8 cycles*" $output]} { error "exit $status: $output" }
 }
 check startup_refuses_dead_ring {
     set folder [file join $scratch startup_dead]
@@ -230,6 +385,140 @@ check startup_refuses_dead_ring {
     }
     lassign [post startup_post.tcl $folder] status output
     if {$status == 0} { error "passed with rings that never ran" }
+}
+
+# Over-range run: +2 FS to 0.4 us, mid-scale to 1.0 us, -2 FS to 1.3 us, mid-scale to 1.9 us
+# Options: codes after each return to mid-scale, a ring stopped in the last phase, ring A running
+# through -2 FS, TUNE A still rising at its end, and changes {index column value} to code lines.
+proc overrange_case {name args} {
+    global scratch
+    set options [dict merge {
+        first {12 9 6 4} second {-9 -5 0} stopped "" running 0 tune_low 0 edits {}
+    } $args]
+    set folder [file join $scratch $name]
+    file mkdir $folder
+    write [file join $folder run.sp] ".param vdd=1.2\n.param tplus=0.4u tminus=0.3u tmid=0.6u\n"
+
+    # waves: rings at 50 and 55 MHz, but for the starved ring, stopped with its TUNE at 1.19 V, from
+    # 0.2 us in each over-range phase
+    set handle [open [file join $folder overrange_wave.txt] w]
+    puts $handle "time ring_a ring_b tune_a tune_b vr_a vr_b"
+    for {set step 0} {$step <= 3800} {incr step} {
+        set time [expr {$step * 0.5e-9}]
+        set ring_a [expr {sin(2 * acos(-1) * 50e6 * $time)}]
+        set ring_b [expr {sin(2 * acos(-1) * 55e6 * $time)}]
+        if {[dict get $options stopped] eq "B" && $step > 2600} { set ring_b -0.5 }
+        if {$step > 400 && $step <= 800} { set ring_b -0.5 }
+        if {$step > 2200 && $step <= 2600 && ![dict get $options running]} { set ring_a -0.5 }
+        set tune_a 0.6
+        set tune_b 0.6
+        if {$step > 400 && $step <= 800} { set tune_b 1.19 }
+        if {$step > 2200 && $step <= 2600} {
+            set tune_a [expr {[dict get $options tune_low] ? 0.6 + 0.4 * ($step - 2200) / 400.0 : 1.19}]
+        }
+        puts $handle [format "%.4e %.5f %.5f %.4f %.4f 0.6 0.6" $time $ring_a $ring_b $tune_a $tune_b]
+    }
+    close $handle
+
+    # codes every 20 ns from 10 ns: over-range codes flagged, recovery, then +-1 around 0
+    set lines [list "# time_ns valid ovr d s adv_a adv_b pos_a pos_b"]
+    for {set index 0} {$index < 95} {incr index} {
+        set time [expr {10 + 20 * $index}]
+        set valid [expr {$time > 50}]
+        if {$time < 400} {
+            lassign {1 40 0} overrange advance_a advance_b
+        } elseif {$time > 1000 && $time < 1300} {
+            lassign {1 0 40} overrange advance_a advance_b
+        } else {
+            set after [expr {$time < 1000 ? ($time - 390) / 20 : ($time - 1290) / 20}]
+            set recovery [dict get $options [expr {$time < 1000 ? "first" : "second"}]]
+            set code [expr {$after <= [llength $recovery] ? [lindex $recovery [expr {$after - 1}]] : ($after % 2 ? 1 : -1)}]
+            lassign [list 0 [expr {20 + $code}] 20] overrange advance_a advance_b
+        }
+        lappend lines [list $time $valid $overrange [expr {$advance_a - $advance_b}] 40 $advance_a $advance_b 0 0]
+    }
+    foreach {index column value} [dict get $options edits] {
+        lset lines $index $column $value
+    }
+    write [file join $folder codes.txt] [join $lines \n]\n
+    return $folder
+}
+
+check overrange_known_recovery {
+    # after +2 FS: 12 9 6 4 1 -1 ...: the mean of samples 5..8 is the first within 1 LSB of 0
+    # after -2 FS: -9 -5 0 1 -1 ...: samples 3..6
+    lassign [post overrange_post.tcl [overrange_case overrange]] status output
+    if {$status} { error "exit $status: $output" }
+    set cycles [figures $output recover_cycles]
+    near [llength $cycles] 2 0 "recover count"
+    near [lindex $cycles 0] 5 0 "after +2 FS"
+    near [lindex $cycles 1] 3 0 "after -2 FS"
+}
+check overrange_known_recovery_other_order {
+    lassign [post overrange_post.tcl [overrange_case overrange_swapped first {-9 -5 0} second {12 9 6 4}]] status output
+    if {$status} { error "exit $status: $output" }
+    set cycles [figures $output recover_cycles]
+    near [lindex $cycles 0] 3 0 "after +2 FS"
+    near [lindex $cycles 1] 5 0 "after -2 FS"
+}
+check overrange_refuses_held_code {
+    # line 60 is the sample at 1190 ns, at -2 FS: d kept at -25 while the advances give -40
+    lassign [post overrange_post.tcl [overrange_case overrange_held edits {60 3 -25}]] status output
+    if {$status == 0 || ![string match "*d is -25 at 1190 ns*held*" $output]} { error "exit $status: $output" }
+}
+check overrange_refuses_missing_flag {
+    # line 62, 1230 ns, at -2 FS after TUNE A reached the rail, without ovr
+    lassign [post overrange_post.tcl [overrange_case overrange_flag edits {62 2 0}]] status output
+    if {$status == 0 || ![string match "*1230.0 ns is out of range and carries no ovr*" $output]} { error "exit $status: $output" }
+}
+check overrange_refuses_tune_short_of_rail {
+    # TUNE A climbs 0.4 V over 200 ns to the end of -2 FS: about 200 mV in the last 100 ns
+    lassign [post overrange_post.tcl [overrange_case overrange_tune tune_low 1]] status output
+    if {$status == 0 || ![string match "*at -2 FS, TUNE A still rises by 19?.? mV*" $output]} { error "exit $status: $output" }
+}
+check overrange_refuses_starved_ring_running {
+    lassign [post overrange_post.tcl [overrange_case overrange_running running 1]] status output
+    if {$status == 0 || ![string match "*at -2 FS, ring A still runs in range in the last 100 ns*" $output]} { error "exit $status: $output" }
+}
+check overrange_ignores_a_lone_edge_of_a_stopped_ring {
+    # two crossings of ring A 1 ns apart at 1.25 us, 150 ns after it stopped, as a clock edge's
+    # kickback makes
+    set folder [overrange_case overrange_glitch]
+    set handle [open [file join $folder overrange_wave.txt]]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    lset lines 2501 1 0.2
+    lset lines 2502 1 -0.2
+    lset lines 2503 1 0.2
+    write [file join $folder overrange_wave.txt] [join $lines \n]\n
+    lassign [post overrange_post.tcl $folder] status output
+    if {$status || ![string match "*-2 FS: ring A below 21.4 MHz from 1.14*" $output]} { error "exit $status: $output" }
+}
+check overrange_flags_only_after_the_ring_stops {
+    # the sample at 1110 ns (line 56) lies within 40 ns of ring A's last edge, about 1.1 us: not judged
+    lassign [post overrange_post.tcl [overrange_case overrange_early edits {56 2 0}]] status output
+    if {$status} { error "exit $status: $output" }
+}
+check overrange_refuses_stopped_ring {
+    lassign [post overrange_post.tcl [overrange_case overrange_stopped stopped B]] status output
+    if {$status == 0 || ![string match "*after -2 FS, ring B is stopped*" $output]} { error "exit $status: $output" }
+}
+check overrange_refuses_late_recovery {
+    # 22 samples 10 LSB off, of 30 at mid-scale: back at sample 23, inside the final 8
+    lassign [post overrange_post.tcl [overrange_case overrange_late second [lrepeat 22 10]]] status output
+    if {$status == 0 || ![string match "*after -2 FS, the code is not back*only after 23 cycles of 30*" $output]} { error "exit $status: $output" }
+}
+check overrange_refuses_missing_codes {
+    set folder [overrange_case overrange_nocodes]
+    file delete [file join $folder codes.txt]
+    lassign [post overrange_post.tcl $folder] status output
+    if {$status == 0 || ![string match "*cannot read*codes.txt*" $output]} { error "exit $status: $output" }
+}
+check overrange_refuses_garbled_wave {
+    set folder [overrange_case overrange_garbled]
+    write [file join $folder overrange_wave.txt] "time ring_a ring_b tune_a tune_b vr_a vr_b\n0 0 0 0.6 0.6 0.6\n"
+    lassign [post overrange_post.tcl $folder] status output
+    if {$status == 0 || ![string match "*expected 7*" $output]} { error "exit $status: $output" }
 }
 
 if {![info exists ::env(KEEP)]} { file delete -force $scratch }

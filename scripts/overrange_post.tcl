@@ -1,0 +1,165 @@
+# Over-range flags and recovery
+source [file join [file dirname [info script]] measure.tcl]
+
+# Samples of the codes inside (from, to]: a list of {time valid ovr d adv_a adv_b}
+proc phase_samples {rows from to} {
+    set samples {}
+    foreach row $rows {
+        lassign $row time valid overrange code - advance_a advance_b
+        set time [expr {$time * 1e-9}]
+        if {$time > $from && $time <= $to} {
+            lappend samples [list $time $valid $overrange $code $advance_a $advance_b]
+        }
+    }
+    return $samples
+}
+
+measure::main overrange {
+    set folder [measure::run_folder $argv]
+    set params [measure::run_params $folder]
+    lassign [measure::require $params tplus tminus tmid vdd] plus minus middle supply
+    set edges [list $plus [expr {$plus + $middle}] [expr {$plus + $middle + $minus}] [expr {$plus + 2 * $middle + $minus}]]
+    lassign $edges t1 t2 t3 stop
+    set rows [measure::read_table [file join $folder codes.txt] 9]
+    set wave [measure::read_table [file join $folder overrange_wave.txt] 7]
+    set times [measure::column $wave 0]
+    if {[lindex $times end] < $stop - 1e-9} {
+        error [format "the wave ends at %.4f us, the plan at %.4f us" [expr {[lindex $times end] * 1e6}] [expr {$stop * 1e6}]]
+    }
+    set crossings(A) [measure::rising_crossings $times [measure::column $wave 1] 0.0]
+    set crossings(B) [measure::rising_crossings $times [measure::column $wave 2] 0.0]
+    set tune(A) [measure::column $wave 3]
+    set tune(B) [measure::column $wave 4]
+
+    # d is the difference of the advances on every valid sample, never held
+    set valid 0
+    foreach row $rows {
+        lassign $row time valid_flag - code - advance_a advance_b
+        if {$valid_flag} {
+            incr valid
+            if {$code != $advance_a - $advance_b} {
+                error "d is $code at $time ns, not the advances' difference [expr {$advance_a - $advance_b}]: it is held"
+            }
+        }
+    }
+    if {$valid == 0} {
+        error "no valid sample"
+    }
+    puts "valid samples: $valid, d equals A - B on each"
+
+    # over-range phases: the starved ring leaves the range and its TUNE reaches its rail, and every
+    # valid sample from two clock periods after the ring's first slow cycle carries ovr
+    # The rail is the amplifier's upper output limit, not the supply: TUNE is taken as there when
+    # it rises by less than 10 mV over the phase's last 100 ns. Samples before the logic's reset
+    # ends are not valid and are counted apart.
+    foreach name {+2 -2} ring {B A} from [list 0.0 $t2] to [list $t1 $t3] {
+        set before ""
+        set last ""
+        foreach time $times value $tune($ring) {
+            if {$time > $to} {
+                break
+            }
+            if {$time <= $to - 0.1e-6} {
+                set before $value
+            }
+            set last $value
+        }
+        if {$before eq "" || $last eq ""} {
+            error "at $name FS, no TUNE $ring in the wave"
+        }
+        if {$last - $before >= 0.01} {
+            error [format "at %s FS, TUNE %s still rises by %.1f mV in the last 100 ns, to %.3f V: the phase is too short" \
+                $name $ring [expr {($last - $before) * 1e3}] $last]
+        }
+        # The starved ring is out of range from its last cycle faster than the lowest in-range
+        # frequency, an advance of 6 of 14 steps per 20 ns sample (21.4 MHz). A stopped ring's
+        # phase can still cross zero twice within a few ns at a clock edge's kickback, so a
+        # crossing within 5 ns of the one before is not an edge.
+        set slow $from
+        set previous ""
+        foreach time $crossings($ring) {
+            if {$previous ne "" && $time - $previous < 5e-9} {
+                continue
+            }
+            if {$time > $from && $time <= $to && $previous ne "" && $time - $previous < 46.7e-9} {
+                set slow $time
+            }
+            set previous $time
+        }
+        if {$slow > $to - 0.1e-6} {
+            error [format "at %s FS, ring %s still runs in range in the last 100 ns of the phase (edge at %.3f us)" $name $ring [expr {$slow * 1e6}]]
+        }
+        # The ring is out of range once it has gone 46.7 ns without an edge; the check starts two
+        # clock periods later, since a sample judges the advance over the 20 ns before it.
+        set out [expr {$slow + 46.7e-9}]
+        set flagged 0
+        set invalid 0
+        foreach sample [phase_samples $rows [expr {$out + 40e-9}] $to] {
+            lassign $sample time valid_flag overrange
+            if {!$valid_flag} {
+                incr invalid
+                continue
+            }
+            if {!$overrange} {
+                error [format "at %s FS, the sample at %.1f ns is out of range and carries no ovr" $name [expr {$time * 1e9}]]
+            }
+            incr flagged
+        }
+        if {$flagged < 4} {
+            error "at $name FS, $flagged valid samples after ring $ring left the range, need 4 or more"
+        }
+        puts [format "%s FS: ring %s below 21.4 MHz from %.3f us, TUNE %s at its %.3f V rail, ovr on all %d valid samples after (%d not valid)" \
+            $name $ring [expr {$out * 1e6}] $ring $last $flagged $invalid]
+    }
+
+    # recovery at mid-scale
+    # A single code carries up to 2 LSB of quantization, 1 LSB from each ring, so the code is
+    # judged as a mean of 4 cycles, whose quantization stays under 0.5 LSB. Sample k is back when
+    # the means of samples k..k+3 and of every later 4 cycles of the phase lie within 1 LSB of the
+    # phase's final mean (its last 8 samples), and k must come before those 8.
+    foreach name {+2 -2} from [list $t1 $t3] to [list $t2 $stop] {
+        # both rings run at the end of the phase
+        foreach ring {A B} {
+            if {[catch {measure::window_frequency $crossings($ring) [expr {$to - 0.16e-6}] $to} frequency]} {
+                error "after $name FS, ring $ring is stopped at the end: $frequency"
+            }
+            set running($ring) $frequency
+        }
+        puts [format "after %s FS: rings at %.2f and %.2f MHz at the end" $name [expr {$running(A) / 1e6}] [expr {$running(B) / 1e6}]]
+
+        set samples [phase_samples $rows $from $to]
+        set codes {}
+        foreach sample $samples {
+            lassign $sample time valid_flag overrange code
+            if {!$valid_flag} {
+                error [format "after %s FS, the sample at %.1f ns is not valid" $name [expr {$time * 1e9}]]
+            }
+            lappend codes $code
+        }
+        set count [llength $codes]
+        if {$count < 20} {
+            error "after $name FS, $count samples at mid-scale, need 20 or more"
+        }
+        foreach sample [lrange $samples end-7 end] {
+            if {[lindex $sample 2]} {
+                error [format "after %s FS, ovr is still raised at %.1f ns" $name [expr {[lindex $sample 0] * 1e9}]]
+            }
+        }
+        set final [measure::mean [lrange $codes end-7 end]]
+        set back ""
+        for {set index [expr {$count - 4}]} {$index >= 0} {incr index -1} {
+            set mean [measure::mean [lrange $codes $index [expr {$index + 3}]]]
+            if {abs($mean - $final) > 1.0} {
+                break
+            }
+            set back [expr {$index + 1}]
+        }
+        if {$back eq "" || $back > $count - 8} {
+            set seen [expr {$back eq "" ? "never" : "only after $back cycles"}]
+            error "after $name FS, the code is not back within 1 LSB of its final mean [format %+.3f $final] before the final 8 samples ($seen of $count)"
+        }
+
+        puts [format "after %s FS: back within 1 LSB of %+.3f after %d cycles" $name $final $back]
+        measure::figure recover_cycles $back
+    }
+}

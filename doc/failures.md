@@ -216,3 +216,58 @@ whose threshold is 0.08 V at ff_hot, so VDS - Vdsat stays near the threshold. Sh
 it only to 20 mV at 4 um and 25 mV at 3 um, and a narrower input pair, which would give the loads
 room, takes the tails' margin at ss_cold to 24 mV at 80 um and below zero at 40 um (conv bench
 variants). Not fixed.
+
+## Benches
+
+**The bench's ideal bias current stopped the ss_cold runs at power-up.** Fix: the current ramps
+with the supply over its 20 ns in every transient bench. At ss_cold the start-up run (both start
+states), a tuning-curve run and the steps run (5.48 us, about 51 CPU-minutes) then reached their
+ends (runs `bench/startup_ss1`, `bench/tcnl_ss1`, `bench/steps_ss1`, schematic). Where the
+start-up bench steps the supplies in 1 ps, a current stepped with them stopped the tt run at
+1.17 us on a too small time step at node ibias (run `bench/startup_tt2`), so the current now keeps
+its 20 ns ramp there too, and the tt run reached its end (run `bench/startup_tt3`).
+
+**A least-squares line through a ring's edge times is biased by the round-trip counter's
+four-cycle pattern.** Over eight cycles of a 9, 11, 10, 10 ns pattern it reads 0.33% fast. Fix:
+each phase of the pattern gets its own time offset in the fit, which removes any pattern that
+repeats every four cycles.
+
+**At ss_cold the tuning-curve windows held too few cycles.** The slower ring runs at 16.8 MHz at
+the end levels and 29.5 MHz next to them (run `bench/tcnl_ss1`), so a 400 ns window held six
+cycles. Fix: windows of 540 ns at the end levels, 310 ns next to them and 230 ns inside, which hold
+eight cycles of the slower ring at every corner. The run then lasts 4.75 us and took 20 minutes at
+tt, 24 at ff_hot and 28 at ss_cold with six to eleven runs sharing the machine, over the 20
+CPU-minutes that a run may cost at ff_hot and ss_cold.
+
+**The tuning-curve bench resolves only 0.28% of span at tt, 0.43% at ff_hot and 1.1% at
+ss_cold.** The two halves of one level's window disagree by up to 0.24 MHz at tt and 1 MHz at
+ss_cold, where a ring runs near 100 MHz (runs `bench/tcnl_tt2`, `bench/tcnl_ff2`,
+`bench/tcnl_ss2`, schematic). The sign changes from level to level, so it is not the loop's lag
+after the step. It is the wander of the ring's phase at its beat with the sampling clock, which the
+samplers' kickback on VR causes, and it is slowest for a ring near 50 or 100 MHz. Not fixed: longer
+windows do not fit the run's time, so the bench waits for the kickback to be taken off VR.
+
+**The start-up drift reads the same beat.** At ss_cold about one four-cycle group in five is
+1.5% fast (every 0.31 us or so), so a quadratic fit over the last 0.3 us reads 2.2 to 5.6% of
+span (run `bench/startup_ss1`). Not fixed, for the same reason.
+
+**TUNE never reaches the supply at over-range.** At tt the starved ring stops with VR at 0.40 V
+and its TUNE creeps to 0.94 V, the loop amplifier's upper output limit, at under 10 mV per 100 ns
+(run `bench/over_tt1`). Fix: the over-range check takes TUNE as at its rail when it rises by less
+than 10 mV in the last 100 ns of the phase. The -2 FS phase needed 0.55 us for that at tt.
+
+**The code does not recover within 12 cycles after over-range.** At tt the 4-cycle mean is back
+within 1 LSB 18 cycles after +2 FS and 16 after -2 FS (run `bench/over_tt2`): the ring that ran at
+144 MHz is back in about 7 cycles, but the stopped ring restarts only after about 12, while its
+TUNE slews down from 0.94 V, and its loop takes 5 more. At ss_cold both rings run at 64.8 to 65.6 MHz 0.1 us after each return,
+but the logic reads every other advance a round (28 steps) high and raises ovr, as in the steps
+run there (29.5%, run `bench/steps_ss1`). Not fixed: the loop amplifier's slew and the round-trip
+counter at ss_cold.
+
+**A starved ring is not always stopped at over-range.** At ff_hot ring A still runs at about
+12.5 MHz at -2 FS with its TUNE at 1.03 V, and at +2 FS ring B's VR falls to 0.30 V, where the
+recovery leg trips and restarts the ring for about 50 ns near 0.65 us (run `bench/over_ff2`). A
+stopped ring's phase also crosses zero at some clock edges. Fix: the over-range check takes a ring
+as out of range once it has gone 46.7 ns (an advance of 6 steps a sample) without an edge,
+ignores crossings within 5 ns of another, and judges ovr from two clock periods later; the first
+phase lasts 0.9 us.
