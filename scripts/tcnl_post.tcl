@@ -4,6 +4,15 @@ source [file join [file dirname [info script]] measure.tcl]
 measure::main tcnl {
     set folder [measure::run_folder $argv]
     set params [measure::run_params $folder]
+
+    # windows: given, or the long or short set as the deck picks them by its supply
+    if {![dict exists $params tmeas]} {
+        lassign [measure::require $params vdd vdd_long] supply long_below
+        set set [expr {$supply < $long_below ? "long" : "short"}]
+        foreach name {tmeas tmeas_near tmeas_end} {
+            dict set params $name [lindex [measure::require $params ${name}_$set] 0]
+        }
+    }
     lassign [measure::require $params tstart tsettle tmeas tmeas_near tmeas_end tedge nlevels vfs] \
         start settle window near_window end_window edge levels full_scale
     set levels [expr {int($levels)}]

@@ -125,6 +125,20 @@ proc tcnl_case {name ring_a ring_b} {
     return $folder
 }
 
+# the deck's window sets: the short set is picked above vdd_long, and the long set, which does not
+# fit this wave, below it
+check tcnl_window_set_by_supply {
+    set plan ".param tstart=0.3u tsettle=50n nlevels=5 vdd_long=1.15\n.param tmeas_short=0.2u tmeas_near_short=0.22u tmeas_end_short=0.25u\n.param tmeas_long=0.3u tmeas_near_long=0.32u tmeas_end_long=0.35u\n.param vfs=0.25 tedge=2n\n"
+    set folder [tcnl_case tcnl_short [level_ring {40e6 55e6 70e6 85.5e6 100e6}] [level_ring {100e6 85e6 70e6 55e6 40e6}]]
+    write [file join $folder run.sp] ".param vdd=1.2\n$plan"
+    lassign [post tcnl_post.tcl $folder] status output
+    if {$status} { error "exit $status: $output" }
+    near [lindex [figures $output nl_pct] 0] [expr {100 * 0.5 / 120}] 0.002 nl_pct
+    write [file join $folder run.sp] ".param vdd=1.08\n$plan"
+    lassign [post tcnl_post.tcl $folder] status output
+    if {$status == 0} { error "the long windows passed on a wave that does not hold them: $output" }
+}
+
 # tuning curve: ring A bends up by 0.5 MHz at level 3, ring B is straight
 check tcnl_known_bow {
     set folder [tcnl_case tcnl [level_ring {40e6 55e6 70e6 85.5e6 100e6}] [level_ring {100e6 85e6 70e6 55e6 40e6}]]
@@ -199,7 +213,7 @@ check tcnl_refuses_deck_without_plan {
     write [file join $folder run.sp] ".param tstart=0.3u\n"
     file copy -force [file join $scratch tcnl tcnl_wave.txt] $folder
     lassign [post tcnl_post.tcl $folder] status output
-    if {$status == 0 || ![string match "*no .param tsettle*" $output]} { error "exit $status: $output" }
+    if {$status == 0 || ![string match "*the deck sets no .param*" $output]} { error "exit $status: $output" }
 }
 check tcnl_refuses_wave_cut_short {
     set folder [file join $scratch tcnl_cut]
