@@ -497,7 +497,8 @@ proc measure::step_means {samples start dwell levels settle count} {
 # Settling of a frequency
 # Per-cycle frequencies from successive crossings, averaged over a few cycles. Returns the time
 # after start at which the averaged frequency last lay outside tolerance of the final value, and
-# the final value (mean over the last tail seconds).
+# the final value (mean over the last tail seconds). A frequency still outside within that last
+# window is refused, since the run ended before it settled.
 proc measure::settle_time {crossings start tail tolerance {average 4}} {
     if {[llength $crossings] < $average + 2} {
         error "measure: [llength $crossings] crossings are too few to judge settling"
@@ -513,6 +514,11 @@ proc measure::settle_time {crossings start tail tolerance {average 4}} {
         if {abs($frequency - $final) > $tolerance * $final && $t1 > $last_out} {
             set last_out $t1
         }
+    }
+    # still outside inside the final window: the run ended before the ring settled
+    if {$last_out > $end - $tail} {
+        error [format "measure: the frequency is still outside %.2f%% of its final value %.3f us before the end" \
+            [expr {100.0 * $tolerance}] [expr {($end - $last_out) * 1e6}]]
     }
     return [list [expr {$last_out - $start}] $final]
 }

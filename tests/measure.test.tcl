@@ -370,6 +370,17 @@ check settle_time_of_a_gliding_ring {
     near $final 40e6 1e4 final
     near $settle [expr {100e-9 * log(20.0 / 0.4)}] 40e-9 settle
 }
+check settle_time_refuses_unsettled_ring {
+    # four-cycle groups alternating 2% apart to the end: never within 1% of the mean
+    set crossings {}
+    set time 0.0
+    for {set index 0} {$index < 200} {incr index} {
+        set period [expr {($index / 4) % 2 ? 20.2e-9 : 19.8e-9}]
+        set time [expr {$time + $period}]
+        lappend crossings $time
+    }
+    refuses {measure::settle_time $crossings 0 0.3e-6 0.005} "*still outside*"
+}
 
 file delete -force $scratch
 if {[llength $misses]} {
