@@ -271,3 +271,27 @@ stopped ring's phase also crosses zero at some clock edges. Fix: the over-range 
 as out of range once it has gone 46.7 ns (an advance of 6 steps a sample) without an edge,
 ignores crossings within 5 ns of another, and judges ovr from two clock periods later; the first
 phase lasts 0.9 us.
+
+## Round-trip counter and sampler kickback, second cut
+
+**The round-trip counter on VR misses its read window at ss_cold (attempt 1 of RV-6).** At the top
+of the span it settles 1 to 2 steps past the decoder's window (counter margin -1.06 steps, run
+cnt_ss_cold). The counter was moved to VDDD behind a PMOS-input comparator that restores phase 0
+from its 0..VR swing. The comparator and counter settled within 1.2 steps from 20 to 150 MHz at
+tt and within 2.6 steps up to 252 MHz at ss_cold, but every whole-channel run of the kick bench
+with it stopped on a too small time step (at nodes ibias, clkin, qb7, qb8 and inp, 0.6 to 1.4 us
+in), with the trapezoidal rule, with Gear, with more iterations per step and with a 1 pF bias
+line, while the same deck with the counter on VR ran to its end. The counter went back on VR, and
+the row stays open with that record.
+
+**Removing the counter from VR made the rings 20% faster.** It had drawn about 8 uA from VR at the
+top of the span. Larger node capacitors (3.3 um, then 4.5 um squares) took the span back; they
+went back to 2.85 um with the counter.
+
+**The start-up bench passed a ring that never settled.** Its settling time was the last moment
+the frequency lay outside 1%, which at ss_cold was the end of the run (1.78 us, under the 2 us
+row), because the four-cycle frequency wanders by 1.5% there. Fix: a frequency still outside its
+band in the final window is refused.
+
+**The kick bench's windows held too few cycles of the slow ring.** At 0.77 FS ring B runs at
+40 MHz, eight cycles in 0.2 us, one short of two whole four-cycle groups. Fix: 0.25 us windows.
