@@ -257,3 +257,45 @@ does not have are the project's own rows in ``signoff/channel.toml``.
      - costs
      - The loop amplifier kept linear for a full-range step in under 10 ns.
      - ``pulse`` at every corner (project row ``pulse_energy_nl_pct`` at most 0.3%).
+
+Review of the round-trip counter on VDDD
+----------------------------------------
+
+The repair of RV-6 moved the counter to VDDD behind a PMOS-input comparator, a new supply for a
+block, so it was reviewed against the specification by a reviewer who had no part in it, by hand
+and with one counter run at ss_cold. The change was later taken back (see Design failures, section
+Round-trip counter and sampler kickback), and the findings stand for the next attempt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RC-1
+     - At ss_cold the counter run stopped at 959 ns on a too small time step at node ibias,
+       before its first window closed, so the counter row had no figure there. Up to that point
+       C settled 0.69 to 0.95 ns after the rise from 18 to 252 MHz, about 2 steps inside the
+       read window.
+     - costs
+     - Not fixed: the same stops met every whole-channel run with this counter, and it was taken
+       back.
+     - ``counter`` at every corner.
+   * - RC-2
+     - The counter bench's +FS level was read while ring A still recovered from a full-range
+       step (it overshot to 171 MHz), settling was counted in the window's mean step, and the
+       1.3 FS level reached only 1.095 times the top of the span.
+     - costs
+     - Settling counted in steps of each cycle; levels of 0.4 us measured over their last
+       0.2 us; the last level at 1.4 FS; project row ``counter_top_ratio`` at least 1.1.
+     - ``counter`` at every corner.
+   * - RC-3
+     - With the counter off VR the clock still moved the ring period by 61 to 96 ps in step with
+       the clock phase: four-cycle wander 0.35% at 115 MHz at tt, against 0.18%.
+     - costs
+     - Open: the samplers' kickback must be kept off VR (an isolating input stage, or sampling
+       restored copies of the phases).
+     - ``kick`` at tt.

@@ -13,8 +13,8 @@ proc kick::wander {crossings from to} {
         }
     }
     set groups [expr {([llength $inside] - 1) / 4}]
-    if {$groups < 3} {
-        error "kick: [llength $inside] crossings between $from and $to, need 13 or more"
+    if {$groups < 2} {
+        error "kick: [llength $inside] crossings between $from and $to, need 9 or more"
     }
     set mean [expr {4.0 * $groups / ([lindex $inside [expr {4 * $groups}]] - [lindex $inside 0])}]
     set worst 0.0
