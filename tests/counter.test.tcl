@@ -42,7 +42,7 @@ proc counter_folder {name frequency delays_c delays_d {skip -1}} {
 # 100 MHz: a step is 0.714 ns; C 1 ns late is 1.4 steps, D 2 ns late is 2.8 steps
 check counter_known_margin_ring_a_worst {
     set folder [counter_folder worst_a 100e6 {1e-9 0.5e-9} {2e-9 1e-9}]
-    lassign [post counter_post.tcl $folder] status output
+    lassign [post_script counter_post.tcl $folder] status output
     if {$status != 0} { error $output }
     near [figures $output margin_steps] 2.2 0.05 "margin"
     near [figures $output top_ratio] 1.0 0.001 "top ratio"
@@ -50,27 +50,27 @@ check counter_known_margin_ring_a_worst {
 
 check counter_known_margin_ring_b_worst {
     set folder [counter_folder worst_b 100e6 {0.5e-9 1e-9} {1e-9 2.5e-9}]
-    lassign [post counter_post.tcl $folder] status output
+    lassign [post_script counter_post.tcl $folder] status output
     if {$status != 0} { error $output }
     near [figures $output margin_steps] 1.5 0.05 "margin"
 }
 
 check counter_c_worst {
     set folder [counter_folder worst_c 100e6 {3e-9 0.5e-9} {0.5e-9 0.5e-9}]
-    lassign [post counter_post.tcl $folder] status output
+    lassign [post_script counter_post.tcl $folder] status output
     if {$status != 0} { error $output }
     near [figures $output margin_steps] 0.8 0.05 "margin"
 }
 
 check counter_refuses_missed_count {
-    refuses counter_post.tcl [counter_folder missed 100e6 {1e-9 1e-9} {1e-9 1e-9} 15] "*bit 0 changed*"
+    post_refuses counter_post.tcl [counter_folder missed 100e6 {1e-9 1e-9} {1e-9 1e-9} 15] "*bit 0 changed*"
 }
 
 # A bit a whole period late cannot be told from an earlier count, since the counter has no reset;
 # a bit 6 ns late at 100 MHz is 8.4 steps late, past the read window.
 check counter_late_bit_negative_margin {
     set folder [counter_folder late 100e6 {1e-9 6e-9} {1e-9 1e-9}]
-    lassign [post counter_post.tcl $folder] status output
+    lassign [post_script counter_post.tcl $folder] status output
     if {$status != 0} { error $output }
     near [figures $output margin_steps] -3.4 0.05 "margin"
 }
@@ -79,7 +79,7 @@ check counter_refuses_missing_wave {
     set folder [file join $scratch missing]
     file mkdir $folder
     write [file join $folder run.sp] ".param tstart=0.2u tdwell=0.15u tmeas=0.1u nlevels=3\n.param read_c_from=5 read_d_from=12\n"
-    refuses counter_post.tcl $folder "*counter_wave.txt*"
+    post_refuses counter_post.tcl $folder "*counter_wave.txt*"
 }
 
 check counter_refuses_garbled_wave {
@@ -87,13 +87,13 @@ check counter_refuses_garbled_wave {
     file mkdir $folder
     write [file join $folder run.sp] ".param tstart=0.2u tdwell=0.15u tmeas=0.1u nlevels=3\n.param read_c_from=5 read_d_from=12\n"
     file copy -force [file join $cases wave_garbled.txt] [file join $folder counter_wave.txt]
-    refuses counter_post.tcl $folder "*counter*"
+    post_refuses counter_post.tcl $folder "*counter*"
 }
 
 check counter_refuses_missing_window_param {
     set folder [counter_folder no_window 100e6 {1e-9 1e-9} {1e-9 1e-9}]
     write [file join $folder run.sp] ".param tstart=0.2u tdwell=0.15u tmeas=0.1u nlevels=3\n"
-    refuses counter_post.tcl $folder "*read_c_from*"
+    post_refuses counter_post.tcl $folder "*read_c_from*"
 }
 
 finish counter

@@ -2,6 +2,7 @@
 set here [file dirname [file normalize [info script]]]
 set scripts [file join $here .. scripts]
 set cases [file join $here cases]
+source [file join $scripts measure.tcl]
 
 set passed 0
 set failed 0
@@ -32,7 +33,7 @@ proc write {path text} {
 }
 
 # Run a post script on a folder: {exit output}
-proc post {script folder} {
+proc post_script {script folder} {
     global scripts
     set code [catch {exec tclsh [file join $scripts $script] $folder 2>@1} output options]
     if {$code} {
@@ -54,8 +55,8 @@ proc figures {output name} {
 }
 
 # A post script must refuse the folder
-proc refuses {script folder pattern} {
-    lassign [post $script $folder] status output
+proc post_refuses {script folder pattern} {
+    lassign [post_script $script $folder] status output
     if {$status == 0} {
         error "passed where it must fail: $output"
     }
@@ -67,7 +68,9 @@ proc refuses {script folder pattern} {
 # Summary line, and the exit status
 proc finish {suite} {
     global passed failed scratch
-    file delete -force $scratch
+    if {![info exists ::env(KEEP)]} {
+        file delete -force $scratch
+    }
     puts "$suite: $passed passed, $failed failed"
     exit [expr {$failed > 0}]
 }

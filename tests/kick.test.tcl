@@ -38,7 +38,7 @@ proc kick_folder {name frequencies shifts wanders} {
 # ring A shifted 0.2% and wandering 0.1% near 100 MHz
 check kick_known_ring_a {
     set folder [kick_folder ring_a {{70e6 100e6} {70e6 80e6}} {{0.1 0.2} {0.05 0.05}} {{0 0.1} {0 0}}]
-    lassign [post kick_post.tcl $folder] status output
+    lassign [post_script kick_post.tcl $folder] status output
     if {$status != 0} { error $output }
     near [figures $output shift_pct] 0.2 0.03 "shift"
     near [figures $output wander_pct] 0.1 0.02 "wander"
@@ -47,26 +47,26 @@ check kick_known_ring_a {
 # ring B worse, and a shift downward counts by its size
 check kick_known_ring_b {
     set folder [kick_folder ring_b {{70e6 100e6} {70e6 80e6}} {{0.1 0.05} {0.05 -0.4}} {{0 0} {0.3 0}}]
-    lassign [post kick_post.tcl $folder] status output
+    lassign [post_script kick_post.tcl $folder] status output
     if {$status != 0} { error $output }
     near [figures $output shift_pct] 0.4 0.03 "shift"
     near [figures $output wander_pct] 0.3 0.03 "wander"
 }
 
 check kick_refuses_ring_away_from_100_mhz {
-    refuses kick_post.tcl [kick_folder away {{70e6 97e6} {70e6 80e6}} {{0 0} {0 0}} {{0 0} {0 0}}] "*no nearer to 100 MHz*"
+    post_refuses kick_post.tcl [kick_folder away {{70e6 97e6} {70e6 80e6}} {{0 0} {0 0}} {{0 0} {0 0}}] "*no nearer to 100 MHz*"
 }
 
 check kick_refuses_missing_wave {
     set folder [kick_folder missing {{70e6 100e6} {70e6 80e6}} {{0 0} {0 0}} {{0 0} {0 0}}]
     file delete [file join $folder kick_off.txt]
-    refuses kick_post.tcl $folder "*kick_off.txt*"
+    post_refuses kick_post.tcl $folder "*kick_off.txt*"
 }
 
 check kick_refuses_garbled_wave {
     set folder [kick_folder garbled {{70e6 100e6} {70e6 80e6}} {{0 0} {0 0}} {{0 0} {0 0}}]
     file copy -force [file join $cases wave_garbled.txt] [file join $folder kick_on.txt]
-    refuses kick_post.tcl $folder "*kick*"
+    post_refuses kick_post.tcl $folder "*kick*"
 }
 
 finish kick

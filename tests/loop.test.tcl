@@ -1,29 +1,5 @@
 # Loop-gain measurement tests
-set here [file dirname [file normalize [info script]]]
-set scripts [file join $here .. scripts]
-source [file join $scripts measure.tcl]
-
-set passed 0
-set failed 0
-set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] loop_test_[pid]]
-file mkdir $scratch
-
-proc check {name script} {
-    global passed failed
-    if {[catch {uplevel 1 $script} result]} {
-        incr failed
-        puts "FAIL $name: $result"
-    } else {
-        incr passed
-        puts "ok   $name"
-    }
-}
-
-proc near {got want tolerance what} {
-    if {abs($got - $want) > $tolerance} {
-        error "$what got $got, want $want within $tolerance"
-    }
-}
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
 
 proc refuses {script pattern} {
     if {![catch {uplevel 1 $script} result]} {
@@ -34,19 +10,10 @@ proc refuses {script pattern} {
     }
 }
 
-proc write {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
 
+# Run the post script on a folder: {exit output}
 proc post {folder} {
-    global scripts
-    set code [catch {exec tclsh [file join $scripts loop_post.tcl] $folder 2>@1} output options]
-    if {$code} {
-        return [list [lindex [dict get $options -errorcode] end] $output]
-    }
-    return [list 0 $output]
+    return [post_script loop_post.tcl $folder]
 }
 
 proc figures {output name} {
@@ -254,6 +221,4 @@ check post_refuses_garbled_wave {
     if {$status == 0 || ![string match "*not a number*" $output]} { error "exit $status: $output" }
 }
 
-if {![info exists ::env(KEEP)]} { file delete -force $scratch }
-puts "loop: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish loop

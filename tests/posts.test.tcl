@@ -1,58 +1,5 @@
 # Bench post-script tests
-set here [file dirname [file normalize [info script]]]
-set scripts [file join $here .. scripts]
-set cases [file join $here cases]
-source [file join $scripts measure.tcl]
-
-set passed 0
-set failed 0
-set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] posts_test_[pid]]
-file mkdir $scratch
-
-proc check {name script} {
-    global passed failed
-    if {[catch {uplevel 1 $script} result]} {
-        incr failed
-        puts "FAIL $name: $result"
-    } else {
-        incr passed
-        puts "ok   $name"
-    }
-}
-
-proc near {got want tolerance what} {
-    if {abs($got - $want) > $tolerance} {
-        error "$what got $got, want $want within $tolerance"
-    }
-}
-
-proc write {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
-# Run a post script on a folder: {exit output}
-proc post {script folder} {
-    global scripts
-    set code [catch {exec tclsh [file join $scripts $script] $folder 2>@1} output options]
-    if {$code} {
-        set status [lindex [dict get $options -errorcode] end]
-        return [list $status $output]
-    }
-    return [list 0 $output]
-}
-
-# The figures a post script printed
-proc figures {output name} {
-    set values {}
-    foreach line [split $output \n] {
-        if {[regexp "^$name = (\\S+)\$" $line -> value]} {
-            lappend values $value
-        }
-    }
-    return $values
-}
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
 
 # Differential ring waves, each ring's phase in cycles a command prefix of time (0 while stopped)
 proc phase_waves {path stop phase_a phase_b} {
@@ -131,18 +78,18 @@ check tcnl_window_set_by_supply {
     set plan ".param tstart=0.3u tsettle=50n nlevels=5 vdd_long=1.15\n.param tmeas_short=0.2u tmeas_near_short=0.22u tmeas_end_short=0.25u\n.param tmeas_long=0.3u tmeas_near_long=0.32u tmeas_end_long=0.35u\n.param vfs=0.25 tedge=2n\n"
     set folder [tcnl_case tcnl_short [level_ring {40e6 55e6 70e6 85.5e6 100e6}] [level_ring {100e6 85e6 70e6 55e6 40e6}]]
     write [file join $folder run.sp] ".param vdd=1.2\n$plan"
-    lassign [post tcnl_post.tcl $folder] status output
+    lassign [post_script tcnl_post.tcl $folder] status output
     if {$status} { error "exit $status: $output" }
     near [lindex [figures $output nl_pct] 0] [expr {100 * 0.5 / 120}] 0.002 nl_pct
     write [file join $folder run.sp] ".param vdd=1.08\n$plan"
-    lassign [post tcnl_post.tcl $folder] status output
+    lassign [post_script tcnl_post.tcl $folder] status output
     if {$status == 0} { error "the long windows passed on a wave that does not hold them: $output" }
 }
 
 # tuning curve: ring A bends up by 0.5 MHz at level 3, ring B is straight
 check tcnl_known_bow {
     set folder [tcnl_case tcnl [level_ring {40e6 55e6 70e6 85.5e6 100e6}] [level_ring {100e6 85e6 70e6 55e6 40e6}]]
-    lassign [post tcnl_post.tcl $folder] status output
+    lassign [post_script tcnl_post.tcl $folder] status output
     if {$status} { error "exit $status: $output" }
     # A - B spans 120 MHz, level 3 lies 0.5 MHz off the line: 0.4167% in the window and both halves
     near [lindex [figures $output nl_pct] 0] [expr {100 * 0.5 / 120}] 0.002 nl_pct
@@ -161,7 +108,7 @@ check tcnl_known_bow {
 check tcnl_known_resolution {
     # level 3 holds 18 cycles in 220 ns, 16 are fitted: the first 8 at 85.5 MHz, the last 8 at 85.0
     set folder [tcnl_case tcnl_split [level_ring {40e6 55e6 70e6 85.5e6 100e6} 3 -0.5e6 8] [level_ring {100e6 85e6 70e6 55e6 40e6}]]
-    lassign [post tcnl_post.tcl $folder] status output
+    lassign [post_script tcnl_post.tcl $folder] status output
     if {$status} { error "exit $status: $output" }
     near [lindex [figures $output nl_first_pct] 0] 0.4167 0.002 nl_first_pct
     near [lindex [figures $output nl_second_pct] 0] 0 0.002 nl_second_pct
@@ -180,7 +127,7 @@ check tcnl_resolution_worst_in_both_orders {
         set ring_a [level_ring {40e6 55e6 70e6 85e6 100e6} 1 $first_split 4]
         set ring_b [level_ring {100e6 85e6 70e6 55e6 40e6} 3 [expr {-$last_split}] 4]
         set folder [tcnl_case tcnl_order_[llength $results] $ring_a $ring_b]
-        lassign [post tcnl_post.tcl $folder] status output
+        lassign [post_script tcnl_post.tcl $folder] status output
         if {$status} { error "exit $status: $output" }
         lappend results [lindex [figures $output resolution_pct] 0]
     }
@@ -190,21 +137,21 @@ check tcnl_resolution_worst_in_both_orders {
 
 check tcnl_refuses_ring_starting_late {
     set folder [tcnl_case tcnl_late [level_ring {40e6 55e6 70e6 85e6 100e6}] [level_ring {100e6 85e6 70e6 55e6 40e6} none 0 0 0.28e-6]]
-    lassign [post tcnl_post.tcl $folder] status output
+    lassign [post_script tcnl_post.tcl $folder] status output
     if {$status == 0 || ![string match "*ring B first runs at 0.28*" $output]} { error "exit $status: $output" }
 }
 check tcnl_refuses_short_window {
     # 150 ns at 40 MHz holds six cycles, fewer than two four-cycle groups
     set folder [tcnl_case tcnl_short [level_ring {40e6 55e6 70e6 85e6 100e6}] [level_ring {100e6 85e6 70e6 55e6 40e6}]]
     write [file join $folder run.sp] ".param tstart=0.3u tsettle=150n tmeas=0.1u tmeas_near=0.12u tmeas_end=0.15u nlevels=5\n.param vfs=0.25 tedge=2n\n"
-    lassign [post tcnl_post.tcl $folder] status output
+    lassign [post_script tcnl_post.tcl $folder] status output
     if {$status == 0 || ![string match "*fewer than 8 cycles*" $output]} { error "exit $status: $output" }
 }
 check tcnl_refuses_missing_wave {
     set folder [file join $scratch tcnl_missing]
     file mkdir $folder
     write [file join $folder run.sp] $tcnl_plan
-    lassign [post tcnl_post.tcl $folder] status output
+    lassign [post_script tcnl_post.tcl $folder] status output
     if {$status == 0} { error "passed without a wave file: $output" }
 }
 check tcnl_refuses_deck_without_plan {
@@ -212,7 +159,7 @@ check tcnl_refuses_deck_without_plan {
     file mkdir $folder
     write [file join $folder run.sp] ".param tstart=0.3u\n"
     file copy -force [file join $scratch tcnl tcnl_wave.txt] $folder
-    lassign [post tcnl_post.tcl $folder] status output
+    lassign [post_script tcnl_post.tcl $folder] status output
     if {$status == 0 || ![string match "*the deck sets no .param*" $output]} { error "exit $status: $output" }
 }
 check tcnl_refuses_wave_cut_short {
@@ -223,7 +170,7 @@ check tcnl_refuses_wave_cut_short {
     set lines [lrange [split [read $handle] \n] 0 70000]
     close $handle
     write [file join $folder tcnl_wave.txt] [join $lines \n]
-    lassign [post tcnl_post.tcl $folder] status output
+    lassign [post_script tcnl_post.tcl $folder] status output
     if {$status == 0} { error "passed on a wave that ends early: $output" }
 }
 
@@ -242,7 +189,7 @@ check steps_known_error {
         }
     }
     write [file join $folder codes.txt] $lines
-    lassign [post steps_post.tcl $folder] status output
+    lassign [post_script steps_post.tcl $folder] status output
     if {$status} { error "exit $status: $output" }
     # means -10, 1/3, 10: line 0, span 20 LSB, error 1/3 LSB = 1.667%
     near [lindex [figures $output error_pct_fs] 0] [expr {100.0 / 3 / 20}] 1e-4 error_pct_fs
@@ -262,7 +209,7 @@ check steps_prints_first_and_last_halves {
         }
     }
     write [file join $folder codes.txt] $lines
-    lassign [post steps_post.tcl $folder] status output
+    lassign [post_script steps_post.tcl $folder] status output
     if {$status} { error "exit $status: $output" }
     if {![string match "*level 1: mean code +2.0000, first 2 cycles +1.0000, last 2 cycles +3.0000, change +2.0000*" $output]} {
         error "level 1 halves: $output"
@@ -276,7 +223,7 @@ check steps_refuses_invalid_sample {
     file mkdir $folder
     write [file join $folder run.sp] ".param tstart=0.2u tdwell=100n nlevels=3 nsettle=2 nmean=3\n"
     write [file join $folder codes.txt] "150 0 0 3 40 20 20 0 0\n"
-    lassign [post steps_post.tcl $folder] status output
+    lassign [post_script steps_post.tcl $folder] status output
     if {$status == 0 || ![string match "*not valid*" $output]} { error "exit $status: $output" }
 }
 check steps_refuses_garbled_codes {
@@ -284,7 +231,7 @@ check steps_refuses_garbled_codes {
     file mkdir $folder
     write [file join $folder run.sp] ".param tstart=0.2u tdwell=100n nlevels=3 nsettle=2 nmean=3\n"
     write [file join $folder codes.txt] "150 1 0 x 40 20 20 0 0\n"
-    lassign [post steps_post.tcl $folder] status output
+    lassign [post_script steps_post.tcl $folder] status output
     if {$status == 0} { error "passed on a garbled code" }
 }
 
@@ -293,7 +240,7 @@ check noise_groups_blocks {
     set folder [file join $scratch noise]
     file mkdir $folder
     file copy -force [file join $cases noise_run.log] [file join $folder run.log]
-    lassign [post noise_post.tcl $folder] status output
+    lassign [post_script noise_post.tcl $folder] status output
     if {$status} { error "exit $status: $output" }
     if {![regexp {contributor xdut.xconv\s+(\S+) uV} $output -> converter]} { error "no converter line: $output" }
     # device totals, not their sources: 31 and 42 uV
@@ -311,7 +258,7 @@ check noise_refuses_log_without_total {
     set folder [file join $scratch noise_empty]
     file mkdir $folder
     write [file join $folder run.log] "Circuit: noise\n"
-    lassign [post noise_post.tcl $folder] status output
+    lassign [post_script noise_post.tcl $folder] status output
     if {$status == 0} { error "passed without a total" }
 }
 
@@ -344,7 +291,7 @@ check startup_known_settling {
     file mkdir $folder
     startup_waves $folder {{time} {expr {$time > 0.3e-6 ? 60e6 : 0}}} \
         {{time} {expr {$time > 0.1e-6 ? 70e6 - 20e6 * exp(-($time - 0.1e-6) / 100e-9) : 0}}}
-    lassign [post startup_post.tcl $folder] status output
+    lassign [post_script startup_post.tcl $folder] status output
     if {$status} { error "exit $status: $output" }
     set settle [figures $output settle_us]
     set mode [figures $output fmid_mhz]
@@ -363,7 +310,7 @@ check startup_known_drift {
     set folder [file join $scratch startup_drift]
     file mkdir $folder
     startup_waves $folder {{time} {expr {60e6 + 1e12 * $time}}} {{time} {expr {60e6 - 0.5e12 * $time}}}
-    lassign [post startup_post.tcl $folder] status output
+    lassign [post_script startup_post.tcl $folder] status output
     if {$status} { error "exit $status: $output" }
     set drift [figures $output drift_pct]
     near [llength $drift] 4 0 "drift count"
@@ -378,7 +325,7 @@ check startup_drift_of_a_settled_ring {
     set folder [file join $scratch startup_still]
     file mkdir $folder
     startup_waves $folder {{time} {expr {70e6}}} {{time} {expr {$time > 0.2e-6 ? 65e6 : 0}}}
-    lassign [post startup_post.tcl $folder] status output
+    lassign [post_script startup_post.tcl $folder] status output
     if {$status} { error "exit $status: $output" }
     foreach value [figures $output drift_pct] { near $value 0 0.002 drift }
 }
@@ -387,7 +334,7 @@ check startup_refuses_short_tail {
     set folder [file join $scratch startup_short]
     file mkdir $folder
     startup_waves $folder {{time} {expr {$time > 1.4e-6 ? 60e6 : 0}}} {{time} {expr {60e6}}}
-    lassign [post startup_post.tcl $folder] status output
+    lassign [post_script startup_post.tcl $folder] status output
     if {$status == 0 || !([string match "*fewer than 8 cycles*" $output] || [string match "*still outside*" $output])} { error "exit $status: $output" }
 }
 check startup_refuses_dead_ring {
@@ -397,7 +344,7 @@ check startup_refuses_dead_ring {
     foreach state {cold dead} {
         write [file join $folder startup_$state.txt] "time ring_a ring_b\n0 -0.5 -0.5\n1e-6 -0.5 -0.5\n"
     }
-    lassign [post startup_post.tcl $folder] status output
+    lassign [post_script startup_post.tcl $folder] status output
     if {$status == 0} { error "passed with rings that never ran" }
 }
 
@@ -461,7 +408,7 @@ proc overrange_case {name args} {
 check overrange_known_recovery {
     # after +2 FS: 12 9 6 4 1 -1 ...: the mean of samples 5..8 is the first within 1 LSB of 0
     # after -2 FS: -9 -5 0 1 -1 ...: samples 3..6
-    lassign [post overrange_post.tcl [overrange_case overrange]] status output
+    lassign [post_script overrange_post.tcl [overrange_case overrange]] status output
     if {$status} { error "exit $status: $output" }
     set cycles [figures $output recover_cycles]
     near [llength $cycles] 2 0 "recover count"
@@ -469,7 +416,7 @@ check overrange_known_recovery {
     near [lindex $cycles 1] 3 0 "after -2 FS"
 }
 check overrange_known_recovery_other_order {
-    lassign [post overrange_post.tcl [overrange_case overrange_swapped first {-9 -5 0} second {12 9 6 4}]] status output
+    lassign [post_script overrange_post.tcl [overrange_case overrange_swapped first {-9 -5 0} second {12 9 6 4}]] status output
     if {$status} { error "exit $status: $output" }
     set cycles [figures $output recover_cycles]
     near [lindex $cycles 0] 3 0 "after +2 FS"
@@ -477,21 +424,21 @@ check overrange_known_recovery_other_order {
 }
 check overrange_refuses_held_code {
     # line 60 is the sample at 1190 ns, at -2 FS: d kept at -25 while the advances give -40
-    lassign [post overrange_post.tcl [overrange_case overrange_held edits {60 3 -25}]] status output
+    lassign [post_script overrange_post.tcl [overrange_case overrange_held edits {60 3 -25}]] status output
     if {$status == 0 || ![string match "*d is -25 at 1190 ns*held*" $output]} { error "exit $status: $output" }
 }
 check overrange_refuses_missing_flag {
     # line 62, 1230 ns, at -2 FS after TUNE A reached the rail, without ovr
-    lassign [post overrange_post.tcl [overrange_case overrange_flag edits {62 2 0}]] status output
+    lassign [post_script overrange_post.tcl [overrange_case overrange_flag edits {62 2 0}]] status output
     if {$status == 0 || ![string match "*1230.0 ns is out of range and carries no ovr*" $output]} { error "exit $status: $output" }
 }
 check overrange_refuses_tune_short_of_rail {
     # TUNE A climbs 0.4 V over 200 ns to the end of -2 FS: about 200 mV in the last 100 ns
-    lassign [post overrange_post.tcl [overrange_case overrange_tune tune_low 1]] status output
+    lassign [post_script overrange_post.tcl [overrange_case overrange_tune tune_low 1]] status output
     if {$status == 0 || ![string match "*at -2 FS, TUNE A still rises by 19?.? mV*" $output]} { error "exit $status: $output" }
 }
 check overrange_refuses_starved_ring_running {
-    lassign [post overrange_post.tcl [overrange_case overrange_running running 1]] status output
+    lassign [post_script overrange_post.tcl [overrange_case overrange_running running 1]] status output
     if {$status == 0 || ![string match "*at -2 FS, ring A still runs in range in the last 100 ns*" $output]} { error "exit $status: $output" }
 }
 check overrange_ignores_a_lone_edge_of_a_stopped_ring {
@@ -505,36 +452,34 @@ check overrange_ignores_a_lone_edge_of_a_stopped_ring {
     lset lines 2502 1 -0.2
     lset lines 2503 1 0.2
     write [file join $folder overrange_wave.txt] [join $lines \n]\n
-    lassign [post overrange_post.tcl $folder] status output
+    lassign [post_script overrange_post.tcl $folder] status output
     if {$status || ![string match "*-2 FS: ring A below 21.4 MHz from 1.14*" $output]} { error "exit $status: $output" }
 }
 check overrange_flags_only_after_the_ring_stops {
     # the sample at 1110 ns (line 56) lies within 40 ns of ring A's last edge, about 1.1 us: not judged
-    lassign [post overrange_post.tcl [overrange_case overrange_early edits {56 2 0}]] status output
+    lassign [post_script overrange_post.tcl [overrange_case overrange_early edits {56 2 0}]] status output
     if {$status} { error "exit $status: $output" }
 }
 check overrange_refuses_stopped_ring {
-    lassign [post overrange_post.tcl [overrange_case overrange_stopped stopped B]] status output
+    lassign [post_script overrange_post.tcl [overrange_case overrange_stopped stopped B]] status output
     if {$status == 0 || ![string match "*after -2 FS, ring B is stopped*" $output]} { error "exit $status: $output" }
 }
 check overrange_refuses_late_recovery {
     # 22 samples 10 LSB off, of 30 at mid-scale: back at sample 23, inside the final 8
-    lassign [post overrange_post.tcl [overrange_case overrange_late second [lrepeat 22 10]]] status output
+    lassign [post_script overrange_post.tcl [overrange_case overrange_late second [lrepeat 22 10]]] status output
     if {$status == 0 || ![string match "*after -2 FS, the code is not back*only after 23 cycles of 30*" $output]} { error "exit $status: $output" }
 }
 check overrange_refuses_missing_codes {
     set folder [overrange_case overrange_nocodes]
     file delete [file join $folder codes.txt]
-    lassign [post overrange_post.tcl $folder] status output
+    lassign [post_script overrange_post.tcl $folder] status output
     if {$status == 0 || ![string match "*cannot read*codes.txt*" $output]} { error "exit $status: $output" }
 }
 check overrange_refuses_garbled_wave {
     set folder [overrange_case overrange_garbled]
     write [file join $folder overrange_wave.txt] "time ring_a ring_b tune_a tune_b vr_a vr_b\n0 0 0 0.6 0.6 0.6\n"
-    lassign [post overrange_post.tcl $folder] status output
+    lassign [post_script overrange_post.tcl $folder] status output
     if {$status == 0 || ![string match "*expected 7*" $output]} { error "exit $status: $output" }
 }
 
-if {![info exists ::env(KEEP)]} { file delete -force $scratch }
-puts "posts: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish posts

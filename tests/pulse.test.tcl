@@ -1,43 +1,9 @@
 # Pulse-energy measurement tests
-set here [file dirname [file normalize [info script]]]
-set scripts [file join $here .. scripts]
-source [file join $scripts measure.tcl]
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
 
-set passed 0
-set failed 0
-set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] pulse_test_[pid]]
-file mkdir $scratch
-
-proc check {name script} {
-    global passed failed
-    if {[catch {uplevel 1 $script} result]} {
-        incr failed
-        puts "FAIL $name: $result"
-    } else {
-        incr passed
-        puts "ok   $name"
-    }
-}
-
-proc near {got want tolerance what} {
-    if {abs($got - $want) > $tolerance} {
-        error "$what got $got, want $want within $tolerance"
-    }
-}
-
-proc write {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
+# Run the post script on a folder: {exit output}
 proc post {folder} {
-    global scripts
-    set code [catch {exec tclsh [file join $scripts pulse_post.tcl] $folder 2>@1} output options]
-    if {$code} {
-        return [list [lindex [dict get $options -errorcode] end] $output]
-    }
-    return [list 0 $output]
+    return [post_script pulse_post.tcl $folder]
 }
 
 proc figure {output name} {
@@ -202,6 +168,4 @@ check refuses_deck_without_heights {
     if {$status == 0 || ![string match "*no .param h1*" $output]} { error "exit $status: $output" }
 }
 
-if {![info exists ::env(KEEP)]} { file delete -force $scratch }
-puts "pulse: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish pulse
