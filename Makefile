@@ -6,6 +6,7 @@ RTL := rtl/phase_decode.sv rtl/first_diff.sv rtl/ring_sub.sv rtl/vco_logic.sv
 COSIM := build/logic/vco_cosim.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BESIDE := $(filter-out signoff/channel.toml,$(CONFIGS))
+CORES := $(shell nproc)
 
 .PHONY: all logic layout picture channel bench crossed test test-scripts test-rtl signoff clean
 
@@ -52,7 +53,7 @@ crossed: logic layout
 	signoff sim corners/crossed.toml conv noise counter loop --corner $(CROSSED) --out build/crossed
 
 # script and logic tests, then every sign-off configuration; the small ones run beside the
-# channel on two of the eight cores
+# channel on two more runs, since the channel's queue outlasts theirs and would leave cores idle
 test: test-scripts test-rtl signoff
 
 test-scripts:
@@ -73,8 +74,8 @@ signoff: logic layout
 	  signoff run $$config -j 2 > $$log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; \
-	echo "signoff run signoff/channel.toml -j 6"; \
-	signoff run signoff/channel.toml -j 6 || status=1; \
+	echo "signoff run signoff/channel.toml -j $(CORES)"; \
+	signoff run signoff/channel.toml -j $(CORES) || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(BESIDE); do cat build/$$(basename $$config .toml).signoff.log; done; \
 	exit $$status
