@@ -299,3 +299,27 @@ Round-trip counter and sampler kickback), and the findings stand for the next at
      - Open: the samplers' kickback must be kept off VR (an isolating input stage, or sampling
        restored copies of the phases).
      - ``kick`` at tt.
+
+Status after the second cut
+---------------------------
+
+Figures are from the development runs named in ``signoff/pending`` and from run ``ci4`` (the
+whole ``signoff run`` on a clean clone, ring core extracted), as the README's table says. Each open
+row stands in ``signoff/pending``.
+
+* RV-1: the tuning-curve bench reaches level 0 by a step, settles 120 ns a level and fits every
+  edge with the four-cycle pattern removed. Its own resolution, 0.28 to 1.1%, is set by the
+  samplers' kickback (RV-8), not by the bench, so ``tcnl_resolution`` is open.
+* RV-2: the slow mode was the converter's bias line (15 pF of gate on 20 uA, 105 ns); a 40 uA
+  reference settles it to 0.03% at 0.7 us. ``startup_drift`` is still open, because the kickback
+  beat moves the frequency by more than 0.05%.
+* RV-3: noise 92 to 151 uV over the corners with the 40/2 um starving and copy devices.
+* RV-4: phase margin 56.6 to 81 degrees and unity gain 6.6 MHz or more at every corner, both loops,
+  both ends, with voltage and current injection to 62 MHz.
+* RV-5: the bench current ramps with the supplies; the ss_cold runs reach their end.
+* RV-6: open. The counter on VR misses its window at ss_cold by 1.06 steps; the attempt on VDDD is
+  recorded above and in the design failures.
+* RV-7: the steps rows run first.
+* RV-8: open. Shift 0.61 to 0.66% and four-cycle wander 0.24 to 0.32% at tt.
+* RV-9: open. The loop amplifier's first stage is degenerated, which cut the loss of a full-range
+  pulse from 12.7% to 1.4% (0.70% nonlinearity at tt against 0.3%).

@@ -22,34 +22,47 @@ ring A.
 
 ## Results
 
-Figures come from `signoff sim` and `signoff run` on the schematic (no block is drawn yet), named by
-the run that made them. The corners are the specification's: tt (1.2 V, 25 C), ss_cold (ss, 1.08 V,
-0 C, rsil lowest) and ff_hot (ff, 1.32 V, 85 C, rsil highest). Every row not met, and every part
-not built yet, is listed in `signoff/pending` with its best figure.
+Figures come from `signoff sim` and `signoff run` on the schematic with the ring core extracted
+from its layout (it is drawn; `doc/ring_core.png`), except where a row says schematic core. Each
+names its run: `ci4` is the whole `signoff run` on a clean clone at commit 1acd0c5, and the other
+names are single-bench runs of the development branches, made at the corner given. The corners
+are the specification's: tt (1.2 V, 25 C), ss_cold (ss, 1.08 V, 0 C, rsil lowest) and ff_hot (ff,
+1.32 V, 85 C, rsil highest). Every row not met, and every part not built yet, is listed in
+`signoff/pending` with its best figure.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| steps_tt, steps: error of 16-cycle means from the endpoint line | 1% of FS | 0.20% (span 43.9 LSB) | stops at 41 ns; a Gear run misreads rounds | 0.14% (span 37.0 LSB) | tt met, open at ss_cold |
-| power, analog channel and samplers | 2 mW | 0.64 mW | | | met |
-| tcnl: tuning-curve nonlinearity, loops closed | 0.3% of span | 0.39% | not measured | 0.17% | open |
-| tcnl_mismatch, ten samples at tt | 0.3% | 0.19 to 0.84% (nine ran) | | | open |
-| tcnl_open: the same rings without loops (reference) | printed | 0.31%, gain 1.02 | not measured, gain 0.99 | 0.37%, gain 1.05 | reference |
-| ring_span_low, ring_span_high | 40 / 100 MHz | 31.5 to 110.5 MHz | | | met |
-| loop_pm, phase margin at +FS and -FS | 55 deg | 93 to 108 deg | 56 to 83 deg | not measured | open |
-| loop_ugf, unity-gain frequency | 5 MHz | 10.6 to 24.9 MHz | 6.1 to 11.1 MHz | not measured | open |
-| noise, converter and loops, 1 Hz to 1 MHz | 200 uV | 176 uV | 234 uV | 220 uV | open |
-| startup, settling to 1% | 2 us | 0.75 to 0.95 us | not measured | 0.84 to 0.86 us | open |
-| startup_mode, frequency at mid-scale | 40 to 100 MHz | 72.9 to 73.2 MHz | not measured | 85.8 MHz | open |
-| conv_nl, converter alone (project row, stretch) | 0.10% | 0.045% | 0.038% | 0.038% | met |
+| tcnl: tuning-curve nonlinearity, loops closed | 0.3% of span | 0.270% (ci4) | not measured: the slow ring runs near 15 MHz, under 8 cycles a window (ci4) | 0.105% (ci4) | open |
+| tcnl_open: the same rings without loops, printed beside | printed | 0.30%, gain 1.003 (open_tt2, schematic core) | | | reference |
+| tcnl_core: tuning curve on the drawn core | 0.3% | 0.270% (ci4) | not measured (ci4) | 0.105% (ci4) | open |
+| tcnl_mismatch, ten samples at tt | 0.3% | see ci4 | | | open |
+| tcnl_resolution (project row) | 0.05% | 0.68% (ci4) | 1.1% (tcnl_ss2, schematic core) | 1.02% (ci4) | open |
+| ring_span_low, ring_span_high | 40 / 100 MHz | 29.5 to 105.9 MHz (ci4) | | | met |
+| loop_pm, phase margin at +FS and -FS | 55 deg | 59.7 to 73.1 deg (loop4_tt) | 56.6 to 81.3 deg (loop4_ss_cold) | 62.0 to 71.5 deg (loop4_ff_hot) | met |
+| loop_ugf, unity-gain frequency | 5 MHz | 9.5 to 18.8 MHz | 6.6 to 17.0 MHz | 11.4 to 18.4 MHz | met |
+| loop_pair_margin (project row) | 0.05 V | 0.271 V | 0.104 V | 0.449 V | met |
+| noise, converter and loops, 1 Hz to 1 MHz | 200 uV | 113 uV (noise4_tt) | 92 uV | 151 uV | met |
+| steps, eight DC steps, error from the endpoint line | 1% of FS | 0.335% (ci4) | 29.5% (steps_ss1, schematic core): rounds misread | 0.321% (ci4) | open at ss_cold |
+| steps_span (project row, tt) | 38 LSB | 42.7 LSB (ci4) | | 36.2 LSB (ci4) | met |
+| power, analog channel and samplers | 2 mW | 0.774 mW (ci4) | | 0.882 mW (ci4) | met |
+| startup, settling to 1% | 2 us | 0.91 us (startup_tt3) | never within 1% (startup_ss1) | 0.50 us (v_startup_ff_hot) | open at ss_cold |
+| startup_mode, frequency at mid-scale | 40 to 100 MHz | 73.1 MHz | not measured | 82.5 MHz | open at ss_cold |
+| startup_drift (project row) | 0.05% | 0.15 to 0.20% | 2.2 to 5.6% | 0.02 to 0.15% | open |
+| counter_margin_steps (project row) | 1 step | 0.99 (cnt_tt) | -1.06 (cnt_ss_cold) | 1.34 (cnt_ff_hot) | open |
+| counter_top_ratio (project row) | 1.1 | 1.13 | 1.15 | 1.10 | met |
+| kick_shift_pct, kick_wander_pct (project rows, tt) | 0.35%, 0.18% | 0.61 to 0.66%, 0.24 to 0.32% (kick6) | | | open |
+| pulse_energy_nl_pct (project row) | 0.3% | 0.70% (pulse3_tt, schematic core) | not measured | 0.78% | open |
+| recover_cycles (project row) | 12 cycles | about 18 (over_tt2) | rounds misread | | open |
+| conv_nl, converter alone (stretch) | 0.10% | 0.045% | 0.038% | 0.038% | met |
 | conv_tail_margin, conv_load_margin (project rows) | 0.05 V, 0 V | 0.22 V, 0.097 V | 0.059 V, 0.147 V | 0.40 V, 0.014 V | met |
-| steps_span (project row) | 38 LSB | 43.9 LSB | | | met |
+| DRC, LVS, extraction of the drawn core | zero errors, match | area 5260 um2, wiring 290 fF (ci4) | | | met |
 | sndr, model_agreement, logic rows, flow rows | | | | | not built |
 
-Figures are from run `ci1`, a whole `signoff run` on a clean clone at commit 58c436a with
-trapezoidal integration, except the noise at ss_cold, which comes from the same deck with the
-operating-point aids that the noise bench now carries (run `ci2`). The steps figures at ss_cold
-are described in `signoff/pending`. `doc/design_review.rst` lists what
-each row's bench covers.
+The closed loop beats the open-loop reference at tt (0.270% against 0.30%) and at ff_hot (0.105%
+against 0.37% in ci1), but neither row is resolved better than the bench's own 0.3 to 1.1%: the
+samplers' kickback on the ring supply moves each ring's phase at its beat with the clock, which is
+the open item that most rows above share. The crossed corners are in `doc/corners.md`, and
+`doc/design_review.rst` lists what each row's bench covers.
 
 ## Tools
 

@@ -43,3 +43,33 @@ cores for about 20 minutes before the steps runs start, and the steps runs set t
 The plan's budgets (steps 20 minutes a corner, CI 45 minutes on eight cores) are not met: the steps
 bench alone needs its 5.48 us, and sixteen tuning-curve runs (three corners, ten mismatch samples and
 the open-loop reference) come before it in the order that signoff runs the rows.
+
+## Run time with the drawn core
+
+Run `ci4` is the whole `.ci/run` on a clean clone at commit 1acd0c5, both configurations side by
+side, eight cores, ring core extracted. Its tuning-curve runs took 1121 to 1286 s each at tt and
+ff_hot (4.06 us simulated) and 1636 to 1697 s at ss_cold (4.75 us), on the channel and the core
+alike. The benches simulate:
+
+| bench | simulated | logic | runs in a whole run |
+|---|---|---|---|
+| steps | 5.48 us | yes | 3 |
+| tcnl | 4.06 us (4.75 us below 1.15 V) | no | 3, and 10 mismatch samples at tt |
+| tcnl_open | as tcnl | no | 3 |
+| tcnl on the drawn core (signoff/core.toml) | as tcnl | no | 3 |
+| overrange | 2.35 us | yes | 3 |
+| pulse | 3.09 us | no | 3 |
+| loop | 2.4 us | no | 3 |
+| startup | 2 x 1.8 us | no | 3 |
+| counter | 2.0 us | no | 3 |
+| kick | 2 x 2.25 us | no | 1 (tt) |
+| noise, conv | .noise, .dc | no | 3 each |
+
+At the measured rates (about 4.8 CPU-minutes per simulated microsecond without the logic and 8.6
+with it) this is about 790 CPU-minutes, 99 minutes on eight fully used cores. The whole run
+therefore does not meet the 90-minute budget. In `ci4` the core's configuration ran on two cores
+and finished after its three tuning-curve runs, which left two cores idle while the channel ran on
+six; the Makefile now gives the channel every core. What would bring the run under 90 minutes: a
+tuning-curve bench that reaches its resolution with fewer cycles once the kickback beat is gone,
+and one tuning-curve run on the drawn core instead of two (the channel's and the core's are the
+same deck on the same netlist).
