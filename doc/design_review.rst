@@ -313,7 +313,7 @@ row stands in ``signoff/pending``.
 * RV-2: the slow mode was the converter's bias line (15 pF of gate on 20 uA, 105 ns); a 40 uA
   reference settles it to 0.03% at 0.7 us. ``startup_drift`` is still open, because the kickback
   beat moves the frequency by more than 0.05%.
-* RV-3: noise 92 to 151 uV over the corners with the 40/2 um starving and copy devices.
+* RV-3: noise 82 to 133 uV over the corners (ci4) with the 40/2 um starving and copy devices.
 * RV-4: phase margin 56.6 to 81 degrees and unity gain 6.6 MHz or more at every corner, both loops,
   both ends, with voltage and current injection to 62 MHz.
 * RV-5: the bench current ramps with the supplies; the ss_cold runs reach their end.

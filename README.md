@@ -33,15 +33,15 @@ are the specification's: tt (1.2 V, 25 C), ss_cold (ss, 1.08 V, 0 C, rsil lowest
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
 | tcnl: tuning-curve nonlinearity, loops closed | 0.3% of span | 0.270% (ci4) | not measured: the slow ring runs near 15 MHz, under 8 cycles a window (ci4) | 0.105% (ci4) | open |
-| tcnl_open: the same rings without loops, printed beside | printed | 0.30%, gain 1.003 (open_tt2, schematic core) | | | reference |
+| tcnl_open: the same rings without loops, printed beside | printed | 0.328% (ci4) | | 0.437% (ci4) | reference |
 | tcnl_core: tuning curve on the drawn core | 0.3% | 0.270% (ci4) | not measured (ci4) | 0.105% (ci4) | open |
-| tcnl_mismatch, ten samples at tt | 0.3% | see ci4 | | | open |
+| tcnl_mismatch, ten samples at tt | 0.3% | 0.24 to 0.29% in eight samples; two stopped on a too small time step at the bias input (ci4) | | | open |
 | tcnl_resolution (project row) | 0.05% | 0.68% (ci4) | 1.1% (tcnl_ss2, schematic core) | 1.02% (ci4) | open |
 | ring_span_low, ring_span_high | 40 / 100 MHz | 29.5 to 105.9 MHz (ci4) | | | met |
 | loop_pm, phase margin at +FS and -FS | 55 deg | 59.7 to 73.1 deg (loop4_tt) | 56.6 to 81.3 deg (loop4_ss_cold) | 62.0 to 71.5 deg (loop4_ff_hot) | met |
 | loop_ugf, unity-gain frequency | 5 MHz | 9.5 to 18.8 MHz | 6.6 to 17.0 MHz | 11.4 to 18.4 MHz | met |
 | loop_pair_margin (project row) | 0.05 V | 0.271 V | 0.104 V | 0.449 V | met |
-| noise, converter and loops, 1 Hz to 1 MHz | 200 uV | 113 uV (noise4_tt) | 92 uV | 151 uV | met |
+| noise, converter and loops, 1 Hz to 1 MHz | 200 uV | 100 uV (ci4) | 82 uV (ci4) | 133 uV (ci4) | met |
 | steps, eight DC steps, error from the endpoint line | 1% of FS | 0.335% (ci4) | 29.5% (steps_ss1, schematic core): rounds misread | 0.321% (ci4) | open at ss_cold |
 | steps_span (project row, tt) | 38 LSB | 42.7 LSB (ci4) | | 36.2 LSB (ci4) | met |
 | power, analog channel and samplers | 2 mW | 0.774 mW (ci4) | | 0.882 mW (ci4) | met |
@@ -58,8 +58,8 @@ are the specification's: tt (1.2 V, 25 C), ss_cold (ss, 1.08 V, 0 C, rsil lowest
 | DRC, LVS, extraction of the drawn core | zero errors, match | area 5260 um2, wiring 290 fF (ci4) | | | met |
 | sndr, model_agreement, logic rows, flow rows | | | | | not built |
 
-The closed loop beats the open-loop reference at tt (0.270% against 0.30%) and at ff_hot (0.105%
-against 0.37% in ci1), but neither row is resolved better than the bench's own 0.3 to 1.1%: the
+The closed loop beats the open-loop reference at tt (0.270% against 0.328%) and at ff_hot (0.105%
+against 0.437%), both in ci4, but neither row is resolved better than the bench's own 0.3 to 1.1%: the
 samplers' kickback on the ring supply moves each ring's phase at its beat with the clock, which is
 the open item that most rows above share. The crossed corners are in `doc/corners.md`, and
 `doc/design_review.rst` lists what each row's bench covers.

@@ -282,7 +282,9 @@ tt and within 2.6 steps up to 252 MHz at ss_cold, but every whole-channel run of
 with it stopped on a too small time step (at nodes ibias, clkin, qb7, qb8 and inp, 0.6 to 1.4 us
 in), with the trapezoidal rule, with Gear, with more iterations per step and with a 1 pF bias
 line, while the same deck with the counter on VR ran to its end. The counter went back on VR, and
-the row stays open with that record.
+the row stays open with that record. Two tuning-curve mismatch samples of run ci4, with the counter
+on VR, later stopped the same way at node ibias (3.7 us in), so the comparator was not the only
+cause: the stops follow the bench's ideal bias input, which is still open.
 
 **Removing the counter from VR made the rings 20% faster.** It had drawn about 8 uA from VR at the
 top of the span. Larger node capacitors (3.3 um, then 4.5 um squares) took the span back; they
