@@ -275,30 +275,17 @@ proc measure::drift_fit {crossings start stop {group 4}} {
 # Two-point gain and offset correction through the first and last points. Returns the deviation as
 # a percentage of the span and the index of the worst point.
 proc measure::endpoint_deviation {xs ys} {
-    if {[llength $xs] != [llength $ys] || [llength $xs] < 3} {
-        error "measure: need three or more points with equal counts"
-    }
-    set x0 [lindex $xs 0]
-    set x1 [lindex $xs end]
-    set y0 [lindex $ys 0]
-    set y1 [lindex $ys end]
-    set span [expr {$y1 - $y0}]
-    if {$x1 == $x0 || $span == 0} {
-        error "measure: the end points span nothing"
-    }
     set worst 0.0
     set where 0
     set index 0
-    foreach x $xs y $ys {
-        set line [expr {$y0 + ($x - $x0) * $span / ($x1 - $x0)}]
-        set deviation [expr {abs($y - $line)}]
-        if {$deviation > $worst} {
-            set worst $deviation
+    foreach residual [endpoint_residuals $xs $ys] {
+        if {abs($residual) > $worst} {
+            set worst [expr {abs($residual)}]
             set where $index
         }
         incr index
     }
-    return [list [expr {100.0 * $worst / abs($span)}] $where]
+    return [list $worst $where]
 }
 
 # Signed deviations from the endpoint line

@@ -16,16 +16,6 @@ proc post {folder} {
     return [post_script loop_post.tcl $folder]
 }
 
-proc figures {output name} {
-    set values {}
-    foreach line [split $output \n] {
-        if {[regexp "^$name = (\\S+)\$" $line -> value]} {
-            lappend values $value
-        }
-    }
-    return $values
-}
-
 # complex helpers
 proc add {a b} { list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}] }
 proc scale {a k} { list [expr {[lindex $a 0] * $k}] [expr {[lindex $a 1] * $k}] }
