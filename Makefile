@@ -3,21 +3,22 @@
 SHELL := /bin/bash
 IVERILOG ?= iverilog
 RTL := rtl/phase_decode.sv rtl/first_diff.sv rtl/ring_sub.sv rtl/vco_logic.sv
-COSIM := build/logic/vco_cosim.vvp
+REPLAY := build/logic/vco_replay.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BESIDE := $(filter-out signoff/channel.toml,$(CONFIGS))
+FIRST := $(filter-out signoff/channel.toml,$(CONFIGS))
 CORES := $(shell nproc)
 
-.PHONY: all logic layout picture channel bench crossed test test-scripts test-rtl signoff clean
+.PHONY: all logic layout picture channel bench crossed saff-cin test test-scripts test-rtl signoff clean
 
 # whole channel at the typical corner
 all: channel
 
-logic: $(COSIM)
+logic: $(REPLAY)
 
-$(COSIM): $(RTL) rtl/vco_cosim.sv
+# the logic as the steps and over-range posts replay the samplers' words through it
+$(REPLAY): $(RTL) rtl/vco_cosim.sv rtl/vco_replay.sv
 	mkdir -p $(@D)
-	$(IVERILOG) -g2012 -o $@ $(RTL) rtl/vco_cosim.sv
+	$(IVERILOG) -g2012 -o $@ $(RTL) rtl/vco_cosim.sv rtl/vco_replay.sv
 
 # ring core layout, drawn afresh every time (about 2 s)
 MAGIC ?= magic
@@ -52,11 +53,22 @@ CROSSED := ss_hot_high,ss_cold_passives,ff_cold_low,ff_hot_low,ff_hot_passives
 crossed: logic layout
 	signoff sim corners/crossed.toml conv noise counter loop --corner $(CROSSED) --out build/crossed
 
-# script and logic tests, then every sign-off configuration; the small ones run beside the
-# channel on two more runs, since the channel's queue outlasts theirs and would leave cores idle
+# sampler input capacitance at tt, the load of each ring buffer in the core's own bench
+SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+saff-cin:
+	rm -rf build/saff_cin && mkdir -p build/saff_cin
+	cp $(SPICEINIT) build/saff_cin/.spiceinit
+	echo 'setcs sourcepath = ( $$sourcepath $(CURDIR) )' >> build/saff_cin/.spiceinit
+	printf '%s\n' '* sampler input capacitance at tt' \
+	  '.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt' \
+	  '.param vddd=1.2' '.include $(CURDIR)/benches/saff_cin.sp' > build/saff_cin/run.sp
+	cd build/saff_cin && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1 || { cat run.log; exit 1; }
+	grep '^cin_' build/saff_cin/run.log
+
+# script and logic tests, then every sign-off configuration
 test: test-scripts test-rtl signoff
 
-test-scripts:
+test-scripts: logic
 	@for test in tests/*.test.tcl; do \
 	  echo "tclsh $$test"; \
 	  tclsh $$test || exit 1; \
@@ -65,19 +77,14 @@ test-scripts:
 test-rtl:
 	tclsh tests/rtl/run.tcl
 
+# The configurations run one after the other, each on every core, so that no more ngspice runs
+# than cores share the machine; the short ones (the drawn core) first, the channel last.
 signoff: logic layout
-	@mkdir -p build
-	@pids=""; \
-	for config in $(BESIDE); do \
-	  log=build/$$(basename $$config .toml).signoff.log; \
-	  echo "signoff run $$config -j 2, beside the channel, into $$log"; \
-	  signoff run $$config -j 2 > $$log 2>&1 & pids="$$pids $$!"; \
+	@status=0; \
+	for config in $(FIRST) signoff/channel.toml; do \
+	  echo "signoff run $$config -j $(CORES)"; \
+	  signoff run $$config -j $(CORES) || status=1; \
 	done; \
-	status=0; \
-	echo "signoff run signoff/channel.toml -j $(CORES)"; \
-	signoff run signoff/channel.toml -j $(CORES) || status=1; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(BESIDE); do cat build/$$(basename $$config .toml).signoff.log; done; \
 	exit $$status
 
 clean:

@@ -1,18 +1,8 @@
 * Nine input levels for the tuning curve
 
 * plan: the rings start at level 1, then level 0 and each later level comes by a step
-* Each level settles tsettle after its edge, 4.5 time constants of a 6 MHz loop, and is then
-* measured over the rest. A window must hold eight cycles of the slower ring, which runs at
-* 16.8 MHz at the end levels and 29.5 MHz next to them at ss_cold, so those levels last longer.
-* Only the low supply of ss_cold needs the long windows; at 1.2 V and above the slower ring runs
-* at 30 MHz or more (tt, extracted core), and the shorter windows keep the ten mismatch runs
-* within CI's time.
-.param tstart=0.8u tsettle=120n nlevels=9 vdd_long=1.15
-.param tmeas_long=230n tmeas_near_long=310n tmeas_end_long=540n
-.param tmeas_short=200n tmeas_near_short=250n tmeas_end_short=330n
-.param tmeas={vdd < vdd_long ? tmeas_long : tmeas_short}
-.param tmeas_near={vdd < vdd_long ? tmeas_near_long : tmeas_near_short}
-.param tmeas_end={vdd < vdd_long ? tmeas_end_long : tmeas_end_short}
+* The deck sets tstart, tsettle, nlevels and the windows tmeas, tmeas_near (levels 1 and 7) and
+* tmeas_end (levels 0 and 8), or includes benches/tcnl_windows.inc.
 .param vfs=0.25 vcm=0.2 tedge=2n
 .param tlevel={tedge+tsettle+tmeas} tlevel_near={tedge+tsettle+tmeas_near}
 .param tlevel_end={tedge+tsettle+tmeas_end}

@@ -4,7 +4,7 @@
 .include cells/sampler.spice
 .include benches/sources.inc
 .include benches/qload.inc
-.include benches/logic.inc
+.include benches/samples.inc
 
 * plan: +2 FS from power-up, mid-scale, -2 FS, mid-scale
 * The first phase includes start-up so that the run fits its time. Each over-range phase lasts
@@ -42,5 +42,9 @@ let vr_b = v(xdut.vrb)
 set wr_singlescale
 set wr_vecnames
 wrdata overrange_wave.txt ring_a ring_b tune_a tune_b vr_a vr_b
+
+* sampler outputs on the run's own step grid, for the logic's replay
+linearize v(clk) v(qa0) v(qa1) v(qa2) v(qa3) v(qa4) v(qa5) v(qa6) v(qa7) v(qa8) v(qa9) v(qa10) v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(qb8) v(qb9) v(qb10)
+wrdata samples.txt v(clk) v(qa0) v(qa1) v(qa2) v(qa3) v(qa4) v(qa5) v(qa6) v(qa7) v(qa8) v(qa9) v(qa10) v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(qb8) v(qb9) v(qb10)
 .endc
 .end

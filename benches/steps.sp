@@ -4,7 +4,7 @@
 .include cells/sampler.spice
 .include benches/sources.inc
 .include benches/qload.inc
-.include benches/logic.inc
+.include benches/samples.inc
 
 * plan: the first level, start-up included, ends at tstart; each level lasts 28 samples
 .param tstart=1.56u tdwell=560n nlevels=8 nsettle=12 nmean=16
@@ -46,5 +46,10 @@ let supply_power = -(i(vvdd)*v(vdd) + i(vvddd)*v(vddd))
 meas tran power_w avg supply_power from=1u to=5.48u
 let power_mw = power_w*1e3
 print power_mw
+* sampler outputs on the run's own step grid, for the logic's replay
+linearize v(clk) v(qa0) v(qa1) v(qa2) v(qa3) v(qa4) v(qa5) v(qa6) v(qa7) v(qa8) v(qa9) v(qa10) v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(qb8) v(qb9) v(qb10)
+set wr_singlescale
+set wr_vecnames
+wrdata samples.txt v(clk) v(qa0) v(qa1) v(qa2) v(qa3) v(qa4) v(qa5) v(qa6) v(qa7) v(qa8) v(qa9) v(qa10) v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(qb8) v(qb9) v(qb10)
 .endc
 .end

@@ -4,6 +4,7 @@
 .include cells/sampler.spice
 .include benches/sources.inc
 .include benches/qload.inc
+.include benches/tcnl_windows.inc
 .include benches/levels9.inc
 
 * channel under test, samplers clocked

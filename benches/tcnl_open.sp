@@ -1,9 +1,11 @@
 * Tuning-curve nonlinearity, reference without loops
-.include cells/rings.spice
-.include cells/sampler.spice
+* The same core, counters and sampler loads as the core's own bench (benches/core_load.inc), with
+* plain starving mirrors: TUNE tied to Y, so MC is the diode of the mirror and RY is absent. Like
+* that bench it holds no kickback, so the two compare the rings with and without the loops.
 .include benches/sources.inc
-.include benches/qload.inc
+.include benches/tcnl_windows.inc
 .include benches/levels9.inc
+.include benches/core_load.inc
 
 * converter and bias as in the channel
 Xbias vdd 0 ibias ibconv ibotaa ibotab bias
@@ -13,19 +15,20 @@ Xconv vdd 0 inp inn ibconv ya_conv yb_conv vi_conv
 Vmirror_a ya ya_conv 0
 Vmirror_b yb yb_conv 0
 
-* plain starving mirrors: TUNE tied to Y, no RY, rings on their own supply source
+* the core on its own supply source, which gives the ring current
 Vcore vcore 0 {vdd}
-Xrings vcore vddd 0 ya yb ya yb vra vrb clkin clk qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 qa10
-+ qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 rings
+Xcore vcore 0 ya yb ya yb vra vrb ba0 ba1 ba2 ba3 ba4 ba5 ba6 ban0 ban1 ban2 ban3 ban4 ban5 ban6
++ bb0 bb1 bb2 bb3 bb4 bb5 bb6 bbn0 bbn1 bbn2 bbn3 bbn4 bbn5 bbn6 ring_core
 
 * wire estimates between blocks
+Cw_ibias ibias 0 10f
 Cw_ibconv ibconv 0 10f
 Cw_ya ya 0 10f
 Cw_yb yb 0 10f
 Cw_vra vra 0 10f
 Cw_vrb vrb 0 10f
 
-.save v(xrings.ba0) v(xrings.ban0) v(xrings.bb0) v(xrings.bbn0) i(vmirror_a) i(vmirror_b) i(vcore)
+.save v(ba0) v(ban0) v(bb0) v(bbn0) i(vmirror_a) i(vmirror_b) i(vcore)
 .tran 0.5n {tstop}
 
 * mid-scale window for the gain
@@ -34,9 +37,9 @@ Cw_vrb vrb 0 10f
 .control
 run
 
-* ring phase 0 as the samplers see it
-let ring_a = v(xrings.ba0) - v(xrings.ban0)
-let ring_b = v(xrings.bb0) - v(xrings.bbn0)
+* ring phase 0 as the samplers would see it
+let ring_a = v(ba0) - v(ban0)
+let ring_b = v(bb0) - v(bbn0)
 set wr_singlescale
 set wr_vecnames
 wrdata tcnl_wave.txt ring_a ring_b

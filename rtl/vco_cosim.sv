@@ -1,5 +1,6 @@
 // Logic co-simulation wrapper
-// One input and one output vector for ngspice's d_cosim; writes codes.txt in the working folder.
+// One input and one output vector, as ngspice's d_cosim takes them; rtl/vco_replay.sv drives it
+// from recorded sample words. Writes codes.txt in the working folder.
 `timescale 1ns/1ps
 module vco_cosim (
   input  [23:0] din,

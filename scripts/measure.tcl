@@ -4,6 +4,8 @@ package provide measure 1.0
 
 namespace eval measure {
     namespace export *
+    # the project's root, where build/ lies
+    variable root [file normalize [file join [file dirname [info script]] ..]]
 }
 
 # Read a numeric table
@@ -619,4 +621,87 @@ proc measure::window_rows {rows start stop} {
         error "measure: the table does not cover $start to $stop"
     }
     return $inside
+}
+
+# Sample words as the logic takes them
+# rows hold time, CLK and the 22 sampler outputs (QA0..QA10, QB0..QB10). The samplers decide at a
+# rising edge of CLK and the logic registers their word at the next falling edge, so each word is
+# read a lead before that falling edge. An output between 20% and 80% of the supply there is
+# refused. Returns {rise fall bits_a bits_b} per clock cycle, bits with Q10 first.
+proc measure::sample_words {rows supply lead} {
+    if {[llength [lindex $rows 0]] != 24} {
+        error "measure: sample rows hold [llength [lindex $rows 0]] columns, expected 24 (time, CLK, 22 outputs)"
+    }
+    set times [column $rows 0]
+    set clock [column $rows 1]
+    set middle [expr {$supply / 2.0}]
+    set rises [rising_crossings $times $clock $middle]
+    set falls [rising_crossings $times [lmap value $clock {expr {-$value}}] [expr {-$middle}]]
+    set low [expr {0.2 * $supply}]
+    set high [expr {0.8 * $supply}]
+    set words {}
+    set index 0
+    set count [llength $rows]
+    foreach rise $rises {
+        # the falling edge that ends this cycle's high phase
+        while {[llength $falls] && [lindex $falls 0] <= $rise} {
+            set falls [lrange $falls 1 end]
+        }
+        if {[llength $falls] == 0} {
+            break
+        }
+        set fall [lindex $falls 0]
+        set at [expr {$fall - $lead}]
+        if {$at <= $rise} {
+            error [format "measure: the clock is high for %.3f ns, not more than the lead" [expr {($fall - $rise) * 1e9}]]
+        }
+        while {$index + 1 < $count && [lindex $times [expr {$index + 1}]] <= $at} {
+            incr index
+        }
+        set row [lindex $rows $index]
+        set bits {}
+        for {set column 2} {$column < 24} {incr column} {
+            set level [lindex $row $column]
+            if {$level > $low && $level < $high} {
+                error [format "measure: output %d at %.3f ns lies at %.3f V, between the levels" \
+                    [expr {$column - 2}] [expr {$at * 1e9}] $level]
+            }
+            lappend bits [expr {$level >= $high ? 1 : 0}]
+        }
+        set bits_a [join [lreverse [lrange $bits 0 10]] ""]
+        set bits_b [join [lreverse [lrange $bits 11 21]] ""]
+        lappend words [list $rise $fall $bits_a $bits_b]
+    }
+    if {[llength $words] == 0} {
+        error "measure: no whole clock cycle in the samples"
+    }
+    return $words
+}
+
+# Replay a run's sample words through the logic
+# Reads samples.txt in the run folder, writes words.txt and runs the logic's replay bench there,
+# which writes codes.txt. The deck gives vddd and treset (the release of the logic's reset).
+proc measure::replay_logic {folder params {lead 1e-9}} {
+    variable root
+    lassign [require $params vddd treset] supply reset
+    set words [sample_words [read_table [file join $folder samples.txt] 24] $supply $lead]
+    set handle [open [file join $folder words.txt] w]
+    foreach word $words {
+        lassign $word rise fall bits_a bits_b
+        puts $handle [format "%.4f %.4f %s %s" [expr {$rise * 1e9}] [expr {$fall * 1e9}] $bits_a $bits_b]
+    }
+    close $handle
+    set image [file join $root build logic vco_replay.vvp]
+    if {![file readable $image]} {
+        error "measure: no logic image $image (make logic)"
+    }
+    file delete [file join $folder codes.txt]
+    set here [pwd]
+    cd $folder
+    set status [catch {exec vvp -N $image +words=words.txt +reset_ns=[expr {$reset * 1e9}] 2>@1} output]
+    cd $here
+    if {$status || ![regexp {replay: (\d+) words} $output -> replayed] || $replayed != [llength $words]} {
+        error "measure: the logic's replay failed: $output"
+    }
+    return $replayed
 }

@@ -26,6 +26,16 @@ proc near {got want tolerance what} {
     }
 }
 
+# A script must fail with a message matching the pattern
+proc refuses {script pattern} {
+    if {![catch {uplevel 1 $script} result]} {
+        error "accepted what it should refuse"
+    }
+    if {![string match $pattern $result]} {
+        error "refused with '$result', not '$pattern'"
+    }
+}
+
 proc write {path text} {
     set handle [open $path w]
     puts -nonewline $handle $text

@@ -1,15 +1,6 @@
 # Loop-gain measurement tests
 source [file join [file dirname [file normalize [info script]]] harness.tcl]
 
-proc refuses {script pattern} {
-    if {![catch {uplevel 1 $script} result]} {
-        error "accepted what it should refuse"
-    }
-    if {![string match $pattern $result]} {
-        error "refused with '$result', not '$pattern'"
-    }
-}
-
 
 # Run the post script on a folder: {exit output}
 proc post {folder} {
