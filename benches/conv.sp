@@ -4,6 +4,9 @@
 * supplies and bias
 Vvdd vdd 0 {vdd}
 Ibias vdd ibias 10u
+* source resistance and line of the bias generator, as in benches/sources.inc
+Rbias_source vdd ibias 20meg
+Cbias_line ibias 0 1p
 Xbias vdd 0 ibias ibconv ibotaa ibotab bias
 Vota_a ibotaa 0 {vdd/2}
 Vota_b ibotab 0 {vdd/2}

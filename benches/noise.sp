@@ -7,6 +7,9 @@
 Vvdd vdd 0 {vdd}
 Vvddd vddd 0 {vddd}
 Ibias vdd ibias 10u
+* source resistance and line of the bias generator, as in benches/sources.inc
+Rbias_source vdd ibias 20meg
+Cbias_line ibias 0 1p
 Vclk clkin 0 0
 
 * charge amplifier output, 1 kohm rsil in series with each input

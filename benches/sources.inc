@@ -8,8 +8,13 @@ Vvddd vddd 0 pwl(0 0 {tramp} {vddd})
 * bias current ramped over 20 ns
 * A fixed 10 uA into the unpowered bias diode stopped the ss_cold runs on a too small time step.
 * The current keeps its ramp where a bench steps the supplies.
+* The ASIC's bias generator gives the current through a cascoded PMOS mirror (20 Mohm) and a line
+* to the channel (1 pF). With an ideal source instead, runs without the logic's bridges stopped on
+* a too small time step at node ibias (over-range at tt, two tuning-curve mismatch samples).
 .param tbias=20n
 Ibias vdd ibias pwl(0 0 {tbias} 10u)
+Rbias_source vdd ibias 20meg
+Cbias_line ibias 0 1p
 
 * charge amplifier output, 1 kohm rsil in series with each input
 XRinp inp_src inp 0 rsil w=1u l=145.3u

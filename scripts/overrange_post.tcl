@@ -20,7 +20,6 @@ measure::main overrange {
     lassign [measure::require $params tplus tminus tmid vdd] plus minus middle supply
     set edges [list $plus [expr {$plus + $middle}] [expr {$plus + $middle + $minus}] [expr {$plus + 2 * $middle + $minus}]]
     lassign $edges t1 t2 t3 stop
-    measure::replay_logic $folder $params
     set rows [measure::read_table [file join $folder codes.txt] 9]
     set wave [measure::read_table [file join $folder overrange_wave.txt] 7]
     set times [measure::column $wave 0]

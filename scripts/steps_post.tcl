@@ -5,7 +5,6 @@ measure::main steps {
     set folder [measure::run_folder $argv]
     set params [measure::run_params $folder]
     lassign [measure::require $params tstart tdwell nlevels nsettle nmean] start dwell levels settle count
-    measure::replay_logic $folder $params
     set rows [measure::read_table [file join $folder codes.txt] 9]
 
     # codes at each sample

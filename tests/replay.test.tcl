@@ -135,4 +135,25 @@ check replay_refuses_missing_params {
     refuses {measure::replay_logic [file join $scratch replay] [dict create vddd 1.2]} "*treset*"
 }
 
+check replay_script_writes_codes {
+    set folder [file join $scratch replay_script]
+    file mkdir $folder
+    write [file join $folder run.sp] ".param vddd=1.2\n.param treset=201n\n"
+    sample_table [file join $folder samples.txt] {20 30} {11} 20
+    lassign [post_script replay.tcl $folder] status output
+    if {$status || ![string match "*replay: 20 sample words through the logic*" $output]} {
+        error "exit $status: $output"
+    }
+    if {[llength [valid_codes $folder]] < 5} {
+        error "codes.txt holds too few valid codes"
+    }
+}
+
+check replay_script_refuses_missing_samples {
+    set folder [file join $scratch replay_script_empty]
+    file mkdir $folder
+    write [file join $folder run.sp] ".param vddd=1.2\n.param treset=201n\n"
+    post_refuses replay.tcl $folder "*cannot read*samples.txt*"
+}
+
 finish replay

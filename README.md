@@ -72,7 +72,8 @@ line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything th
 pending list.
 
 It also needs ngspice 45 with the IHP SG13G2 kit's OSDI models (under `$PDK_ROOT/ihp-sg13g2`),
-Icarus Verilog 13 with ngspice's `d_cosim` bridge (`ivlng.so`), Magic with the kit's device
+Icarus Verilog 13 (the steps and over-range posts replay the recorded sampler outputs through the
+logic), Magic with the kit's device
 generators, Netgen and KLayout (which `signoff` drives for LVS and DRC), Tcl 8.6 and GNU make.
 
 ## Use
@@ -83,12 +84,14 @@ make layout   # draw the ring core in Magic: build/layout/ring_core.mag and .gds
 make picture  # doc/ring_core.png from the drawn core
 make test     # measurement and logic tests, then signoff run on every configuration
 make crossed  # the shortest bench of each block at the crossed corners (outside CI)
+make saff-cin # a sampler's input capacitance at tt, the load that the core's own benches use
 ```
 
 `make bench BENCH=tcnl CORNER=ss_cold` runs one bench at one corner. `make test` runs the two
-configurations side by side: `signoff/channel.toml` (kind models, the whole channel with the ring
-core extracted from its layout) and `signoff/core.toml` (kind analog: DRC, LVS and extraction of
-the drawn core, and the tuning curve on it). A whole run takes well over an hour on eight cores;
+configurations one after the other, each on every core: `signoff/core.toml` (kind analog: DRC,
+LVS and extraction of the drawn core, and the tuning curve of the core alone, its sampler inputs
+as capacitors) and `signoff/channel.toml` (kind models, the whole channel with the ring core
+extracted from its layout and the samplers clocked). A whole run takes well over an hour on eight cores;
 `doc/simulation_cost.md` gives the time of each bench.
 
 ## Interface
@@ -117,7 +120,7 @@ The logic `vco_logic` takes QA and QB and gives `d` (signed, A - B, in ring step
 | `corners/` | the crossed-corner configuration that `make crossed` runs outside CI |
 | `benches/` | ngspice decks, one for each row of the specification |
 | `scripts/` | Tcl measurements that the benches' post steps run |
-| `rtl/` | the logic in SystemVerilog and its co-simulation wrapper |
+| `rtl/` | the logic in SystemVerilog, its wrapper and the bench that replays recorded sample words through it |
 | `tests/` | tests of the measurements and of the logic; `tests/cases/` holds their inputs |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design failures, crossed corners, simulation cost and the core's picture |

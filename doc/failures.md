@@ -297,3 +297,27 @@ band in the final window is refused.
 
 **The kick bench's windows held too few cycles of the slow ring.** At 0.77 FS ring B runs at
 40 MHz, eight cycles in 0.2 us, one short of two whole four-cycle groups. Fix: 0.25 us windows.
+
+## Sign-off time, third cut
+
+**The whole run did not end within CI's two hours.** The clean-clone run of the second cut
+(commit 454d80f) was stopped at 7200 s while the channel's faults were still running. Causes: the
+core's configuration ran its three tuning-curve runs beside the channel's eight runs, ten ngspice
+runs on eight cores; the core's tuning curve was the channel's deck again (the whole channel with
+its 22 clocked samplers, 20 to 28 minutes a run); the open-loop reference was that deck too; and
+the steps and over-range runs carried the logic through XSPICE bridges, which cost 1.8 times
+their run time. Fixes: the configurations run one after the other on every core; the core's
+tuning curve and the open-loop reference run the core without the samplers, each sampler input
+as its gate capacitance (4.5 to 5 minutes a run at tt against about 20, runs `sp/core_tt`,
+`sp/open_tt`); the steps and over-range runs record CLK and the sampler outputs and their posts
+replay the words through the logic in Icarus, with the same wrapper and the same codes file.
+
+**Looser tolerances did not buy time.** On the first microsecond of the tuning-curve deck at tt
+(runs `speed/*`, four runs sharing the machine), a relative tolerance of 3e-3 stopped at 246 ns on
+a too small time step at a sampler output, and a truncation tolerance of 14 instead of 7 saved 9%
+(191 s against 209 s). Neither was taken.
+
+**The samplers' input capacitance was over-estimated.** The size comment said 4.4 fF; the charge a
+saff input takes over a 0.25 V ramp is 1.18 fF per volt in reset and 1.95 fF while it evaluates
+(`make saff-cin`, tt). With the clock running the kickback returns about as much charge as the
+gate takes, so the net charge per volt is near zero.
