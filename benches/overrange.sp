@@ -8,10 +8,11 @@
 
 * plan: +2 FS from power-up, mid-scale, -2 FS, mid-scale
 * The first phase includes start-up so that the run fits its time. Each over-range phase lasts
-* until the starved ring's TUNE has reached the amplifier's upper limit, about 0.94 V at tt, which
+* until the starved ring's TUNE has reached the amplifier's upper limit, about 0.96 V at tt, which
 * it approaches at under 10 mV per 100 ns once its ring has stopped. At ff_hot the recovery leg
-* restarts the starved ring once, near 0.65 us, so the first phase lasts 0.9 us.
-.param tplus=0.9u tminus=0.55u tmid=0.45u
+* restarts the starved ring once, near 0.65 us. With phases of 0.9 and 0.55 us TUNE still rose by
+* 10.9 and 11.6 mV in their last 100 ns at tt (run sp/overrange_tt2), so they last 1.1 and 0.75 us.
+.param tplus=1.1u tminus=0.75u tmid=0.45u
 .param vfs=0.25 vcm=0.2 tedge=2n
 .param t1={tplus} t2={t1+tmid} t3={t2+tminus} tstop={t3+tmid}
 

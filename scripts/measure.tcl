@@ -627,8 +627,10 @@ proc measure::window_rows {rows start stop} {
 # rows hold time, CLK and the 22 sampler outputs (QA0..QA10, QB0..QB10). The samplers decide at a
 # rising edge of CLK and the logic registers their word at the next falling edge, so each word is
 # read a lead before that falling edge. An output between 20% and 80% of the supply there is
-# refused. Returns {rise fall bits_a bits_b} per clock cycle, bits with Q10 first.
-proc measure::sample_words {rows supply lead} {
+# refused once the logic is out of reset (from the time checked_from on); before that the logic's
+# sample registers are held and the word is only thresholded at half the supply. Returns
+# {rise fall bits_a bits_b} per clock cycle, bits with Q10 first.
+proc measure::sample_words {rows supply lead {checked_from 0.0}} {
     if {[llength [lindex $rows 0]] != 24} {
         error "measure: sample rows hold [llength [lindex $rows 0]] columns, expected 24 (time, CLK, 22 outputs)"
     }
@@ -662,11 +664,11 @@ proc measure::sample_words {rows supply lead} {
         set bits {}
         for {set column 2} {$column < 24} {incr column} {
             set level [lindex $row $column]
-            if {$level > $low && $level < $high} {
+            if {$fall >= $checked_from && $level > $low && $level < $high} {
                 error [format "measure: output %d at %.3f ns lies at %.3f V, between the levels" \
                     [expr {$column - 2}] [expr {$at * 1e9}] $level]
             }
-            lappend bits [expr {$level >= $high ? 1 : 0}]
+            lappend bits [expr {$level >= $middle ? 1 : 0}]
         }
         set bits_a [join [lreverse [lrange $bits 0 10]] ""]
         set bits_b [join [lreverse [lrange $bits 11 21]] ""]
@@ -684,7 +686,7 @@ proc measure::sample_words {rows supply lead} {
 proc measure::replay_logic {folder params {lead 1e-9}} {
     variable root
     lassign [require $params vddd treset] supply reset
-    set words [sample_words [read_table [file join $folder samples.txt] 24] $supply $lead]
+    set words [sample_words [read_table [file join $folder samples.txt] 24] $supply $lead $reset]
     set handle [open [file join $folder words.txt] w]
     foreach word $words {
         lassign $word rise fall bits_a bits_b

@@ -73,6 +73,18 @@ check words_refuse_unsettled_output {
     refuses {measure::sample_words $rows 1.2 1e-9} "*between the levels*"
 }
 
+check words_before_reset_only_thresholded {
+    # the same mid-level output passes when the logic is still in reset then
+    set rows [measure::read_table [file join $scratch words.txt] 24]
+    set index [lsearch -real -sorted -increasing -bisect [measure::column $rows 0] 54.1e-9]
+    lset rows $index 7 0.62
+    set words [measure::sample_words $rows 1.2 1e-9 60e-9]
+    if {[string index [lindex [lindex $words 2] 2] end-5] ne "1"} {
+        error "output 5 at 0.62 V read as [lindex [lindex $words 2] 2]"
+    }
+    refuses {measure::sample_words $rows 1.2 1e-9 50e-9} "*between the levels*"
+}
+
 check words_refuse_wrong_columns {
     set rows [lmap row [measure::read_table [file join $scratch words.txt] 24] {lrange $row 0 22}]
     refuses {measure::sample_words $rows 1.2 1e-9} "*23 columns*"
