@@ -10,8 +10,8 @@
 .param tstart=1.2u tdwell=0.4u tmeas=0.2u nlevels=3 vfs=0.25 vcm=0.2 tedge=2n
 .param lev0={-vfs} lev1={vfs} lev2={1.4*vfs}
 
-* the decoder's read windows: C from 5 steps after phase 0 rises, D from 5 after it falls
-.param read_c_from=5 read_d_from=12
+* the decoder's read windows: C from 6 steps after phase 0 rises, D from 6 after it falls
+.param read_c_from=6 read_d_from=13
 
 * differential input levels
 Vinp inp_src 0 pwl(0 {vcm+lev0/2} {tstart} {vcm+lev0/2}

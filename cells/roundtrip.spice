@@ -1,20 +1,23 @@
 * Round-trip counter
 * C = {C1, C0} counts rising edges of CLKIN; D = C taken on the falling edge. Static
 * master-slave flip-flops, no reset. The rising-edge slaves take CLKIN itself on their NMOS
-* clock devices, which saves a gate delay on the C outputs.
+* clock devices, which saves a gate delay on the C outputs. While a count slave is opaque its
+* outputs are held by the keepers alone and still feed the masters, so the NMOS keepers must hold a
+* low against charge sharing with the master and the samplers' kick; near the NMOS threshold at
+* ss_cold a lifted low left the master undecided at the next rise.
 .subckt roundtrip VR VSS CLKIN C0 C0N C1 C1N D0 D0N D1 D1N
 * local clock
 XMNCK1 clock_inverted CLKIN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; fast inverted clock edge
 XMPCK1 clock_inverted CLKIN VR VR sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 2.5 x NMOS
-XMNCK2 clock_restored clock_inverted VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; falling-edge flops only
-XMPCK2 clock_restored clock_inverted VR VR sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 2.5 x NMOS
+XMNCK2 clock_restored clock_inverted VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; D slave clocks; 0.6 um left D 4.8 steps late at ss_cold
+XMPCK2 clock_restored clock_inverted VR VR sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1.3 x NMOS, edge off the D path
 * next count
 XMNX1 C1N C0 next1 VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; toggle path
 XMPX1 C1N C0N next1 VR sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; toggle path
 XMNX0 C1 C0N next1 VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; hold path
 XMPX0 C1 C0 next1 VR sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; hold path
 * count0 master
-XMNcount0I C0N clock_inverted count0_master VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; small load on source
+XMNcount0I C0N clock_inverted count0_master VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; passes a low from a held output at ss_cold
 XMPcount0I C0N CLKIN count0_master VR sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; small load on source
 XMNcount0M1 count0_master_inverted count0_master VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives one output stack
 XMPcount0M1 count0_master_inverted count0_master VR VR sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2 x NMOS
@@ -31,16 +34,16 @@ XMNcount0QNC C0N CLKIN count0_drive_inverted_stack_low VSS sg13_lv_nmos w=2u l=0
 XMNcount0QND count0_drive_inverted_stack_low count0_master_restored VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; stack
 XMPcount0QNC C0N clock_inverted count0_drive_inverted_stack_high VR sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 2.5 x NMOS
 XMPcount0QND count0_drive_inverted_stack_high count0_master_restored VR VR sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; stack
-XMNcount0HQC C0 clock_inverted count0_keep_stack_low VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u ; weak output keeper
-XMNcount0HQD count0_keep_stack_low C0N VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u ; stack
+XMNcount0HQC C0 clock_inverted count0_keep_stack_low VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; holds a low against the master and the sampler kick
+XMNcount0HQD count0_keep_stack_low C0N VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; stack
 XMPcount0HQC C0 CLKIN count0_keep_stack_high VR sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak output keeper
 XMPcount0HQD count0_keep_stack_high C0N VR VR sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; stack
-XMNcount0HQNC C0N clock_inverted count0_keep_inverted_stack_low VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u ; weak output keeper
-XMNcount0HQND count0_keep_inverted_stack_low C0 VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u ; stack
+XMNcount0HQNC C0N clock_inverted count0_keep_inverted_stack_low VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; holds a low against the master and the sampler kick
+XMNcount0HQND count0_keep_inverted_stack_low C0 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; stack
 XMPcount0HQNC C0N CLKIN count0_keep_inverted_stack_high VR sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak output keeper
 XMPcount0HQND count0_keep_inverted_stack_high C0 VR VR sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; stack
 * count1 master
-XMNcount1I next1 clock_inverted count1_master VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; small load on source
+XMNcount1I next1 clock_inverted count1_master VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; passes a low from a held output at ss_cold
 XMPcount1I next1 CLKIN count1_master VR sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; small load on source
 XMNcount1M1 count1_master_inverted count1_master VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives one output stack
 XMPcount1M1 count1_master_inverted count1_master VR VR sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2 x NMOS
@@ -57,12 +60,12 @@ XMNcount1QNC C1N CLKIN count1_drive_inverted_stack_low VSS sg13_lv_nmos w=2u l=0
 XMNcount1QND count1_drive_inverted_stack_low count1_master_restored VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; stack
 XMPcount1QNC C1N clock_inverted count1_drive_inverted_stack_high VR sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 2.5 x NMOS
 XMPcount1QND count1_drive_inverted_stack_high count1_master_restored VR VR sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; stack
-XMNcount1HQC C1 clock_inverted count1_keep_stack_low VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u ; weak output keeper
-XMNcount1HQD count1_keep_stack_low C1N VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u ; stack
+XMNcount1HQC C1 clock_inverted count1_keep_stack_low VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; holds a low against the master and the sampler kick
+XMNcount1HQD count1_keep_stack_low C1N VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; stack
 XMPcount1HQC C1 CLKIN count1_keep_stack_high VR sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak output keeper
 XMPcount1HQD count1_keep_stack_high C1N VR VR sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; stack
-XMNcount1HQNC C1N clock_inverted count1_keep_inverted_stack_low VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u ; weak output keeper
-XMNcount1HQND count1_keep_inverted_stack_low C1 VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u ; stack
+XMNcount1HQNC C1N clock_inverted count1_keep_inverted_stack_low VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; holds a low against the master and the sampler kick
+XMNcount1HQND count1_keep_inverted_stack_low C1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; stack
 XMPcount1HQNC C1N CLKIN count1_keep_inverted_stack_high VR sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak output keeper
 XMPcount1HQND count1_keep_inverted_stack_high C1 VR VR sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; stack
 * delayed0 master

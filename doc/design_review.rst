@@ -166,8 +166,8 @@ above. Each open row stands in ``signoff/pending`` with its figures.
   0.68%).
 * DR-11: the whole channel runs at 8.6 CPU-minutes per simulated microsecond, and CI takes about 70
   minutes (``doc/simulation_cost.md``).
-* R2-1: fixed in the cells and the logic. The round-count windows were moved once more after the
-  counter's settling at ss_cold was measured (C read 5 to 11 steps after the rise).
+* R2-1: fixed in the cells and the logic. The round-count windows were moved again after the
+  counter's settling at ss_cold was measured (C read 6 to 12 steps after the rise, see RV-6).
 * R2-2: the rings alone bend 0.15 to 0.22% (A - B), and the loop channel reads 0.39% at tt, so the
   tuning-curve row is open.
 * R2-3: fixed in the logic; the flow's input constraint waits for the flow.
@@ -317,8 +317,13 @@ row stands in ``signoff/pending``.
 * RV-4: phase margin 56.6 to 81 degrees and unity gain 6.6 MHz or more at every corner, both loops,
   both ends, with voltage and current injection to 62 MHz.
 * RV-5: the bench current ramps with the supplies; the ss_cold runs reach their end.
-* RV-6: open. The counter on VR misses its window at ss_cold by 1.06 steps; the attempt on VDDD is
-  recorded above and in the design failures.
+* RV-6: the counter stays on VR. Wider NMOS keepers on the count outputs and wider pass gates into
+  the count masters removed the late crossings at the beat with the sampling clock, and the
+  windows moved one step later (C read 6 to 12 steps after the rise). The counter settles 2.01,
+  2.35 and 2.69 steps inside its windows at ss_cold, tt and ff_hot, and changes again 3.1 steps or
+  more after they close (runs cnt3_ss_cold, cnt3_tt, cnt3_ff_hot). The steps run at ss_cold has
+  not been repeated, so the item stays open until it is. The attempt on VDDD is recorded above
+  and in the design failures.
 * RV-7: the steps rows run first.
 * RV-8: open. Shift 0.61 to 0.66% and four-cycle wander 0.24 to 0.32% at tt.
 * RV-9: open. The loop amplifier's first stage is degenerated, which cut the loss of a full-range

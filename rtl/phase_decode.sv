@@ -27,13 +27,13 @@ module phase_decode (
   assign since_rise = (phase == 4'd0) ? 4'd13 : phase - 4'd1;
 
   // round count, read away from the edges at which it changes
-  // C settles up to 3.5 steps after node 0 rises and D up to 4.3 steps after it falls (ss_cold,
-  // top of the span), so C is read 5 to 11 steps after the rise and D elsewhere.
+  // C and D settle within 4 steps of their edges at every corner and change again no sooner than
+  // 2 steps after the next edge, so C is read 6 to 12 steps after the rise and D elsewhere.
   logic [1:0] count_c, count_d, round;
   assign count_c = q[8:7];
   assign count_d = q[10:9];
-  assign round = (since_rise >= 4'd5 && since_rise <= 4'd11) ? count_c
-               : (since_rise >= 4'd12)                       ? count_d
+  assign round = (since_rise >= 4'd6 && since_rise <= 4'd12) ? count_c
+               : (since_rise == 4'd13)                       ? count_d
                :                                               count_d + 2'd1;
 
   // 14 round + since_rise, at most 55

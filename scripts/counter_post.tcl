@@ -13,12 +13,14 @@ proc counter::crossings {times values} {
         [measure::rising_crossings $times $negated 0.0]]]
 }
 
-# Longest delay from a clock edge to the last bit change before the next edge, in ring steps
+# Longest delay from a clock edge to the last bit change before the next edge, and shortest
+# delay to the first change, in ring steps
 # Each delay is counted in steps of its own cycle (14 steps from the edge to the next), so a ring
 # still changing frequency is judged cycle by cycle. Bit 0 changes on every edge, so an edge
 # without a change of bit 0 is a missed count.
 proc counter::settle {edges first_bit all_bits from to} {
     set worst ""
+    set first ""
     for {set index 0} {$index < [llength $edges] - 1} {incr index} {
         set edge [lindex $edges $index]
         set next [lindex $edges [expr {$index + 1}]]
@@ -40,13 +42,16 @@ proc counter::settle {edges first_bit all_bits from to} {
                 if {$worst eq "" || $delay > $worst} {
                     set worst $delay
                 }
+                if {$first eq "" || $delay < $first} {
+                    set first $delay
+                }
             }
         }
     }
     if {$worst eq ""} {
         error [format "no whole ring cycle between %.4f and %.4f ns" [expr {$from * 1e9}] [expr {$to * 1e9}]]
     }
-    return $worst
+    return [list $worst $first]
 }
 
 measure::main counter {
@@ -79,13 +84,18 @@ measure::main counter {
             set stop [expr {$start + $level * $dwell}]
             set from [expr {$stop - $window}]
             set frequency [measure::window_frequency $rises $from $stop 4]
-            set settle_c [counter::settle $rises $c0 [concat $c0 $c1] $from $stop]
-            set settle_d [counter::settle $falls $d0 [concat $d0 $d1] $from $stop]
+            lassign [counter::settle $rises $c0 [concat $c0 $c1] $from $stop] settle_c first_c
+            lassign [counter::settle $falls $d0 [concat $d0 $d1] $from $stop] settle_d first_d
             set margin_c [expr {$read_c - $settle_c}]
             set margin_d [expr {$read_d - 7.0 - $settle_d}]
+            # each window is 7 steps long and must also close before the next change begins
+            set late_c [expr {14.0 + $first_c - $read_c - 7.0}]
+            set late_d [expr {21.0 + $first_d - $read_d - 7.0}]
             puts [format "ring %s, level %d: %.2f MHz, C settles in %.2f steps (margin %.2f), D in %.2f steps (margin %.2f)" \
                 $ring $level [expr {$frequency / 1e6}] $settle_c $margin_c $settle_d $margin_d]
-            lappend margins $margin_c $margin_d
+            puts [format "ring %s, level %d: C first changes at %.2f steps (margin %.2f), D at %.2f steps (margin %.2f)" \
+                $ring $level $first_c $late_c $first_d $late_d]
+            lappend margins $margin_c $margin_d $late_c $late_d
             lappend frequencies $frequency
         }
         dict set levels_seen $ring $frequencies

@@ -30,11 +30,11 @@ proc counter_waves {path frequency delays_c delays_d {skip -1}} {
     close $handle
 }
 
-proc counter_folder {name frequency delays_c delays_d {skip -1}} {
+proc counter_folder {name frequency delays_c delays_d {skip -1} {read_c 5} {read_d 12}} {
     global scratch
     set folder [file join $scratch $name]
     file mkdir $folder
-    write [file join $folder run.sp] ".param tstart=0.2u tdwell=0.15u tmeas=0.1u nlevels=3\n.param read_c_from=5 read_d_from=12\n"
+    write [file join $folder run.sp] ".param tstart=0.2u tdwell=0.15u tmeas=0.1u nlevels=3\n.param read_c_from=$read_c read_d_from=$read_d\n"
     counter_waves [file join $folder counter_wave.txt] $frequency $delays_c $delays_d $skip
     return $folder
 }
@@ -60,6 +60,29 @@ check counter_c_worst {
     lassign [post_script counter_post.tcl $folder] status output
     if {$status != 0} { error $output }
     near [figures $output margin_steps] 0.8 0.05 "margin"
+}
+
+# Windows read from 7 and 14: a bit that changes 0.7 step after its edge is read up to 0.7 step
+# before it changes again, while 2.8 steps late leaves 4.2 steps before the window
+check counter_early_change_ring_a {
+    set folder [counter_folder early_a 100e6 {0.5e-9 2e-9} {2e-9 2e-9} -1 7 14]
+    lassign [post_script counter_post.tcl $folder] status output
+    if {$status != 0} { error $output }
+    near [figures $output margin_steps] 0.7 0.05 "margin"
+}
+
+check counter_early_change_ring_b {
+    set folder [counter_folder early_b 100e6 {2e-9 0.5e-9} {2e-9 2e-9} -1 7 14]
+    lassign [post_script counter_post.tcl $folder] status output
+    if {$status != 0} { error $output }
+    near [figures $output margin_steps] 0.7 0.05 "margin"
+}
+
+check counter_early_change_d {
+    set folder [counter_folder early_d 100e6 {2e-9 2e-9} {2e-9 0.5e-9} -1 7 14]
+    lassign [post_script counter_post.tcl $folder] status output
+    if {$status != 0} { error $output }
+    near [figures $output margin_steps] 0.7 0.05 "margin"
 }
 
 check counter_refuses_missed_count {

@@ -102,8 +102,8 @@ module vco_logic_tb;
       word[k] = level ^ k[0];
     end
     // C counts node 0's rises, D copies C at node 0's falls
-    delay_c = 0.2 + 3.4 * uniform();
-    delay_d = 0.2 + 3.4 * uniform();
+    delay_c = 1.2 + 3.4 * uniform();
+    delay_d = 1.2 + 3.4 * uniform();
     word[8:7]  = count_bits(t - 1.0 - delay_c, count_start[i]);
     word[10:9] = count_bits(t - 8.0 - delay_d, count_start[i]);
     whole = $floor(effective - 1.0);

@@ -42,17 +42,17 @@ are the specification's: tt (1.2 V, 25 C), ss_cold (ss, 1.08 V, 0 C, rsil lowest
 | loop_ugf, unity-gain frequency | 5 MHz | 9.5 to 18.8 MHz | 6.6 to 17.0 MHz | 11.4 to 18.4 MHz | met |
 | loop_pair_margin (project row) | 0.05 V | 0.271 V | 0.104 V | 0.449 V | met |
 | noise, converter and loops, 1 Hz to 1 MHz | 200 uV | 100 uV (ci4) | 82 uV (ci4) | 133 uV (ci4) | met |
-| steps, eight DC steps, error from the endpoint line | 1% of FS | 0.335% (ci4) | 29.5% (steps_ss1, schematic core): rounds misread | 0.321% (ci4) | open at ss_cold |
+| steps, eight DC steps, error from the endpoint line | 1% of FS | 0.335% (ci4) | 29.5% (steps_ss1, schematic core): rounds misread before the counter fix, not rerun | 0.321% (ci4) | open at ss_cold |
 | steps_span (project row, tt) | 38 LSB | 42.7 LSB (ci4) | | 36.2 LSB (ci4) | met |
 | power, analog channel and samplers | 2 mW | 0.774 mW (ci4) | | 0.882 mW (ci4) | met |
 | startup, settling to 1% | 2 us | 0.91 us (startup_tt3) | never within 1% (startup_ss1) | 0.50 us (v_startup_ff_hot) | open at ss_cold |
 | startup_mode, frequency at mid-scale | 40 to 100 MHz | 73.1 MHz | not measured | 82.5 MHz | open at ss_cold |
 | startup_drift (project row) | 0.05% | 0.15 to 0.20% | 2.2 to 5.6% | 0.02 to 0.15% | open |
-| counter_margin_steps (project row) | 1 step | 0.99 (cnt_tt) | -1.06 (cnt_ss_cold) | 1.34 (cnt_ff_hot) | open |
-| counter_top_ratio (project row) | 1.1 | 1.13 | 1.15 | 1.10 | met |
+| counter_margin_steps (project row) | 1 step | 2.35 (cnt3_tt) | 2.01 (cnt3_ss_cold) | 2.69 (cnt3_ff_hot) | met |
+| counter_top_ratio (project row) | 1.1 | 1.13 (cnt3_tt) | 1.15 (cnt3_ss_cold) | 1.10 (cnt3_ff_hot) | met |
 | kick_shift_pct, kick_wander_pct (project rows, tt) | 0.35%, 0.18% | 0.61 to 0.66%, 0.24 to 0.32% (kick6) | | | open |
 | pulse_energy_nl_pct (project row) | 0.3% | 0.70% (pulse3_tt, schematic core) | not measured | 0.78% | open |
-| recover_cycles (project row) | 12 cycles | about 18 (over_tt2) | rounds misread | | open |
+| recover_cycles (project row) | 12 cycles | about 18 (over_tt2) | rounds misread before the counter fix, not rerun | | open |
 | conv_nl, converter alone (stretch) | 0.10% | 0.045% | 0.038% | 0.038% | met |
 | conv_tail_margin, conv_load_margin (project rows) | 0.05 V, 0 V | 0.22 V, 0.097 V | 0.059 V, 0.147 V | 0.40 V, 0.014 V | met |
 | DRC, LVS, extraction of the drawn core | zero errors, match | area 5260 um2, wiring 290 fF (ci4) | | | met |

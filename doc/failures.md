@@ -297,3 +297,34 @@ band in the final window is refused.
 
 **The kick bench's windows held too few cycles of the slow ring.** At 0.77 FS ring B runs at
 40 MHz, eight cycles in 0.2 us, one short of two whole four-cycle groups. Fix: 0.25 us windows.
+
+## Round-trip counter at ss_cold, third cut
+
+**Driving the D slaves' PMOS clocks from phase 0 itself slowed C (attempt 2 of RV-6).** In a cell
+run of the rings, counters and sampler input loads fed from current sources into VR, D settled 0.6
+to 0.8 step sooner at the top of the span at ss_cold, but C settled up to 1.7 steps later (4.1 to
+5.8 steps at 134 MHz, runs cell_base_lite and cell_v1_ss). The D clocks and masters moved 12.6 um of
+gate onto phase 0, whose slower edge delays the C slaves' NMOS clock devices. Fix: the D clocks stay
+on the restored clock and its inverter was widened from 0.6/1.5 um to 1.5/2 um, which brought D from
+4.8 to 4.2 steps there with C unchanged (run cell_v2_ss).
+
+**C crossed 5 to 7.5 steps after the rise once every beat of the ring with the sampling clock.**
+This gave the -1.06 step margin of run cnt_ss_cold (6.06 steps again in run cnt_ss_cold_base, 7.5
+steps in run cell_dbg_base), while the other edges settled within 4.4 steps. A count slave is opaque
+while phase 0 is low, so its outputs are held by the keepers alone, and those outputs are also the
+count masters' inputs. When the samplers' clock rose near phase 0's fall, the kick and the charge of
+the opening master lifted a held low by up to 0.18 V. The 0.2 um keepers took nanoseconds to pull it
+back, and the 0.4 um NMOS pass gate, near its threshold at VR 0.72 V, left the master at mid-level
+when phase 0 rose. Run cell_dbg_base also missed one count when phase 0 rose 1.6 ns after the
+clock's fall. Fix: NMOS keepers of 0.6 um on the count outputs and 0.8 um NMOS pass gates into the
+count masters. C then settled within 3.3 steps and D within 4.2 steps from 20 to 139 MHz, with no
+late crossing (run cell_v3_full_ss, samplers included).
+
+**With the counter fixed, the decoder's windows left 1.0 step at ss_cold.** D settled 3.99 steps
+after the fall at the top of the span, against a window from 5. Fix: C is read 6 to 12 steps after
+phase 0 rises and D elsewhere. The counter post now also takes the margin from each window's end to
+the first bit change after the next edge, which leaves 3.1 steps or more at every corner run. The
+counter then settles 2.01, 2.35 and 2.69 steps inside its windows at ss_cold, tt and ff_hot (runs
+cnt3_ss_cold, cnt3_tt, cnt3_ff_hot). The counter draws 0.1 to 0.9 uA more from VR over the span (1.8
+to 5.3%, 21 uA in all at 85 uA of ring current), and the ring runs 1.0% slower at the same current
+(runs cell_base_lite, cell_v3_lite_ss, cell_base_tt, cell_v3_lite_tt).
