@@ -26,14 +26,14 @@ XMPcount0M2 count0_master_restored count0_master_inverted VR VR sg13_lv_pmos w=1
 XMNcount0K count0_master_restored CLKIN count0_master VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds only
 XMPcount0K count0_master_restored clock_inverted count0_master VR sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds only
 * count0 slave drives the outputs
-XMNcount0QC C0 CLKIN count0_drive_stack_low VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 15 fF in a quarter period
-XMNcount0QD count0_drive_stack_low count0_master_inverted VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; stack
-XMPcount0QC C0 clock_inverted count0_drive_stack_high VR sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 2.5 x NMOS
-XMPcount0QD count0_drive_stack_high count0_master_inverted VR VR sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; stack
-XMNcount0QNC C0N CLKIN count0_drive_inverted_stack_low VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 15 fF in a quarter period
-XMNcount0QND count0_drive_inverted_stack_low count0_master_restored VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; stack
-XMPcount0QNC C0N clock_inverted count0_drive_inverted_stack_high VR sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 2.5 x NMOS
-XMPcount0QND count0_drive_inverted_stack_high count0_master_restored VR VR sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; stack
+XMNcount0QC C0 CLKIN count0_drive_stack_low VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u ; 15 fF in 3 steps at ss_cold, no more current than before the keepers grew
+XMNcount0QD count0_drive_stack_low count0_master_inverted VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u ; stack
+XMPcount0QC C0 clock_inverted count0_drive_stack_high VR sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 2.5 x NMOS
+XMPcount0QD count0_drive_stack_high count0_master_inverted VR VR sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; stack
+XMNcount0QNC C0N CLKIN count0_drive_inverted_stack_low VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u ; 15 fF in 3 steps at ss_cold, no more current than before the keepers grew
+XMNcount0QND count0_drive_inverted_stack_low count0_master_restored VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u ; stack
+XMPcount0QNC C0N clock_inverted count0_drive_inverted_stack_high VR sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 2.5 x NMOS
+XMPcount0QND count0_drive_inverted_stack_high count0_master_restored VR VR sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; stack
 XMNcount0HQC C0 clock_inverted count0_keep_stack_low VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; holds a low against the master and the sampler kick
 XMNcount0HQD count0_keep_stack_low C0N VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; stack
 XMPcount0HQC C0 CLKIN count0_keep_stack_high VR sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak output keeper
@@ -52,14 +52,14 @@ XMPcount1M2 count1_master_restored count1_master_inverted VR VR sg13_lv_pmos w=1
 XMNcount1K count1_master_restored CLKIN count1_master VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds only
 XMPcount1K count1_master_restored clock_inverted count1_master VR sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds only
 * count1 slave drives the outputs
-XMNcount1QC C1 CLKIN count1_drive_stack_low VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 15 fF in a quarter period
-XMNcount1QD count1_drive_stack_low count1_master_inverted VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; stack
-XMPcount1QC C1 clock_inverted count1_drive_stack_high VR sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 2.5 x NMOS
-XMPcount1QD count1_drive_stack_high count1_master_inverted VR VR sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; stack
-XMNcount1QNC C1N CLKIN count1_drive_inverted_stack_low VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 15 fF in a quarter period
-XMNcount1QND count1_drive_inverted_stack_low count1_master_restored VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; stack
-XMPcount1QNC C1N clock_inverted count1_drive_inverted_stack_high VR sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 2.5 x NMOS
-XMPcount1QND count1_drive_inverted_stack_high count1_master_restored VR VR sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; stack
+XMNcount1QC C1 CLKIN count1_drive_stack_low VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u ; 15 fF in 3 steps at ss_cold, no more current than before the keepers grew
+XMNcount1QD count1_drive_stack_low count1_master_inverted VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u ; stack
+XMPcount1QC C1 clock_inverted count1_drive_stack_high VR sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 2.5 x NMOS
+XMPcount1QD count1_drive_stack_high count1_master_inverted VR VR sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; stack
+XMNcount1QNC C1N CLKIN count1_drive_inverted_stack_low VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u ; 15 fF in 3 steps at ss_cold, no more current than before the keepers grew
+XMNcount1QND count1_drive_inverted_stack_low count1_master_restored VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u ; stack
+XMPcount1QNC C1N clock_inverted count1_drive_inverted_stack_high VR sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 2.5 x NMOS
+XMPcount1QND count1_drive_inverted_stack_high count1_master_restored VR VR sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; stack
 XMNcount1HQC C1 clock_inverted count1_keep_stack_low VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; holds a low against the master and the sampler kick
 XMNcount1HQD count1_keep_stack_low C1N VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; stack
 XMPcount1HQC C1 CLKIN count1_keep_stack_high VR sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak output keeper

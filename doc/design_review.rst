@@ -318,10 +318,11 @@ row stands in ``signoff/pending``.
   both ends, with voltage and current injection to 62 MHz.
 * RV-5: the bench current ramps with the supplies; the ss_cold runs reach their end.
 * RV-6: the counter stays on VR. Wider NMOS keepers on the count outputs and wider pass gates into
-  the count masters removed the late crossings at the beat with the sampling clock, and the
-  windows moved one step later (C read 6 to 12 steps after the rise). The counter settles 2.01,
-  2.35 and 2.69 steps inside its windows at ss_cold, tt and ff_hot, and changes again 3.1 steps or
-  more after they close (runs cnt3_ss_cold, cnt3_tt, cnt3_ff_hot). The steps run at ss_cold has
+  the count masters removed the late crossings at the beat with the sampling clock, narrower count
+  output stages kept the counter's current from VR within about 1% of what it was, and the
+  windows moved one step later (C read 6 to 12 steps after the rise). The counter settles 2.18,
+  2.44 and 2.78 steps inside its windows at ss_cold, tt and ff_hot, and changes again 3.2 steps or
+  more after they close (runs cnt4_ss_cold, cnt4_tt, cnt4_ff_hot). The steps run at ss_cold has
   not been repeated, so the item stays open until it is. The attempt on VDDD is recorded above
   and in the design failures.
 * RV-7: the steps rows run first.

@@ -48,8 +48,8 @@ are the specification's: tt (1.2 V, 25 C), ss_cold (ss, 1.08 V, 0 C, rsil lowest
 | startup, settling to 1% | 2 us | 0.91 us (startup_tt3) | never within 1% (startup_ss1) | 0.50 us (v_startup_ff_hot) | open at ss_cold |
 | startup_mode, frequency at mid-scale | 40 to 100 MHz | 73.1 MHz | not measured | 82.5 MHz | open at ss_cold |
 | startup_drift (project row) | 0.05% | 0.15 to 0.20% | 2.2 to 5.6% | 0.02 to 0.15% | open |
-| counter_margin_steps (project row) | 1 step | 2.35 (cnt3_tt) | 2.01 (cnt3_ss_cold) | 2.69 (cnt3_ff_hot) | met |
-| counter_top_ratio (project row) | 1.1 | 1.13 (cnt3_tt) | 1.15 (cnt3_ss_cold) | 1.10 (cnt3_ff_hot) | met |
+| counter_margin_steps (project row) | 1 step | 2.44 (cnt4_tt) | 2.18 (cnt4_ss_cold) | 2.78 (cnt4_ff_hot) | met |
+| counter_top_ratio (project row) | 1.1 | 1.13 (cnt4_tt) | 1.15 (cnt4_ss_cold) | 1.10 (cnt4_ff_hot) | met |
 | kick_shift_pct, kick_wander_pct (project rows, tt) | 0.35%, 0.18% | 0.61 to 0.66%, 0.24 to 0.32% (kick6) | | | open |
 | pulse_energy_nl_pct (project row) | 0.3% | 0.70% (pulse3_tt, schematic core) | not measured | 0.78% | open |
 | recover_cycles (project row) | 12 cycles | about 18 (over_tt2) | rounds misread before the counter fix, not rerun | | open |

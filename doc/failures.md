@@ -320,11 +320,19 @@ clock's fall. Fix: NMOS keepers of 0.6 um on the count outputs and 0.8 um NMOS p
 count masters. C then settled within 3.3 steps and D within 4.2 steps from 20 to 139 MHz, with no
 late crossing (run cell_v3_full_ss, samplers included).
 
-**With the counter fixed, the decoder's windows left 1.0 step at ss_cold.** D settled 3.99 steps
-after the fall at the top of the span, against a window from 5. Fix: C is read 6 to 12 steps after
-phase 0 rises and D elsewhere. The counter post now also takes the margin from each window's end to
-the first bit change after the next edge, which leaves 3.1 steps or more at every corner run. The
-counter then settles 2.01, 2.35 and 2.69 steps inside its windows at ss_cold, tt and ff_hot (runs
-cnt3_ss_cold, cnt3_tt, cnt3_ff_hot). The counter draws 0.1 to 0.9 uA more from VR over the span (1.8
-to 5.3%, 21 uA in all at 85 uA of ring current), and the ring runs 1.0% slower at the same current
-(runs cell_base_lite, cell_v3_lite_ss, cell_base_tt, cell_v3_lite_tt).
+**The wider keepers and pass gates loaded VR.** The counter drew 0.1 to 0.9 uA more from VR over the
+span (1.8 to 5.3%, 21 uA in all at 85 uA of ring current), and the ring ran 1.0% slower at the same
+current (runs cell_base_lite, cell_v3_lite_ss, cell_base_tt and cell_v3_lite_tt). Fix: the count
+slaves' output stages went from 2/5 um to 1.6/4 um. At tt the counter then draws within 1.0% of the
+earlier counter and the ring runs 0.2% faster at the same current (runs cell_base_tt,
+cell_v4_lite_tt), and at ss_cold within about 1% (runs cell_v2_full_ss and cell_v4_full_ss, and
+cell_base_lite against cell_v2_ss). C still settles within 3.2 steps in the whole channel, though
+one edge of run cell_v4_full_ss settled at 4.2 steps at 56 MHz, where run cell_v3_full_ss had none
+past 3.3.
+
+**With the counter fixed, the decoder's windows left about 1 step at ss_cold.** D settled 3.99 steps
+after the fall at the top of the span (run cnt3_ss_cold), against a window from 5. Fix: C is read 6
+to 12 steps after phase 0 rises and D elsewhere. The counter post now also takes the margin from
+each window's end to the first bit change after the next edge. The counter then settles 2.18, 2.44
+and 2.78 steps inside its windows at ss_cold, tt and ff_hot, and changes again 3.2 steps or more
+after they close (runs cnt4_ss_cold, cnt4_tt, cnt4_ff_hot).
