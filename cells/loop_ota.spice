@@ -13,8 +13,13 @@ Xsense7 sense7 VR VSS rsil w=0.5u l=143u $ 2 kohm of RY; 16 kohm keeps 2 v / RY 
 
 * bias
 Xbias_diode IB IB VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA reference
-Xbias_copy nbias IB VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA
-Xsink_diode nbias nbias VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1 uA unit
+* nbias carries about 250 um2 of 4 um gates (tails and output sink). Fed with 1 uA it settled
+* with a time constant of 145 to 165 ns and was still 4 to 14 mV low 0.6 to 0.8 us after
+* power-up; the amplifier's offset follows its bias, so the ring current drifted within a level.
+* Four copies of the reference give the diode four times the current and gm: nbias is settled
+* by 0.6 us at ss_cold.
+Xbias_copy nbias IB VDD VDD sg13_lv_pmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ 4 uA, four 2 um fingers like the reference
+Xsink_diode nbias nbias VSS VSS sg13_lv_nmos w=4u l=4u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u $ 4 uA, four 1 um fingers like the tails and the sink
 Xtail_plus source_plus nbias VSS VSS sg13_lv_nmos w=16u l=4u ng=16 as=3.68p ad=3.04p ps=27.2u pd=22.4u $ 16 uA a side
 Xtail_minus source_minus nbias VSS VSS sg13_lv_nmos w=16u l=4u ng=16 as=3.68p ad=3.04p ps=27.2u pd=22.4u $ 16 uA a side
 

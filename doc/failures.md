@@ -297,3 +297,59 @@ band in the final window is refused.
 
 **The kick bench's windows held too few cycles of the slow ring.** At 0.77 FS ring B runs at
 40 MHz, eight cycles in 0.2 us, one short of two whole four-cycle groups. Fix: 0.25 us windows.
+
+## Settling within a tuning-curve level, second cut
+
+Figures below come from the converter, loops and bias on their schematics with the ring core
+extracted from its layout, counters on VR and sampler inputs as capacitors (no kickback). The runs
+named step_* are a one-step deck of that circuit (+3/4 FS to +FS at one time, back at a later time,
+VR, Y, TUNE and nbias saved); the runs named tcnl_* are the core's tuning-curve bench. A four-cycle
+group is the frequency over four consecutive rising edges of phase 0, which removes the round-trip
+counter's pattern; span is that of the difference of the two rings, as in the tuning-curve bench.
+
+**The core's levels moved within their windows by up to 0.15 MHz near 100 MHz (resolution 0.126% of
+span at tt).** Most of it was the simulator's own error. At the benches' setting (0.5 ns longest
+step, reltol 1e-3) the four-cycle frequency of the ring near 105 MHz scattered by 0.29 MHz (0.19% of
+span) from group to group and read 0.09 MHz high on average (run step1); with reltol 1e-4 it
+scattered by 0.03 MHz, and by 0.03 to 0.05 MHz with a 0.1 ns longest step (runs step_rt, step_dt01).
+With reltol 1e-4 the first four-cycle group that starts 120 ns or more after a step of a quarter of
+full scale lies within 0.014% of span of the level's later groups at tt and within 0.009% at
+ss_cold, at both ends of the span and before any change to the circuit (runs step_rt, ss_base): the
+loop itself settles in time. The core's tuning-curve bench with reltol 1e-4 and the bias change
+below read a resolution of 0.032% and a nonlinearity of 0.132% at tt, and 0.030% and 0.252% at
+ss_cold, where its long windows now hold enough cycles (runs tcnl_acc_fix1_tt,
+tcnl_acc_fix1_ss_cold). At the benches' setting the same circuit read 0.166% and 0.180% at tt (run
+tcnl_fix1_tt), against 0.126% and 0.247% before the change: there the figure is the simulator's
+scatter. The circuit before the change, with reltol 1e-4, read 0.021% and 0.133% at tt (run
+tcnl_acc_base_tt), so at tt the whole of the bench's lost resolution was the simulator's. Not fixed
+in the benches: reltol 1e-4 costs about three times the run time (11.9 against 4.0 minutes for the
+core's tuning curve at tt, 15.3 minutes at ss_cold). reltol 3e-4 left a scatter of 0.06 to 0.08 MHz
+near 100 MHz for about the same cost (run tt_fix1_rt3).
+
+**The loop amplifier's bias node settled in 145 to 165 ns.** nbias carries about 250 um2 of 4 um
+gates (tails and output sink) and was fed by 1 uA: 0.8 us after power-up it was still 4.3 mV low at
+tt and, at 0.6 us, 14.5 mV low at ss_cold. The amplifier's offset (about 3.9 mV, which takes about
+1% of the ring current through RY) follows its bias current, so the ring current drifted by 12.5 nA
+(about 0.02% of span) between 0.94 and 1.25 us at tt (run step_rt), and ring A at +3/4 FS drifted
+from 91.55 to 91.38 MHz (0.1% of span) between 0.63 and 1.15 us at ss_cold (run ss_base), at the
+time of the tuning curve's first level; ring B fell with it (27.35 to 27.21 MHz), so the difference
+of the rings moved by only 0.02% of span. Fix: a 4 uA diode leg (four 2 um PMOS copy fingers, four 1
+um NMOS diode fingers, the tails and sink unchanged). nbias is then flat within 0.03 mV from 0.6 us
+at ss_cold and at tt, and ring A at ss_cold stays within 0.04 MHz from 0.71 us (runs tt_fix1,
+ss_fix1). The amplifier alone on a .ac deck at ss_cold, 1.4 pF on its output, gives the same gain
+within 0.01 dB from 1 to 10 MHz before and after. The loop bench at ss_cold read 57.0 to 78.2
+degrees and 5.76 to 16.95 MHz, input pair margin 0.104 V (run loop_fix1_ss_cold), against 56.6 to
+81.6 degrees and 5.93 to 16.92 MHz, 0.102 V before (run loop_base_ss_cold); its loop gain at 4 MHz
+agrees within 4%, and the lower unity-gain readings at the low end come from its 8 MHz points, which
+differ by 6 to 14% between the two runs while the amplifier's own gain is unchanged. At ff_hot it
+read 61.6 to 71.2 degrees and 11.5 to 18.5 MHz, pair margin 0.45 V (run loop_fix1_ff_hot). Noise
+100.05, 81.73 and 133.0 uV at tt, ss_cold and ff_hot, as before within 0.01 uV (runs noise_fix1_tt,
+noise_fix1_ss_cold, noise_fix1_ff_hot against noise_base_tt, noise_base_ss_cold, noise_base_ff_hot).
+The change matters for start-up and for each ring on its own, not for the difference of the rings,
+in which the two loops' common drift cancels.
+
+**What remains inside a level is a beat between the two rings.** With reltol 1e-4 the four-cycle
+frequency of a ring at 59.6 MHz, while the other runs at 78.5 MHz, wobbles by about +-0.04 MHz (+-0.026%
+of span) with a period of about three of its cycles, the difference of the two frequencies (18.8
+MHz) seen once a cycle (run tcnl_acc_fix1_tt, levels 3 and 5). The path that couples the rings (the
+converter's shared nodes, the bias lines or the drawn core) is not yet traced. Not fixed.
