@@ -349,7 +349,10 @@ The change matters for start-up and for each ring on its own, not for the differ
 in which the two loops' common drift cancels.
 
 **What remains inside a level is a beat between the two rings.** With reltol 1e-4 the four-cycle
-frequency of a ring at 59.6 MHz, while the other runs at 78.5 MHz, wobbles by about +-0.04 MHz (+-0.026%
-of span) with a period of about three of its cycles, the difference of the two frequencies (18.8
-MHz) seen once a cycle (run tcnl_acc_fix1_tt, levels 3 and 5). The path that couples the rings (the
-converter's shared nodes, the bias lines or the drawn core) is not yet traced. Not fixed.
+frequency of a ring at 59.6 MHz, while the other runs at 78.5 MHz, wobbles by about +-0.04 MHz
+(+-0.026% of span) with a period of about three of its cycles, the difference of the two frequencies
+(18.8 MHz) seen once a cycle (run tcnl_acc_fix1_tt, levels 3 and 5; +-0.035 MHz at a constant +FS/4
+in run beat_conv). With the converter replaced by two ideal sinks the slower ring ran at 61.6 MHz
+and scattered by only +-0.02 MHz, the simulator's floor, with no three-cycle pattern (run
+beat_ideal): this points at the converter's shared nodes as the path, but the frequencies differ, so
+it is not conclusive. Not fixed.
