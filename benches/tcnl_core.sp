@@ -2,6 +2,12 @@
 * Converter, loops and the ring core (extracted where signoff supplies its layout) with the
 * counters and sampler loads of benches/core_load.inc: the core's own bends, without the samplers'
 * kickback. The channel's tcnl bench runs the same levels with the samplers clocked.
+* At the default relative tolerance (1e-3) with the 0.5 ns longest step the simulator's own error
+* scattered a ring's four-cycle frequency near 105 MHz by 0.29 MHz (0.19% of span) and this bench
+* resolved only 0.13 to 0.17% of span; at 1e-4 the scatter was 0.03 MHz and the resolution 0.02 to
+* 0.03% (runs step1, step_rt, tcnl_fix1_tt, tcnl_acc_fix1_tt, tcnl_acc_fix1_ss_cold), at about three
+* times the run time (12 to 15 minutes), which this short deck can afford.
+.option reltol=1e-4
 .include benches/sources.inc
 .include benches/tcnl_windows.inc
 .include benches/levels9.inc

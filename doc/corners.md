@@ -6,16 +6,16 @@ ranges also allow the crossings below. Each block's shortest bench was run once 
 by hand and outside CI, with `make crossed` (configuration `corners/crossed.toml`, which adds the
 corners to the channel's configuration). The figures are from the schematic, with the ring core
 extracted from its layout where it says so. The runs are `crossed_fast` (conv and noise) and
-`crossed_loop` (loop), made while this page was written; the counter bench was not run at these
-corners.
+`crossed_loop` (loop), made while this page was written, and `cnt_crossed` (counter, with the
+third cut of the round-trip counter and its read windows).
 
 | corner | transistors | supply | temperature | rsil | cap_cmim |
 |---|---|---|---|---|---|
-| ss_hot_high | ss | 1.32 V | 85 C | highest (wcs) | smallest (bcs) |
-| ss_cold_passives | ss | 1.08 V | 0 C | highest (wcs) | smallest (bcs) |
-| ff_cold_low | ff | 1.08 V | 0 C | lowest (bcs) | largest (wcs) |
-| ff_hot_low | ff | 1.08 V | 85 C | highest (wcs) | smallest (bcs) |
-| ff_hot_passives | ff | 1.32 V | 85 C | lowest (bcs) | largest (wcs) |
+| ss_hot_high | ss | 1.32 V | 85 C | highest (wcs) | smallest (bcs) | 2.61 steps | 1.109 |
+| ss_cold_passives | ss | 1.08 V | 0 C | highest (wcs) | smallest (bcs) | 1.98 steps | 1.131 |
+| ff_cold_low | ff | 1.08 V | 0 C | lowest (bcs) | largest (wcs) | 2.37 steps | 1.143 |
+| ff_hot_low | ff | 1.08 V | 85 C | highest (wcs) | smallest (bcs) | 2.37 steps | 1.103 |
+| ff_hot_passives | ff | 1.32 V | 85 C | lowest (bcs) | largest (wcs) | 2.88 steps | 1.119 |
 
 ## What ran
 
@@ -24,26 +24,27 @@ corners.
 | bias, vi_conv | `conv` (DC sweep to 1.1 times full scale, nonlinearity and saturation margins) |
 | converter and loops | `noise` (.noise, 1 Hz to 1 MHz) |
 | loop_ota | `loop` (both loops, both ends of the span) |
+| ring core, round-trip counter, samplers, clock buffer | `counter` (the whole channel at -FS, +FS and 1.4 FS; margin of the counter's settling to the decoder's read windows) |
 
-The ring core, the round-trip counter, the samplers, the clock buffer and the logic were not run
-at these corners. Their shortest benches are the counter run (10 CPU-minutes a corner) and the
-whole-channel steps run (48 CPU-minutes a corner); `make crossed` lists the counter bench, and its
-results at these corners are still to be recorded here.
+The conv, noise and loop columns were run before the loop amplifier's 4 uA bias leg and the
+benches' bias source resistance and line; the counter column after them. The logic was not run at these corners: its shortest bench is the whole-channel steps run (about 26
+minutes a corner without co-simulation), which was not run there.
 
 ## Results
 
-| corner | conv_nl | tail margin | load margin | noise | loop phase margin | loop unity gain |
-|---|---|---|---|---|---|---|
-| ss_hot_high | 0.029% | 0.300 V | 0.075 V | 132 uV | stopped at 126 ns | stopped at 126 ns |
-| ss_cold_passives | 0.023% | 0.054 V | 0.151 V | 100 uV | 56.2 to 70.8 deg | 10.1 to 20.7 MHz |
-| ff_cold_low | 0.073% | 0.156 V | 0.086 V | 83 uV | 56.7 to 72.3 deg | 6.9 to 17.6 MHz |
-| ff_hot_low | 0.028% | 0.163 V | 0.013 V | 133 uV | 60.5 to 71.6 deg | 11.1 to 17.5 MHz |
-| ff_hot_passives | 0.061% | 0.407 V | 0.010 V | 109 uV | 61.6 to 72.6 deg | 7.8 to 14.7 MHz |
+| corner | conv_nl | tail margin | load margin | noise | loop phase margin | loop unity gain | counter margin | counter top ratio |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot_high | 0.029% | 0.300 V | 0.075 V | 132 uV | stopped at 126 ns | stopped at 126 ns | 2.61 steps | 1.109 |
+| ss_cold_passives | 0.023% | 0.054 V | 0.151 V | 100 uV | 56.2 to 70.8 deg | 10.1 to 20.7 MHz | 1.98 steps | 1.131 |
+| ff_cold_low | 0.073% | 0.156 V | 0.086 V | 83 uV | 56.7 to 72.3 deg | 6.9 to 17.6 MHz | 2.37 steps | 1.143 |
+| ff_hot_low | 0.028% | 0.163 V | 0.013 V | 133 uV | 60.5 to 71.6 deg | 11.1 to 17.5 MHz | 2.37 steps | 1.103 |
+| ff_hot_passives | 0.061% | 0.407 V | 0.010 V | 109 uV | 61.6 to 72.6 deg | 7.8 to 14.7 MHz | 2.88 steps | 1.119 |
 
 Every row that these benches judge holds at the crossed corners where the bench ran: converter
 nonlinearity at most 0.073% (row 0.10%), tail margin at least 0.054 V (row 0.05 V), noise at most
-133 uV (row 200 uV), phase margin at least 56.2 degrees (row 55) and unity gain at least 6.9 MHz
-(row 5 MHz).
+133 uV (row 200 uV), phase margin at least 56.2 degrees (row 55), unity gain at least 6.9 MHz
+(row 5 MHz), counter margin at least 1.98 steps (row 1 step) and the counter judged at 1.103 times
+the top of the span or more (row 1.1).
 
 What failed:
 - The loop bench at ss_hot_high stopped at 126 ns on a too small time step at node inp, the

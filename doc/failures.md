@@ -419,3 +419,26 @@ in run beat_conv). With the converter replaced by two ideal sinks the slower rin
 and scattered by only +-0.02 MHz, the simulator's floor, with no three-cycle pattern (run
 beat_ideal): this points at the converter's shared nodes as the path, but the frequencies differ, so
 it is not conclusive. Not fixed.
+
+## Samplers' kickback, third cut
+
+**Charge-cancelling dummies met both kick rows but made whole-channel runs stop (attempt 1 of
+RV-8, taken back).** The saff's input pair went from 1.2 to 0.6 um, and each input also drove a
+0.6/0.13 um PMOS with source and drain on clock_bar (well on VDDD), whose channel is on in reset and
+off in evaluation, opposite to the input pair. On one saff driven through the ring buffer's sizes
+from an ideal 0.6 V VR, the charge into VR per rising clock edge went from -1.26 to +0.11 fC at tt
+(-0.94 to +0.24 fC at ss_cold, -1.61 to +0.09 fC at ff_hot), and clock to Q for 10 uV grew from 3.41
+to 4.30 ns at ss_cold, inside the 10 ns evaluation half-period (runs saff_tt, saff_ss_cold,
+saff_ff_hot against edge_*). The kick bench at tt read a shift of 0.068% (row 0.35%) and a wander
+of 0.155% (row 0.18%) against 0.61 to 0.66% and 0.24 to 0.32% before (run kick_d06). But with the
+benches' ideal bias source then in use, the counter bench stopped at 0.246 us and the tuning-curve
+bench at 0.286 us at tt on a too small time step reported at node ibias (runs cnt_tt_d06,
+tcnl_tt_d06). The stop falls on a clock edge (285 ns), while ibias itself lies smooth and still
+within 0.1 mV of its course (run ib2/probe). On the first 0.45 us of that deck the stop went away
+with ibias held by a voltage source, and with the bias source's 20 Mohm and 1 pF line (runs
+ib2/volt, ib2/line), but not with device bypass off (run ib2/nobypass). The same stop, with the old
+saff and the 20 Mohm source, still ended a tuning-curve run at ss_cold at 4.73 us (run
+sp/tcnl_ss). Not fixed: the saff went back to its second cut until the stops are understood,
+since a stopped run leaves a row without a figure; the kick rows stay open with the figures of the
+second cut. The dummies also cancel slightly too much at every corner (the charge changes sign),
+so 0.5 um dummies are the next size to try.
