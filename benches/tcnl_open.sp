@@ -1,11 +1,12 @@
 * Tuning-curve nonlinearity, reference without loops
-* The same core, counters and sampler loads as the core's own bench (benches/core_load.inc), with
-* plain starving mirrors: TUNE tied to Y, so MC is the diode of the mirror and RY is absent. Like
-* that bench it holds no kickback, so the two compare the rings with and without the loops.
+* Converter, bias and the ring core with its counters, sampler inputs as capacitors
+* (benches/buffer_load.inc, benches/counter_load.inc), and plain starving mirrors: TUNE tied to Y,
+* so MC is the diode of the mirror and RY is absent. Without the samplers it holds no kickback.
 .include benches/sources.inc
 .include benches/tcnl_windows.inc
 .include benches/levels9.inc
-.include benches/core_load.inc
+.include benches/buffer_load.inc
+.include benches/counter_load.inc
 
 * converter and bias as in the channel
 Xbias vdd 0 ibias ibconv ibotaa ibotab bias

@@ -1,99 +1,0 @@
-* Loads of the ring core without the samplers
-* The round-trip counters on each VR as in the rings level, the wire estimates of the rings level,
-* and on each buffer and counter output one sampler input as its gate capacitance: 1.95 fF while
-* the sampler evaluates, 1.18 fF in reset (`make saff-cin`, tt). The samplers' kickback is not
-* here; the channel's own benches clock the samplers.
-Xcounta vra 0 ba0 ca0 ca0n ca1 ca1n da0 da0n da1 da1n roundtrip
-Xcountb vrb 0 bb0 cb0 cb0n cb1 cb1n db0 db0n db1 db1n roundtrip
-
-* wire estimates
-Cw_ba0 ba0 0 10f
-Cw_ba1 ba1 0 10f
-Cw_ba2 ba2 0 10f
-Cw_ba3 ba3 0 10f
-Cw_ba4 ba4 0 10f
-Cw_ba5 ba5 0 10f
-Cw_ba6 ba6 0 10f
-Cw_ban0 ban0 0 10f
-Cw_ban1 ban1 0 10f
-Cw_ban2 ban2 0 10f
-Cw_ban3 ban3 0 10f
-Cw_ban4 ban4 0 10f
-Cw_ban5 ban5 0 10f
-Cw_ban6 ban6 0 10f
-Cw_bb0 bb0 0 10f
-Cw_bb1 bb1 0 10f
-Cw_bb2 bb2 0 10f
-Cw_bb3 bb3 0 10f
-Cw_bb4 bb4 0 10f
-Cw_bb5 bb5 0 10f
-Cw_bb6 bb6 0 10f
-Cw_bbn0 bbn0 0 10f
-Cw_bbn1 bbn1 0 10f
-Cw_bbn2 bbn2 0 10f
-Cw_bbn3 bbn3 0 10f
-Cw_bbn4 bbn4 0 10f
-Cw_bbn5 bbn5 0 10f
-Cw_bbn6 bbn6 0 10f
-Cw_ca0 ca0 0 10f
-Cw_ca0n ca0n 0 10f
-Cw_ca1 ca1 0 10f
-Cw_ca1n ca1n 0 10f
-Cw_da0 da0 0 10f
-Cw_da0n da0n 0 10f
-Cw_da1 da1 0 10f
-Cw_da1n da1n 0 10f
-Cw_cb0 cb0 0 10f
-Cw_cb0n cb0n 0 10f
-Cw_cb1 cb1 0 10f
-Cw_cb1n cb1n 0 10f
-Cw_db0 db0 0 10f
-Cw_db0n db0n 0 10f
-Cw_db1 db1 0 10f
-Cw_db1n db1n 0 10f
-
-* one sampler input on each output
-Cin_ba0 ba0 0 1.95f
-Cin_ba1 ba1 0 1.95f
-Cin_ba2 ba2 0 1.95f
-Cin_ba3 ba3 0 1.95f
-Cin_ba4 ba4 0 1.95f
-Cin_ba5 ba5 0 1.95f
-Cin_ba6 ba6 0 1.95f
-Cin_ban0 ban0 0 1.95f
-Cin_ban1 ban1 0 1.95f
-Cin_ban2 ban2 0 1.95f
-Cin_ban3 ban3 0 1.95f
-Cin_ban4 ban4 0 1.95f
-Cin_ban5 ban5 0 1.95f
-Cin_ban6 ban6 0 1.95f
-Cin_bb0 bb0 0 1.95f
-Cin_bb1 bb1 0 1.95f
-Cin_bb2 bb2 0 1.95f
-Cin_bb3 bb3 0 1.95f
-Cin_bb4 bb4 0 1.95f
-Cin_bb5 bb5 0 1.95f
-Cin_bb6 bb6 0 1.95f
-Cin_bbn0 bbn0 0 1.95f
-Cin_bbn1 bbn1 0 1.95f
-Cin_bbn2 bbn2 0 1.95f
-Cin_bbn3 bbn3 0 1.95f
-Cin_bbn4 bbn4 0 1.95f
-Cin_bbn5 bbn5 0 1.95f
-Cin_bbn6 bbn6 0 1.95f
-Cin_ca0 ca0 0 1.95f
-Cin_ca0n ca0n 0 1.95f
-Cin_ca1 ca1 0 1.95f
-Cin_ca1n ca1n 0 1.95f
-Cin_da0 da0 0 1.95f
-Cin_da0n da0n 0 1.95f
-Cin_da1 da1 0 1.95f
-Cin_da1n da1n 0 1.95f
-Cin_cb0 cb0 0 1.95f
-Cin_cb0n cb0n 0 1.95f
-Cin_cb1 cb1 0 1.95f
-Cin_cb1n cb1n 0 1.95f
-Cin_db0 db0 0 1.95f
-Cin_db0n db0n 0 1.95f
-Cin_db1 db1 0 1.95f
-Cin_db1n db1n 0 1.95f
