@@ -329,3 +329,46 @@ row stands in ``signoff/pending``.
 * RV-8: open. Shift 0.61 to 0.66% and four-cycle wander 0.24 to 0.32% at tt.
 * RV-9: open. The loop amplifier's first stage is degenerated, which cut the loss of a full-range
   pulse from 12.7% to 1.4% (0.70% nonlinearity at tt against 0.3%).
+
+Status after the third cut
+--------------------------
+
+Figures are from run ``ci5`` (the whole CI on a clean clone at commit 05736bd, ring core
+extracted) and from the single-bench runs named in ``signoff/pending``.
+
+* RV-1: the tuning curve is measured at every corner now: the windows at ss_cold last 620 ns at
+  the end levels and 370 ns next to them, which hold eight cycles of the slow ring on the
+  extracted core; tcnl reads 0.286% there and 0.221% at ff_hot. The bench's resolution is set
+  first by the simulator: at the default relative tolerance (1e-3) with the 0.5 ns longest step a
+  ring's four-cycle frequency near 105 MHz scatters by 0.19% of span, and at 1e-4 by 0.02%
+  (runs step1, step_rt). The core alone, with ideal loops and at 1e-4, resolves 0.041% at tt (run
+  sp/icore_tt3); the channel's runs with the samplers clocked cannot afford 1e-4 within the CI's
+  time, so ``tcnl_resolution`` stays open.
+* RV-2: a second slow node was the loop amplifier's bias, nbias (250 um2 of gate on 1 uA, 145 to
+  165 ns); a 4 uA diode leg settles it by 0.6 us. Start-up now settles within 0.55 to 0.62 us at
+  every corner and in its fundamental mode (ci5); ``startup_drift`` is still open at tt and
+  ff_hot (0.18% and 0.06%), where the simulator's scatter is of that size.
+* RV-3: noise 82 to 133 uV (ci5).
+* RV-4: phase margin 57.3 degrees or more and unity gain 6.0 MHz or more at ss_cold and ff_hot
+  (ci5); the run at tt stopped at 25.7 ns (see RV-5).
+* RV-5: open again. The bench's bias current now comes through the generator's 20 Mohm and a 1 pF
+  line, but in ci5 every run at tt of tcnl, loop, kick and overrange, and overrange at ss_cold,
+  stopped on a too small time step 0.3 to 0.7 ns after a sampling-clock edge. The node named is
+  the first one that fails ngspice's convergence test (ibias, or inp), not the cause: at the loop
+  run's stop the count samplers sat at their balance point, their inputs C and CN still equal at
+  power-up (run st/probe). Gear, xmu, itl4, gmin and an ideal bias source each moved a stop or
+  left it, but none removed them all (Design failures, section Time-step stops).
+* RV-6: met. With the counter's third cut the counter settles 2.16 to 2.75 steps inside its
+  windows at the three corners (ci5) and 1.98 steps or more at the five crossed corners
+  (``doc/corners.md``), and steps reads 0.477% at ss_cold, where it read 29.5%.
+* RV-7: the configurations run one after the other, each on every core; the core's tuning curve
+  and the open-loop reference run without the samplers, and the steps and over-range posts replay
+  the recorded sampler words through the logic instead of co-simulating it. The whole CI took 99
+  minutes in ci5 (``doc/simulation_cost.md``).
+* RV-8: open. A saff with a 0.6 um input pair and charge-cancelling dummies met both kick rows at
+  tt (0.068% and 0.155%, run kick_d06) but its runs stopped on the same time-step failure, and it
+  was taken back (see Design failures, section Samplers' kickback, third cut).
+* RV-9: open, 0.763% at tt and 0.557% at ff_hot (ci5).
+* The drawn core: its configuration ends SIGNOFF PASS (run core3): DRC and LVS clean, extraction,
+  and its own tuning curve on the extracted core alone, with ideal loops in place of the blocks
+  not yet drawn, 0.205%, 0.164% and 0.264% at tt, ss_cold and ff_hot.

@@ -22,46 +22,51 @@ ring A.
 
 ## Results
 
-Figures come from `signoff sim` and `signoff run` on the schematic with the ring core extracted
-from its layout (it is drawn; `doc/ring_core.png`), except where a row says schematic core. Each
-names its run: `ci4` is the whole `signoff run` on a clean clone at commit 1acd0c5, and the other
-names are single-bench runs of the development branches, made at the corner given. The corners
-are the specification's: tt (1.2 V, 25 C), ss_cold (ss, 1.08 V, 0 C, rsil lowest) and ff_hot (ff,
-1.32 V, 85 C, rsil highest). Every row not met, and every part not built yet, is listed in
-`signoff/pending` with its best figure.
+Figures come from `signoff run` and `signoff sim` on the schematic with the ring core extracted
+from its layout (it is drawn; `doc/ring_core.png`). Each names its run: `ci5` is the whole CI on a
+clean clone at commit 05736bd, `ci4` the one before it at commit 1acd0c5, and the other names are
+single-bench runs made at the corner given. The corners are the specification's: tt (1.2 V,
+25 C), ss_cold (ss, 1.08 V, 0 C, rsil lowest) and ff_hot (ff, 1.32 V, 85 C, rsil highest). Every
+row not met, and every part not built yet, is listed in `signoff/pending` with its best figure.
+
+Run `core3` is `signoff run signoff/core.toml` on the final commit's core configuration, which
+ends SIGNOFF PASS: DRC, LVS, extraction and the core's own tuning curve (the drawn core alone with
+ideal loops, reltol 1e-4, resolution 0.036 to 0.044%) hold at every corner.
+
+In ci5 every run at tt of the tuning-curve, loop, kick and over-range benches, and the over-range
+run at ss_cold, stopped on a too small time step at a sampling-clock edge, so those rows have no
+figure at tt; the figures there come from the earlier runs named.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| tcnl: tuning-curve nonlinearity, loops closed | 0.3% of span | 0.270% (ci4) | not measured: the slow ring runs near 15 MHz, under 8 cycles a window (ci4) | 0.105% (ci4) | open |
-| tcnl_open: the same rings without loops, printed beside | printed | 0.328% (ci4) | | 0.437% (ci4) | reference |
-| tcnl_core: tuning curve on the drawn core | 0.3% | 0.270% (ci4) | not measured (ci4) | 0.105% (ci4) | open |
-| tcnl_mismatch, ten samples at tt | 0.3% | 0.24 to 0.29% in eight samples; two stopped on a too small time step at the bias input (ci4) | | | open |
-| tcnl_resolution (project row) | 0.05% | 0.68% (ci4) | 1.1% (tcnl_ss2, schematic core) | 1.02% (ci4) | open |
-| ring_span_low, ring_span_high | 40 / 100 MHz | 29.5 to 105.9 MHz (ci4) | | | met |
-| loop_pm, phase margin at +FS and -FS | 55 deg | 59.7 to 73.1 deg (loop4_tt) | 56.6 to 81.3 deg (loop4_ss_cold) | 62.0 to 71.5 deg (loop4_ff_hot) | met |
-| loop_ugf, unity-gain frequency | 5 MHz | 9.5 to 18.8 MHz | 6.6 to 17.0 MHz | 11.4 to 18.4 MHz | met |
-| loop_pair_margin (project row) | 0.05 V | 0.271 V | 0.104 V | 0.449 V | met |
-| noise, converter and loops, 1 Hz to 1 MHz | 200 uV | 100 uV (ci4) | 82 uV (ci4) | 133 uV (ci4) | met |
-| steps, eight DC steps, error from the endpoint line | 1% of FS | 0.335% (ci4) | 29.5% (steps_ss1, schematic core): rounds misread before the counter fix, not rerun | 0.321% (ci4) | open at ss_cold |
-| steps_span (project row, tt) | 38 LSB | 42.7 LSB (ci4) | | 36.2 LSB (ci4) | met |
-| power, analog channel and samplers | 2 mW | 0.774 mW (ci4) | | 0.882 mW (ci4) | met |
-| startup, settling to 1% | 2 us | 0.91 us (startup_tt3) | never within 1% (startup_ss1) | 0.50 us (v_startup_ff_hot) | open at ss_cold |
-| startup_mode, frequency at mid-scale | 40 to 100 MHz | 73.1 MHz | not measured | 82.5 MHz | open at ss_cold |
-| startup_drift (project row) | 0.05% | 0.15 to 0.20% | 2.2 to 5.6% | 0.02 to 0.15% | open |
-| counter_margin_steps (project row) | 1 step | 2.44 (cnt4_tt) | 2.18 (cnt4_ss_cold) | 2.78 (cnt4_ff_hot) | met |
-| counter_top_ratio (project row) | 1.1 | 1.13 (cnt4_tt) | 1.15 (cnt4_ss_cold) | 1.10 (cnt4_ff_hot) | met |
-| kick_shift_pct, kick_wander_pct (project rows, tt) | 0.35%, 0.18% | 0.61 to 0.66%, 0.24 to 0.32% (kick6) | | | open |
-| pulse_energy_nl_pct (project row) | 0.3% | 0.70% (pulse3_tt, schematic core) | not measured | 0.78% | open |
-| recover_cycles (project row) | 12 cycles | about 18 (over_tt2) | rounds misread before the counter fix, not rerun | | open |
-| conv_nl, converter alone (stretch) | 0.10% | 0.045% | 0.038% | 0.038% | met |
-| conv_tail_margin, conv_load_margin (project rows) | 0.05 V, 0 V | 0.22 V, 0.097 V | 0.059 V, 0.147 V | 0.40 V, 0.014 V | met |
-| DRC, LVS, extraction of the drawn core | zero errors, match | area 5260 um2, wiring 290 fF (ci4) | | | met |
+| steps, eight DC steps, error from the endpoint line | 1% of FS | 0.146% (ci5) | 0.477% (ci5) | 0.493% (ci5) | met |
+| power, analog channel and samplers | 2 mW | 0.784 mW (ci5) | | | met |
+| steps_span (project row, tt) | 38 LSB | 42.9 LSB (ci5) | 48.7 LSB | 36.2 LSB | met |
+| tcnl: tuning-curve nonlinearity, loops closed, samplers clocked | 0.3% of span | stopped (ci5); 0.270% (ci4) | 0.286% (ci5) | 0.221% (ci5) | open at tt |
+| tcnl_mismatch, ten samples at tt | 0.3% | 0.171 to 0.376%, three samples over (ci5) | | | open |
+| tcnl_open: no loops, samplers as capacitors (reference) | printed | 0.199% (ci5) | 0.330% | 0.126% | reference |
+| tcnl_core: the drawn core alone, extracted, ideal loops (core configuration) | 0.3% | 0.205% (core3) | 0.164% (core3) | 0.264% (core3) | met |
+| tcnl_resolution (project row) | 0.05% | stopped; 0.19 to 0.74% in the mismatch samples (ci5) | 0.168% | 0.799% | open |
+| ring_span_low, ring_span_high | 40 / 100 MHz | stopped (ci5); 29.5 to 105.9 MHz (ci4) | | | open at tt |
+| loop_pm, phase margin at +FS and -FS | 55 deg | stopped (ci5); 59.7 to 73.1 deg (loop4_tt) | 57.3 to 73.1 deg (ci5) | 61.7 to 71.9 deg (ci5) | open at tt |
+| loop_ugf, unity-gain frequency | 5 MHz | stopped (ci5); 9.5 MHz or more (loop4_tt) | 6.01 to 16.9 MHz | 11.7 to 18.4 MHz | open at tt |
+| loop_pair_margin (project row) | 0.05 V | stopped (ci5); 0.271 V (loop4_tt) | 0.107 V | 0.450 V | open at tt |
+| noise, converter and loops, 1 Hz to 1 MHz | 200 uV | 100 uV (ci5) | 82 uV | 133 uV | met |
+| startup, settling to 1% | 2 us | 0.55 to 0.58 us (ci5) | 0.60 to 0.62 us | 0.60 to 0.62 us | met |
+| startup_mode, frequency at mid-scale | 40 to 100 MHz | 70.0 MHz (ci5) | 61.3 MHz | 83.0 MHz | met |
+| startup_drift (project row) | 0.05% | 0.09 to 0.18% (ci5) | 0.008 to 0.031% | 0.026 to 0.060% | open |
+| counter_margin_steps (project row) | 1 step | 2.46 (ci5) | 2.16 | 2.75 | met |
+| counter_top_ratio (project row) | 1.1 | 1.129 (ci5) | 1.150 | 1.105 | met |
+| kick_shift_pct, kick_wander_pct (project rows, tt) | 0.35%, 0.18% | stopped (ci5); 0.61 to 0.66%, 0.24 to 0.32% (kick6) | | | open |
+| pulse_energy_nl_pct (project row) | 0.3% | 0.763% (ci5) | not measured: too few ring cycles | 0.557% | open |
+| recover_cycles (project row) | 12 cycles | stopped (ci5); 12 (sp/overrange_tt3, earlier counter) | stopped | refused: ring B restarted at +2 FS | open |
+| conv_nl, converter alone (stretch) | 0.10% | 0.045% (ci5) | 0.038% | 0.037% | met |
+| conv_tail_margin, conv_load_margin (project rows) | 0.05 V, 0 V | 0.22 V, 0.097 V (ci5) | 0.059 V, 0.147 V | 0.40 V, 0.014 V | met |
+| DRC, LVS, extraction of the drawn core | zero errors, match | area 5260 um2 (ci5, core3) | | | met |
 | sndr, model_agreement, logic rows, flow rows | | | | | not built |
 
-The closed loop beats the open-loop reference at tt (0.270% against 0.328%) and at ff_hot (0.105%
-against 0.437%), both in ci4, but neither row is resolved better than the bench's own 0.3 to 1.1%: the
-samplers' kickback on the ring supply moves each ring's phase at its beat with the clock, which is
-the open item that most rows above share. The crossed corners are in `doc/corners.md`, and
+The counter's third cut (wider keepers and pass gates, read windows one step later) brought the
+steps row at ss_cold from 29.5% to 0.477%. The crossed corners are in `doc/corners.md`, and
 `doc/design_review.rst` lists what each row's bench covers.
 
 ## Tools
@@ -91,8 +96,8 @@ make saff-cin # a sampler's input capacitance at tt, the load that the core's ow
 configurations one after the other, each on every core: `signoff/core.toml` (kind analog: DRC,
 LVS and extraction of the drawn core, and the tuning curve of the core alone, its sampler inputs
 as capacitors) and `signoff/channel.toml` (kind models, the whole channel with the ring core
-extracted from its layout and the samplers clocked). A whole run takes well over an hour on eight cores;
-`doc/simulation_cost.md` gives the time of each bench.
+extracted from its layout and the samplers clocked). The whole CI took 99 minutes on eight cores in
+run ci5; `doc/simulation_cost.md` gives the time of each bench.
 
 ## Interface
 

@@ -442,3 +442,24 @@ sp/tcnl_ss). Not fixed: the saff went back to its second cut until the stops are
 since a stopped run leaves a row without a figure; the kick rows stay open with the figures of the
 second cut. The dummies also cancel slightly too much at every corner (the charge changes sign),
 so 0.5 um dummies are the next size to try.
+
+## Time-step stops, third cut
+
+**Whole-channel runs at tt stopped on a too small time step.** In the clean-clone run ci5 the
+tuning-curve run at tt stopped at 2.585 us, the loop run at 25.7 ns, the kick run at 1.265 us and
+the over-range runs at 1.085 us (tt) and 2.111 us (ss_cold), each 0.3 to 0.7 ns after a rising
+edge of the sampling clock, while the samplers resolve. ngspice names the first node that fails its
+convergence test, here ibias or inp, which is not the cause: ibias lay smooth up to the stop (run
+ib2/probe). At the loop run's stop at 25.7 ns the count samplers of both rings (C0, C1, D0, D1)
+were balanced, out_p and out_n within 2 to 17 mV of each other at about 0.59 V (run st/probe): at
+power-up the counters' outputs C and CN are still equal, so these latches start from their exact
+balance point, where the latch's Jacobian is singular, and the two rings are mirror images at
+mid-scale. On that run (60 ns of it, runs st/*) xmu = 0.49, 0.45 or 0.4 and Gear integration
+passed the stop; an ideal bias source without the 20 Mohm and 1 pF, itl4 = 100 and gmin = 1e-10 did
+not; the loop amplifier or the round-trip counter of the second cut, each put back alone, also
+passed it. But xmu = 0.49 moved the tuning curve's stop at tt from 2.585 to 0.645 us (run
+st2/xmu), and with Gear it stopped at 65.8 ns (run gear/tcnl). Not fixed. Next: a latch whose
+inputs are equal has no preferred side in the simulator, while a drawn one always has; a small
+difference between the two sides' wire estimates in the saff, of the size a drawing gives, is the
+first thing to try, with a check that the offset it adds moves a sampled crossing by under a
+picosecond.

@@ -44,32 +44,48 @@ The plan's budgets (steps 20 minutes a corner, CI 45 minutes on eight cores) are
 bench alone needs its 5.48 us, and sixteen tuning-curve runs (three corners, ten mismatch samples and
 the open-loop reference) come before it in the order that signoff runs the rows.
 
-## Run time with the drawn core
+## Run time with the drawn core, second cut
 
-Run `ci4` is the whole `.ci/run` on a clean clone at commit 1acd0c5, both configurations side by
-side, eight cores, ring core extracted. Its tuning-curve runs took 1121 to 1286 s each at tt and
-ff_hot (4.06 us simulated) and 1636 to 1697 s at ss_cold (4.75 us), on the channel and the core
-alike. The benches simulate:
+Run `ci4` was the whole `.ci/run` on a clean clone at commit 1acd0c5, with the core's configuration
+beside the channel's. Its tuning-curve runs took 1121 to 1286 s each at tt and ff_hot (4.06 us
+simulated) and 1636 to 1697 s at ss_cold, on the channel and the core alike. With the logic in
+co-simulation, ten ngspice runs on eight cores and the core's tuning curve on the whole channel,
+the next clean-clone run did not end within CI's 7200 s.
 
-| bench | simulated | logic | runs in a whole run |
-|---|---|---|---|
-| steps | 5.48 us | yes | 3 |
-| tcnl | 4.06 us (4.75 us below 1.15 V) | no | 3, and 10 mismatch samples at tt |
-| tcnl_open | as tcnl | no | 3 |
-| tcnl on the drawn core (signoff/core.toml) | as tcnl | no | 3 |
-| overrange | 2.35 us | yes | 3 |
-| pulse | 3.09 us | no | 3 |
-| loop | 2.4 us | no | 3 |
-| startup | 2 x 1.8 us | no | 3 |
-| counter | 2.0 us | no | 3 |
-| kick | 2 x 2.25 us | no | 1 (tt) |
-| noise, conv | .noise, .dc | no | 3 each |
+## Run time of the third cut
 
-At the measured rates (about 4.8 CPU-minutes per simulated microsecond without the logic and 8.6
-with it) this is about 790 CPU-minutes, 99 minutes on eight fully used cores. The whole run
-therefore does not meet the 90-minute budget. In `ci4` the core's configuration ran on two cores
-and finished after its three tuning-curve runs, which left two cores idle while the channel ran on
-six; the Makefile now gives the channel every core. What would bring the run under 90 minutes: a
-tuning-curve bench that reaches its resolution with fewer cycles once the kickback beat is gone,
-and one tuning-curve run on the drawn core instead of two (the channel's and the core's are the
-same deck on the same netlist).
+Run `ci5` is the whole `.ci/run` on a clean clone at commit 05736bd: the core's configuration
+first, then the channel's, each with `-j 8`, ring core extracted. It took 99 minutes from start to
+verdict: 18 minutes for the core (its three tuning-curve runs, then at reltol 1e-4 on converter,
+loops and core, took 13 to 17 minutes), 79 minutes for the channel's rows and 1 minute for its
+fault. Wall minutes of each run, eight runs sharing the eight cores:
+
+| bench | simulated | logic | tt | ss_cold | ff_hot | runs |
+|---|---|---|---|---|---|---|
+| steps | 5.48 us | replayed | 28 | 31 | 26 | 3 |
+| tcnl | 4.06 us, 5.03 us at ss_cold | no | stopped at 13 | 28 | 19 | 3, and 10 mismatch samples of 19 to 21 |
+| tcnl_open (samplers as capacitors) | as tcnl | no | 4 | 6 | 5 | 3 |
+| loop | 2.4 us | no | stopped at once | 14 | 10 | 3 |
+| startup | 2 x 1.8 us | no | 16 | 18 | 15 | 3 |
+| pulse | 3.09 us | no | 15 | 17 | 14 | 3 |
+| counter | 2.0 us | no | 10 | 12 | 9 | 3 |
+| overrange | 2.75 us | replayed | stopped at 6 | stopped at 14 | 14 | 3 |
+| kick | 2 x 2.25 us | no | stopped at 13 | | | 1 |
+| noise, conv | .noise, .dc | | under 1 | under 1 | under 1 | 3 each |
+
+The channel's runs add up to about 554 wall minutes, 88% of its 79 minutes on eight cores; runs
+that had not stopped would have added about 50 more. Without co-simulation the steps run costs 5.1
+minutes a simulated microsecond at tt, against 8.6 before (run `sp/steps_tt2`, 26 minutes at tt
+with six other runs sharing the machine, 0.272% against 0.335% in ci4 at the same corner).
+
+The core's configuration now runs the drawn core alone with ideal loops, which has no other
+block's devices; in run core3 (`signoff run signoff/core.toml -j 3` while five other runs shared
+the machine) its three runs took 3 to 4 minutes each at reltol 1e-4 and its rows 252 s, and the
+whole configuration under six minutes. The project's rows in
+`signoff/channel.toml` are ordered so that the over-range, kick and pulse runs start before the
+short ones; in ci5 the over-range and kick runs started last and set the end.
+
+What the 90-minute budget leaves: the channel's sign-off alone fits (79 minutes); with the core's
+configuration before it the whole run is about 90 minutes. Tighter numerics (reltol 1e-4, which the
+tuning-curve resolution needs, or Gear integration, which passed a time-step stop) cost about
+three and about 1.5 to 2 times the run time, and do not fit without fewer or shorter channel runs.
