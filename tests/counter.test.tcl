@@ -40,6 +40,14 @@ proc counter_folder {name frequency delays_c delays_d {skip -1} {read_c 5} {read
 }
 
 # 100 MHz: a step is 0.714 ns; C 1 ns late is 1.4 steps, D 2 ns late is 2.8 steps
+# The post's margin on a counter folder made by counter_folder with the given arguments
+proc expect_margin {want args} {
+    set folder [counter_folder {*}$args]
+    lassign [post_script counter_post.tcl $folder] status output
+    if {$status != 0} { error $output }
+    near [figures $output margin_steps] $want 0.05 "margin"
+}
+
 check counter_known_margin_ring_a_worst {
     set folder [counter_folder worst_a 100e6 {1e-9 0.5e-9} {2e-9 1e-9}]
     lassign [post_script counter_post.tcl $folder] status output
@@ -49,40 +57,25 @@ check counter_known_margin_ring_a_worst {
 }
 
 check counter_known_margin_ring_b_worst {
-    set folder [counter_folder worst_b 100e6 {0.5e-9 1e-9} {1e-9 2.5e-9}]
-    lassign [post_script counter_post.tcl $folder] status output
-    if {$status != 0} { error $output }
-    near [figures $output margin_steps] 1.5 0.05 "margin"
+    expect_margin 1.5 worst_b 100e6 {0.5e-9 1e-9} {1e-9 2.5e-9}
 }
 
 check counter_c_worst {
-    set folder [counter_folder worst_c 100e6 {3e-9 0.5e-9} {0.5e-9 0.5e-9}]
-    lassign [post_script counter_post.tcl $folder] status output
-    if {$status != 0} { error $output }
-    near [figures $output margin_steps] 0.8 0.05 "margin"
+    expect_margin 0.8 worst_c 100e6 {3e-9 0.5e-9} {0.5e-9 0.5e-9}
 }
 
 # Windows read from 7 and 14: a bit that changes 0.7 step after its edge is read up to 0.7 step
 # before it changes again, while 2.8 steps late leaves 4.2 steps before the window
 check counter_early_change_ring_a {
-    set folder [counter_folder early_a 100e6 {0.5e-9 2e-9} {2e-9 2e-9} -1 7 14]
-    lassign [post_script counter_post.tcl $folder] status output
-    if {$status != 0} { error $output }
-    near [figures $output margin_steps] 0.7 0.05 "margin"
+    expect_margin 0.7 early_a 100e6 {0.5e-9 2e-9} {2e-9 2e-9} -1 7 14
 }
 
 check counter_early_change_ring_b {
-    set folder [counter_folder early_b 100e6 {2e-9 0.5e-9} {2e-9 2e-9} -1 7 14]
-    lassign [post_script counter_post.tcl $folder] status output
-    if {$status != 0} { error $output }
-    near [figures $output margin_steps] 0.7 0.05 "margin"
+    expect_margin 0.7 early_b 100e6 {2e-9 0.5e-9} {2e-9 2e-9} -1 7 14
 }
 
 check counter_early_change_d {
-    set folder [counter_folder early_d 100e6 {2e-9 2e-9} {2e-9 0.5e-9} -1 7 14]
-    lassign [post_script counter_post.tcl $folder] status output
-    if {$status != 0} { error $output }
-    near [figures $output margin_steps] 0.7 0.05 "margin"
+    expect_margin 0.7 early_d 100e6 {2e-9 2e-9} {2e-9 0.5e-9} -1 7 14
 }
 
 check counter_refuses_missed_count {
@@ -92,10 +85,7 @@ check counter_refuses_missed_count {
 # A bit a whole period late cannot be told from an earlier count, since the counter has no reset;
 # a bit 6 ns late at 100 MHz is 8.4 steps late, past the read window.
 check counter_late_bit_negative_margin {
-    set folder [counter_folder late 100e6 {1e-9 6e-9} {1e-9 1e-9}]
-    lassign [post_script counter_post.tcl $folder] status output
-    if {$status != 0} { error $output }
-    near [figures $output margin_steps] -3.4 0.05 "margin"
+    expect_margin -3.4 late 100e6 {1e-9 6e-9} {1e-9 1e-9}
 }
 
 check counter_refuses_missing_wave {
