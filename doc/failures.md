@@ -458,8 +458,8 @@ mid-scale. On that run (60 ns of it, runs st/*) xmu = 0.49, 0.45 or 0.4 and Gear
 passed the stop; an ideal bias source without the 20 Mohm and 1 pF, itl4 = 100 and gmin = 1e-10 did
 not; the loop amplifier or the round-trip counter of the second cut, each put back alone, also
 passed it. But xmu = 0.49 moved the tuning curve's stop at tt from 2.585 to 0.645 us (run
-st2/xmu), and with Gear it stopped at 65.8 ns (run gear/tcnl). Not fixed. Next: a latch whose
-inputs are equal has no preferred side in the simulator, while a drawn one always has; a small
-difference between the two sides' wire estimates in the saff, of the size a drawing gives, is the
-first thing to try, with a check that the offset it adds moves a sampled crossing by under a
-picosecond.
+st2/xmu); with Gear the tuning curve at tt stopped at 65.8 ns and the over-range run at 306 ns
+(runs gear/tcnl, gear/overrange). A latch whose inputs are equal has no preferred side in the
+simulator, while a drawn one has; 3% more wire capacitance on one side of every saff passed the
+loop's stop but the tuning curve at tt then stopped at 0.605 us (runs st/asym, st2/asym). Not
+fixed.
