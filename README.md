@@ -94,10 +94,11 @@ make saff-cin # a sampler's input capacitance at tt, the load that the core's ow
 
 `make bench BENCH=tcnl CORNER=ss_cold` runs one bench at one corner. `make test` runs the two
 configurations one after the other, each on every core: `signoff/core.toml` (kind analog: DRC,
-LVS and extraction of the drawn core, and the tuning curve of the core alone, its sampler inputs
-as capacitors) and `signoff/channel.toml` (kind models, the whole channel with the ring core
+LVS and extraction of the drawn core, and the tuning curve of the drawn core alone with ideal
+loops) and `signoff/channel.toml` (kind models, the whole channel with the ring core
 extracted from its layout and the samplers clocked). The whole CI took 99 minutes on eight cores in
-run ci5; `doc/simulation_cost.md` gives the time of each bench.
+run ci5, 18 of them for a slower core configuration that now takes under six; `doc/simulation_cost.md`
+gives the time of each bench.
 
 ## Interface
 
