@@ -461,5 +461,11 @@ passed it. But xmu = 0.49 moved the tuning curve's stop at tt from 2.585 to 0.64
 st2/xmu); with Gear the tuning curve at tt stopped at 65.8 ns and the over-range run at 306 ns
 (runs gear/tcnl, gear/overrange). A latch whose inputs are equal has no preferred side in the
 simulator, while a drawn one has; 3% more wire capacitance on one side of every saff passed the
-loop's stop but the tuning curve at tt then stopped at 0.605 us (runs st/asym, st2/asym). Not
-fixed.
+loop's stop but the tuning curve at tt then stopped at 0.605 us (runs st/asym, st2/asym). At the
+tuning curve's stop at 2.585 us, 0.3 ns after the clock edge, every one of the 22 saffs was still
+in reset, both outputs at -10.7 mV (run st2/probe): that stop comes as the 22 tails switch on
+together, not from a balanced latch. With reltol 1e-4 the tuning-curve run at tt passed the first
+0.7 us, where the xmu, Gear and asymmetry trials had stopped, in 373 s against about 210 s at the
+default tolerance (run st3/trap_rt4), and with Gear and reltol 1e-4 in 489 s (run st3/gear_rt4).
+Not fixed: a tighter tolerance everywhere is the next step, and the CI's time must first be found
+for it.
