@@ -35,7 +35,8 @@ ideal loops, reltol 1e-4, resolution 0.036 to 0.044%) hold at every corner.
 
 In ci5 every run at tt of the tuning-curve, loop, kick and over-range benches, and the over-range
 run at ss_cold, stopped on a too small time step at a sampling-clock edge, so those rows have no
-figure at tt; the figures there come from the earlier runs named.
+figure at tt; the figures there come from the earlier runs named, or from single runs with Gear
+integration (`gear/*`), which is not what the sign-off runs.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
@@ -48,16 +49,16 @@ figure at tt; the figures there come from the earlier runs named.
 | tcnl_core: the drawn core alone, extracted, ideal loops (core configuration) | 0.3% | 0.205% (core3) | 0.164% (core3) | 0.264% (core3) | met |
 | tcnl_resolution (project row) | 0.05% | stopped; 0.19 to 0.74% in the mismatch samples (ci5) | 0.168% | 0.799% | open |
 | ring_span_low, ring_span_high | 40 / 100 MHz | stopped (ci5); 29.5 to 105.9 MHz (ci4) | | | open at tt |
-| loop_pm, phase margin at +FS and -FS | 55 deg | stopped (ci5); 59.7 to 73.1 deg (loop4_tt) | 57.3 to 73.1 deg (ci5) | 61.7 to 71.9 deg (ci5) | open at tt |
-| loop_ugf, unity-gain frequency | 5 MHz | stopped (ci5); 9.5 MHz or more (loop4_tt) | 6.01 to 16.9 MHz | 11.7 to 18.4 MHz | open at tt |
-| loop_pair_margin (project row) | 0.05 V | stopped (ci5); 0.271 V (loop4_tt) | 0.107 V | 0.450 V | open at tt |
+| loop_pm, phase margin at +FS and -FS | 55 deg | stopped (ci5); 59.3 to 71.7 deg with Gear (gear/loop) | 57.3 to 73.1 deg (ci5) | 61.7 to 71.9 deg (ci5) | open at tt |
+| loop_ugf, unity-gain frequency | 5 MHz | stopped (ci5); 9.51 to 18.6 MHz with Gear (gear/loop) | 6.01 to 16.9 MHz | 11.7 to 18.4 MHz | open at tt |
+| loop_pair_margin (project row) | 0.05 V | stopped (ci5); 0.270 V with Gear (gear/loop) | 0.107 V | 0.450 V | open at tt |
 | noise, converter and loops, 1 Hz to 1 MHz | 200 uV | 100 uV (ci5) | 82 uV | 133 uV | met |
 | startup, settling to 1% | 2 us | 0.55 to 0.58 us (ci5) | 0.60 to 0.62 us | 0.60 to 0.62 us | met |
 | startup_mode, frequency at mid-scale | 40 to 100 MHz | 70.0 MHz (ci5) | 61.3 MHz | 83.0 MHz | met |
 | startup_drift (project row) | 0.05% | 0.09 to 0.18% (ci5) | 0.008 to 0.031% | 0.026 to 0.060% | open |
 | counter_margin_steps (project row) | 1 step | 2.46 (ci5) | 2.16 | 2.75 | met |
 | counter_top_ratio (project row) | 1.1 | 1.129 (ci5) | 1.150 | 1.105 | met |
-| kick_shift_pct, kick_wander_pct (project rows, tt) | 0.35%, 0.18% | stopped (ci5); 0.61 to 0.66%, 0.24 to 0.32% (kick6) | | | open |
+| kick_shift_pct, kick_wander_pct (project rows, tt) | 0.35%, 0.18% | stopped (ci5); 0.978%, 0.21% with Gear (gear/kick); 0.61 to 0.66%, 0.24 to 0.32% (kick6) | | | open |
 | pulse_energy_nl_pct (project row) | 0.3% | 0.763% (ci5) | not measured: too few ring cycles | 0.557% | open |
 | recover_cycles (project row) | 12 cycles | stopped (ci5); 12 (sp/overrange_tt3, earlier counter) | stopped | refused: ring B restarted at +2 FS | open |
 | conv_nl, converter alone (stretch) | 0.10% | 0.045% (ci5) | 0.038% | 0.037% | met |
