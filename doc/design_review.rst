@@ -357,7 +357,8 @@ extracted) and from the single-bench runs named in ``signoff/pending``.
   the first one that fails ngspice's convergence test (ibias, or inp), not the cause: at the loop
   run's stop the count samplers sat at their balance point, their inputs C and CN still equal at
   power-up (run st/probe). Gear, xmu, itl4, gmin and an ideal bias source each moved a stop or
-  left it, but none removed them all (Design failures, section Time-step stops).
+  left it, but none removed them all; reltol 1e-4 ran the tuning curve at tt past its stop at
+  about 2.2 times the run time (Design failures, section Time-step stops).
 * RV-6: met. With the counter's third cut the counter settles 2.16 to 2.75 steps inside its
   windows at the three corners (ci5) and 1.98 steps or more at the five crossed corners
   (``doc/corners.md``), and steps reads 0.477% at ss_cold, where it read 29.5%.

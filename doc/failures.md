@@ -466,6 +466,8 @@ tuning curve's stop at 2.585 us, 0.3 ns after the clock edge, every one of the 2
 in reset, both outputs at -10.7 mV (run st2/probe): that stop comes as the 22 tails switch on
 together, not from a balanced latch. With reltol 1e-4 the tuning-curve run at tt passed the first
 0.7 us, where the xmu, Gear and asymmetry trials had stopped, in 373 s against about 210 s at the
-default tolerance (run st3/trap_rt4), and with Gear and reltol 1e-4 in 489 s (run st3/gear_rt4).
-Not fixed: a tighter tolerance everywhere is the next step, and the CI's time must first be found
+default tolerance (run st3/trap_rt4), and with Gear and reltol 1e-4 in 489 s (run st3/gear_rt4);
+with reltol 1e-4 it also ran through 2.7 us, past the ci5 stop at 2.585 us, in 1844 s, about 2.2
+times the default run's rate (run st3/trap_rt4_long). Not fixed: reltol 1e-4 everywhere, which the
+tuning curve's resolution also needs, is the next step, and the CI's time must first be found
 for it.
