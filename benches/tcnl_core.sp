@@ -9,8 +9,9 @@
 * clock input, 16.4 um of 0.13 um gates, 27 fF as the sampler input's 1.95 fF on 1.2 x 0.13 um
 * scales. The counters and their current from VR are not here, so the ring gets all of MS's
 * current: with the converter's 34.6 uA and +-55% the rings ran from 44.1 to 130.9 MHz at tt (run
-* sp/icore_tt). I0 = 25.8 uA and m = 0.645 give the channel's span at tt, 29.4 to 105.3 MHz
-* (tuning-curve runs at tt), on the line through those two points.
+* sp/icore_tt). I0 = 25.8 uA and m = 0.645 aim at the channel's span at tt, 29.4 to 105.3 MHz
+* (tuning-curve runs at tt), on the line through those two points; the rings then ran from 27.3
+* to 106.9 MHz at tt (run core3).
 * The relative tolerance is 1e-4: at 1e-3 with the 0.5 ns longest step the simulator scattered a
 * ring's four-cycle frequency near 105 MHz by 0.29 MHz (0.19% of span), at 1e-4 by 0.03 MHz (runs
 * step1, step_rt).
