@@ -109,4 +109,19 @@ check counter_refuses_missing_window_param {
     post_refuses counter_post.tcl $folder "*read_c_from*"
 }
 
+# The counter bench judges the decoder's read windows: its parameters must be those of the logic
+check counter_bench_windows_match_the_decoder {
+    set root [file join [file dirname [file normalize [info script]]] ..]
+    set params [measure::deck_params [file join $root benches counter.sp]]
+    set handle [open [file join $root rtl phase_decode.sv]]
+    set rtl [read $handle]
+    close $handle
+    if {![regexp {since_rise >= 4'd(\d+) && since_rise <= 4'd(\d+)\) \? count_c} $rtl -> c_from c_to]} {
+        error "no C window in phase_decode.sv"
+    }
+    near [dict get $params read_c_from] $c_from 0 "read_c_from"
+    # D is read from the step after C's window closes
+    near [dict get $params read_d_from] [expr {$c_to + 1}] 0 "read_d_from"
+}
+
 finish counter
