@@ -420,6 +420,24 @@ and scattered by only +-0.02 MHz, the simulator's floor, with no three-cycle pat
 beat_ideal): this points at the converter's shared nodes as the path, but the frequencies differ, so
 it is not conclusive. Not fixed.
 
+**The over-range phases were too short for TUNE to reach its limit.** With the benches' bias
+source through 20 Mohm and 1 pF, TUNE still rose by 10.9 and 11.6 mV in the last 100 ns of the +2 FS
+and -2 FS phases at tt (0.9 and 0.55 us, run sp/overrange_tt2), over the post's 10 mV, so the post
+refused the run. Fix: phases of 1.1 and 0.75 us; recover_cycles then read 12 at tt (run
+sp/overrange_tt3, counter of the second cut).
+
+**The logic's replay first refused the words of power-up, and printed unknowns.** At 14 ns VDDD was
+still ramping and a sampler output lay at 0.556 V, which the replay refuses as undecided (run
+sp/overrange_tt2). Fix: before the logic's reset is released its sample registers are held, so
+those words are only thresholded at half the supply. The replay bench also started its input
+vector at 0 with no edge, so no asynchronous reset reached the logic and the first codes line read
+x; it now goes from unknown to 0 at time 0, as at a channel's power-up.
+
+**The core's ideal loop was too slow at the low end of the span.** With the integrator at 20 uS the
+slower ring's two half-windows differed by up to 0.25 MHz after a step (resolution 0.26% of span,
+run sp/icore_tt2); gm_MC RY is only about 4 at 9 uA, which put the loop's unity gain near 5.7 MHz.
+Fix: 40 uS (resolution 0.041%, run sp/icore_tt3).
+
 ## Samplers' kickback, third cut
 
 **Charge-cancelling dummies met both kick rows but made whole-channel runs stop (attempt 1 of

@@ -85,7 +85,10 @@ whole configuration under six minutes. The project's rows in
 `signoff/channel.toml` are ordered so that the over-range, kick and pulse runs start before the
 short ones; in ci5 the over-range and kick runs started last and set the end.
 
-What the 90-minute budget leaves: the channel's sign-off alone fits (79 minutes); with the core's
-configuration before it the whole run is about 90 minutes. Tighter numerics (reltol 1e-4, which the
+The 90-minute budget is not shown met by one named run. Run ci5, the whole run, took 99 minutes,
+18 of them for the core's configuration as it then was. The committed state runs the core's
+faster deck (under six minutes in run core3) before the channel's sign-off, which took 80 minutes
+in ci5 with its fault; added up from the two runs this is about 86 minutes, an estimate and not a
+measurement. Tighter numerics (reltol 1e-4, which the
 tuning-curve resolution needs, or Gear integration, which passed a time-step stop) cost about
 three and about 1.5 to 2 times the run time, and do not fit without fewer or shorter channel runs.
