@@ -1,9 +1,14 @@
 * Ring modulation by the samplers
 .include cells/channel.spice
 .include cells/rings.spice
-.include cells/sampler.spice
+.include benches/sampler_front.inc
 .include benches/sources.inc
 .include benches/qload.inc
+
+* Relative tolerance 1e-4: at the default 1e-3 the run stopped on a too small time step at a
+* sampling-clock edge, and its scatter of a ring's frequency, 0.19% of span, is as large as the
+* wander that the bench judges (Design failures, section Time-step stops).
+.option reltol=1e-4
 
 * plan: mid-scale through start-up, then three levels 2 MHz apart around the one that puts ring
 * A at 100 MHz, twice the clock; each level is measured over its last tmeas, first with the clock

@@ -1,7 +1,7 @@
 * Start-up from two states
 .include cells/channel.spice
 .include cells/rings.spice
-.include cells/sampler.spice
+.include benches/sampler_front.inc
 .include benches/sources.inc
 .include benches/qload.inc
 

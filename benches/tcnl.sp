@@ -1,13 +1,18 @@
 * Tuning-curve nonlinearity, loops closed
 .include cells/channel.spice
 .include cells/rings.spice
-.include cells/sampler.spice
+.include benches/sampler_front.inc
 .include benches/sources.inc
 .include benches/qload.inc
 .include benches/tcnl_windows.inc
 .include benches/levels9.inc
 
-* channel under test, samplers clocked
+* Relative tolerance 1e-4: at the default 1e-3 the simulator scatters a ring's four-cycle frequency
+* by 0.19% of span, four times the bench's resolution row, and the run at tt stopped on a too small
+* time step at a sampling-clock edge (Design failures, section Time-step stops).
+.option reltol=1e-4
+
+* channel under test, samplers clocked (the ring's view of them, benches/sampler_front.inc)
 Xdut vdd vddd 0 inp inn ibias clkin clk qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 qa10
 + qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 channel
 

@@ -1,0 +1,65 @@
+* Ring phase sampler as the ring sees it, for the benches that judge the rings and loops
+* The same ports as cells/sampler.spice. Each ring node drives the StrongARM front end of its saff
+* (cells/saff_front.spice), clocked as in the channel, so the ring carries the samplers' real
+* kickback. What the ring cannot see is left out: the set-reset latches and output buffers behind
+* the isolating inverters (their gates stay as capacitors), and the four saff on the count outputs,
+* which load the round-trip counter and the clock by their input and clock-pin capacitance. This
+* takes 400 of the channel's 1085 devices out of a run; steps, overrange and counter keep the
+* whole sampler because they read its outputs.
+.subckt sampler VDDD VSS CLK B0 B1 B2 B3 B4 B5 B6 BN0 BN1 BN2 BN3 BN4 BN5 BN6 C0 C0N C1 C1N D0 D0N D1 D1N
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10
+
+* ring nodes
+Xnode0 VDDD VSS CLK B0 BN0 set0 reset0 saff_front
+Xnode1 VDDD VSS CLK B1 BN1 set1 reset1 saff_front
+Xnode2 VDDD VSS CLK B2 BN2 set2 reset2 saff_front
+Xnode3 VDDD VSS CLK B3 BN3 set3 reset3 saff_front
+Xnode4 VDDD VSS CLK B4 BN4 set4 reset4 saff_front
+Xnode5 VDDD VSS CLK B5 BN5 set5 reset5 saff_front
+Xnode6 VDDD VSS CLK B6 BN6 set6 reset6 saff_front
+
+* the set-reset latch's two gates on each inverter output: 0.6 um PMOS and NMOS, scaled from the
+* 1.95 fF of the 1.2 um input pair's gate while it evaluates (`make saff-cin`)
+Cset0 set0 VSS 1.8f
+Cset1 set1 VSS 1.8f
+Cset2 set2 VSS 1.8f
+Cset3 set3 VSS 1.8f
+Cset4 set4 VSS 1.8f
+Cset5 set5 VSS 1.8f
+Cset6 set6 VSS 1.8f
+Creset0 reset0 VSS 1.8f
+Creset1 reset1 VSS 1.8f
+Creset2 reset2 VSS 1.8f
+Creset3 reset3 VSS 1.8f
+Creset4 reset4 VSS 1.8f
+Creset5 reset5 VSS 1.8f
+Creset6 reset6 VSS 1.8f
+
+* round count and its half-cycle copy: one saff input on each line, 1.95 fF while it evaluates
+* (`make saff-cin`), and four clock pins of 2.3 fF (cells/saff_front.spice)
+Cin_c0 C0 VSS 1.95f
+Cin_c0n C0N VSS 1.95f
+Cin_c1 C1 VSS 1.95f
+Cin_c1n C1N VSS 1.95f
+Cin_d0 D0 VSS 1.95f
+Cin_d0n D0N VSS 1.95f
+Cin_d1 D1 VSS 1.95f
+Cin_d1n D1N VSS 1.95f
+Cclock_pins CLK VSS 9.2f
+
+* the outputs are not modelled: each is held at VSS so that a bench's output load stays defined
+Rq0 Q0 VSS 1meg
+Rq1 Q1 VSS 1meg
+Rq2 Q2 VSS 1meg
+Rq3 Q3 VSS 1meg
+Rq4 Q4 VSS 1meg
+Rq5 Q5 VSS 1meg
+Rq6 Q6 VSS 1meg
+Rq7 Q7 VSS 1meg
+Rq8 Q8 VSS 1meg
+Rq9 Q9 VSS 1meg
+Rq10 Q10 VSS 1meg
+
+* wire estimate as in cells/sampler.spice
+CwCLK CLK VSS 4.6f
+.ends sampler
