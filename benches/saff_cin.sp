@@ -3,6 +3,7 @@
 * (evaluation): the charge the input takes over the ramp, per volt. With the clock running the
 * kickback returns about as much charge as the gate takes, so the held values are the load that
 * a ring buffer sees between clock edges.
+.include cells/saff_front.spice
 .include cells/saff.spice
 
 Vdd vddd 0 {vddd}
