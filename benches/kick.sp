@@ -13,7 +13,10 @@
 * plan: mid-scale through start-up, then three levels 2 MHz apart around the one that puts ring
 * A at 100 MHz, twice the clock; each level is measured over its last tmeas, first with the clock
 * running, then held low
-.param tstart=1.2u tdwell=0.35u tmeas=0.25u nlevels=4 vfs=0.25 vcm=0.2 tedge=2n
+.param tstart=1.2u tdwell=0.4u tmeas=0.3u nlevels=4 vfs=0.25 vcm=0.2 tedge=2n
+* The window holds eight periods of ring B at its slowest level (35.6 MHz at tt, run s2/kick_tt),
+* two four-cycle groups for the wander.
+.csparam tstop={tstart+(nlevels-1)*tdwell}
 .param lev0=0 lev1={0.77*vfs} lev2={0.82*vfs} lev3={0.87*vfs}
 
 * differential input levels
@@ -36,14 +39,14 @@ set wr_singlescale
 set wr_vecnames
 
 * clock running
-tran 0.5n 2.25u
+tran 0.5n $&tstop
 let ring_a = v(xdut.xrings.ba0) - v(xdut.xrings.ban0)
 let ring_b = v(xdut.xrings.bb0) - v(xdut.xrings.bbn0)
 wrdata kick_on.txt ring_a ring_b
 
 * clock held low
 alter @vclk[pulse] = [ 0 0 5n 200p 200p 9.8n 20n ]
-tran 0.5n 2.25u
+tran 0.5n $&tstop
 let ring_a = v(xdut.xrings.ba0) - v(xdut.xrings.ban0)
 let ring_b = v(xdut.xrings.bb0) - v(xdut.xrings.bbn0)
 wrdata kick_off.txt ring_a ring_b

@@ -38,7 +38,7 @@ measure::main kick {
         set rows [measure::read_table [file join $folder kick_$clock.txt] 3]
         set times [measure::column $rows 0]
         foreach ring {A B} column {1 2} {
-            dict set crossings $clock $ring [measure::rising_crossings $times [measure::column $rows $column] 0.0]
+            dict set crossings $clock $ring [measure::rising_crossings $times [measure::column $rows $column] 0.0 $measure::ring_hysteresis]
         }
     }
 

@@ -6,6 +6,10 @@ namespace eval measure {
     namespace export *
     # the project's root, where build/ lies
     variable root [file normalize [file join [file dirname [info script]] ..]]
+    # Hysteresis for a ring's differential phase (buffer against its complement), in volts. The
+    # phase swings +-VR, 0.45 V or more; the samplers' kickback dips it by a few millivolts where a
+    # clock edge meets a crossing (3.7 mV at tt, run s2/tcnl_tt).
+    variable ring_hysteresis 0.1
 }
 
 # Read a numeric table
@@ -113,21 +117,32 @@ proc measure::require {params args} {
 }
 
 # Find rising crossings
-# Times where the signal passes the threshold going up, linearly interpolated.
-proc measure::rising_crossings {times values threshold} {
+# Times where the signal passes the threshold going up, linearly interpolated. With a hysteresis,
+# a crossing counts only if the signal has fallen below threshold - hysteresis since the last one
+# counted, so that a dip of a few millivolts at the crossing (a sampler's kickback at a clock edge)
+# does not count one edge twice; the time is that of the first pass.
+proc measure::rising_crossings {times values threshold {hysteresis 0.0}} {
     if {[llength $times] != [llength $values]} {
         error "measure: [llength $times] times against [llength $values] values"
+    }
+    if {![string is double -strict $hysteresis] || $hysteresis < 0} {
+        error "measure: hysteresis $hysteresis is not a voltage of zero or more"
     }
     set found {}
     set previous_time [lindex $times 0]
     set previous [lindex $values 0]
+    set armed [expr {$previous < $threshold}]
     foreach time [lrange $times 1 end] value [lrange $values 1 end] {
         if {$time < $previous_time} {
             error "measure: time runs backwards at $time"
         }
-        if {$previous < $threshold && $value >= $threshold} {
+        if {$armed && $previous < $threshold && $value >= $threshold} {
             set share [expr {($threshold - $previous) / ($value - $previous)}]
             lappend found [expr {$previous_time + $share * ($time - $previous_time)}]
+            set armed 0
+        }
+        if {$value < $threshold - $hysteresis} {
+            set armed 1
         }
         set previous_time $time
         set previous $value

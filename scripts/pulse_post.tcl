@@ -159,7 +159,7 @@ measure::main pulse {
     }
     set totals {}
     foreach ring {A B} column {1 2} {
-        set crossings [measure::rising_crossings $times [measure::column $rows $column] 0.0]
+        set crossings [measure::rising_crossings $times [measure::column $rows $column] 0.0 $measure::ring_hysteresis]
         set baseline [ring_fit $crossings [expr {$first - $pre}] $first]
         set frequencies [list [lindex $baseline 0]]
         for {set level 1} {$level <= 3} {incr level} {

@@ -13,7 +13,7 @@ measure::main startup {
         set times [measure::column $rows 0]
         set end [lindex $times end]
         foreach ring {A B} column {1 2} {
-            set crossings [measure::rising_crossings $times [measure::column $rows $column] 0.0]
+            set crossings [measure::rising_crossings $times [measure::column $rows $column] 0.0 $measure::ring_hysteresis]
             lassign [measure::settle_time $crossings $supply_final $tail 0.01] settle final
 
             # drift over the last 0.3 us

@@ -18,8 +18,8 @@ measure::main tcnl {
     set levels [expr {int($levels)}]
     set rows [measure::read_table [file join $folder tcnl_wave.txt] 3]
     set times [measure::column $rows 0]
-    set crossings_a [measure::rising_crossings $times [measure::column $rows 1] 0.0]
-    set crossings_b [measure::rising_crossings $times [measure::column $rows 2] 0.0]
+    set crossings_a [measure::rising_crossings $times [measure::column $rows 1] 0.0 $measure::ring_hysteresis]
+    set crossings_b [measure::rising_crossings $times [measure::column $rows 2] 0.0 $measure::ring_hysteresis]
 
     # both rings run before the first level
     foreach ring {A B} crossings [list $crossings_a $crossings_b] {

@@ -143,6 +143,33 @@ check frequency_over_whole_groups {
 check frequency_refuses_too_few_crossings {
     refuses {measure::window_frequency {1e-9 2e-9} 0 1} "*need 3 or more*"
 }
+check hysteresis_counts_a_dipped_crossing_once {
+    # rises through 0 at 1 ns, dips to -4 mV at 1.1 ns, rises again, falls to -0.5 V, rises at 6 ns
+    set times {0 1e-9 1.05e-9 1.1e-9 1.2e-9 2e-9 4e-9 5e-9 6e-9 7e-9}
+    set values {-0.5 0.0 0.004 -0.004 0.05 0.5 0.5 -0.5 0.0 0.5}
+    set once [measure::rising_crossings $times $values 0.0 0.1]
+    near [llength $once] 2 0 "count with 0.1 V"
+    near [lindex $once 0] 1e-9 1e-15 "first crossing, the first pass"
+    near [lindex $once 1] 6e-9 1e-15 "second crossing"
+    set twice [measure::rising_crossings $times $values 0.0]
+    near [llength $twice] 3 0 "count without hysteresis"
+}
+check hysteresis_keeps_every_real_edge {
+    # a sine of 0.3 V amplitude swings well past 0.1 V: the same edges with and without it
+    lassign [sine_wave 70e6 0.3 0 0.0 200e-9 5e-12] times values
+    set plain [measure::rising_crossings $times $values 0.0]
+    set held [measure::rising_crossings $times $values 0.0 0.1]
+    near [llength $held] [llength $plain] 0 count
+    near [llength $held] 14 0 "fourteen cycles in 200 ns"
+    near [lindex $held end] [lindex $plain end] 1e-15 "last edge"
+    # a swing that starts below the threshold and never leaves the band counts one edge only
+    lassign [sine_wave 70e6 0.05 180 0.0 200e-9 5e-12] times values
+    near [llength [measure::rising_crossings $times $values 0.0 0.1]] 1 0 "inside the band"
+}
+check hysteresis_refuses_a_garbled_value {
+    refuses {measure::rising_crossings {0 1} {0 1} 0.5 -0.1} "*hysteresis*"
+    refuses {measure::rising_crossings {0 1} {0 1} 0.5 abc} "*hysteresis*"
+}
 check crossings_refuse_backward_time {
     refuses {measure::rising_crossings {0 2 1} {0 1 0} 0.5} "*backwards*"
 }
