@@ -5,11 +5,6 @@
 .include benches/sources.inc
 .include benches/qload.inc
 
-* Relative tolerance 1e-4: the drift row judges 0.05% of span, and at the default 1e-3 the
-* simulator scatters a ring's four-cycle frequency by 0.19% of span (Design failures, section
-* Time-step stops).
-.option reltol=1e-4
-
 * mid-scale input
 .param vcm=0.2
 Vinp inp_src 0 {vcm}
