@@ -26,8 +26,10 @@ measure::main overrange {
     if {[lindex $times end] < $stop - 1e-9} {
         error [format "the wave ends at %.4f us, the plan at %.4f us" [expr {[lindex $times end] * 1e6}] [expr {$stop * 1e6}]]
     }
-    set crossings(A) [measure::rising_crossings $times [measure::column $wave 1] 0.0 $measure::ring_hysteresis]
-    set crossings(B) [measure::rising_crossings $times [measure::column $wave 2] 0.0 $measure::ring_hysteresis]
+    # Plain crossings: a starved ring's swing shrinks below the rings' 0.1 V hysteresis while it still
+    # runs, so the phase below skips crossings closer than 5 ns instead.
+    set crossings(A) [measure::rising_crossings $times [measure::column $wave 1] 0.0]
+    set crossings(B) [measure::rising_crossings $times [measure::column $wave 2] 0.0]
     set tune(A) [measure::column $wave 3]
     set tune(B) [measure::column $wave 4]
 

@@ -489,3 +489,53 @@ with reltol 1e-4 it also ran through 2.7 us, past the ci5 stop at 2.585 us, in 1
 times the default run's rate (run st3/trap_rt4_long). Not fixed: reltol 1e-4 everywhere, which the
 tuning curve's resolution also needs, is the next step, and the CI's time must first be found
 for it.
+
+## Time-step stops and bench cost, fourth cut
+
+**The stop is not a node's fault and was not found.** A 60 ns piece of the loop bench at tt
+reproduces the ci5 stop at 25.70 ns in 19 s (runs dbg/*). At the last good point, 0.5 ns after the
+clock's rising edge and before the bias had come up, the count samplers C0, C1, D0 and D1 of both
+rings sat at their balance point (out_p and out_n 0.588 V, inputs 0.3 uV apart), and both rings
+were in the same state to eight digits. Each of these passed the stop: no samplers at all, no
+count samplers, no node samplers, the clock held, a 0.05 ns longest step; KLU in place of Sparse
+1.3 did not. After the stop every device's operating point reads NaN. With only one stop in sixteen
+start-ups whose ramps differed by 1 ns each (runs fam/default), the stop is a rare event of the
+numerics and not a circuit fault that a bisection can find; it was not root-caused.
+
+**Fix: the samplers as the ring sees them, and reltol 1e-4 where the stops were.** The saff is now
+its StrongARM front end with the isolating inverters (cells/saff_front.spice) and the set-reset
+latch with its buffers around it. The benches that judge rings and loops (tcnl, loop, kick, startup,
+pulse) include benches/sampler_front.inc, which clocks a front end on every ring node and stands the
+latches, buffers and count samplers in as their capacitance: 400 of the channel's 1085 devices
+leave those runs. The same 0.6 us of the tuning curve at tt took 105 s with the whole samplers and
+74 s with their front ends at reltol 1e-3, and 187 s against 139 s at reltol 1e-4 (runs cost/sp3,
+cost/slim3, cost/sp4, cost/slim4, four runs sharing the machine). The tuning-curve, loop and kick
+decks set reltol 1e-4. The loop run at tt then ran through: phase margin 59.3 to 71.5 deg, UGF 9.52
+to 18.7 MHz, pair margin 0.272 V (run s2/loop_tt, 966 s). The tuning-curve run at tt ran through
+its 4.06 us in 1495 s and at ss_cold through 5.03 us in 2040 s (runs s2/tcnl_tt, s2/tcnl_ss_cold,
+five to seven runs sharing the machine).
+
+**A kickback dip counted one ring edge twice.** In s2/tcnl_tt ring B at level 7 read 40.28 MHz in
+the first half of its window and 53.29 MHz in the second, nl_pct 3.25%. At 3.5653 us, a clock edge,
+ring B's phase crossed zero, dipped to -3.7 mV and crossed again 0.11 ns later. Fix: ring crossings
+count with 0.1 V of hysteresis (measure::rising_crossings, tests in tests/measure.test.tcl); the
+same run then reads nl_pct 0.137% and level 7 40.288 MHz. The counter's and the over-range posts
+keep plain crossings: at +2 FS a starved ring's swing shrinks under 0.1 V while it still runs, and
+with the hysteresis the over-range post missed its last in-range cycles and refused a sample at
+365.2 ns that carried no ovr (run s2/over4_tt); it skips crossings within 5 ns of the one before
+instead, and on the same run reads recover_cycles 14.
+
+**The tuning curve's resolution is the kickback's beat now.** With reltol 1e-4 and the hysteresis
+the two halves of a level at tt still differ by up to 0.36% of span (level 5, ring A 79.69 and 79.00
+MHz in its halves), and by 0.059% at ss_cold: the samplers' kickback modulates the ring at its beat
+with the clock (RV-8), and a half-window of 100 to 165 ns does not average the beat out. Not fixed:
+it goes with the kickback.
+
+**Start-up drift is the circuit's.** At reltol 1e-4 the start-up run at tt read a drift of 0.073%
+(cold start) and 0.279% (dead start) over the last 0.3 us, against 0.025% and 0.085% at 1e-3 (runs
+s2/startup4_tt, s2/startup_tt): the frequency still rises 1.5 to 1.8 us after the supply, and the
+tighter tolerance does not remove it. The start-up bench stays at the default tolerance. Not fixed.
+
+**The kick bench's last level had too few cycles.** Ring B at its slowest level ran at 35.6 MHz,
+eight crossings in the 0.25 us window, where the wander needs nine (run s2/kick_tt). Fix: 0.4 us a
+level and 0.3 us windows.
