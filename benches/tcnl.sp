@@ -7,10 +7,11 @@
 .include benches/tcnl_windows.inc
 .include benches/levels9.inc
 
-* Relative tolerance 1e-4: at the default 1e-3 the simulator scatters a ring's four-cycle frequency
-* by 0.19% of span, four times the bench's resolution row, and the run at tt stopped on a too small
-* time step at a sampling-clock edge (Design failures, section Time-step stops).
-.option reltol=1e-4
+* Relative tolerance 2e-4: at the default 1e-3 the run at tt stopped on a too small time step at a
+* sampling-clock edge, and the simulator scattered a ring's four-cycle frequency by 0.19% of span.
+* At 2e-4 the runs at tt, ss_cold and ff_hot ran through, and tt read the same nonlinearity as at
+* 1e-4 in 17% less time (Design failures, section Time-step stops and bench cost, fourth cut).
+.option reltol=2e-4
 
 * channel under test, samplers clocked (the ring's view of them, benches/sampler_front.inc)
 Xdut vdd vddd 0 inp inn ibias clkin clk qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 qa10

@@ -515,6 +515,16 @@ to 18.7 MHz, pair margin 0.272 V (run s2/loop_tt, 966 s). The tuning-curve run a
 its 4.06 us in 1495 s and at ss_cold through 5.03 us in 2040 s (runs s2/tcnl_tt, s2/tcnl_ss_cold,
 five to seven runs sharing the machine).
 
+**reltol 2e-4 for the tuning curve and the loops.** Ten mismatch runs and three corners of the tuning
+curve at 1e-4 would have added about 70 CPU-minutes to a sign-off already near its 90 minutes. At
+2e-4 the tuning curve ran through at tt (nl_pct 0.138% against 0.137% at 1e-4, 1235 s), ff_hot
+(0.203%, 1253 s) and ss_cold (0.237%, 1639 s against 2040 s at 1e-4), and the loop at tt read phase margin 59.3 to 71.6 deg, UGF
+9.52 to 18.7 MHz and pair margin 0.273 V in 664 s (runs s2/tcnl2_tt, s2/tcnl2_ff_hot,
+s2/tcnl2_ss_cold, s2/loop2_tt). Those two decks set 2e-4; the kick deck, one run at tt, keeps 1e-4.
+The over-range run at tt also ran through at 1e-4 (recover_cycles 14, run s2/over4_tt) but took
+1960 s against 6 to 14 minutes at 1e-3, which the CI cannot afford; it stays at the default, with
+its stop.
+
 **A kickback dip counted one ring edge twice.** In s2/tcnl_tt ring B at level 7 read 40.28 MHz in
 the first half of its window and 53.29 MHz in the second, nl_pct 3.25%. At 3.5653 us, a clock edge,
 ring B's phase crossed zero, dipped to -3.7 mV and crossed again 0.11 ns later. Fix: ring crossings
