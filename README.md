@@ -122,10 +122,10 @@ The logic `vco_logic` takes QA and QB and gives `d` (signed, A - B, in ring step
 
 | folder | contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block; `channel.spice`, `rings.spice` and `sampler.spice` are levels |
+| `cells/` | one SPICE subcircuit a block (`saff.spice` holds `saff_front.spice`); `channel.spice`, `rings.spice` and `sampler.spice` are levels |
 | `layout/` | `ring_core.tcl`, the Magic script that draws the ring core with the kit's device generators |
 | `corners/` | the crossed-corner configuration that `make crossed` runs outside CI |
-| `benches/` | ngspice decks, one for each row of the specification |
+| `benches/` | ngspice decks, one for each row of the specification; the ring and loop benches clock only the samplers' front ends (`sampler_front.inc`) |
 | `scripts/` | Tcl measurements that the benches' post steps run |
 | `rtl/` | the logic in SystemVerilog, its wrapper and the bench that replays recorded sample words through it |
 | `tests/` | tests of the measurements and of the logic; `tests/cases/` holds their inputs |

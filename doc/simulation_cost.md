@@ -92,3 +92,25 @@ in ci5 with its fault; added up from the two runs this is about 86 minutes, an e
 measurement. Tighter numerics (reltol 1e-4, which the
 tuning-curve resolution needs, or Gear integration, which passed a time-step stop) cost about
 three and about 1.5 to 2 times the run time, and do not fit without fewer or shorter channel runs.
+
+## Run time of the fourth cut
+
+The tuning-curve, loop, kick, start-up and pulse benches now clock only the samplers' front ends
+(benches/sampler_front.inc), which takes 400 of the channel's 1085 devices out of their runs: 0.6 us
+of the tuning curve at tt took 74 s against 105 s with the whole samplers at reltol 1e-3, and 139 s
+against 187 s at 1e-4 (runs cost/slim3, cost/sp3, cost/slim4, cost/sp4, four runs sharing the
+machine). The tuning curve and the loop run at reltol 2e-4, the kick bench at 1e-4. Single runs,
+five to seven runs sharing the machine (schematic with the ring core extracted):
+
+| bench | tolerance | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|
+| tcnl | 2e-4 | 1235 s | 1639 s | 1253 s | s2/tcnl2_* |
+| tcnl | 1e-4 | 1495 s | 2040 s | | s2/tcnl_* |
+| loop | 2e-4 | 664 s | | | s2/loop2_tt |
+| loop | 1e-4 | 966 s | | | s2/loop_tt |
+| kick, 2 x 2.4 us | 1e-4 | 1379 s | | | s2/kick2_tt |
+| startup | 1e-3 | 522 s | | | s2/startup_tt |
+| pulse | 1e-3 | 520 s | | | s2/pulse_tt |
+| overrange (whole samplers) | 1e-4 | 1960 s | | | s2/over4_tt |
+
+CI_FOURTH
