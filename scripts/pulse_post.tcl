@@ -1,23 +1,27 @@
 # Pulse energy against the DC transfer
 source [file join [file dirname [info script]] measure.tcl]
 
-# Input at a time: -FS, a DC level, or a pulse rising in rise and falling back over fall
+# Input at a time: mid-scale at start-up, a DC level, -FS, or a pulse rising in rise and falling
+# back over fall
 proc input_at {time plan} {
     dict with plan {
         set base [expr {-$full_scale}]
         set range [expr {2.0 * $full_scale}]
-        for {set level 0} {$level < 3} {incr level} {
-            set from [expr {$start + $level * $dwell}]
+        set previous 0.5
+        set from $start
+        foreach height $heights dwell $dwells {
             if {$time > $from && $time <= $from + $dwell} {
                 set step [expr {min(1.0, ($time - $from) / $edge)}]
-                set previous [expr {$level == 0 ? 0.0 : [lindex $heights [expr {$level - 1}]]}]
-                set height [expr {$previous + $step * ([lindex $heights $level] - $previous)}]
-                return [expr {$base + $height * $range}]
+                return [expr {$base + ($previous + $step * ($height - $previous)) * $range}]
             }
+            set previous $height
+            set from [expr {$from + $dwell}]
         }
-        set back [expr {$start + 3 * $dwell}]
-        if {$time > $back && $time <= $back + $edge} {
-            return [expr {$base + (1.0 - ($time - $back) / $edge) * [lindex $heights 2] * $range}]
+        if {$time <= $start} {
+            return [expr {$base + 0.5 * $range}]
+        }
+        if {$time > $from && $time <= $from + $edge} {
+            return [expr {$base + (1.0 - ($time - $from) / $edge) * $previous * $range}]
         }
         for {set pulse 0} {$pulse < 3} {incr pulse} {
             set at [expr {$first + $pulse * $period}]
@@ -138,13 +142,16 @@ proc measured_cycles {crossings at stop baseline returned} {
 measure::main pulse {
     set folder [measure::run_folder $argv]
     set params [measure::run_params $folder]
-    lassign [measure::require $params tstart tlevel tmeasdc tbase tpre tperiod trise tfall tedge vfs h1 h2 h3] \
-        start dwell measured base pre period rise fall edge full_scale h1 h2 h3
+    lassign [measure::require $params tstart tlevel tmeasdc tlast tmeaslast tbase tpre tperiod \
+        trise tfall tedge vfs h1 h2 h3] start dwell measured last measured_last base pre period \
+        rise fall edge full_scale h1 h2 h3
     if {!($h1 < $h2 && $h2 < $h3)} {
         error "pulse heights must ascend"
     }
-    set first [expr {$start + 3 * $dwell + $base}]
-    set plan [dict create start $start dwell $dwell edge $edge first $first period $period \
+    set dwells [list $dwell $dwell $last]
+    set windows [list $measured $measured $measured_last]
+    set first [expr {$start + 2 * $dwell + $last + $base}]
+    set plan [dict create start $start dwells $dwells edge $edge first $first period $period \
         rise $rise fall $fall full_scale $full_scale heights [list $h1 $h2 $h3]]
     set rows [measure::read_table [file join $folder pulse_wave.txt] 3]
     set times [measure::column $rows 0]
@@ -162,9 +169,10 @@ measure::main pulse {
         set crossings [measure::rising_crossings $times [measure::column $rows $column] 0.0 $measure::ring_hysteresis]
         set baseline [ring_fit $crossings [expr {$first - $pre}] $first]
         set frequencies [list [lindex $baseline 0]]
-        for {set level 1} {$level <= 3} {incr level} {
-            set stop [expr {$start + $level * $dwell}]
-            lappend frequencies [lindex [ring_fit $crossings [expr {$stop - $measured}] $stop] 0]
+        set stop $start
+        foreach level_dwell $dwells window $windows {
+            set stop [expr {$stop + $level_dwell}]
+            lappend frequencies [lindex [ring_fit $crossings [expr {$stop - $window}] $stop] 0]
         }
         foreach input $inputs frequency $frequencies {
             puts [format "ring %s at %+.4f V: %.4f MHz" $ring $input [expr {$frequency / 1e6}]]

@@ -14,29 +14,34 @@ proc figure {output name} {
 }
 
 # The deck's plan, as in benches/pulse.sp
-set plan {tstart 0.5e-6 tlevel 0.28e-6 tmeasdc 0.2e-6 tbase 0.55e-6 tpre 0.45e-6 tperiod 0.4e-6
-    trise 5e-9 tfall 200e-9 tedge 2e-9 vfs 0.25 h1 0.2 h2 0.6 h3 1.0}
+set plan {tstart 0.7e-6 tlevel 0.32e-6 tmeasdc 0.2e-6 tlast 0.57e-6 tmeaslast 0.45e-6 tbase 0.65e-6
+    tpre 0.5e-6 tperiod 0.4e-6 trise 5e-9 tfall 200e-9 tedge 2e-9 vfs 0.25 h1 0.2 h2 0.6 h3 1.0}
 
 # Input at a time, written out again from the deck's PWL
 proc input_at {time} {
     global plan
     dict with plan {
         set base [expr {-$vfs}]
-        set levels [list 0.0 $h1 $h2 $h3]
+        set levels [list 0.5 $h1 $h2 $h3]
+        set dwells [list $tlevel $tlevel $tlast]
+        set from $tstart
         for {set level 1} {$level <= 3} {incr level} {
-            set from [expr {$tstart + ($level - 1) * $tlevel}]
-            if {$time > $from && $time <= $from + $tlevel} {
+            set dwell [lindex $dwells [expr {$level - 1}]]
+            if {$time > $from && $time <= $from + $dwell} {
                 set share [expr {min(1.0, ($time - $from) / $tedge)}]
                 set height [expr {[lindex $levels [expr {$level - 1}]] + $share * ([lindex $levels $level] - [lindex $levels [expr {$level - 1}]])}]
                 return [list [expr {$base + 2 * $vfs * $height}] -1]
             }
+            set from [expr {$from + $dwell}]
         }
-        set back [expr {$tstart + 3 * $tlevel}]
-        if {$time > $back && $time <= $back + $tedge} {
-            return [list [expr {$base + 2 * $vfs * $h3 * (1 - ($time - $back) / $tedge)}] -1]
+        if {$time <= $tstart} {
+            return [list [expr {$base + $vfs}] -1]
+        }
+        if {$time > $from && $time <= $from + $tedge} {
+            return [list [expr {$base + 2 * $vfs * $h3 * (1 - ($time - $from) / $tedge)}] -1]
         }
         for {set pulse 0} {$pulse < 3} {incr pulse} {
-            set at [expr {$tstart + 3 * $tlevel + $tbase + $pulse * $tperiod}]
+            set at [expr {$tstart + 2 * $tlevel + $tlast + $tbase + $pulse * $tperiod}]
             set elapsed [expr {$time - $at}]
             set height [lindex $levels [expr {$pulse + 1}]]
             if {$elapsed > 0 && $elapsed <= $trise} {
@@ -51,7 +56,7 @@ proc input_at {time} {
 
 # Ring waves: frequency = transfer(x); inside pulse k the excess is kept by 1 - loss(k). The edges
 # carry a four-cycle pattern of 0.02 cycle, as the round-trip counter gives them.
-proc ring_folder {folder transfer_a transfer_b losses {stop 3.09e-6}} {
+proc ring_folder {folder transfer_a transfer_b losses {stop 3.76e-6}} {
     global plan
     file mkdir $folder
     set text ".param"
@@ -131,8 +136,24 @@ check slow_ring_without_whole_groups {
     if {$status} { error "exit $status: $output" }
     near [figure $output energy_nl_pct] [want_deviation {0.2 0.6 1.0} $losses] 0.02 "energy_nl_pct"
 }
+check slow_ring_at_full_scale {
+    # ring B at 12 MHz at +FS, as at ss_cold: the last level's 450 ns hold five cycles
+    set folder [file join $scratch slow_top]
+    set losses {0.01 0.03 0.055}
+    ring_folder $folder $straight_a {{x} {expr {60e6 - 192e6 * $x}}} $losses
+    lassign [post $folder] status output
+    if {$status} { error "exit $status: $output" }
+    near [figure $output energy_nl_pct] [want_deviation {0.2 0.6 1.0} $losses] 0.02 "energy_nl_pct"
+}
+check refuses_last_level_of_fewer_than_four_cycles {
+    # ring B at 7 MHz at +FS: 450 ns hold three cycles
+    set folder [file join $scratch too_slow_top]
+    ring_folder $folder $straight_a {{x} {expr {60e6 - 212e6 * $x}}} {0 0 0}
+    lassign [post $folder] status output
+    if {$status == 0 || ![string match "*fewer than four*" $output]} { error "exit $status: $output" }
+}
 check refuses_baseline_of_fewer_than_four_cycles {
-    # ring A at 7 MHz at -FS: 450 ns hold three cycles
+    # ring A at 7 MHz at -FS: 500 ns hold three cycles
     set folder [file join $scratch too_slow]
     ring_folder $folder {{x} {expr {60e6 + 212e6 * $x}}} $straight_b {0 0 0}
     lassign [post $folder] status output
@@ -155,7 +176,7 @@ check refuses_garbled_wave {
 }
 check refuses_run_that_stops_early {
     set folder [file join $scratch early]
-    ring_folder $folder $straight_a $straight_b {0 0 0} 2.8e-6
+    ring_folder $folder $straight_a $straight_b {0 0 0} 3.5e-6
     lassign [post $folder] status output
     if {$status == 0 || ![string match "*before the last pulse*" $output]} { error "exit $status: $output" }
 }
@@ -163,7 +184,7 @@ check refuses_deck_without_heights {
     set folder [file join $scratch heights]
     file mkdir $folder
     file copy -force [file join $scratch bent pulse_wave.txt] $folder
-    write [file join $folder run.sp] ".param tstart=0.5u tlevel=0.28u tmeasdc=0.2u tbase=0.55u tpre=0.45u tperiod=0.4u trise=5n tfall=200n tedge=2n vfs=0.25\n"
+    write [file join $folder run.sp] ".param tstart=0.7u tlevel=0.32u tmeasdc=0.2u tlast=0.57u tmeaslast=0.45u tbase=0.65u tpre=0.5u tperiod=0.4u trise=5n tfall=200n tedge=2n vfs=0.25\n"
     lassign [post $folder] status output
     if {$status == 0 || ![string match "*no .param h1*" $output]} { error "exit $status: $output" }
 }

@@ -549,3 +549,86 @@ tighter tolerance does not remove it. The start-up bench stays at the default to
 **The kick bench's last level had too few cycles.** Ring B at its slowest level ran at 35.6 MHz,
 eight crossings in the 0.25 us window, where the wander needs nine (run s2/kick_tt). Fix: 0.4 us a
 level and 0.3 us windows.
+
+## Pulse energy, third cut
+
+Figures below come from the schematic with the ring core extracted from its layout. The runs named
+pulse/core_* and pulse/b2_* are the converter, loops and core alone on the pulse bench's input plan
+(benches/pulse_core.sp, samplers as their input capacitance, default tolerance, about 6 minutes a
+run), pulse/core_* on the bench's old plan and pulse/b2_* on the new one. The runs named pulse/fix*
+are the channel's own pulse and loop benches. A ring's loss is its summed excess cycles less what its
+DC transfer gives for the same input.
+
+**The pulse bench read ring A's first level while ring A was starting.** From 0 V at -FS ring A ran
+first 0.588 us after the supply at tt, inside the first level's window (0.58 to 0.78 us), with a
+first cycle at 103 MHz. The level read 47.57 MHz against 46.05 MHz over its settled last 150 ns, so
+the DC transfer expected 0.17 to 0.19 cycles more of ring A in every pulse, a loss that did not grow
+with the height and made the smallest pulse the worst (0.751%, run pulse/core_base_tt; 0.763% in
+ci5 at tt). An input filter then looked worse (1.40% with 10 pF across the inputs, run
+pulse/core_f10p_tt), because it removed the real loss and left the false one. Fix: the rings start
+at mid-scale, the first level begins at 0.7 us, and each level settles for 120 ns. The same circuit
+then read 0.673% (run pulse/b2_base_tt), all of it from the full-range pulse, which kept 98.6%.
+
+**The pulse bench could not measure ss_cold.** The slow ring runs at 11 to 15 MHz there, so the
+0.2 us window of the last level held two cycles (run pulse/core_base_ss, old plan). Fix: the last
+level lasts 0.57 us and is measured over 0.45 us, and the baseline over 0.5 us, which hold five
+cycles at 11 MHz. The run lasts 3.76 us instead of 3.09 us. The post's tests add a ring at 12 MHz at
++FS, which reads its known answer, and one at 7 MHz, which is refused.
+With the input filter below, the core at ss_cold now gives a figure, 0.592% against 0.3%: the
+full-range pulse keeps 98.7% (run pulse/b2_f2_ss). The channel's pulse bench was not run at
+ss_cold.
+
+**The converter's rising output lost charge.** In a full-range pulse Y of loop A fell from 0.54 to
+0.33 V, 0.2 V below VR, and the output cascode's gate followed its source and drain through their
+capacitance faster than the 1 uA regulator could hold it. The mirror drain fell 0.14 V below the
+diode, to 0.12 V, and output A delivered 2.9% less charge than its DC transfer (run
+pulse/b2_base_tt), while the falling output B kept its charge within 0.2%. Loop A's integral of
+Y - VR stayed within 0.1% of the pulse's charge, so the loop amplifier was not the cause.
+
+**Faster converter regulators cost 5 degrees of loop phase margin (attempt, taken back).**
+Regulators of 8 uA (1 uA before) cut output A's loss to 0.34% (0.76% with 4 uA; runs
+pulse/b2_reg8_tt, pulse/b2_reg4_tt). Output A then moved faster, Y of loop A went 0.26 V below VR,
+near the edge of the loop amplifier's linear range (about 0.27 V), its integral of Y - VR moved by
+0.5% of the pulse's charge, and the figure was 0.529% (run pulse/b2_reg8_tt). With the input filter
+below as well the core read 0.070% (run pulse/b2_r8f2_tt), but the channel's pulse bench read
+0.305% at tt and 0.369% at ff_hot (runs pulse/fix1_pulse_tt, pulse/fix1_pulse_ff_hot), and the loop
+bench at ss_cold read 52.0 degrees for loop A at +FS against 55 (run pulse/fix1_loop_ss_cold): loop
+A's gain at 8 to 12 MHz rose by 10%, which moved its crossover from 16.8 to 17.6 MHz. The regulator current was the only difference
+between the two runs, which points at the converter's output impedance at Y. Taken back: with the 1 uA regulators
+and the filter the same bench read 57.4 degrees (run pulse/fix2_loop_ss_cold).
+
+**Wider loop amplifier tails (attempt, not taken).** With the 8 uA regulators, tails of 24 uA a
+side (16 uA before) read 0.223% at tt and 0.027% at ff_hot on the core (runs pulse/b2_r8t24_tt,
+pulse/b2_r8t24_ff). At 32 uA loop A overshot by 0.3 V after a full-range rise and ring A gained
+6.5% (1.23%, run pulse/b2_r8t32_tt). The larger tails also raise the amplifier's systematic offset
+(Y - VR from -3.6 to -5.3 mV at the bottom of the span, -7.1 mV at 32 uA) and its gain. The loop
+bench was not run on them, and the regulators they were tried with cost the phase margin above.
+
+**An input filter halves Y's excursion.** 4 kohm of rsil in series with each input and 2 pF of
+cap_cmim across them put a 20 ns pole (with the 1 kohm source) before the converter. Y of loop A
+then stays within 0.14 V of VR in a full-range pulse, output A loses 1.1% of its charge instead of
+2.9%, and the core reads 0.198% at tt (run pulse/b2_f2_tt; 0.405% with 1 pF, run
+pulse/b2_filt1p_tt). The filter lies outside both loops: the loop bench at ss_cold read 57.4 to 79.7
+degrees, 6.58 to 16.8 MHz and a pair margin of 0.105 V (run pulse/fix2_loop_ss_cold), against 57.3
+degrees, 6.01 MHz and 0.107 V in ci5, before the loop bench's samplers changed. It adds 11.5 uV
+of noise in 1 MHz before the other terms, and it takes 0.8% of the gain at 1 MHz. The noise bench read 100.96 uV at tt (run
+pulse/fix2_noise_tt, 100.05 uV before in run noise_fix1_tt), and the loop bench read 59.4 to 71.4
+degrees, 9.51 to 18.7 MHz and 0.273 V at tt and 61.6 to 71.8 degrees, 11.5 to 18.4 MHz and 0.451 V
+at ff_hot (runs pulse/fix2_loop_tt, pulse/fix2_loop_ff_hot).
+On the channel's pulse bench, samplers clocked, the filter read 0.354% at tt and 0.293% at ff_hot
+(runs pulse/fix2_pulse_tt, pulse/fix2_pulse_ff_hot). At tt the worst point is the smallest pulse,
+which read 1.6% over its DC transfer (0.05 cycles), within the bench's resolution below. At ff_hot
+ring A kept only 97.2 to 98.6% of each pulse, which the two-point correction takes out, and ring B
+97.7 to 100.2%. Not fixed at tt.
+
+**The pulse bench resolves about 0.1 to 0.2% of the largest pulse at the default tolerance.** The
+two halves of a level's window differ by up to 0.3 MHz with the samplers clocked (ring A at 77 MHz,
+run pulse/fix1_pulse_tt), and with a 100 ns rise, where the loops follow, the core still read
+0.177% once its first level was read over its settled last 150 ns (run pulse/core_slow_tt, old
+plan). Figures within that of the 0.3% row are not resolved by the bench. Not fixed.
+
+**What was taken.** The bench's new plan and its post (mid-scale start, a longer last level, 3.76
+us a run) were taken into the product; the converter's input filter was not. The filter slows the
+edge that the loops see instead of keeping them linear for the 5 ns rise, it did not meet the row at
+tt, and the tuning-curve, steps, start-up, over-range and kick benches were not run on it (its 20 ns
+could cost the recovery a cycle). The row stays open.
