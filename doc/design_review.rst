@@ -373,3 +373,37 @@ extracted) and from the single-bench runs named in ``signoff/pending``.
 * The drawn core: its configuration ends SIGNOFF PASS (run core3): DRC and LVS clean, extraction,
   and its own tuning curve on the extracted core alone, with ideal loops in place of the blocks
   not yet drawn, 0.205%, 0.164% and 0.264% at tt, ss_cold and ff_hot.
+
+Status after the fourth cut
+---------------------------
+
+Figures are from run ``ci6`` (the whole CI on a clean clone at commit 8902480, ring core
+extracted) and from the single-bench runs named in ``signoff/pending`` and ``doc/failures.md``.
+
+* RV-1: met at every corner and in mismatch: tcnl reads 0.138%, 0.237% and 0.203% at tt, ss_cold
+  and ff_hot and 0.149 to 0.271% in the ten mismatch samples (ci6). The bench clocks the samplers'
+  front ends (``benches/sampler_front.inc``, the saff's StrongARM and isolating inverters, which
+  are all that a ring node sees of it) and runs at reltol 2e-4. Ring crossings count with 0.1 V of
+  hysteresis: a 3.7 mV kickback dip at a crossing had counted one edge twice (Design failures,
+  section Time-step stops and bench cost, fourth cut). ``tcnl_resolution`` is open: the halves of
+  a level now differ by the kickback's beat with the clock (RV-8), 0.074% at ss_cold and up to
+  0.75% at ff_hot.
+* RV-2: start-up settles within 0.57 to 0.62 us at every corner in its fundamental mode (ci6);
+  ``startup_drift`` is open, 0.025 to 0.185%: at reltol 1e-4 the drift at tt read larger, not
+  smaller (run s2/startup4_tt), so it is a slow tail of the circuit and not the simulator's scatter.
+* RV-3: noise 82 to 133 uV (ci6).
+* RV-4: met at every corner: phase margin 57.4 degrees or more and unity gain 5.93 MHz or more
+  (ci6).
+* RV-5: the tuning-curve, loop and kick runs no longer stop (reltol 2e-4 and 1e-4, sampler front
+  ends). The cause was not found: a 60 ns piece of the loop bench reproduces the old stop, and every
+  change to the circuit or the step moves it (runs dbg/*, fam/*). The over-range runs at tt and
+  ss_cold and the pulse run at ss_cold, at the default tolerance, still stop.
+* RV-6: met (counter margin 2.16 to 2.75 steps, ci6).
+* RV-7: the whole CI took 72 minutes in ci6, the sign-off runs about 71 of the 90 allowed
+  (``doc/simulation_cost.md``).
+* RV-8: open: kick_shift_pct 0.635% and kick_wander_pct 0.282% at tt (ci6).
+* RV-9: open: 0.811% at tt and 0.927% at ff_hot (ci6) on the pulse bench's new plan, which starts
+  the rings at mid-scale so that the first level is not read while ring A starts. The converter's
+  rising output is where the charge goes (Design failures, section Pulse energy, third cut); an
+  input filter that halves Y's excursion read 0.354% at tt and was not taken.
+* The drawn core: its configuration ends SIGNOFF PASS in ci6.

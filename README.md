@@ -23,52 +23,52 @@ ring A.
 ## Results
 
 Figures come from `signoff run` and `signoff sim` on the schematic with the ring core extracted
-from its layout (it is drawn; `doc/ring_core.png`). Each names its run: `ci5` is the whole CI on a
-clean clone at commit 05736bd, `ci4` the one before it at commit 1acd0c5, and the other names are
+from its layout (it is drawn; `doc/ring_core.png`). Each names its run: `ci6` is the whole CI on a
+clean clone at commit 8902480, `ci5` the one before it at commit 05736bd, and the other names are
 single-bench runs made at the corner given. The corners are the specification's: tt (1.2 V,
 25 C), ss_cold (ss, 1.08 V, 0 C, rsil lowest) and ff_hot (ff, 1.32 V, 85 C, rsil highest). Every
 row not met, and every part not built yet, is listed in `signoff/pending` with its best figure.
 
-Run `core3` is `signoff run signoff/core.toml` on the final commit's core configuration, which
-ends SIGNOFF PASS: DRC, LVS, extraction and the core's own tuning curve (the drawn core alone with
-ideal loops, reltol 1e-4, resolution 0.036 to 0.044%) hold at every corner.
+The core's configuration ends SIGNOFF PASS in ci6 (and in run core3): DRC, LVS, extraction and
+the core's own tuning curve (the drawn core alone with ideal loops, reltol 1e-4, resolution 0.036
+to 0.044% in core3) hold at every corner. The channel's ends SIGNOFF OPEN: all that fails is on the
+pending list.
 
-In ci5 every run at tt of the tuning-curve, loop, kick and over-range benches, and the over-range
-run at ss_cold, stopped on a too small time step at a sampling-clock edge, so those rows have no
-figure at tt; the figures there come from the earlier runs named, or from single runs with Gear
-integration (`gear/*`), which is not what the sign-off runs.
+The tuning-curve and loop benches run at reltol 2e-4, the kick bench at 1e-4, and these benches,
+with start-up and pulse, clock only the samplers' front ends (`benches/sampler_front.inc`). In ci6
+none of them stopped; the over-range runs at tt and ss_cold and the pulse run at ss_cold, at the
+default tolerance, still stopped on a too small time step (`doc/failures.md`, Time-step stops).
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| steps, eight DC steps, error from the endpoint line | 1% of FS | 0.146% (ci5) | 0.477% (ci5) | 0.493% (ci5) | met |
-| power, analog channel and samplers | 2 mW | 0.784 mW (ci5) | | | met |
-| steps_span (project row, tt) | 38 LSB | 42.9 LSB (ci5) | 48.7 LSB | 36.2 LSB | met |
-| tcnl: tuning-curve nonlinearity, loops closed, samplers clocked | 0.3% of span | stopped (ci5); 0.270% (ci4) | 0.286% (ci5) | 0.221% (ci5) | open at tt |
-| tcnl_mismatch, ten samples at tt | 0.3% | 0.171 to 0.376%, three samples over (ci5) | | | open |
-| tcnl_open: no loops, samplers as capacitors (reference) | printed | 0.199% (ci5) | 0.330% | 0.126% | reference |
+| steps, eight DC steps, error from the endpoint line | 1% of FS | 0.146% (ci6) | 0.477% (ci6) | 0.493% (ci6) | met |
+| power, analog channel and samplers | 2 mW | 0.784 mW (ci6) | | | met |
+| steps_span (project row, tt) | 38 LSB | 42.9 LSB (ci6) | 48.7 LSB | 36.2 LSB | met |
+| tcnl: tuning-curve nonlinearity, loops closed, sampler front ends clocked | 0.3% of span | 0.138% (ci6) | 0.237% (ci6) | 0.203% (ci6) | met |
+| tcnl_mismatch, ten samples at tt | 0.3% | 0.149 to 0.271% (ci6) | | | met |
+| tcnl_open: no loops, samplers as capacitors (reference) | printed | 0.199% (ci6) | 0.330% | 0.126% | reference |
 | tcnl_core: the drawn core alone, extracted, ideal loops (core configuration) | 0.3% | 0.205% (core3) | 0.164% (core3) | 0.264% (core3) | met |
-| tcnl_resolution (project row) | 0.05% | stopped; 0.19 to 0.74% in the mismatch samples (ci5) | 0.168% | 0.799% | open |
-| ring_span_low, ring_span_high | 40 / 100 MHz | stopped (ci5); 29.5 to 105.9 MHz (ci4) | | | open at tt |
-| loop_pm, phase margin at +FS and -FS | 55 deg | stopped (ci5); 59.3 to 71.7 deg with Gear (gear/loop) | 57.3 to 73.1 deg (ci5) | 61.7 to 71.9 deg (ci5) | open at tt |
-| loop_ugf, unity-gain frequency | 5 MHz | stopped (ci5); 9.51 to 18.6 MHz with Gear (gear/loop) | 6.01 to 16.9 MHz | 11.7 to 18.4 MHz | open at tt |
-| loop_pair_margin (project row) | 0.05 V | stopped (ci5); 0.270 V with Gear (gear/loop) | 0.107 V | 0.450 V | open at tt |
-| noise, converter and loops, 1 Hz to 1 MHz | 200 uV | 100 uV (ci5) | 82 uV | 133 uV | met |
-| startup, settling to 1% | 2 us | 0.55 to 0.58 us (ci5) | 0.60 to 0.62 us | 0.60 to 0.62 us | met |
-| startup_mode, frequency at mid-scale | 40 to 100 MHz | 70.0 MHz (ci5) | 61.3 MHz | 83.0 MHz | met |
-| startup_drift (project row) | 0.05% | 0.09 to 0.18% (ci5) | 0.008 to 0.031% | 0.026 to 0.060% | open |
-| counter_margin_steps (project row) | 1 step | 2.46 (ci5) | 2.16 | 2.75 | met |
-| counter_top_ratio (project row) | 1.1 | 1.129 (ci5) | 1.150 | 1.105 | met |
-| kick_shift_pct, kick_wander_pct (project rows, tt) | 0.35%, 0.18% | stopped (ci5); 0.978%, 0.21% with Gear (gear/kick); 0.61 to 0.66%, 0.24 to 0.32% (kick6) | | | open |
-| pulse_energy_nl_pct (project row) | 0.3% | 0.763% (ci5) | not measured: too few ring cycles | 0.557% | open |
-| recover_cycles (project row) | 12 cycles | stopped (ci5); 12 (sp/overrange_tt3, earlier counter) | stopped | refused: ring B restarted at +2 FS | open |
-| conv_nl, converter alone (stretch) | 0.10% | 0.045% (ci5) | 0.038% | 0.037% | met |
-| conv_tail_margin, conv_load_margin (project rows) | 0.05 V, 0 V | 0.22 V, 0.097 V (ci5) | 0.059 V, 0.147 V | 0.40 V, 0.014 V | met |
-| DRC, LVS, extraction of the drawn core | zero errors, match | area 5260 um2 (ci5, core3) | | | met |
+| tcnl_resolution (project row) | 0.05% | 0.388%; 0.153 to 0.571% in the mismatch samples (ci6) | 0.074% | 0.753% | open |
+| ring_span_low, ring_span_high | 40 / 100 MHz | 29.8 and 106.1 MHz (ci6) | | | met |
+| loop_pm, phase margin at +FS and -FS | 55 deg | 59.3 to 71.6 deg (ci6) | 57.4 to 77.0 deg (ci6) | 61.7 to 72.1 deg (ci6) | met |
+| loop_ugf, unity-gain frequency | 5 MHz | 9.52 to 18.7 MHz (ci6) | 5.93 to 16.9 MHz | 11.6 to 18.4 MHz | met |
+| loop_pair_margin (project row) | 0.05 V | 0.273 V (ci6) | 0.105 V | 0.451 V | met |
+| noise, converter and loops, 1 Hz to 1 MHz | 200 uV | 100 uV (ci6) | 82 uV | 133 uV | met |
+| startup, settling to 1% | 2 us | 0.58 to 0.59 us (ci6) | 0.60 to 0.62 us | 0.57 to 0.58 us | met |
+| startup_mode, frequency at mid-scale | 40 to 100 MHz | 70.0 MHz (ci6) | 61.3 MHz | 83.0 MHz | met |
+| startup_drift (project row) | 0.05% | 0.025 to 0.085% (ci6) | 0.043 to 0.109% | 0.124 to 0.185% | open |
+| counter_margin_steps (project row) | 1 step | 2.46 (ci6) | 2.16 | 2.75 | met |
+| counter_top_ratio (project row) | 1.1 | 1.129 (ci6) | 1.150 | 1.105 | met |
+| kick_shift_pct, kick_wander_pct (project rows, tt) | 0.35%, 0.18% | 0.635%, 0.282% (ci6) | | | open |
+| pulse_energy_nl_pct (project row) | 0.3% | 0.811% (ci6) | stopped at 0.254 us | 0.927% | open |
+| recover_cycles (project row) | 12 cycles | stopped (ci6); 14 at reltol 1e-4 (s2/over4_tt) | stopped | refused: ring B restarted at +2 FS | open |
+| conv_nl, converter alone (stretch) | 0.10% | 0.045% (ci6) | 0.038% | 0.037% | met |
+| conv_tail_margin, conv_load_margin (project rows) | 0.05 V, 0 V | 0.22 V, 0.097 V (ci6) | 0.059 V, 0.147 V | 0.40 V, 0.014 V | met |
+| DRC, LVS, extraction of the drawn core | zero errors, match | area 5260 um2 (ci6) | | | met |
 | sndr, model_agreement, logic rows, flow rows | | | | | not built |
 
-The counter's third cut (wider keepers and pass gates, read windows one step later) brought the
-steps row at ss_cold from 29.5% to 0.477%. The crossed corners are in `doc/corners.md`, and
-`doc/design_review.rst` lists what each row's bench covers.
+The crossed corners are in `doc/corners.md`, and `doc/design_review.rst` lists what each row's
+bench covers.
 
 ## Tools
 
@@ -97,9 +97,8 @@ make saff-cin # a sampler's input capacitance at tt, the load that the core's ow
 configurations one after the other, each on every core: `signoff/core.toml` (kind analog: DRC,
 LVS and extraction of the drawn core, and the tuning curve of the drawn core alone with ideal
 loops) and `signoff/channel.toml` (kind models, the whole channel with the ring core
-extracted from its layout and the samplers clocked). The whole CI took 99 minutes on eight cores in
-run ci5, 18 of them for a slower core configuration that now takes under six; `doc/simulation_cost.md`
-gives the time of each bench.
+extracted from its layout and the samplers clocked). The whole CI took 72 minutes on eight cores in
+run ci6; `doc/simulation_cost.md` gives the time of each bench.
 
 ## Interface
 

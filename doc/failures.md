@@ -632,3 +632,8 @@ us a run) were taken into the product; the converter's input filter was not. The
 edge that the loops see instead of keeping them linear for the 5 ns rise, it did not meet the row at
 tt, and the tuning-curve, steps, start-up, over-range and kick benches were not run on it (its 20 ns
 could cost the recovery a cycle). The row stays open.
+
+**The pulse run at ss_cold stopped at power-up.** With the sampler front ends and the default
+tolerance the pulse run at ss_cold stopped on a too small time step at 0.254 us (run ci6), before
+its first level; the tt and ff_hot runs ran through. Not fixed: the pulse deck has no tighter
+tolerance yet, which would cost about 1.5 times its 8 minutes a run.

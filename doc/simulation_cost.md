@@ -85,7 +85,7 @@ whole configuration under six minutes. The project's rows in
 `signoff/channel.toml` are ordered so that the over-range, kick and pulse runs start before the
 short ones; in ci5 the over-range and kick runs started last and set the end.
 
-The 90-minute budget is not shown met by one named run. Run ci5, the whole run, took 99 minutes,
+The 90-minute budget was not shown met by one named run of the third cut. Run ci5, the whole run, took 99 minutes,
 18 of them for the core's configuration as it then was. The committed state runs the core's
 faster deck (under six minutes in run core3) before the channel's sign-off, which took 80 minutes
 in ci5 with its fault; added up from the two runs this is about 86 minutes, an estimate and not a
@@ -113,4 +113,27 @@ five to seven runs sharing the machine (schematic with the ring core extracted):
 | pulse | 1e-3 | 520 s | | | s2/pulse_tt |
 | overrange (whole samplers) | 1e-4 | 1960 s | | | s2/over4_tt |
 
-CI_FOURTH
+Run `ci6` is the whole `.ci/run` on a clean clone at commit 8902480: build and tests, then the
+core's configuration and the channel's, each with `-j 8`, ring core extracted. It took 72 minutes
+from start to verdict (15:51 to 17:03): under four minutes to the core's verdict (SIGNOFF PASS),
+66 minutes for the channel's rows and 47 s for its fault. Wall minutes of each run, from its deck's
+start to its log's end, eight runs sharing the eight cores:
+
+| bench | simulated | tolerance | tt | ss_cold | ff_hot | runs |
+|---|---|---|---|---|---|---|
+| steps | 5.48 us | 1e-3 | 23 | 25 | 21 | 3 |
+| tcnl (sampler front ends) | 4.06 us, 5.03 us at ss_cold | 2e-4 | 18 | 24 | 18 | 3, and 10 mismatch samples of 17 to 18 |
+| tcnl_open (samplers as capacitors) | as tcnl | 1e-3 | 3 | 4 | 3 | 3 |
+| loop (sampler front ends) | 2.4 us | 2e-4 | 9 | 10 | 9 | 3 |
+| startup (sampler front ends) | 2 x 1.8 us | 1e-3 | 6 | 6 | 6 | 3 |
+| pulse (sampler front ends) | 3.76 us | 1e-3 | 8 | stopped at once | 8 | 3 |
+| counter | 2.0 us | 1e-3 | 8 | 10 | 7 | 3 |
+| overrange | 2.75 us | 1e-3 | stopped at 4 | stopped at 11 | 11 | 3 |
+| kick (sampler front ends) | 2 x 2.4 us | 1e-4 | 19 | | | 1 |
+| noise, conv | .noise, .dc | | under 1 | under 1 | under 1 | 3 each |
+
+The channel's runs add up to about 450 wall minutes, 6.8 runs on the eight cores on average over
+its 66 minutes. The whole sign-off run, core and channel, took about 71 minutes of the 90 allowed
+(run ci6). The pulse run at ss_cold and the over-range runs at tt and ss_cold, which stopped, would
+have added about 20 minutes of runs; at reltol 2e-4 and 1e-4 a run costs about 1.5 and 1.9 times
+its time at 1e-3 (the 0.6 us pieces above, and runs s2/tcnl2_tt and s2/tcnl_tt).
