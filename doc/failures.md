@@ -495,7 +495,8 @@ for it.
 **The stop is not a node's fault and was not found.** A 60 ns piece of the loop bench at tt
 reproduces the ci5 stop at 25.70 ns in 19 s (runs dbg/*). At the last good point, 0.5 ns after the
 clock's rising edge and before the bias had come up, the count samplers C0, C1, D0 and D1 of both
-rings sat at their balance point (out_p and out_n 0.588 V, inputs 0.3 uV apart), and both rings
+rings sat near their balance point (out_p and out_n near 0.59 V and within 6 mV of each other, the
+D inputs 0.3 uV apart), and both rings
 were in the same state to eight digits. Each of these passed the stop: no samplers at all, no
 count samplers, no node samplers, the clock held, a 0.05 ns longest step; KLU in place of Sparse
 1.3 did not. After the stop every device's operating point reads NaN. With only one stop in sixteen
@@ -509,8 +510,8 @@ pulse) include benches/sampler_front.inc, which clocks a front end on every ring
 latches, buffers and count samplers in as their capacitance: 400 of the channel's 1085 devices
 leave those runs. The same 0.6 us of the tuning curve at tt took 105 s with the whole samplers and
 74 s with their front ends at reltol 1e-3, and 187 s against 139 s at reltol 1e-4 (runs cost/sp3,
-cost/slim3, cost/sp4, cost/slim4, four runs sharing the machine). The tuning-curve, loop and kick
-decks set reltol 1e-4. The loop run at tt then ran through: phase margin 59.3 to 71.5 deg, UGF 9.52
+cost/slim3, cost/sp4, cost/slim4, four runs sharing the machine). In a first trial the
+tuning-curve, loop and kick decks set reltol 1e-4. The loop run at tt then ran through: phase margin 59.3 to 71.5 deg, UGF 9.52
 to 18.7 MHz, pair margin 0.272 V (run s2/loop_tt, 966 s). The tuning-curve run at tt ran through
 its 4.06 us in 1495 s and at ss_cold through 5.03 us in 2040 s (runs s2/tcnl_tt, s2/tcnl_ss_cold,
 five to seven runs sharing the machine).
