@@ -6,16 +6,17 @@ ranges also allow the crossings below. Each block's shortest bench was run once 
 by hand and outside CI, with `make crossed` (configuration `corners/crossed.toml`, which adds the
 corners to the channel's configuration). The figures are from the schematic, with the ring core
 extracted from its layout where it says so. The runs are `crossed_fast` (conv and noise) and
-`crossed_loop` (loop), made while this page was written, and `cnt_crossed` (counter, with the
-third cut of the round-trip counter and its read windows).
+`crossed_loop` (loop), made while this page was first written, `cnt_crossed` (counter, with the
+third cut of the round-trip counter and its read windows), and `xloop_ss_hot_high` (the loop
+bench again at ss_hot_high, with its tolerance and samplers of the fourth cut).
 
 | corner | transistors | supply | temperature | rsil | cap_cmim |
 |---|---|---|---|---|---|
-| ss_hot_high | ss | 1.32 V | 85 C | highest (wcs) | smallest (bcs) | 2.61 steps | 1.109 |
-| ss_cold_passives | ss | 1.08 V | 0 C | highest (wcs) | smallest (bcs) | 1.98 steps | 1.131 |
-| ff_cold_low | ff | 1.08 V | 0 C | lowest (bcs) | largest (wcs) | 2.37 steps | 1.143 |
-| ff_hot_low | ff | 1.08 V | 85 C | highest (wcs) | smallest (bcs) | 2.37 steps | 1.103 |
-| ff_hot_passives | ff | 1.32 V | 85 C | lowest (bcs) | largest (wcs) | 2.88 steps | 1.119 |
+| ss_hot_high | ss | 1.32 V | 85 C | highest (wcs) | smallest (bcs) |
+| ss_cold_passives | ss | 1.08 V | 0 C | highest (wcs) | smallest (bcs) |
+| ff_cold_low | ff | 1.08 V | 0 C | lowest (bcs) | largest (wcs) |
+| ff_hot_low | ff | 1.08 V | 85 C | highest (wcs) | smallest (bcs) |
+| ff_hot_passives | ff | 1.32 V | 85 C | lowest (bcs) | largest (wcs) |
 
 ## What ran
 
@@ -34,7 +35,7 @@ minutes a corner without co-simulation), which was not run there.
 
 | corner | conv_nl | tail margin | load margin | noise | loop phase margin | loop unity gain | counter margin | counter top ratio |
 |---|---|---|---|---|---|---|---|---|
-| ss_hot_high | 0.029% | 0.300 V | 0.075 V | 132 uV | stopped at 126 ns | stopped at 126 ns | 2.61 steps | 1.109 |
+| ss_hot_high | 0.029% | 0.300 V | 0.075 V | 132 uV | 60.9 to 72.6 deg (run xloop_ss_hot_high) | 11.4 to 18.4 MHz (run xloop_ss_hot_high) | 2.61 steps | 1.109 |
 | ss_cold_passives | 0.023% | 0.054 V | 0.151 V | 100 uV | 56.2 to 70.8 deg | 10.1 to 20.7 MHz | 1.98 steps | 1.131 |
 | ff_cold_low | 0.073% | 0.156 V | 0.086 V | 83 uV | 56.7 to 72.3 deg | 6.9 to 17.6 MHz | 2.37 steps | 1.143 |
 | ff_hot_low | 0.028% | 0.163 V | 0.013 V | 133 uV | 60.5 to 71.6 deg | 11.1 to 17.5 MHz | 2.37 steps | 1.103 |
@@ -47,9 +48,12 @@ nonlinearity at most 0.073% (row 0.10%), tail margin at least 0.054 V (row 0.05 
 the top of the span or more (row 1.1).
 
 What failed:
-- The loop bench at ss_hot_high stopped at 126 ns on a too small time step at node inp, the
-  converter input behind its 1 kohm source resistor. It is listed, not mended: the same failure
-  stopped whole-channel runs at tt with another round-trip counter (see Design failures, section Corners).
+- The loop bench at ss_hot_high first stopped at 126 ns on a too small time step at node inp, the
+  converter input behind its 1 kohm source resistor (run crossed_loop, default tolerance, whole
+  samplers). Mended with the loop bench's own changes since: at reltol 2e-4 with the samplers'
+  front ends (`benches/sampler_front.inc`) it ran through, with phase margin 60.9 to 72.6 degrees,
+  unity gain 11.4 to 18.4 MHz and input pair margin 0.328 V (run xloop_ss_hot_high,
+  `signoff sim corners/crossed.toml loop --corner ss_hot_high`, ring core extracted).
 - The converter's loads keep only 10 to 13 mV of saturation margin at the fast and hot corners
   with low supply or lowest rsil, as at ff_hot; the project row asks for 0 V and the aim is
   50 mV, which the converter's headroom does not give (see Design failures, section Corners).

@@ -638,3 +638,28 @@ could cost the recovery a cycle). The row stays open.
 tolerance the pulse run at ss_cold stopped on a too small time step at 0.254 us (run ci6), before
 its first level; the tt and ff_hot runs ran through. Not fixed: the pulse deck has no tighter
 tolerance yet, which would cost about 1.5 times its 8 minutes a run.
+
+## Start-up drift, fifth cut
+
+**The start-up drift is the kickback's beat and the simulator's scatter, not a slow tail.** The
+fourth cut's note read the larger drift at reltol 1e-4 as the circuit still settling. The
+start-up deck's cold start was run again with every node saved (a `build/` copy of
+`benches/startup.sp`, first start only, schematic with the ring core extracted). From 1.2 to 1.8 us
+every slow node is still: TUNE moves by at most 4.6 uV, the loop amplifier's bias and the
+converter's regulator nodes by under 12 uV, and the 200-ns means of VR and Y move by 0.1 mV up and
+down, not one way (runs drift_tt, drift_ff). The same start with the sampling clock held low
+separates the two causes. The start-up post's fit over the last 0.3 us reads:
+
+| run | tolerance | clock | ring A, four-cycle frequency from 0.9 us | drift |
+|---|---|---|---|---|
+| drift4_tt | reltol 1e-4 | running | 69.75 to 70.11 MHz, no trend | 0.073% |
+| noclk4_tt | reltol 1e-4 | held low | 70.376 to 70.388 MHz | 0.001% |
+| drift_tt | reltol 1e-3 | running | 69.89 to 70.30 MHz | 0.025% |
+| noclk_tt | reltol 1e-3 | held low | 70.32 to 70.58 MHz | 0.065% |
+
+At ff_hot, clock running and reltol 1e-3, the four-cycle frequency wobbles from 82.55 to 83.45 MHz
+with a period of about 0.18 us (run drift_ff). With the clock held low and a tight tolerance the
+circuit has settled to 0.001% of span; with the clock running the samplers' kickback beats with
+the clock (RV-8) and the 0.3 us window holds one or two periods of the beat, so the fit reads what
+is left of it at the window's ends; at the default tolerance the simulator's own scatter adds as
+much again. The clock also slows the ring at mid-scale by 0.4 MHz (0.57%), the kick bench's shift.
