@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FIRST := $(filter-out signoff/channel.toml,$(CONFIGS))
 CORES := $(shell nproc)
 
-.PHONY: all logic layout picture channel bench crossed saff-cin test test-scripts test-rtl signoff clean
+.PHONY: all logic layout picture channel bench crossed saff-cin saff-edge test test-scripts test-rtl signoff clean
 
 # whole channel at the typical corner
 all: channel
@@ -64,6 +64,24 @@ saff-cin:
 	  '.param vddd=1.2' '.include $(CURDIR)/benches/saff_cin.sp' > build/saff_cin/run.sp
 	cd build/saff_cin && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1 || { cat run.log; exit 1; }
 	grep '^cin_' build/saff_cin/run.log
+
+# one saff's kickback on VR and its clock to Q at tt, ss_cold and ff_hot (benches/saff_edge.sp)
+EDGE_CORNERS := tt:tt:25:1.2 ss_cold:ss:0:1.08 ff_hot:ff:85:1.32
+saff-edge:
+	rm -rf build/saff_edge
+	for spec in $(EDGE_CORNERS); do \
+	  IFS=: read corner process temp supply <<< "$$spec"; \
+	  mkdir -p build/saff_edge/$$corner; \
+	  cp $(SPICEINIT) build/saff_edge/$$corner/.spiceinit; \
+	  echo 'setcs sourcepath = ( $$sourcepath $(CURDIR) )' >> build/saff_edge/$$corner/.spiceinit; \
+	  printf '%s\n' "* saff kickback and clock to Q, $$corner" \
+	    ".lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_$$process" \
+	    ".temp $$temp" ".param vddd=$$supply" '.include $(CURDIR)/benches/saff_edge.sp' \
+	    > build/saff_edge/$$corner/run.sp; \
+	  (cd build/saff_edge/$$corner && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1) || \
+	    { cat build/saff_edge/$$corner/run.log; exit 1; }; \
+	  echo "$$corner:"; grep -E '^(kick|clk_q)_[a-z_]* = ' build/saff_edge/$$corner/run.log; \
+	done
 
 # script and logic tests, then every sign-off configuration
 test: test-scripts test-rtl signoff

@@ -19,7 +19,8 @@ Xnode5 VDDD VSS CLK B5 BN5 set5 reset5 saff_front
 Xnode6 VDDD VSS CLK B6 BN6 set6 reset6 saff_front
 
 * the set-reset latch's two gates on each inverter output: 0.6 um PMOS and NMOS, scaled from the
-* 1.95 fF of the 1.2 um input pair's gate while it evaluates (`make saff-cin`)
+* 1.95 fF that a 1.2 um input gate took while it evaluated (`make saff-cin` on the first cut, before
+* the pair narrowed to 0.6 um and took its dummies); the latch itself did not change
 Cset0 set0 VSS 1.8f
 Cset1 set1 VSS 1.8f
 Cset2 set2 VSS 1.8f
@@ -35,16 +36,16 @@ Creset4 reset4 VSS 1.8f
 Creset5 reset5 VSS 1.8f
 Creset6 reset6 VSS 1.8f
 
-* round count and its half-cycle copy: one saff input on each line, 1.95 fF while it evaluates
-* (`make saff-cin`), and four clock pins of 2.3 fF (cells/saff_front.spice)
-Cin_c0 C0 VSS 1.95f
-Cin_c0n C0N VSS 1.95f
-Cin_c1 C1 VSS 1.95f
-Cin_c1n C1N VSS 1.95f
-Cin_d0 D0 VSS 1.95f
-Cin_d0n D0N VSS 1.95f
-Cin_d1 D1 VSS 1.95f
-Cin_d1n D1N VSS 1.95f
+* round count and its half-cycle copy: one saff input on each line, 1.48 fF while it evaluates
+* (0.6 um input and its 0.5 um dummy, `make saff-cin`; 1.40 fF in reset), and four clock pins of 2.3 fF (cells/saff_front.spice)
+Cin_c0 C0 VSS 1.48f
+Cin_c0n C0N VSS 1.48f
+Cin_c1 C1 VSS 1.48f
+Cin_c1n C1N VSS 1.48f
+Cin_d0 D0 VSS 1.48f
+Cin_d0n D0N VSS 1.48f
+Cin_d1 D1 VSS 1.48f
+Cin_d1n D1N VSS 1.48f
 Cclock_pins CLK VSS 9.2f
 
 * the outputs are not modelled: each is held at VSS so that a bench's output load stays defined
