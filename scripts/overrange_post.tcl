@@ -1,6 +1,10 @@
 # Over-range flags and recovery
 source [file join [file dirname [info script]] measure.tcl]
 
+# Hysteresis of the ring crossings, in volts: above the kickback on a stopped ring's phase, below
+# the swing of a starved ring that still runs
+set overrange_hysteresis 0.03
+
 # Samples of the codes inside (from, to]: a list of {time valid ovr d adv_a adv_b}
 proc phase_samples {rows from to} {
     set samples {}
@@ -26,10 +30,14 @@ measure::main overrange {
     if {[lindex $times end] < $stop - 1e-9} {
         error [format "the wave ends at %.4f us, the plan at %.4f us" [expr {[lindex $times end] * 1e6}] [expr {$stop * 1e6}]]
     }
-    # Plain crossings: a starved ring's swing shrinks below the rings' 0.1 V hysteresis while it still
-    # runs, so the phase below skips crossings closer than 5 ns instead.
-    set crossings(A) [measure::rising_crossings $times [measure::column $wave 1] 0.0]
-    set crossings(B) [measure::rising_crossings $times [measure::column $wave 2] 0.0]
+    # Crossings with 30 mV of hysteresis. A ring that has stopped rests at its DC point, its phase
+    # within about 20 mV of zero, and the samplers' kickback (10 to 16 mV at a clock edge) made
+    # plain crossings 15 to 20 ns apart with the clock (run over/or_tt1, 0.42 to 0.70 us), or
+    # 4 to 7 ns apart on a crawling ring (run over/conv4_ss_cold at 2.115 us): a ring in range to
+    # a plain count. A ring that runs swings about +-VR. The phase below also skips crossings
+    # closer than 5 ns, as a clock edge's kickback on a real edge makes.
+    set crossings(A) [measure::rising_crossings $times [measure::column $wave 1] 0.0 $overrange_hysteresis]
+    set crossings(B) [measure::rising_crossings $times [measure::column $wave 2] 0.0 $overrange_hysteresis]
     set tune(A) [measure::column $wave 3]
     set tune(B) [measure::column $wave 4]
 
@@ -74,9 +82,8 @@ measure::main overrange {
                 $name $ring [expr {($last - $before) * 1e3}] $last]
         }
         # The starved ring is out of range from its last cycle faster than the lowest in-range
-        # frequency, an advance of 6 of 14 steps per 20 ns sample (21.4 MHz). A stopped ring's
-        # phase can still cross zero twice within a few ns at a clock edge's kickback, so a
-        # crossing within 5 ns of the one before is not an edge.
+        # frequency, an advance of 6 of 14 steps per 20 ns sample (21.4 MHz). A crossing within
+        # 5 ns of the one before is not an edge.
         set slow $from
         set previous ""
         foreach time $crossings($ring) {
@@ -91,9 +98,29 @@ measure::main overrange {
         if {$slow > $to - 0.1e-6} {
             error [format "at %s FS, ring %s still runs in range in the last 100 ns of the phase (edge at %.3f us)" $name $ring [expr {$slow * 1e6}]]
         }
+        # The first phase begins at power-up, where both rings are still stopped: a stopped ring's
+        # phase rests near its trip point, its sampled position is not an advance, and start-up is
+        # the start-up bench's row. So the phase is judged from the running ring's first cycle in
+        # range (at once in the -2 FS phase, whose running ring has run all along).
+        set other [expr {$ring eq "A" ? "B" : "A"}]
+        set started ""
+        set previous ""
+        foreach time $crossings($other) {
+            if {$previous ne "" && $time - $previous < 5e-9} {
+                continue
+            }
+            if {$time > $from && $time <= $to && $previous ne "" && $time - $previous < 46.7e-9} {
+                set started $time
+                break
+            }
+            set previous $time
+        }
+        if {$started eq ""} {
+            error "at $name FS, ring $other never runs in range"
+        }
         # The ring is out of range once it has gone 46.7 ns without an edge; the check starts two
         # clock periods later, since a sample judges the advance over the 20 ns before it.
-        set out [expr {$slow + 46.7e-9}]
+        set out [expr {max($slow + 46.7e-9, $started)}]
         set flagged 0
         set invalid 0
         foreach sample [phase_samples $rows [expr {$out + 40e-9}] $to] {
@@ -110,8 +137,8 @@ measure::main overrange {
         if {$flagged < 4} {
             error "at $name FS, $flagged valid samples after ring $ring left the range, need 4 or more"
         }
-        puts [format "%s FS: ring %s below 21.4 MHz from %.3f us, TUNE %s at its %.3f V rail, ovr on all %d valid samples after (%d not valid)" \
-            $name $ring [expr {$out * 1e6}] $ring $last $flagged $invalid]
+        puts [format "%s FS: ring %s below 21.4 MHz from %.3f us, ring %s in range from %.3f us, TUNE %s at its %.3f V rail, ovr on all %d valid samples after (%d not valid)" \
+            $name $ring [expr {($slow + 46.7e-9) * 1e6}] $other [expr {$started * 1e6}] $ring $last $flagged $invalid]
     }
 
     # recovery at mid-scale

@@ -355,6 +355,7 @@ proc overrange_case {name args} {
     global scratch
     set options [dict merge {
         first {12 9 6 4} second {-9 -5 0} stopped "" running 0 tune_low 0 edits {}
+        kick 0 swing 1.0 power_up 0
     } $args]
     set folder [file join $scratch $name]
     file mkdir $folder
@@ -366,11 +367,21 @@ proc overrange_case {name args} {
     puts $handle "time ring_a ring_b tune_a tune_b vr_a vr_b"
     for {set step 0} {$step <= 3800} {incr step} {
         set time [expr {$step * 0.5e-9}]
-        set ring_a [expr {sin(2 * acos(-1) * 50e6 * $time)}]
+        set ring_a [expr {[dict get $options swing] * sin(2 * acos(-1) * 50e6 * $time)}]
         set ring_b [expr {sin(2 * acos(-1) * 55e6 * $time)}]
         if {[dict get $options stopped] eq "B" && $step > 2600} { set ring_b -0.5 }
         if {$step > 400 && $step <= 800} { set ring_b -0.5 }
-        if {$step > 2200 && $step <= 2600 && ![dict get $options running]} { set ring_a -0.5 }
+        if {$step > 2200 && $step <= 2600 && ![dict get $options running]} {
+            # stopped; with kick, its phase rests 10 mV below zero and each clock edge (every
+            # 10 ns, from 1.1025 us) lifts it by 16 mV for 2 ns: plain crossings 10 ns apart
+            set ring_a [expr {[dict get $options kick] ? (($step - 2205) % 20 < 4 ? 0.006 : -0.010) : -0.5}]
+        }
+        if {[dict get $options power_up] && $step <= 200} {
+            # power-up: both rings stopped until 0.1 us
+            set ring_a -0.5
+            set ring_b -0.5
+        }
+        if {[dict get $options power_up] && $step <= 800} { set ring_b -0.5 }
         set tune_a 0.6
         set tune_b 0.6
         if {$step > 400 && $step <= 800} { set tune_b 1.19 }
@@ -454,6 +465,44 @@ check overrange_ignores_a_lone_edge_of_a_stopped_ring {
     write [file join $folder overrange_wave.txt] [join $lines \n]\n
     lassign [post_script overrange_post.tcl $folder] status output
     if {$status || ![string match "*-2 FS: ring A below 21.4 MHz from 1.14*" $output]} { error "exit $status: $output" }
+}
+check overrange_ignores_kickback_on_a_stopped_ring {
+    # ring A stopped from 1.1 us with its phase near zero, kicked across it every 10 ns
+    lassign [post_script overrange_post.tcl [overrange_case overrange_kick kick 1]] status output
+    if {$status || ![string match "*-2 FS: ring A below 21.4 MHz from 1.14*" $output]} { error "exit $status: $output" }
+    set cycles [figures $output recover_cycles]
+    near [lindex $cycles 1] 3 0 "after -2 FS"
+}
+check overrange_counts_a_ring_with_a_small_swing {
+    # ring A runs on through -2 FS with a swing of +-0.05 V, above the 30 mV hysteresis
+    lassign [post_script overrange_post.tcl [overrange_case overrange_small running 1 swing 0.05]] status output
+    if {$status == 0 || ![string match "*at -2 FS, ring A still runs in range in the last 100 ns*" $output]} { error "exit $status: $output" }
+}
+check overrange_judges_from_the_running_ring_start {
+    # both rings stopped until 0.1 us, ring B through +2 FS: the sample at 90 ns (line 5) is not
+    # judged, ring A running in range from 0.12 us
+    set folder [overrange_case overrange_power power_up 1 edits {5 2 0}]
+    lassign [post_script overrange_post.tcl $folder] status output
+    if {$status || ![string match "*+2 FS: ring B below 21.4 MHz from 0.047 us, ring A in range from 0.12*" $output]} { error "exit $status: $output" }
+    near [lindex [figures $output recover_cycles] 0] 5 0 "after +2 FS"
+}
+check overrange_refuses_missing_flag_after_the_running_ring_starts {
+    # the same, with the sample at 210 ns (line 11) unflagged
+    lassign [post_script overrange_post.tcl [overrange_case overrange_power_flag power_up 1 edits {11 2 0}]] status output
+    if {$status == 0 || ![string match "*210.0 ns is out of range and carries no ovr*" $output]} { error "exit $status: $output" }
+}
+check overrange_refuses_a_running_ring_that_never_runs {
+    # ring A stopped all through +2 FS as well as ring B
+    set folder [overrange_case overrange_dead power_up 1]
+    set handle [open [file join $folder overrange_wave.txt]]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    for {set index 1} {$index <= 801} {incr index} {
+        lset lines $index 1 -0.5
+    }
+    write [file join $folder overrange_wave.txt] [join $lines \n]\n
+    lassign [post_script overrange_post.tcl $folder] status output
+    if {$status == 0 || ![string match "*at +2 FS, ring A never runs in range*" $output]} { error "exit $status: $output" }
 }
 check overrange_flags_only_after_the_ring_stops {
     # the sample at 1110 ns (line 56) lies within 40 ns of ring A's last edge, about 1.1 us: not judged

@@ -638,3 +638,106 @@ could cost the recovery a cycle). The row stays open.
 tolerance the pulse run at ss_cold stopped on a too small time step at 0.254 us (run ci6), before
 its first level; the tt and ff_hot runs ran through. Not fixed: the pulse deck has no tighter
 tolerance yet, which would cost about 1.5 times its 8 minutes a run.
+
+## Over-range recovery, fourth cut
+
+All runs here are schematic with the ring core extracted from its layout, the whole plan of
+benches/overrange.sp (+2 FS for 1.1 us from power-up, mid-scale, -2 FS for 0.75 us, mid-scale)
+unless a run is called a fast run: the same plan with 0.3 us mid-scale phases, the samplers' front
+ends (benches/sampler_front.inc), no logic, and the converter's outputs through ammeters, built in
+build/ and not committed. Five to seven runs shared the machine.
+
+**reltol 2e-4 lets the over-range run through at every corner.** With `.option reltol=2e-4` the run
+at tt took 667 s and read recover_cycles 14 after +2 FS and 14 after -2 FS, as at 1e-4 in 1960 s
+(run over/or_tt1; 729 s in run over/probe_tt, the same deck with the loops' internal nodes saved as
+well); ss_cold took 777 s (run over/or_ss1) and ff_hot 687 s, recover_cycles 8 and 9 (run
+over/or_ff2). The deck now sets 2e-4. At ss_cold the post reads 15 cycles after +2 FS and refuses
+the -2 FS phase: the code is back only after 15 of its 22 samples, later than the post's final 8, so
+the row has no figure there; 15 is the count after both returns.
+
+**The converter, not the loop, sets the recovery: its output cascode's regulator winds up while the
+output is clipped.** At +2 FS the B side of the converter copies less than the 45 uA it subtracts,
+so its output goes to zero, the mirror drain mb rises to 0.64 V above the diode's 0.21 V, and the
+regulator drives the cascode's gate gb to 0 V. Back at mid-scale its 1 uA tail lifts gb at 2.4 V/us:
+the output sinks under 1 uA for the first 100 ns, 13.5 uA at 160 ns, 32 uA at 200 ns and its final
+34.6 uA from about 220 ns (fast run over/fasti_tt1, tt; the same after -2 FS on the A side; that run
+carried the floor leg below, which does not reach the converter). The parts of the 14 cycles at tt
+after +2 FS (run over/probe_tt):
+- 0 to 100 ns, converter: Y_B stays at VR_B (0.46 V) and TUNE_B at 1.00 V; the loop has no error to
+  act on.
+- 100 to 180 ns, converter with the loop following: the rising converter current drains VR_B through
+  RY from 0.46 to 0.26 V while TUNE_B slews from 1.00 to 0.74 V.
+- about 175 ns, recovery leg: VR_B passes its 0.37 V trip and the leg pulls TUNE_B to 0.65 V; ring
+  B's first edge comes at 194 ns and it runs at 66 to 70 MHz (final 69.9 MHz) from 209 ns, while the
+  converter reaches 5% (1 LSB) of its final current at about 200 to 210 ns. The loop's own delay
+  behind the converter is thus at most about 10 ns.
+- The running ring A falls from 142 MHz to within 1 LSB (3.6 MHz) of its final 70 MHz in about 75
+  ns.
+- The logic: a sample taken at one clock edge reaches d two clock periods later, and the 4-cycle
+  mean adds the sample that straddles the restart: 13 samples are off, the post reads 14.
+
+The loop amplifier is not saturated in over-range: its first stage sits at 0.798 V against 0.807 V
+in balance, and TUNE creeps at under 10 mV per 100 ns toward the point where MC carries the
+converter's zero current (1.00 V at tt, 0.80 V at ss_cold). There is no Miller windup to undo. At -2
+FS ring A's VR sits lower (0.39 V), the leg trips sooner and ring A runs from 159 ns, but the post
+reads 14 all the same. At ss_cold ring B starts at 209 ns, overshoots to 126 MHz off the leg's kick
+and runs 4 MHz slow for three cycles before it settles at 61.3 MHz: 15 cycles (run over/or_ss1).
+
+**At ff_hot the converter never clips, and the starved ring runs.** Its span is narrower, and at +2
+FS its B side still sinks 3.8 to 4.1 uA (fast run over/fasti_ff0; ring A at -2 FS runs alike): the
+loop holds TUNE at 1.028 V, where MC carries that current, VR at 0.38 to 0.39 V, and the ring runs
+at about 11 MHz (edges at 0.730, 0.825, 0.912, 1.002 and 1.087 us, run over/or_ff2), under the 21.4
+MHz of the in-range window, with ovr on every sample. It is neither leakage nor the loop letting go:
+the loop follows the converter. Nothing is wound up, and the code is back in 8 and 9 cycles. The
+recovery leg trips once, at about 0.6 us with VR_B at 0.265 V, while the converter's output still
+rises from 0 to 4 uA after power-up; that is the restart near 0.65 us noted in the first cut. The
+edge at 1.002 us that the post refused in run ci6 (default tolerance) is this ring's regular edge,
+90 ns after the one before at reltol 2e-4. The ci6 wave was not at hand, so what crossed zero within
+46.7 ns before it there is not known; the next find is the likely cause.
+
+**The over-range post took the samplers' kickback on a stopped ring for its edges.** A ring that has
+stopped rests at its DC point, every node near the inverters' trip point, so its differential phase
+sits within about 20 mV of zero, and each clock edge kicks it by 10 to 16 mV. In run over/or_tt1
+ring B's phase rested up to 21 mV below zero from 0.42 to 0.70 us (+2 FS) and crossed zero 15 to 20
+ns apart with the clock (every 20.0 ns from 0.50 us); the post's plain crossings took this for a
+ring at 50 MHz and began to judge ovr only at 0.752 us. In run over/conv4_ss_cold a crawling ring A
+crossed three times within 11 ns at 2.115 us, two of them 7 ns apart, beyond the post's 5 ns skip,
+so ring A counted as in range until 2.17 us. This is what the note on plain crossings (Time-step
+stops and bench cost, fourth cut) read as a starved ring whose swing shrinks under 0.1 V while it
+still runs. Fix: the post counts crossings with 30 mV of hysteresis, above the kickback and below
+the swing of any ring that runs, and keeps the 5 ns skip. With that, the stopped ring B at tt is out
+of range from power-up, and the post then judged the sample at 365.2 ns, where both rings were still
+stopped after power-up (ring A starts at about 0.45 us at tt) and the logic read a 28-step advance
+from both, with no ovr. A stopped ring's sampled position near its trip point is noise, not an
+advance; start-up is the start-up bench's row. So the post now judges each over-range phase from the
+running ring's first cycle in range (0.454 us at tt, 0.255 us at ss_cold, 0.383 us at ff_hot; at
+once in the -2 FS phase) and refuses a phase where it never runs. It judges more samples than before
+(30 against 15 after +2 FS at tt, runs over/or_tt1 and over/probe_tt) and reads the same
+recover_cycles on every run here. Tests in tests/posts.test.tcl: a stopped ring kicked across zero
+every 10 ns (out of range, and its recovery read), a ring running with a +-0.05 V swing (still in
+range, refused), power-up with both rings stopped (a sample before the running ring starts not
+judged, one after it refused), and a running ring that never runs (refused); the old post fails the
+kicked ring, the sample before the running ring starts and the ring that never runs. That the logic
+flags no ovr on stopped rings whose phases rest at the trip point is a find for the logic: in
+over-range proper the stopped rings here rested up to 21 mV off zero and read advance 0, with ovr.
+
+**A floor leg in the loop amplifier (attempt, not taken).** A replica of a sixteenth of MS with its
+gate on TUNE against 0.25 uA lifted the first stage's output by eight times the replica's shortfall,
+so TUNE stopped where MS still carried about 2 uA (0.871 V at tt) and the starved ring ran at about
+6 MHz instead of stopping. Recovery was no faster: ring B ran in range from 224 ns against 209 ns
+without it (fast runs over/fast_tt1 and over/fast_tt0), because a running ring holds VR up, the
+recovery leg no longer trips, and TUNE then follows the converter's current instead of being pulled
+down. With a faster converter (below) it was mixed: ring B within 1 LSB of its final frequency from
+137 against 146 ns, but ring A from 153 against 122 ns (fast runs over/fastx_tt1, over/fastx_tt0).
+It added the replica's gate to TUNE, so it was left out and the loop amplifier is unchanged; the
+loop bench was not run on it.
+
+**A converter fix, for the converter's own cell.** In a copy of the converter in build/ (not the
+product cell) with the regulators' tails at 4 uA instead of 1 uA, the output came back from about 50
+ns, reached 32 uA at 100 ns and settled by 140 ns, and ring B ran within 1 LSB of its final
+frequency from 146 ns and ring A from 122 ns (fast run over/fastx_tt0). On the whole plan it read
+recover_cycles 10 and 9 at tt, 10 and 10 at ss_cold and 7 and 7 at ff_hot (runs over/conv4_tt,
+over/conv4_ss_cold, over/conv4_ff_hot), within the row's 12. A clamp that keeps gb from falling
+below the cascode's threshold while the output is clipped may do the same without a larger tail (not
+tried). Not fixed here: the converter is another cell's work, and its tails' noise, the pulse row
+and the loop bench were not run on the copy. The row stays open at tt (14) and ss_cold (15).

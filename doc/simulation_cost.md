@@ -112,6 +112,7 @@ five to seven runs sharing the machine (schematic with the ring core extracted):
 | startup | 1e-3 | 522 s | | | s2/startup_tt |
 | pulse | 1e-3 | 520 s | | | s2/pulse_tt |
 | overrange (whole samplers) | 1e-4 | 1960 s | | | s2/over4_tt |
+| overrange (whole samplers) | 2e-4 | 667 s | 777 s | 687 s | over/or_tt1, over/or_ss1, over/or_ff2 |
 
 Run `ci6` is the whole `.ci/run` on a clean clone at commit 8902480: build and tests, then the
 core's configuration and the channel's, each with `-j 8`, ring core extracted. It took 72 minutes
