@@ -5,6 +5,11 @@
 .include benches/sources.inc
 .include benches/qload.inc
 
+* Relative tolerance 2e-4: with the samplers' kickback dummies the run at tt stopped at the default
+* 1e-3 on a too small time step while the saffs regenerated at 345.7 ns, and ran through at 2e-4
+* in about the same time (Design failures, section Samplers' kickback, fourth cut).
+.option reltol=2e-4
+
 * plan: -FS through start-up, then +FS, then 1.4 FS, which puts ring A above 1.1 times the top of
 * the span; each level is measured over its last tmeas, after the loop's full-range transient
 .param tstart=1.2u tdwell=0.4u tmeas=0.2u nlevels=3 vfs=0.25 vcm=0.2 tedge=2n

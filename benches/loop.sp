@@ -4,10 +4,11 @@
 .include benches/sources.inc
 .include benches/qload.inc
 
-* Relative tolerance 2e-4: at the default 1e-3 the run at tt stopped on a too small time step at a
-* sampling-clock edge during start-up; at 2e-4 it ran through and read what 1e-4 read (Design
-* failures, section Time-step stops and bench cost, fourth cut).
-.option reltol=2e-4
+* Relative tolerance 1e-4: at the default 1e-3 the run at tt stopped on a too small time step at a
+* sampling-clock edge during start-up (Design failures, section Time-step stops and bench cost,
+* fourth cut); with the samplers' kickback dummies the run at ss_cold also stopped at 2e-4, at
+* 252 ns of start-up, and ran through at 1e-4 (section Samplers' kickback, fourth cut).
+.option reltol=1e-4
 
 * plan: +FS from start-up, measured over tmeas, then -FS after tswitch
 * Tones lie on the 2 MHz grid of a 0.5 us window, so each is orthogonal to the others and to

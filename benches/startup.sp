@@ -10,6 +10,11 @@
 Vinp inp_src 0 {vcm}
 Vinn inn_src 0 {vcm}
 
+* Relative tolerance 1e-4: at the default 1e-3 the simulator's own scatter moved the frequency
+* over the last 0.3 us by 0.065% of span with the clock held low, against 0.001% at 1e-4 (runs
+* noclk_tt, noclk4_tt; Design failures, section Start-up drift, fifth cut).
+.option reltol=1e-4
+
 Xdut vdd vddd 0 inp inn ibias clkin clk qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 qa10
 + qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 channel
 

@@ -6,6 +6,11 @@
 .include benches/qload.inc
 .include benches/samples.inc
 
+* Relative tolerance 2e-4: with the samplers' kickback dummies the run at tt stopped at the default
+* 1e-3 on a too small time step while the saffs regenerated at 345.7 ns, and ran through at 2e-4
+* in about the same time (Design failures, section Samplers' kickback, fourth cut).
+.option reltol=2e-4
+
 * plan: the first level, start-up included, ends at tstart; each level lasts 28 samples
 .param tstart=1.56u tdwell=560n nlevels=8 nsettle=12 nmean=16
 .param vfs=0.25 vcm=0.2 tedge=2n
