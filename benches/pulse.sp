@@ -5,6 +5,11 @@
 .include benches/sources.inc
 .include benches/qload.inc
 
+* Relative tolerance 2e-4, as in the tuning-curve and loop decks: at the default 1e-3 the run at
+* ss_cold stopped on a too small time step at 0.254 us during power-up (run ci6). At 2e-4 the runs at
+* tt and ss_cold ran through in 8.2 and 8.9 CPU-minutes (runs pulse/rt2_pulse_tt, pulse/rt2_pulse_ss_cold).
+.option reltol=2e-4
+
 * plan: start-up at mid-scale, three DC levels at the pulse heights, back to -FS, then three pulses
 * Each pulse rises from -FS in trise and returns linearly over tfall, as a shaped charge amplifier
 * output does. The first two DC levels last tlevel and are measured over their last tmeasdc, the

@@ -638,3 +638,110 @@ could cost the recovery a cycle). The row stays open.
 tolerance the pulse run at ss_cold stopped on a too small time step at 0.254 us (run ci6), before
 its first level; the tt and ff_hot runs ran through. Not fixed: the pulse deck has no tighter
 tolerance yet, which would cost about 1.5 times its 8 minutes a run.
+
+## Pulse energy, fourth cut
+
+Figures below come from the schematic with the ring core extracted from its layout, on the
+channel's own benches (runs pulse/*), unless they are marked as the converter deck. That is the
+converter alone in a scratch deck (runs pw/*, not kept): its outputs held at 0.6 V, or pulled
+0.2 V down for 20 ns as Y is in a full-range pulse, a 5 ns rise from -FS to +FS and a 200 ns
+return, and each output's charge over 450 ns against its DC transfer. Its .ac variant gives the
+converter's admittance at Y at +FS, which is compared with RY and 0.1 pF beside it. This is
+attempt 4 on the pulse row.
+
+**The pulse deck at reltol 2e-4 runs through at ss_cold.** The deck now sets reltol 2e-4, as the
+tuning-curve and loop decks do. It read 0.776% at tt in 8.2 CPU-minutes and 2.321% at ss_cold in
+8.9 CPU-minutes (runs pulse/rt2_pulse_tt, pulse/rt2_pulse_ss_cold, six to seven runs sharing the
+machine), both within the 12 CPU-minutes a corner. At ss_cold ring A kept 92.0% of the full-range
+pulse and ring B 99.0%, against 97.4% and 99.6% at tt.
+
+**The slow regulator damps the loop, which is why 8 uA cost phase margin.** With 1 uA regulators
+the converter loads Y with 6 to 10.5 uS of conductance from 8 to 16 MHz at ss_cold (0.2 uS at
+1 MHz), where the regulator no longer holds the cascode gate. An 8 uA regulator still holds it
+there and leaves -0.4 to 2.3 uS. Y's impedance then rises by 8 to 11% and lags by 2.3 to 4.4
+degrees more at 12 to 16 MHz (converter deck, runs pw/ac_base_ss_cold, pw/ac_reg8_ss_cold). This
+is the 10% gain rise and the 5-degree loss of run pulse/fix1_loop_ss_cold, so the loop's phase
+margin depends on the regulator staying slow there.
+
+**A linearized regulator alone did not keep the charge.** Split tails of 3 or 5 uA with 44 to
+120 kohm between the pair's sources keep the regulator's transconductance near that of the 1 uA
+pair and out of slew. On the converter deck output A kept 97.8 to 99.5% of its charge at tt, against
+96.7% with 1 uA, and the closer a variant's admittance at Y came to that of the 1 uA regulator, the
+more it lost. Degeneration also lowered the regulator's DC gain, which left 10 to 16 mV between the
+mirror drain and the diode and moved the converter's gain by up to 1.6%. Not taken.
+
+**Attempt 4: a hold capacitor from each cascode gate to the diode node, and 10 uA regulators.** The
+capacitor (1 pF of cap_cmim) divides the gate's coupling to Y and to the mirror drain, and moves the
+gate with the diode as the input moves. The tail of 10 uA (two 10 um fingers like the bias diode,
+loads scaled to match) keeps the regulator out of slew. On the converter deck output A kept 99.62%
+of its charge at tt, 99.51% at ss_cold and 98.35% at ff_hot, against 96.70, 96.45 and 90.17% with
+1 uA, and output B 100.22, 100.27 and 100.63% (100.11, 99.93 and 102.13% before). The capacitor also
+brings back the phase that the faster regulator takes. Against the 1 uA regulator, Y's impedance is
+4.3 to 8.7% higher from 4 to 40 MHz and within 0.8 degree in phase from 8 to 40 MHz at all three
+corners, where 8 uA alone lagged by up to 6.4 degrees. The converter's DC nonlinearity with Y
+following VR over 0.5 to 0.75 V stays at 0.044% (converter deck).
+
+The capacitor was first drawn 25.8 um square (runs pulse/a4_*), and with it the start-up run at tt
+stopped on a too small time step at 65.7 ns of the dead start, at node ibias (run
+pulse/a4_startup_tt). The same deck cut to 0.3 us ran through with the capacitor at 25.5, 25.7,
+25.9, 26.0 and 26.2 um, and with either half of the change alone (runs pulse/dead_*), so this is the
+rare stop of the numerics recorded under Time-step stops, fourth cut, not a fault of the circuit.
+The capacitor is 26 um square (1.0 pF). On the channel's benches:
+
+| bench, corner | attempt 4, 26 um | attempt 4, 25.8 um | before |
+|---|---|---|---|
+| pulse, tt | 0.303% (pulse/a4b_pulse_tt) | 0.415% (pulse/a4_pulse_tt) | 0.776% (pulse/rt2_pulse_tt) |
+| pulse, ff_hot | 0.387% (pulse/a4b_pulse_ff_hot) | 0.391% (pulse/a4_pulse_ff_hot) | 0.927% (ci6, reltol 1e-3) |
+| pulse, ss_cold | not run | 2.178% (pulse/a4_pulse_ss_cold) | 2.321% (pulse/rt2_pulse_ss_cold) |
+| loop, ss_cold | 56.4 to 79.0 deg, 6.15 to 17.4 MHz, 0.106 V (pulse/a4b_loop_ss_cold) | 56.4 to 79.0 deg, 6.16 to 17.4 MHz, 0.105 V (pulse/a4_loop_ss_cold) | 57.4 to 77.0 deg (ci6), 5.93 to 16.9 MHz, 0.105 V |
+| loop, ff_hot | not run | 60.2 to 70.9 deg, 11.96 to 19.5 MHz, 0.450 V (pulse/a4_loop_ff_hot) | 61.7 to 72.1 deg (ci6), 11.6 to 18.4 MHz, 0.451 V |
+| noise, tt | 99.0 uV (pulse/a4b_noise_tt) | 99.0 uV (pulse/a4_noise_tt) | 100 uV (ci6) |
+| noise, ss_cold / ff_hot | 80.9 / 130.2 uV (pulse/a4b_noise_ss_cold, pulse/a4b_noise_ff_hot) | 80.9 / 130.2 uV (pulse/a4_noise_ss_cold, pulse/a4_noise_ff_hot) | 82 / 133 uV (ci6) |
+| conv, tt | 0.044%, tails 0.223 V, loads 0.097 V (pulse/a4b_conv_tt) | 0.044%, tails 0.223 V, loads 0.097 V (pulse/a4_conv_tt) | 0.045%, 0.22 V, 0.097 V (ci6) |
+| conv, ff_hot | 0.037%, tails 0.401 V, loads 0.014 V (pulse/a4b_conv_ff_hot) | 0.037%, tails 0.401 V, loads 0.014 V (pulse/a4_conv_ff_hot) | 0.037%, 0.40 V, 0.014 V |
+| startup, tt | 0.563 to 0.594 us, 69.71 MHz, drift 0.031 to 0.091% (pulse/a4b_startup_tt) | stopped at 65.7 ns (pulse/a4_startup_tt) | 0.575 to 0.594 us, 70.03 to 70.07 MHz, 0.025 to 0.085% (pulse/base_startup_tt) |
+| tcnl, tt | TCNLB | 0.300%, resolution 0.212% (pulse/a4_tcnl_tt) | 0.138%, resolution 0.388% (pulse/base_tcnl_tt) |
+
+The loop figures give the four unity-gain points at +FS and -FS, phase margin, unity-gain frequency
+and the input pair's margin. The "before" runs named base_* ran the committed circuit before this
+change in a clean copy; the ci6 loop, noise and conv figures are those listed in the README. The two
+capacitor sizes read 0.303 and 0.415% at tt, which is the pulse bench's resolution of about 0.1 to
+0.2% of the largest pulse, so neither figure is a pass. At tt the full-range pulse keeps 99.15% on
+ring A and 99.82% on ring B (97.45 and 99.59% before), and at ff_hot 99.22 and 99.91%; what the two
+point correction leaves is mostly the smallest pulse reading 1.0 to 1.5% high (0.03 to 0.04 cycles),
+at the bench's resolution. The loop at ss_cold stays above its 55 degrees but lost about a degree and
+is not at the 60 degrees aimed for.
+
+The tuning curve at tt read 0.300% against 0.138% on the same deck before the change, on the edge of
+its 0.3% row. The rings moved by a nearly uniform -0.25 to -0.39 MHz, a 0.3% lower gain from the
+regulator's offset, except the two levels near 79 MHz (level 3 of ring B, level 5 of ring A), which
+moved by -0.67 and -0.69 MHz. Those are the levels whose window halves differed by 0.6 to 0.7 MHz
+before the change (the samplers' kickback beating with the clock, RV-8), so the change of the figure
+sits where the bench cannot resolve it. Not settled: a tuning curve that reads within the row at
+tt, ss_cold and ff_hot and in mismatch must come before the change is released.
+
+The two regulators draw 18 uA more (22 uW at tt), and their tails put about 1 pF more gate on the
+converter's bias line, which the start-up run at tt did not notice. The regulator's feedback device
+now keeps 52 mV or more of VDS - Vdsat at 1.1 FS (it was in triode by 14 mV at ss_cold and 43 mV at
+ff_hot with 1 uA), but the tail keeps only 10 mV at ss_cold (converter deck, operating points at
+Y of 0.45 and 0.8 V). A 12 or 16 um pair gave the tail 40 to 61 mV, took the feedback device to 19
+to 46 mV and lagged Y by 0.5 to 1.1 degrees more, so the 8 um pair was kept. The row stays open.
+
+**What remains is the ring stalling at the start of the rise.** In a full-range pulse at tt Y of
+loop A falls 0.255 V below VR and the mirror drain 85 mV below the diode (0.14 V in run
+pulse/b2_base_tt), in run pulse/a4_probe_tt, the pulse deck with these nodes saved on the 25.8 um
+circuit. Ring A then makes no cycle for 38 ns, falls 2.9 cycles behind its DC transfer, and ends
+0.07 to 0.11 cycle short. The ring gets the starving device's current less what RY carries from VR
+to Y, and 0.255 V across RY is 16 uA, more than the 13.5 uA that ring A draws at -FS, so for a while
+the ring runs on nothing, which no later excess makes up exactly. At ss_cold Y falls 0.273 V below
+VR, to 0.215 V, RY (about 13 kohm there) carries about 21 uA against roughly 13 uA of ring current,
+and ring A stops for 55 ns and falls 4.4 cycles behind (run pulse/a4_probe_ss_cold). The cascode
+then loses its headroom too (mirror drain 130 mV below the diode). A fast rise from -FS stays linear
+only while Y - VR stays below the lowest ring current times RY, about 0.22 V at tt and 0.17 V at
+ss_cold, and that needs MC's current to move as fast as the converter's. That is a task of the loop
+amplifier, which attempt 4 did not change. A bound on Y alone does not serve: a clamp from VR or
+from the supply to Y takes its charge from the ring, or from a source that the ring never sees, so
+it loses what it carries.
+
+**Not run on attempt 4:** tcnl at ss_cold and ff_hot, tcnl_mismatch, steps, over-range, kick,
+counter, start-up at ss_cold and ff_hot, and the loop at tt.
