@@ -47,25 +47,16 @@ Xcascode_b IOUTB gb mb VSS sg13_lv_nmos w=120u l=2u ng=8 as=27.3p ad=22.8p ps=15
 * cascode regulators
 * Each holds its mirror drain at the diode voltage, so the 1:1 copy holds over
 * 0.45 to 0.8 V at the output; a plain mirror gave 78 kohm.
-* A full-range rise in 5 ns moves Y by 0.2 V while the mirror's current steps.
-* At 1 uA the regulator slewed, the cascode gate followed its drain and source,
-* and the mirror drain fell 0.14 V below the diode, so output A lost 3% of the
-* pulse's charge. The hold capacitor to the diode node divides that coupling and
-* the 10 uA tail keeps the regulator out of slew. A faster regulator alone takes
-* away the damping that the slow one gave Y near the loop's crossover (4 degrees
-* of phase at 16 MHz with 8 uA); with the capacitor it stays within a degree.
-Xregulator_tail_a regulator_common_a IB VDD VDD sg13_lv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ 10 uA, two 10 um fingers like the diode
+Xregulator_tail_a regulator_common_a IB VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA
 Xregulator_sense_a regulator_mirror_a da regulator_common_a regulator_common_a sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ pair, own well
 Xregulator_feedback_a ga ma regulator_common_a regulator_common_a sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ pair, own well
-Xregulator_diode_a regulator_mirror_a regulator_mirror_a VSS VSS sg13_lv_nmos w=20u l=4u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u $ load, ten 2 um fingers
-Xregulator_load_a ga regulator_mirror_a VSS VSS sg13_lv_nmos w=20u l=4u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u $ load, ten 2 um fingers
-Xhold_a ga da cap_cmim w=26u l=26u $ 1 pF, several times the cascode gate's coupling to Y
-Xregulator_tail_b regulator_common_b IB VDD VDD sg13_lv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ 10 uA, two 10 um fingers like the diode
+Xregulator_diode_a regulator_mirror_a regulator_mirror_a VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ load
+Xregulator_load_a ga regulator_mirror_a VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ load
+Xregulator_tail_b regulator_common_b IB VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA
 Xregulator_sense_b regulator_mirror_b db regulator_common_b regulator_common_b sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ pair, own well
 Xregulator_feedback_b gb mb regulator_common_b regulator_common_b sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ pair, own well
-Xregulator_diode_b regulator_mirror_b regulator_mirror_b VSS VSS sg13_lv_nmos w=20u l=4u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u $ load, ten 2 um fingers
-Xregulator_load_b gb regulator_mirror_b VSS VSS sg13_lv_nmos w=20u l=4u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u $ load, ten 2 um fingers
-Xhold_b gb db cap_cmim w=26u l=26u $ 1 pF, several times the cascode gate's coupling to Y
+Xregulator_diode_b regulator_mirror_b regulator_mirror_b VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ load
+Xregulator_load_b gb regulator_mirror_b VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ load
 
 Cwsa sa VSS 2.2f $ wire estimate
 Cwsb sb VSS 2.2f $ wire estimate

@@ -670,8 +670,8 @@ pair and out of slew. On the converter deck output A kept 97.8 to 99.5% of its c
 more it lost. Degeneration also lowered the regulator's DC gain, which left 10 to 16 mV between the
 mirror drain and the diode and moved the converter's gain by up to 1.6%. Not taken.
 
-**Attempt 4: a hold capacitor from each cascode gate to the diode node, and 10 uA regulators.** The
-capacitor (1 pF of cap_cmim) divides the gate's coupling to Y and to the mirror drain, and moves the
+**Attempt 4: a hold capacitor from each cascode gate to the diode node, and 10 uA regulators (taken
+back).** The capacitor (1 pF of cap_cmim) divides the gate's coupling to Y and to the mirror drain, and moves the
 gate with the diode as the input moves. The tail of 10 uA (two 10 um fingers like the bias diode,
 loads scaled to match) keeps the regulator out of slew. On the converter deck output A kept 99.62%
 of its charge at tt, 99.51% at ss_cold and 98.35% at ff_hot, against 96.70, 96.45 and 90.17% with
@@ -686,7 +686,7 @@ stopped on a too small time step at 65.7 ns of the dead start, at node ibias (ru
 pulse/a4_startup_tt). The same deck cut to 0.3 us ran through with the capacitor at 25.5, 25.7,
 25.9, 26.0 and 26.2 um, and with either half of the change alone (runs pulse/dead_*), so this is the
 rare stop of the numerics recorded under Time-step stops, fourth cut, not a fault of the circuit.
-The capacitor is 26 um square (1.0 pF). On the channel's benches:
+The capacitor was then drawn 26 um square (1.0 pF). On the channel's benches:
 
 | bench, corner | attempt 4, 26 um | attempt 4, 25.8 um | before |
 |---|---|---|---|
@@ -694,16 +694,16 @@ The capacitor is 26 um square (1.0 pF). On the channel's benches:
 | pulse, ff_hot | 0.387% (pulse/a4b_pulse_ff_hot) | 0.391% (pulse/a4_pulse_ff_hot) | 0.927% (ci6, reltol 1e-3) |
 | pulse, ss_cold | not run | 2.178% (pulse/a4_pulse_ss_cold) | 2.321% (pulse/rt2_pulse_ss_cold) |
 | loop, ss_cold | 56.4 to 79.0 deg, 6.15 to 17.4 MHz, 0.106 V (pulse/a4b_loop_ss_cold) | 56.4 to 79.0 deg, 6.16 to 17.4 MHz, 0.105 V (pulse/a4_loop_ss_cold) | 57.4 to 77.0 deg (ci6), 5.93 to 16.9 MHz, 0.105 V |
-| loop, ff_hot | not run | 60.2 to 70.9 deg, 11.96 to 19.5 MHz, 0.450 V (pulse/a4_loop_ff_hot) | 61.7 to 72.1 deg (ci6), 11.6 to 18.4 MHz, 0.451 V |
+| loop, ff_hot | 60.2 to 71.0 deg, 11.95 to 19.5 MHz, 0.450 V (pulse/a4b_loop_ff_hot) | 60.2 to 70.9 deg, 11.96 to 19.5 MHz, 0.450 V (pulse/a4_loop_ff_hot) | 61.7 to 72.1 deg (ci6), 11.6 to 18.4 MHz, 0.451 V |
 | noise, tt | 99.0 uV (pulse/a4b_noise_tt) | 99.0 uV (pulse/a4_noise_tt) | 100 uV (ci6) |
 | noise, ss_cold / ff_hot | 80.9 / 130.2 uV (pulse/a4b_noise_ss_cold, pulse/a4b_noise_ff_hot) | 80.9 / 130.2 uV (pulse/a4_noise_ss_cold, pulse/a4_noise_ff_hot) | 82 / 133 uV (ci6) |
 | conv, tt | 0.044%, tails 0.223 V, loads 0.097 V (pulse/a4b_conv_tt) | 0.044%, tails 0.223 V, loads 0.097 V (pulse/a4_conv_tt) | 0.045%, 0.22 V, 0.097 V (ci6) |
 | conv, ff_hot | 0.037%, tails 0.401 V, loads 0.014 V (pulse/a4b_conv_ff_hot) | 0.037%, tails 0.401 V, loads 0.014 V (pulse/a4_conv_ff_hot) | 0.037%, 0.40 V, 0.014 V |
 | startup, tt | 0.563 to 0.594 us, 69.71 MHz, drift 0.031 to 0.091% (pulse/a4b_startup_tt) | stopped at 65.7 ns (pulse/a4_startup_tt) | 0.575 to 0.594 us, 70.03 to 70.07 MHz, 0.025 to 0.085% (pulse/base_startup_tt) |
-| tcnl, tt | TCNLB | 0.300%, resolution 0.212% (pulse/a4_tcnl_tt) | 0.138%, resolution 0.388% (pulse/base_tcnl_tt) |
+| tcnl, tt | 0.311%, resolution 0.213% (pulse/a4b_tcnl_tt) | 0.300%, resolution 0.212% (pulse/a4_tcnl_tt) | 0.138%, resolution 0.388% (pulse/base_tcnl_tt) |
 
-The loop figures give the four unity-gain points at +FS and -FS, phase margin, unity-gain frequency
-and the input pair's margin. The "before" runs named base_* ran the committed circuit before this
+Each loop entry gives the phase margin and unity-gain frequency over both loops at +FS and -FS,
+then the input pair's margin. The "before" runs named base_* ran the committed circuit before this
 change in a clean copy; the ci6 loop, noise and conv figures are those listed in the README. The two
 capacitor sizes read 0.303 and 0.415% at tt, which is the pulse bench's resolution of about 0.1 to
 0.2% of the largest pulse, so neither figure is a pass. At tt the full-range pulse keeps 99.15% on
@@ -712,27 +712,33 @@ point correction leaves is mostly the smallest pulse reading 1.0 to 1.5% high (0
 at the bench's resolution. The loop at ss_cold stays above its 55 degrees but lost about a degree and
 is not at the 60 degrees aimed for.
 
-The tuning curve at tt read 0.300% against 0.138% on the same deck before the change, on the edge of
-its 0.3% row. The rings moved by a nearly uniform -0.25 to -0.39 MHz, a 0.3% lower gain from the
-regulator's offset, except the two levels near 79 MHz (level 3 of ring B, level 5 of ring A), which
-moved by -0.67 and -0.69 MHz. Those are the levels whose window halves differed by 0.6 to 0.7 MHz
-before the change (the samplers' kickback beating with the clock, RV-8), so the change of the figure
-sits where the bench cannot resolve it. Not settled: a tuning curve that reads within the row at
-tt, ss_cold and ff_hot and in mismatch must come before the change is released.
+The tuning curve at tt read 0.311% with the 26 um capacitor and 0.300% with the 25.8 um one,
+against 0.138% on the same deck before the change, so the change misses a row that was met. Most levels moved by -0.13 to -0.40 MHz, but the two levels near 79 MHz
+(level 3 of ring B, level 5 of ring A) moved by -0.69 and -0.67 MHz and ring A near 50 MHz by
++0.15 MHz. Those are the levels whose window halves differed by 0.6 to 0.7 MHz
+before the change (the samplers' kickback beating with the clock, RV-8), and the levels with a ring near 50 MHz, the
+clock, are the others that moved most. The deviations of the two runs with the change agree within
+0.06% of span at every level, in the first halves and in the second. The figure's change therefore
+sits at the levels where the bench cannot resolve the kickback's beat, and the converter alone
+shows no bend. It is still a miss of a binding row, so the converter change was taken back and the
+channel keeps its 1 uA regulators without hold capacitors. A run of the same deck on the circuit
+before the change with the bench current 0.5% low, which shifts the rings by about as much as the
+change did, is recorded below; it tells whether the bench alone moves that far.
 
 The two regulators draw 18 uA more (22 uW at tt), and their tails put about 1 pF more gate on the
 converter's bias line, which the start-up run at tt did not notice. The regulator's feedback device
 now keeps 52 mV or more of VDS - Vdsat at 1.1 FS (it was in triode by 14 mV at ss_cold and 43 mV at
 ff_hot with 1 uA), but the tail keeps only 10 mV at ss_cold (converter deck, operating points at
 Y of 0.45 and 0.8 V). A 12 or 16 um pair gave the tail 40 to 61 mV, took the feedback device to 19
-to 46 mV and lagged Y by 0.5 to 1.1 degrees more, so the 8 um pair was kept. The row stays open.
+to 46 mV and lagged Y by 0.5 to 1.1 degrees more, so the 8 um pair was kept. The pulse row stays
+open.
 
 **What remains is the ring stalling at the start of the rise.** In a full-range pulse at tt Y of
 loop A falls 0.255 V below VR and the mirror drain 85 mV below the diode (0.14 V in run
 pulse/b2_base_tt), in run pulse/a4_probe_tt, the pulse deck with these nodes saved on the 25.8 um
 circuit. Ring A then makes no cycle for 38 ns, falls 2.9 cycles behind its DC transfer, and ends
 0.07 to 0.11 cycle short. The ring gets the starving device's current less what RY carries from VR
-to Y, and 0.255 V across RY is 16 uA, more than the 13.5 uA that ring A draws at -FS, so for a while
+to Y, and 0.255 V across RY is 16 uA, more than the 13.5 uA that ring A draws at -FS (I0 and modulation of run pulse/a4_conv_tt), so for a while
 the ring runs on nothing, which no later excess makes up exactly. At ss_cold Y falls 0.273 V below
 VR, to 0.215 V, RY (about 13 kohm there) carries about 21 uA against roughly 13 uA of ring current,
 and ring A stops for 55 ns and falls 4.4 cycles behind (run pulse/a4_probe_ss_cold). The cascode
