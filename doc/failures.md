@@ -671,15 +671,15 @@ more it lost. Degeneration also lowered the regulator's DC gain, which left 10 t
 mirror drain and the diode and moved the converter's gain by up to 1.6%. Not taken.
 
 **Attempt 4: a hold capacitor from each cascode gate to the diode node, and 10 uA regulators (taken
-back).** The capacitor (1 pF of cap_cmim) divides the gate's coupling to Y and to the mirror drain, and moves the
-gate with the diode as the input moves. The tail of 10 uA (two 10 um fingers like the bias diode,
-loads scaled to match) keeps the regulator out of slew. On the converter deck output A kept 99.62%
-of its charge at tt, 99.51% at ss_cold and 98.35% at ff_hot, against 96.70, 96.45 and 90.17% with
-1 uA, and output B 100.22, 100.27 and 100.63% (100.11, 99.93 and 102.13% before). The capacitor also
-brings back the phase that the faster regulator takes. Against the 1 uA regulator, Y's impedance is
-4.3 to 8.7% higher from 4 to 40 MHz and within 0.8 degree in phase from 8 to 40 MHz at all three
-corners, where 8 uA alone lagged by up to 6.4 degrees. The converter's DC nonlinearity with Y
-following VR over 0.5 to 0.75 V stays at 0.044% (converter deck).
+back).** The capacitor (1 pF of cap_cmim) divides the gate's coupling to Y and to the mirror drain,
+and moves the gate with the diode as the input moves. The tail of 10 uA (two 10 um fingers like the
+bias diode, loads scaled to match) keeps the regulator out of slew. On the converter deck output A
+kept 99.62% of its charge at tt, 99.51% at ss_cold and 98.35% at ff_hot, against 96.70, 96.45 and
+90.17% with 1 uA, and output B 100.22, 100.27 and 100.63% (100.11, 99.93 and 102.13% before). The
+capacitor also brings back the phase that the faster regulator takes. Against the 1 uA regulator,
+Y's impedance is 4.3 to 8.7% higher from 4 to 40 MHz and within 0.8 degree in phase from 8 to 40 MHz
+at all three corners, where 8 uA alone lagged by up to 6.4 degrees. The converter's DC nonlinearity
+with Y following VR over 0.5 to 0.75 V stays at 0.044% (converter deck).
 
 The capacitor was first drawn 25.8 um square (runs pulse/a4_*), and with it the start-up run at tt
 stopped on a too small time step at 65.7 ns of the dead start, at node ibias (run
@@ -692,7 +692,7 @@ The capacitor was then drawn 26 um square (1.0 pF). On the channel's benches:
 |---|---|---|---|
 | pulse, tt | 0.303% (pulse/a4b_pulse_tt) | 0.415% (pulse/a4_pulse_tt) | 0.776% (pulse/rt2_pulse_tt) |
 | pulse, ff_hot | 0.387% (pulse/a4b_pulse_ff_hot) | 0.391% (pulse/a4_pulse_ff_hot) | 0.927% (ci6, reltol 1e-3) |
-| pulse, ss_cold | not run | 2.178% (pulse/a4_pulse_ss_cold) | 2.321% (pulse/rt2_pulse_ss_cold) |
+| pulse, ss_cold | 2.180% (pulse/a4b_pulse_ss_cold) | 2.178% (pulse/a4_pulse_ss_cold) | 2.321% (pulse/rt2_pulse_ss_cold) |
 | loop, ss_cold | 56.4 to 79.0 deg, 6.15 to 17.4 MHz, 0.106 V (pulse/a4b_loop_ss_cold) | 56.4 to 79.0 deg, 6.16 to 17.4 MHz, 0.105 V (pulse/a4_loop_ss_cold) | 57.4 to 77.0 deg (ci6), 5.93 to 16.9 MHz, 0.105 V |
 | loop, ff_hot | 60.2 to 71.0 deg, 11.95 to 19.5 MHz, 0.450 V (pulse/a4b_loop_ff_hot) | 60.2 to 70.9 deg, 11.96 to 19.5 MHz, 0.450 V (pulse/a4_loop_ff_hot) | 61.7 to 72.1 deg (ci6), 11.6 to 18.4 MHz, 0.451 V |
 | noise, tt | 99.0 uV (pulse/a4b_noise_tt) | 99.0 uV (pulse/a4_noise_tt) | 100 uV (ci6) |
@@ -712,26 +712,30 @@ point correction leaves is mostly the smallest pulse reading 1.0 to 1.5% high (0
 at the bench's resolution. The loop at ss_cold stays above its 55 degrees but lost about a degree and
 is not at the 60 degrees aimed for.
 
-The tuning curve at tt read 0.311% with the 26 um capacitor and 0.300% with the 25.8 um one,
-against 0.138% on the same deck before the change, so the change misses a row that was met. Most levels moved by -0.13 to -0.40 MHz, but the two levels near 79 MHz
-(level 3 of ring B, level 5 of ring A) moved by -0.69 and -0.67 MHz and ring A near 50 MHz by
-+0.15 MHz. Those are the levels whose window halves differed by 0.6 to 0.7 MHz
-before the change (the samplers' kickback beating with the clock, RV-8), and the levels with a ring near 50 MHz, the
-clock, are the others that moved most. The deviations of the two runs with the change agree within
-0.06% of span at every level, in the first halves and in the second. The figure's change therefore
-sits at the levels where the bench cannot resolve the kickback's beat, and the converter alone
-shows no bend. It is still a miss of a binding row, so the converter change was taken back and the
-channel keeps its 1 uA regulators without hold capacitors. A run of the same deck on the circuit
-before the change with the bench current 0.5% low, which shifts the rings by about as much as the
-change did, is recorded below; it tells whether the bench alone moves that far.
+The tuning curve at tt read 0.311% with the 26 um capacitor and 0.300% with the 25.8 um one, against
+0.138% on the same deck before the change, so the change misses a row that was met. Most levels
+moved by -0.13 to -0.40 MHz, but the two levels near 79 MHz (level 3 of ring B, level 5 of ring A)
+moved by -0.69 and -0.67 MHz and ring A near 50 MHz by +0.15 MHz. The two near 79 MHz are the levels
+whose window halves differed by 0.6 to 0.7 MHz before the change (the samplers' kickback beating
+with the clock, RV-8), and a ring near 50 MHz beats slowest with the clock. The deviations of the
+two runs with the change agree within 0.06% of span at every level, in the first halves and in the
+second. The figure's change therefore sits at the levels where the bench cannot resolve the
+kickback's beat, and the converter alone shows no bend. It is still a miss of a binding row, so the
+converter change was taken back and the channel keeps its 1 uA regulators without hold capacitors.
+The bench alone moves that far: the circuit before the change, with the bench's bias current 0.5%
+low (9.95 uA), which moves most levels by -0.18 to -0.35 MHz and ring A near 50 MHz by +0.15 MHz as
+the change did, read 0.304% at tt with the same shape, +0.29 and +0.47% of span at the levels near
+50 and 79 MHz (run pulse/base_ib995_tcnl_tt, resolution 0.238%). So the tuning-curve row at tt is
+met by the committed circuit only as long as its rings keep their present frequencies, and attempt 4
+can come back once the bench resolves the kickback's beat (its change is in the history of this
+branch).
 
-The two regulators draw 18 uA more (22 uW at tt), and their tails put about 1 pF more gate on the
+The two regulators drew 18 uA more (22 uW at tt), and their tails put about 1 pF more gate on the
 converter's bias line, which the start-up run at tt did not notice. The regulator's feedback device
-now keeps 52 mV or more of VDS - Vdsat at 1.1 FS (it was in triode by 14 mV at ss_cold and 43 mV at
-ff_hot with 1 uA), but the tail keeps only 10 mV at ss_cold (converter deck, operating points at
-Y of 0.45 and 0.8 V). A 12 or 16 um pair gave the tail 40 to 61 mV, took the feedback device to 19
-to 46 mV and lagged Y by 0.5 to 1.1 degrees more, so the 8 um pair was kept. The pulse row stays
-open.
+kept 52 mV or more of VDS - Vdsat at 1.1 FS (it was in triode by 14 mV at ss_cold and 43 mV at
+ff_hot with 1 uA), but the tail kept only 10 mV at ss_cold (converter deck, operating points at Y of
+0.45 and 0.8 V). A 12 or 16 um pair gave the tail 40 to 61 mV, took the feedback device to 19 to 46
+mV and lagged Y by 0.5 to 1.1 degrees more, so the 8 um pair was kept. The pulse row stays open.
 
 **What remains is the ring stalling at the start of the rise.** In a full-range pulse at tt Y of
 loop A falls 0.255 V below VR and the mirror drain 85 mV below the diode (0.14 V in run
@@ -750,4 +754,5 @@ from the supply to Y takes its charge from the ring, or from a source that the r
 it loses what it carries.
 
 **Not run on attempt 4:** tcnl at ss_cold and ff_hot, tcnl_mismatch, steps, over-range, kick,
-counter, start-up at ss_cold and ff_hot, and the loop at tt.
+counter, start-up at ss_cold and ff_hot, and the loop at tt. With the change taken back, the channel
+is the committed circuit of run ci6, and only the pulse deck's tolerance differs from it.
