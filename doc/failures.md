@@ -859,3 +859,32 @@ it loses what it carries.
 **Not run on attempt 4:** tcnl at ss_cold and ff_hot, tcnl_mismatch, steps, over-range, kick,
 counter, start-up at ss_cold and ff_hot, and the loop at tt. With the change taken back, the channel
 is the committed circuit of run ci6, and only the pulse deck's tolerance differs from it.
+
+## The fifth cut put together
+
+Figures below come from the channel's benches on the circuit that the fifth cut releases: the
+saff's 0.6 um input pair with its 0.5 um dummies (section Samplers' kickback, fourth cut), the
+converter's hold capacitors and 10 uA regulators (attempt 4 of section Pulse energy, fourth cut),
+the over-range post of section Over-range recovery, fourth cut, and the tolerances below;
+schematic with the ring core extracted from its layout, one corner a run (runs int_*).
+
+**The converter's change is taken with the dummies.** Alone, on the second cut's saff, it moved the
+tuning curve at tt to 0.311% (run pulse/a4b_tcnl_tt), at the levels where the kickback's beat
+was largest, and was taken back. With the dummies the tuning curve read 0.155% at tt, 0.224% at
+ss_cold and 0.088% at ff_hot, resolution 0.067, 0.051 and 0.063% (runs int_tcnl_tt,
+int_tcnl_ss_cold, int_tcnl_ff_hot). Its faster regulators also end the converter's slow restart
+after a clipped output, which set the over-range recovery: recover_cycles 11 at tt, 11 at ss_cold
+and 7 to 8 at ff_hot (runs int_or_tt, int_or_ss_cold, int_or_ff_hot; 14 and 15 before, runs
+over/or_tt1, over/or_ss1). The loop at ss_cold read 56.6 to 70.5 degrees, 6.38 to 17.5 MHz and a
+pair margin of 0.107 V (run int_loop_ss_cold), against 57.4 degrees, 5.93 MHz and 0.105 V in ci6.
+The pulse bench read 0.345% at tt and 2.09% at ss_cold (runs int_pulse_tt, int_pulse_ss_cold):
+the pulse row stays open.
+
+**Tolerances.** With the dummies the full-sampler decks stopped more often at the default
+tolerance and the loop deck at ss_cold at 2e-4 (section Samplers' kickback, fourth cut). The
+counter and steps decks now run at reltol 2e-4 and the loop deck at 1e-4; the counter bench at
+ff_hot, which stopped at the default tolerance, read a margin of 2.94 steps and a top ratio of 1.103
+(run int_cnt_ff_hot). The start-up deck runs at 1e-4 (section Start-up drift, fifth cut): with the
+dummies and the second cut's converter it read a drift of 0.007 to 0.014% at tt, 0.0005 to 0.0013%
+at ff_hot and up to 0.023% at ss_cold, against 0.025 to 0.185% in ci6 (runs st_d_tt, st_d_ff,
+st_d_ss, 8 minutes a run).
