@@ -12,14 +12,14 @@ Xclock_n clock_bar CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17
 Xclock_p clock_bar CLK VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice NMOS, balanced edges
 
 * tail switch
-Xtail tail clock_bar VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1.7x pair, fast start
+Xtail tail clock_bar VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 3.3x pair, fast start
 
 * input pair
-* Half the width of the first cut: the pair's gate charge, which a ring buffer returns to VR at every
+* Half the earlier 1.2 um: the pair's gate charge, which a ring buffer returns to VR at every
 * rising clock edge, halves (1.29 to 0.63 fC at tt, benches/saff_edge.sp); clock to Q for 10 uV at
-* ss_cold grows from 3.06 to 3.62 ns, inside the 10 ns evaluation half-period.
-Xinput_p inner_p INP tail VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ input 1.40 fF in reset, 1.48 fF evaluating, with its dummy (make saff-cin); budget 5 fF
-Xinput_n inner_n INN tail VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ input 1.40 fF in reset, 1.48 fF evaluating, with its dummy (make saff-cin); budget 5 fF
+* ss_cold grows from 3.06 to 3.64 ns with the dummies, inside the 10 ns evaluation half-period.
+Xinput_p inner_p INP tail VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 1.40 fF in reset, 1.48 fF evaluating, with its dummy (make saff-cin); budget 5 fF
+Xinput_n inner_n INN tail VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 1.40 fF in reset, 1.48 fF evaluating, with its dummy (make saff-cin); budget 5 fF
 
 * kickback dummies
 * Source and drain on clock_bar, well on VDDD: the channel is on in reset and off in evaluation,
@@ -31,8 +31,8 @@ Xdummy_p clock_bar INP clock_bar VDDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p 
 Xdummy_n clock_bar INN clock_bar VDDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ cancels input_n's edge charge
 
 * cross-coupled pair
-Xupper_n out_n out_p inner_p VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as strong as pair
-Xupper_p out_p out_n inner_n VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as strong as pair
+Xupper_n out_n out_p inner_p VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1.7x pair, regenerates at once
+Xupper_p out_p out_n inner_n VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1.7x pair, regenerates at once
 Xlower_n out_n out_p VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 5 mV in 2 ns, ss_cold
 Xlower_p out_p out_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 5 mV in 2 ns, ss_cold
 
