@@ -19,8 +19,8 @@ Xnode5 VDDD VSS CLK B5 BN5 set5 reset5 saff_front
 Xnode6 VDDD VSS CLK B6 BN6 set6 reset6 saff_front
 
 * the set-reset latch's two gates on each inverter output: 0.6 um PMOS and NMOS, scaled from the
-* 1.95 fF that a 1.2 um input gate took while it evaluated (`make saff-cin` with the 1.2 um pair, before
-* the pair narrowed to 0.6 um and took its dummies); the latch itself did not change
+* 1.95 fF that a 1.2 um input gate took while it evaluated (`make saff-cin` before the pair narrowed
+* to 0.6 um and took its dummies); the latch itself did not change
 Cset0 set0 VSS 1.8f
 Cset1 set1 VSS 1.8f
 Cset2 set2 VSS 1.8f
