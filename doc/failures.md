@@ -725,4 +725,13 @@ deg, unity gain 6.30 to 16.9 MHz, pair margin 0.106 V (run kick/loop_rt1_ss_cold
 77.0 deg, 5.93 to 16.9 MHz and 0.105 V in ci6). At ff_hot the bench ran through at 2e-4: 61.3 to
 72.8 deg, 11.7 to 18.4 MHz, 0.453 V (run kick/loop_ff_hot, 340 s). The counter bench at ss_cold, at
 the default tolerance, ran through: margin 2.21 steps, top ratio 1.149 (run kick/counter_ss_cold,
-309 s; 2.16 and 1.150 in ci6).
+309 s; 2.16 and 1.150 in ci6). At ff_hot it stopped at 1.20528 us, node ibias, 0.28 ns after the
+clock source's rising edge and 3 ns after the input's step from -FS to +FS (run kick/counter_ff_hot,
+157 s). The over-range run at ss_cold stopped at 2.1803 us, node ibias, 0.2 ns after the clock
+source fell (the saffs going into reset), in the -2 FS phase (run kick/overrange_ss_cold, 369 s;
+ci6 stopped at 2.111 us). The steps run at ss_cold ran through at the default tolerance: 0.510% of
+full scale, 49 LSB, 0.680 mW (run kick/steps_ss_cold, 758 s; 0.477% and 48.7 LSB in ci6); its
+over-range flag is raised in 55 of the samples the post reads: all 28 of the -FS level, 5 in the
+settling after the first step and 22 of the 28 of the +FS level, where the faster ring advances 28
+to 30 steps a sample at 102 MHz; the codes of those levels stay right. Whether ci6 raised them too
+was not checked.
