@@ -677,6 +677,9 @@ simulator's own scatter at reltol 1e-4.
 0.388, 0.074 and 0.753% in run ci6 (runs kick/tcnl_tt, kick/tcnl_ss_cold, kick/tcnl_ff_hot, reltol
 2e-4, 555, 760 and 582 s). Nonlinearity 0.147, 0.229 and 0.102%; span 29.93 to 106.51 MHz at tt,
 15.26 to 102.47 MHz at ss_cold and 49.44 to 114.17 MHz at ff_hot (the span rows hold at tt only).
+Two mismatch samples at tt read a resolution of 0.072 and 0.047% with a nonlinearity of 0.146 and
+0.170%, against 0.153 to 0.571% and 0.149 to 0.271% in the ten samples of ci6 (run
+kick/tcnl_mc2_tt, seed as signoff draws it, the three runs one after the other in 1560 s).
 At reltol 1e-4 the run at tt read 0.059% (nonlinearity 0.139%, run kick/tcnl_rt1_tt, 604 s, a
 diagnosis only). The halves no longer differ by a beat whose sign changes from level to level: at
 1e-4 the second half of every inner level lies above the first by 0.018 to 0.059% of span, most at
@@ -687,7 +690,7 @@ after each step rather than kickback; a plan with steps down as well would tell.
 **The other ring benches at tt.** The loop bench read phase margin 59.3 to 71.4 deg, unity gain
 9.57 to 18.6 MHz and pair margin 0.274 V (run kick/loop_tt, 308 s; 59.3 to 71.6 deg, 9.52 to 18.7
 MHz and 0.273 V in ci6). The pulse bench read 0.436% against 0.811% in ci6 (run kick/pulse_tt,
-240 s; row 0.3%). The start-up bench, at the default tolerance, read a drift of 0.133% (cold start)
+240 s; row 0.3%), and 0.869% at ff_hot against 0.927% (run kick/pulse_ff_hot, 261 s). The start-up bench, at the default tolerance, read a drift of 0.133% (cold start)
 and 0.147% (dead start) against 0.025 to 0.085% in ci6 (run kick/startup_tt, 188 s); at that
 tolerance the simulator's own scatter of a ring's frequency is of the same size (section Settling
 within a tuning-curve level, second cut), so this run does not say whether the dummies moved it.
@@ -734,4 +737,7 @@ full scale, 49 LSB, 0.680 mW (run kick/steps_ss_cold, 758 s; 0.477% and 48.7 LSB
 over-range flag is raised in 55 of the samples the post reads: all 28 of the -FS level, 5 in the
 settling after the first step and 22 of the 28 of the +FS level, where the faster ring advances 28
 to 30 steps a sample at 102 MHz; the codes of those levels stay right. Whether ci6 raised them too
-was not checked.
+was not checked. At ff_hot the steps run stopped at 2.38529 us, node ibias, 0.29 ns after the clock
+source rose, in the second level (run kick/steps_ff_hot, 287 s), and the over-range run ran
+through with recover_cycles 9 (row 12; run kick/overrange_ff_hot, 349 s), where ci6 refused the
+run because the starved ring B restarted at +2 FS.
