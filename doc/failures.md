@@ -648,81 +648,82 @@ that into the VR source over the 10 ns after a rising clock edge, positive when 
 charge to VR. The runs named kick/* are the channel's own benches, schematic with the ring core
 extracted from its layout, one at a time at one corner, sharing the machine with other runs.
 
-**Dummies of 0.5 um cancel the kickback at every corner (attempt 2 of RV-8).** The saff's input
-pair went from 1.2 to 0.6 um, and each input drives a 0.5/0.13 um PMOS with source and drain on
-clock_bar and its well on VDDD, on in reset and off in evaluation, opposite to the input device.
-The charge per rising edge into VR went from +1.29, +0.96 and +1.65 fC (1.2 um pair, runs
-edge/base10p at tt, ss_cold and ff_hot) to +0.63, +0.37 and +0.81 fC with the 0.6 um pair alone
-(runs edge/p06d0) and to +0.03, -0.13 and +0.09 fC with the dummies (runs saff_edge/tt,
-saff_edge/ss_cold, saff_edge/ff_hot); over the reset half-period it is -0.004, +0.15 and -0.06 fC.
-0.45 um dummies left up to +0.16 fC (ff_hot, runs edge/p06d045), 0.55 um up to -0.18 fC (ss_cold,
-runs edge/p06d055): the ratio of dummy to input charge moves with the corner, and 0.5 um holds the
-largest residue smallest. The third cut's -1.26 fC at tt is this deck's +1.29 fC with the opposite
-sign convention. With the dummies a saff input takes 1.40 fF in reset and 1.48 fF while it
-evaluates (`make saff-cin`, tt; 1.18 and 1.95 fF with the 1.2 um pair), which the light sampler
-(benches/sampler_front.inc) now gives the count lines.
+**Dummies of 0.5 um cancel the kickback at every corner (attempt 2 of RV-8).** The saff's input pair
+went from 1.2 to 0.6 um, and each input drives a 0.5/0.13 um PMOS with source and drain on clock_bar
+and its well on VDDD, on in reset and off in evaluation, opposite to the input device. The charge
+per rising edge into VR went from +1.29, +0.96 and +1.65 fC (1.2 um pair, runs edge/base10p at tt,
+ss_cold and ff_hot) to +0.63, +0.37 and +0.81 fC with the 0.6 um pair alone (runs edge/p06d0) and to
++0.03, -0.13 and +0.09 fC with the dummies (runs saff_edge/tt, saff_edge/ss_cold, saff_edge/ff_hot);
+over the reset half-period it is -0.004, +0.15 and -0.06 fC. 0.45 um dummies left up to +0.16 fC
+(ff_hot, runs edge/p06d045), 0.55 um up to -0.18 fC (ss_cold, runs edge/p06d055): the ratio of dummy
+to input charge moves with the corner, and 0.5 um holds the largest residue smallest. The third
+cut's -1.26 fC at tt is this deck's +1.29 fC with the opposite sign convention. With the dummies a
+saff input takes 1.40 fF in reset and 1.48 fF while it evaluates (`make saff-cin`, tt; 1.18 and 1.95
+fF with the 1.2 um pair), which the light sampler (benches/sampler_front.inc) now gives the count
+lines.
 
-**Clock to Q.** From the 50% point of CLK at the saff to the 50% point of Q, 12 fF on Q: 3.64 ns
-at most for 10 uV at 0.3 V at ss_cold (3.06 ns with the 1.2 um pair), 1.51 ns at tt and 0.94 ns at
+**Clock to Q.** From the 50% point of CLK at the saff to the 50% point of Q, 12 fF on Q: 3.64 ns at
+most for 10 uV at 0.3 V at ss_cold (3.06 ns with the 1.2 um pair), 1.51 ns at tt and 0.94 ns at
 ff_hot; for a full-swing input through the ring buffers 0.39 ns at least at ff_hot, 0.56 ns at tt
 and 0.93 ns at ss_cold (runs saff_edge/*). The dummies themselves add under 0.02 ns; the narrower
 pair adds the rest. The clock buffer's delay from CLKIN is not in these figures.
 
-**Both kick rows are met at tt.** The kick bench read a shift of 0.094% (row 0.35%) and a wander
-of 0.142% (row 0.18%), against 0.635% and 0.282% in run ci6 (run kick/kick_tt, 626 s). The worst
-wander is ring B at 35.5 MHz, whose four-cycle wander is 0.088% with the clock held, the
-simulator's own scatter at reltol 1e-4.
+**Both kick rows are met at tt.** The kick bench read a shift of 0.094% (row 0.35%) and a wander of
+0.142% (row 0.18%), against 0.635% and 0.282% in run ci6 (run kick/kick_tt, 626 s). The worst wander
+is ring B at 35.5 MHz, whose four-cycle wander is 0.088% with the clock held, the simulator's own
+scatter at reltol 1e-4.
 
 **The tuning curve's resolution is 0.071% at tt, 0.050% at ss_cold and 0.037% at ff_hot.** Against
 0.388, 0.074 and 0.753% in run ci6 (runs kick/tcnl_tt, kick/tcnl_ss_cold, kick/tcnl_ff_hot, reltol
 2e-4, 555, 760 and 582 s). Nonlinearity 0.147, 0.229 and 0.102%; span 29.93 to 106.51 MHz at tt,
 15.26 to 102.47 MHz at ss_cold and 49.44 to 114.17 MHz at ff_hot (the span rows hold at tt only).
 Two mismatch samples at tt read a resolution of 0.072 and 0.047% with a nonlinearity of 0.146 and
-0.170%, against 0.153 to 0.571% and 0.149 to 0.271% in the ten samples of ci6 (run
-kick/tcnl_mc2_tt, seed as signoff draws it, the three runs one after the other in 1560 s).
-At reltol 1e-4 the run at tt read 0.059% (nonlinearity 0.139%, run kick/tcnl_rt1_tt, 604 s, a
-diagnosis only). The halves no longer differ by a beat whose sign changes from level to level: at
-1e-4 the second half of every inner level lies above the first by 0.018 to 0.059% of span, most at
-levels 4 and 5 near mid-scale, where both rings move by 0.02 to 0.05 MHz within the window in
-opposite directions. Since every level is a step up, this reads as a slow tail of the settling
-after each step rather than kickback; a plan with steps down as well would tell. Not fixed.
+0.170%, against 0.153 to 0.571% and 0.149 to 0.271% in the ten samples of ci6 (run kick/tcnl_mc2_tt,
+seed as signoff draws it, the three runs one after the other in 1560 s). At reltol 1e-4 the run at
+tt read 0.059% (nonlinearity 0.139%, run kick/tcnl_rt1_tt, 604 s, a diagnosis only). The halves no
+longer differ by a beat whose sign changes from level to level: at 1e-4 the second half of every
+inner level lies above the first by 0.018 to 0.059% of span, most at levels 4 and 5 near mid-scale,
+where both rings move by 0.02 to 0.05 MHz within the window in opposite directions. Since every
+level is a step up, this reads as a slow tail of the settling after each step rather than kickback;
+a plan with steps down as well would tell. Not fixed.
 
-**The other ring benches at tt.** The loop bench read phase margin 59.3 to 71.4 deg, unity gain
-9.57 to 18.6 MHz and pair margin 0.274 V (run kick/loop_tt, 308 s; 59.3 to 71.6 deg, 9.52 to 18.7
-MHz and 0.273 V in ci6). The pulse bench read 0.436% against 0.811% in ci6 (run kick/pulse_tt,
-240 s; row 0.3%), and 0.869% at ff_hot against 0.927% (run kick/pulse_ff_hot, 261 s). The start-up bench, at the default tolerance, read a drift of 0.133% (cold start)
-and 0.147% (dead start) against 0.025 to 0.085% in ci6 (run kick/startup_tt, 188 s); at that
-tolerance the simulator's own scatter of a ring's frequency is of the same size (section Settling
-within a tuning-curve level, second cut), so this run does not say whether the dummies moved it.
+**The other ring benches at tt.** The loop bench read phase margin 59.3 to 71.4 deg, unity gain 9.57
+to 18.6 MHz and pair margin 0.274 V (run kick/loop_tt, 308 s; 59.3 to 71.6 deg, 9.52 to 18.7 MHz and
+0.273 V in ci6). The pulse bench read 0.436% against 0.811% in ci6 (run kick/pulse_tt, 240 s; row
+0.3%), and 0.869% at ff_hot against 0.927% (run kick/pulse_ff_hot, 261 s). The start-up bench, at
+the default tolerance, read a drift of 0.133% (cold start) and 0.147% (dead start) against 0.025 to
+0.085% in ci6 (run kick/startup_tt, 188 s); at that tolerance the simulator's own scatter of a
+ring's frequency is of the same size (section Settling within a tuning-curve level, second cut), so
+this run does not say whether the dummies moved it.
 
 **The full-sampler decks at the default tolerance stop more often (not fixed).** The counter and
 steps runs at tt stopped at the same point, 345.682 ns into their common start at -FS, on a too
 small time step reported at node ibias (runs kick/counter_tt, 53 s, and kick/steps_tt, 59 s). The
-sampling clock crossed half the supply at the saffs 0.44 ns before (345.244 ns), and the saffs
-were regenerating: at the last good point out_p and out_n of each of the twelve probed stood 0.12 to
-0.41 V apart, the
-count inputs C and CN 7 to 19 mV apart at 0.14 to 0.16 V, VR at 0.42 V while the loops still
-started up, and ibias rose smoothly, by 32 uV over the last 6 ns (run kick/probe_tt). The time step had
-grown to 100 ps through the regeneration, and the next step failed at every size down to 6e-22 s.
-In reset the difference out_p - out_n alternated in sign from step to step by about 1 mV, the
-trapezoidal rule's ringing. The over-range run at tt, at the default tolerance and with its own
+sampling clock crossed half the supply at the saffs 0.44 ns before (345.244 ns), and the saffs were
+regenerating: at the last good point out_p and out_n of each of the twelve probed stood 0.12 to 0.41
+V apart, the count inputs C and CN 7 to 19 mV apart at 0.14 to 0.16 V, VR at 0.42 V while the loops
+still started up, and ibias rose smoothly, by 32 uV over the last 6 ns (run kick/probe_tt). The time
+step had grown to 100 ps through the regeneration, and the next step failed at every size down to
+6e-22 s. In reset the difference out_p - out_n alternated in sign from step to step by about 1 mV,
+the trapezoidal rule's ringing. The over-range run at tt, at the default tolerance and with its own
 start, ran through (recover_cycles 14 against 12, run kick/overrange_tt, 435 s), where ci6 stopped
 at 1.085 us. On the first 600 ns of the counter deck at the default tolerance, with the supply ramp
-at 16 to 23 ns, the saff of this cut stopped in five start-ups of eight and the second cut's saff
-in two of eight (runs kick/fam/new_*, kick/fam/old_*, ngspice on the counter deck as signoff wrote it; every stop 0.68 to 0.78 ns after a rising clock edge):
-the stop is not the dummies' alone, but they make it more frequent. As a diagnosis only, reltol
-2e-4 ran all eight start-ups of this cut through (runs kick/fam/rt2_*, 95 to 111 s each), ran the counter
-bench through with a margin of 2.57 steps and a top ratio of 1.129 (run kick/counter_rt2_tt, 578 s;
-2.46 and 1.129 in ci6), and ran the steps bench through with an error of 0.146% of full scale,
-0.784 mW and a span of 42.9 LSB, as in ci6 (run kick/steps_rt2_tt, 1325 s). Not fixed: the counter and steps decks keep the
+at 16 to 23 ns, the saff of this cut stopped in five start-ups of eight and the second cut's saff in
+two of eight (runs kick/fam/new_*, kick/fam/old_*, ngspice on the counter deck as signoff wrote it;
+every stop 0.68 to 0.78 ns after a rising clock edge): the stop is not the dummies' alone, but in
+this sample they made it more frequent. As a diagnosis only, reltol 2e-4 ran all eight start-ups of
+this cut through (runs kick/fam/rt2_*, 95 to 111 s each), ran the counter bench through with a
+margin of 2.57 steps and a top ratio of 1.129 (run kick/counter_rt2_tt, 578 s; 2.46 and 1.129 in
+ci6), and ran the steps bench through with an error of 0.146% of full scale, 0.784 mW and a span of
+42.9 LSB, as in ci6 (run kick/steps_rt2_tt, 1325 s). Not fixed: the counter and steps decks keep the
 default tolerance, so at tt they give no figure with this saff.
 
-**The loop bench stopped at ss_cold (not fixed).** At reltol 2e-4 it stopped on a too small time
-step reported at node ibias at 252.417 ns (run kick/loop_ss_cold, 26 s), where ci6 ran through with
-the second cut's saff. This stop is not at a clock edge: the saffs' clock had risen 7.1 ns before
-(245.31 ns) and would fall 2.6 ns later, every probed saff had decided (outputs at the rails), and
-the time step stood at its 0.5 ns maximum. Both rings were still starting from power-up, each at a
-VR of 0.922 V and identical to three digits, their node pairs 0.03 to 0.38 V apart (run
+**Stops at ss_cold and ff_hot (not fixed).** At reltol 2e-4 the loop bench at ss_cold stopped on a
+too small time step reported at node ibias at 252.417 ns (run kick/loop_ss_cold, 26 s), where ci6
+ran through with the second cut's saff. This stop is not at a clock edge: the saffs' clock had risen
+7.1 ns before (245.31 ns) and would fall 2.6 ns later, every probed saff had decided (outputs at the
+rails), and the time step stood at its 0.5 ns maximum. Both rings were still starting from power-up,
+each at a VR of 0.922 V and identical to three digits, their node pairs 0.03 to 0.38 V apart (run
 kick/loop_probe_ss_cold). As a diagnosis only, reltol 1e-4 ran through: phase margin 57.3 to 72.0
 deg, unity gain 6.30 to 16.9 MHz, pair margin 0.106 V (run kick/loop_rt1_ss_cold, 437 s; 57.4 to
 77.0 deg, 5.93 to 16.9 MHz and 0.105 V in ci6). At ff_hot the bench ran through at 2e-4: 61.3 to
@@ -731,13 +732,13 @@ the default tolerance, ran through: margin 2.21 steps, top ratio 1.149 (run kick
 309 s; 2.16 and 1.150 in ci6). At ff_hot it stopped at 1.20528 us, node ibias, 0.28 ns after the
 clock source's rising edge and 3 ns after the input's step from -FS to +FS (run kick/counter_ff_hot,
 157 s). The over-range run at ss_cold stopped at 2.1803 us, node ibias, 0.2 ns after the clock
-source fell (the saffs going into reset), in the -2 FS phase (run kick/overrange_ss_cold, 369 s;
-ci6 stopped at 2.111 us). The steps run at ss_cold ran through at the default tolerance: 0.510% of
-full scale, 49 LSB, 0.680 mW (run kick/steps_ss_cold, 758 s; 0.477% and 48.7 LSB in ci6); its
-over-range flag is raised in 55 of the samples the post reads: all 28 of the -FS level, 5 in the
-settling after the first step and 22 of the 28 of the +FS level, where the faster ring advances 28
-to 30 steps a sample at 102 MHz; the codes of those levels stay right. Whether ci6 raised them too
-was not checked. At ff_hot the steps run stopped at 2.38529 us, node ibias, 0.29 ns after the clock
-source rose, in the second level (run kick/steps_ff_hot, 287 s), and the over-range run ran
-through with recover_cycles 9 (row 12; run kick/overrange_ff_hot, 349 s), where ci6 refused the
-run because the starved ring B restarted at +2 FS.
+source fell (the saffs going into reset), in the -2 FS phase (run kick/overrange_ss_cold, 369 s; ci6
+stopped at 2.111 us). The steps run at ss_cold ran through at the default tolerance: 0.510% of full
+scale, 49 LSB, 0.680 mW (run kick/steps_ss_cold, 758 s; 0.477% and 48.7 LSB in ci6); its over-range
+flag is raised in 55 of the samples the post reads: all 28 of the -FS level, 5 in the settling after
+the first step and 22 of the 28 of the +FS level, where the faster ring advances 28 to 30 steps a
+sample at 102 MHz; the codes of those levels stay right. Whether ci6 raised them too was not
+checked. At ff_hot the steps run stopped at 2.38529 us, node ibias, 0.29 ns after the clock source
+rose, in the second level (run kick/steps_ff_hot, 287 s), and the over-range run ran through with
+recover_cycles 9 (row 12; run kick/overrange_ff_hot, 349 s), where ci6 refused the run because the
+starved ring B restarted at +2 FS.
