@@ -739,6 +739,8 @@ flag is raised in 55 of the samples the post reads: all 28 of the -FS level, 5 i
 the first step and 22 of the 28 of the +FS level, where the faster ring advances 28 to 30 steps a
 sample at 102 MHz; the codes of those levels stay right. Whether ci6 raised them too was not
 checked. At ff_hot the steps run stopped at 2.38529 us, node ibias, 0.29 ns after the clock source
-rose, in the second level (run kick/steps_ff_hot, 287 s), and the over-range run ran through with
-recover_cycles 9 (row 12; run kick/overrange_ff_hot, 349 s), where ci6 refused the run because the
-starved ring B restarted at +2 FS.
+rose, in the second level (run kick/steps_ff_hot, 287 s); as a diagnosis only, at reltol 2e-4 it ran
+through with an error of 0.271% of full scale, 36.2 LSB and 0.893 mW (run kick/steps_rt2_ff_hot,
+1371 s; 0.493% and 36.2 LSB in ci6), and the over-range run ran through with recover_cycles 9 (row
+12; run kick/overrange_ff_hot, 349 s), where ci6 refused the run because the starved ring B
+restarted at +2 FS.
