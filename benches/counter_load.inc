@@ -22,19 +22,19 @@ Cw_db1 db1 0 10f
 Cw_db1n db1n 0 10f
 
 * one sampler input on each output
-Cin_ca0 ca0 0 1.95f
-Cin_ca0n ca0n 0 1.95f
-Cin_ca1 ca1 0 1.95f
-Cin_ca1n ca1n 0 1.95f
-Cin_da0 da0 0 1.95f
-Cin_da0n da0n 0 1.95f
-Cin_da1 da1 0 1.95f
-Cin_da1n da1n 0 1.95f
-Cin_cb0 cb0 0 1.95f
-Cin_cb0n cb0n 0 1.95f
-Cin_cb1 cb1 0 1.95f
-Cin_cb1n cb1n 0 1.95f
-Cin_db0 db0 0 1.95f
-Cin_db0n db0n 0 1.95f
-Cin_db1 db1 0 1.95f
-Cin_db1n db1n 0 1.95f
+Cin_ca0 ca0 0 1.48f
+Cin_ca0n ca0n 0 1.48f
+Cin_ca1 ca1 0 1.48f
+Cin_ca1n ca1n 0 1.48f
+Cin_da0 da0 0 1.48f
+Cin_da0n da0n 0 1.48f
+Cin_da1 da1 0 1.48f
+Cin_da1n da1n 0 1.48f
+Cin_cb0 cb0 0 1.48f
+Cin_cb0n cb0n 0 1.48f
+Cin_cb1 cb1 0 1.48f
+Cin_cb1n cb1n 0 1.48f
+Cin_db0 db0 0 1.48f
+Cin_db0n db0n 0 1.48f
+Cin_db1 db1 0 1.48f
+Cin_db1n db1n 0 1.48f
