@@ -639,6 +639,333 @@ tolerance the pulse run at ss_cold stopped on a too small time step at 0.254 us 
 its first level; the tt and ff_hot runs ran through. Not fixed: the pulse deck has no tighter
 tolerance yet, which would cost about 1.5 times its 8 minutes a run.
 
+## Over-range recovery, fourth cut
+
+All runs here are schematic with the ring core extracted from its layout, the whole plan of
+benches/overrange.sp (+2 FS for 1.1 us from power-up, mid-scale, -2 FS for 0.75 us, mid-scale)
+unless a run is called a fast run: the same plan with 0.3 us mid-scale phases, the samplers' front
+ends (benches/sampler_front.inc), no logic, and the converter's outputs through ammeters, built in
+build/ and not committed. Five to seven runs shared the machine.
+
+**reltol 2e-4 lets the over-range run through at every corner.** With `.option reltol=2e-4` the run
+at tt took 667 s and read recover_cycles 14 after +2 FS and 14 after -2 FS, as at 1e-4 in 1960 s
+(run over/or_tt1; 729 s in run over/probe_tt, the same deck with the loops' internal nodes saved as
+well); ss_cold took 777 s (run over/or_ss1) and ff_hot 687 s, recover_cycles 8 and 9 (run
+over/or_ff2). The deck now sets 2e-4. At ss_cold the post reads 15 cycles after +2 FS and refuses
+the -2 FS phase: the code is back only after 15 of its 22 samples, later than the post's final 8, so
+the row has no figure there; 15 is the count after both returns.
+
+**The converter, not the loop, sets the recovery: its output cascode's regulator winds up while the
+output is clipped.** At +2 FS the B side of the converter copies less than the 45 uA it subtracts,
+so its output goes to zero, the mirror drain mb rises to 0.64 V above the diode's 0.21 V, and the
+regulator drives the cascode's gate gb to 0 V. Back at mid-scale its 1 uA tail lifts gb at 2.4 V/us:
+the output sinks under 1 uA for the first 100 ns, 13.5 uA at 160 ns, 32 uA at 200 ns and its final
+34.6 uA from about 220 ns (fast run over/fasti_tt1, tt; the same after -2 FS on the A side; that run
+carried the floor leg below, which does not reach the converter). The parts of the 14 cycles at tt
+after +2 FS (run over/probe_tt):
+- 0 to 100 ns, converter: Y_B stays at VR_B (0.46 V) and TUNE_B at 1.00 V; the loop has no error to
+  act on.
+- 100 to 180 ns, converter with the loop following: the rising converter current drains VR_B through
+  RY from 0.46 to 0.26 V while TUNE_B slews from 1.00 to 0.74 V.
+- about 175 ns, recovery leg: VR_B passes its 0.37 V trip and the leg pulls TUNE_B to 0.65 V; ring
+  B's first edge comes at 194 ns and it runs at 66 to 70 MHz (final 69.9 MHz) from 209 ns, while the
+  converter reaches 5% (1 LSB) of its final current at about 200 to 210 ns. The loop's own delay
+  behind the converter is thus at most about 10 ns.
+- The running ring A falls from 142 MHz to within 1 LSB (3.6 MHz) of its final 70 MHz in about 75
+  ns.
+- The logic: a sample taken at one clock edge reaches d two clock periods later, and the 4-cycle
+  mean adds the sample that straddles the restart: 13 samples are off, the post reads 14.
+
+The loop amplifier is not saturated in over-range: its first stage sits at 0.798 V against 0.807 V
+in balance, and TUNE creeps at under 10 mV per 100 ns toward the point where MC carries the
+converter's zero current (1.00 V at tt, 0.80 V at ss_cold). There is no Miller windup to undo. At -2
+FS ring A's VR sits lower (0.39 V), the leg trips sooner and ring A runs from 159 ns, but the post
+reads 14 all the same. At ss_cold ring B starts at 209 ns, overshoots to 126 MHz off the leg's kick
+and runs 4 MHz slow for three cycles before it settles at 61.3 MHz: 15 cycles (run over/or_ss1).
+
+**At ff_hot the converter never clips, and the starved ring runs.** Its span is narrower, and at +2
+FS its B side still sinks 3.8 to 4.1 uA (fast run over/fasti_ff0; ring A at -2 FS runs alike): the
+loop holds TUNE at 1.028 V, where MC carries that current, VR at 0.38 to 0.39 V, and the ring runs
+at about 11 MHz (edges at 0.730, 0.825, 0.912, 1.002 and 1.087 us, run over/or_ff2), under the 21.4
+MHz of the in-range window, with ovr on every sample. It is neither leakage nor the loop letting go:
+the loop follows the converter. Nothing is wound up, and the code is back in 8 and 9 cycles. The
+recovery leg trips once, at about 0.6 us with VR_B at 0.265 V, while the converter's output still
+rises from 0 to 4 uA after power-up; that is the restart near 0.65 us noted in the first cut. The
+edge at 1.002 us that the post refused in run ci6 (default tolerance) is this ring's regular edge,
+90 ns after the one before at reltol 2e-4. The ci6 wave was not at hand, so what crossed zero within
+46.7 ns before it there is not known; the next find is the likely cause.
+
+**The over-range post took the samplers' kickback on a stopped ring for its edges.** A ring that has
+stopped rests at its DC point, every node near the inverters' trip point, so its differential phase
+sits within about 20 mV of zero, and each clock edge kicks it by 10 to 16 mV. In run over/or_tt1
+ring B's phase rested up to 21 mV below zero from 0.42 to 0.70 us (+2 FS) and crossed zero 15 to 20
+ns apart with the clock (every 20.0 ns from 0.50 us); the post's plain crossings took this for a
+ring at 50 MHz and began to judge ovr only at 0.752 us. In run over/conv4_ss_cold a crawling ring A
+crossed three times within 11 ns at 2.115 us, two of them 7 ns apart, beyond the post's 5 ns skip,
+so ring A counted as in range until 2.17 us. This is what the note on plain crossings (Time-step
+stops and bench cost, fourth cut) read as a starved ring whose swing shrinks under 0.1 V while it
+still runs. Fix: the post counts crossings with 30 mV of hysteresis, above the kickback and below
+the swing of any ring that runs, and keeps the 5 ns skip. With that, the stopped ring B at tt is out
+of range from power-up, and the post then judged the sample at 365.2 ns, where both rings were still
+stopped after power-up (ring A starts at about 0.45 us at tt) and the logic read a 28-step advance
+from both, with no ovr. A stopped ring's sampled position near its trip point is noise, not an
+advance; start-up is the start-up bench's row. So the post now judges each over-range phase from the
+running ring's first cycle in range (0.454 us at tt, 0.255 us at ss_cold, 0.383 us at ff_hot; at
+once in the -2 FS phase) and refuses a phase where it never runs. It judges more samples than before
+(30 against 15 after +2 FS at tt, runs over/or_tt1 and over/probe_tt) and reads the same
+recover_cycles on every run here. Tests in tests/posts.test.tcl: a stopped ring kicked across zero
+every 10 ns (out of range, and its recovery read), a ring running with a +-0.05 V swing (still in
+range, refused), power-up with both rings stopped (a sample before the running ring starts not
+judged, one after it refused), and a running ring that never runs (refused); the old post fails the
+kicked ring, the sample before the running ring starts and the ring that never runs. That the logic
+flags no ovr on stopped rings whose phases rest at the trip point is a find for the logic: in
+over-range proper the stopped rings here rested up to 21 mV off zero and read advance 0, with ovr.
+
+**A floor leg in the loop amplifier (attempt, not taken).** A replica of a sixteenth of MS with its
+gate on TUNE against 0.25 uA lifted the first stage's output by eight times the replica's shortfall,
+so TUNE stopped where MS still carried about 2 uA (0.871 V at tt) and the starved ring ran at about
+6 MHz instead of stopping. Recovery was no faster: ring B ran in range from 224 ns against 209 ns
+without it (fast runs over/fast_tt1 and over/fast_tt0), because a running ring holds VR up, the
+recovery leg no longer trips, and TUNE then follows the converter's current instead of being pulled
+down. With a faster converter (below) it was mixed: ring B within 1 LSB of its final frequency from
+137 against 146 ns, but ring A from 153 against 122 ns (fast runs over/fastx_tt1, over/fastx_tt0).
+It added the replica's gate to TUNE, so it was left out and the loop amplifier is unchanged; the
+loop bench was not run on it.
+
+**A converter fix, for the converter's own cell.** In a copy of the converter in build/ (not the
+product cell) with the regulators' tails at 4 uA instead of 1 uA, the output came back from about 50
+ns, reached 32 uA at 100 ns and settled by 140 ns, and ring B ran within 1 LSB of its final
+frequency from 146 ns and ring A from 122 ns (fast run over/fastx_tt0). On the whole plan it read
+recover_cycles 10 and 9 at tt, 10 and 10 at ss_cold and 7 and 7 at ff_hot (runs over/conv4_tt,
+over/conv4_ss_cold, over/conv4_ff_hot), within the row's 12. A clamp that keeps gb from falling
+below the cascode's threshold while the output is clipped may do the same without a larger tail (not
+tried). Not fixed here: the converter is another cell's work, and its tails' noise, the pulse row
+and the loop bench were not run on the copy. The row stays open at tt (14) and ss_cold (15).
+
+## Pulse energy, fourth cut
+
+Figures below come from the schematic with the ring core extracted from its layout, on the
+channel's own benches (runs pulse/*), unless they are marked as the converter deck. That is the
+converter alone in a scratch deck (runs pw/*, not kept): its outputs held at 0.6 V, or pulled
+0.2 V down for 20 ns as Y is in a full-range pulse, a 5 ns rise from -FS to +FS and a 200 ns
+return, and each output's charge over 450 ns against its DC transfer. Its .ac variant gives the
+converter's admittance at Y at +FS, which is compared with RY and 0.1 pF beside it. This is
+attempt 4 on the pulse row.
+
+**The pulse deck at reltol 2e-4 runs through at ss_cold.** The deck now sets reltol 2e-4, as the
+tuning-curve and loop decks do. It read 0.776% at tt in 8.2 CPU-minutes and 2.321% at ss_cold in
+8.9 CPU-minutes (runs pulse/rt2_pulse_tt, pulse/rt2_pulse_ss_cold, six to seven runs sharing the
+machine), both within the 12 CPU-minutes a corner. At ss_cold ring A kept 92.0% of the full-range
+pulse and ring B 99.0%, against 97.4% and 99.6% at tt.
+
+**The slow regulator damps the loop, which is why 8 uA cost phase margin.** With 1 uA regulators
+the converter loads Y with 6 to 10.5 uS of conductance from 8 to 16 MHz at ss_cold (0.2 uS at
+1 MHz), where the regulator no longer holds the cascode gate. An 8 uA regulator still holds it
+there and leaves -0.4 to 2.3 uS. Y's impedance then rises by 8 to 11% and lags by 2.3 to 4.4
+degrees more at 12 to 16 MHz (converter deck, runs pw/ac_base_ss_cold, pw/ac_reg8_ss_cold). This
+is the 10% gain rise and the 5-degree loss of run pulse/fix1_loop_ss_cold, so the loop's phase
+margin depends on the regulator staying slow there.
+
+**A linearized regulator alone did not keep the charge.** Split tails of 3 or 5 uA with 44 to
+120 kohm between the pair's sources keep the regulator's transconductance near that of the 1 uA
+pair and out of slew. On the converter deck output A kept 97.8 to 99.5% of its charge at tt, against
+96.7% with 1 uA, and the closer a variant's admittance at Y came to that of the 1 uA regulator, the
+more it lost. Degeneration also lowered the regulator's DC gain, which left 10 to 16 mV between the
+mirror drain and the diode and moved the converter's gain by up to 1.6%. Not taken.
+
+**Attempt 4: a hold capacitor from each cascode gate to the diode node, and 10 uA regulators (taken
+back).** The capacitor (1 pF of cap_cmim) divides the gate's coupling to Y and to the mirror drain,
+and moves the gate with the diode as the input moves. The tail of 10 uA (two 10 um fingers like the
+bias diode, loads scaled to match) keeps the regulator out of slew. On the converter deck output A
+kept 99.62% of its charge at tt, 99.51% at ss_cold and 98.35% at ff_hot, against 96.70, 96.45 and
+90.17% with 1 uA, and output B 100.22, 100.27 and 100.63% (100.11, 99.93 and 102.13% before). The
+capacitor also brings back the phase that the faster regulator takes. Against the 1 uA regulator,
+Y's impedance is 4.3 to 8.7% higher from 4 to 40 MHz and within 0.8 degree in phase from 8 to 40 MHz
+at all three corners, where 8 uA alone lagged by up to 6.4 degrees. The converter's DC nonlinearity
+with Y following VR over 0.5 to 0.75 V stays at 0.044% (converter deck).
+
+The capacitor was first drawn 25.8 um square (runs pulse/a4_*), and with it the start-up run at tt
+stopped on a too small time step at 65.7 ns of the dead start, at node ibias (run
+pulse/a4_startup_tt). The same deck cut to 0.3 us ran through with the capacitor at 25.5, 25.7,
+25.9, 26.0 and 26.2 um, and with either half of the change alone (runs pulse/dead_*), so this is the
+rare stop of the numerics recorded under Time-step stops, fourth cut, not a fault of the circuit.
+The capacitor was then drawn 26 um square (1.0 pF). On the channel's benches:
+
+| bench, corner | attempt 4, 26 um | attempt 4, 25.8 um | before |
+|---|---|---|---|
+| pulse, tt | 0.303% (pulse/a4b_pulse_tt) | 0.415% (pulse/a4_pulse_tt) | 0.776% (pulse/rt2_pulse_tt) |
+| pulse, ff_hot | 0.387% (pulse/a4b_pulse_ff_hot) | 0.391% (pulse/a4_pulse_ff_hot) | 0.927% (ci6, reltol 1e-3) |
+| pulse, ss_cold | 2.180% (pulse/a4b_pulse_ss_cold) | 2.178% (pulse/a4_pulse_ss_cold) | 2.321% (pulse/rt2_pulse_ss_cold) |
+| loop, ss_cold | 56.4 to 79.0 deg, 6.15 to 17.4 MHz, 0.106 V (pulse/a4b_loop_ss_cold) | 56.4 to 79.0 deg, 6.16 to 17.4 MHz, 0.105 V (pulse/a4_loop_ss_cold) | 57.4 to 77.0 deg (ci6), 5.93 to 16.9 MHz, 0.105 V |
+| loop, ff_hot | 60.2 to 71.0 deg, 11.95 to 19.5 MHz, 0.450 V (pulse/a4b_loop_ff_hot) | 60.2 to 70.9 deg, 11.96 to 19.5 MHz, 0.450 V (pulse/a4_loop_ff_hot) | 61.7 to 72.1 deg (ci6), 11.6 to 18.4 MHz, 0.451 V |
+| noise, tt | 99.0 uV (pulse/a4b_noise_tt) | 99.0 uV (pulse/a4_noise_tt) | 100 uV (ci6) |
+| noise, ss_cold / ff_hot | 80.9 / 130.2 uV (pulse/a4b_noise_ss_cold, pulse/a4b_noise_ff_hot) | 80.9 / 130.2 uV (pulse/a4_noise_ss_cold, pulse/a4_noise_ff_hot) | 82 / 133 uV (ci6) |
+| conv, tt | 0.044%, tails 0.223 V, loads 0.097 V (pulse/a4b_conv_tt) | 0.044%, tails 0.223 V, loads 0.097 V (pulse/a4_conv_tt) | 0.045%, 0.22 V, 0.097 V (ci6) |
+| conv, ff_hot | 0.037%, tails 0.401 V, loads 0.014 V (pulse/a4b_conv_ff_hot) | 0.037%, tails 0.401 V, loads 0.014 V (pulse/a4_conv_ff_hot) | 0.037%, 0.40 V, 0.014 V |
+| startup, tt | 0.563 to 0.594 us, 69.71 MHz, drift 0.031 to 0.091% (pulse/a4b_startup_tt) | stopped at 65.7 ns (pulse/a4_startup_tt) | 0.575 to 0.594 us, 70.03 to 70.07 MHz, 0.025 to 0.085% (pulse/base_startup_tt) |
+| tcnl, tt | 0.311%, resolution 0.213% (pulse/a4b_tcnl_tt) | 0.300%, resolution 0.212% (pulse/a4_tcnl_tt) | 0.138%, resolution 0.388% (pulse/base_tcnl_tt) |
+
+Each loop entry gives the phase margin and unity-gain frequency over both loops at +FS and -FS,
+then the input pair's margin. The "before" runs named base_* ran the committed circuit before this
+change in a clean copy; the ci6 loop, noise and conv figures are those listed in the README. The two
+capacitor sizes read 0.303 and 0.415% at tt, which is the pulse bench's resolution of about 0.1 to
+0.2% of the largest pulse, so neither figure is a pass. At tt the full-range pulse keeps 99.15% on
+ring A and 99.82% on ring B (97.45 and 99.59% before), and at ff_hot 99.22 and 99.91%; what the two
+point correction leaves is mostly the smallest pulse reading 1.0 to 1.5% high (0.03 to 0.04 cycles),
+at the bench's resolution. The loop at ss_cold stays above its 55 degrees but lost about a degree and
+is not at the 60 degrees aimed for.
+
+The tuning curve at tt read 0.311% with the 26 um capacitor and 0.300% with the 25.8 um one, against
+0.138% on the same deck before the change, so the change misses a row that was met. Most levels
+moved by -0.13 to -0.40 MHz, but the two levels near 79 MHz (level 3 of ring B, level 5 of ring A)
+moved by -0.69 and -0.67 MHz and ring A near 50 MHz by +0.15 MHz. The two near 79 MHz are the levels
+whose window halves differed by 0.6 to 0.7 MHz before the change (the samplers' kickback beating
+with the clock, RV-8), and a ring near 50 MHz beats slowest with the clock. The deviations of the
+two runs with the change agree within 0.06% of span at every level, in the first halves and in the
+second. The figure's change therefore sits at the levels where the bench cannot resolve the
+kickback's beat, and the converter alone shows no bend. It is still a miss of a binding row, so the
+converter change was taken back and the channel keeps its 1 uA regulators without hold capacitors.
+The bench alone moves that far: the circuit before the change, with the bench's bias current 0.5%
+low (9.95 uA), which moves most levels by -0.18 to -0.35 MHz and ring A near 50 MHz by +0.15 MHz as
+the change did, read 0.304% at tt with the same shape, +0.29 and +0.47% of span at the levels near
+50 and 79 MHz (run pulse/base_ib995_tcnl_tt, resolution 0.238%). So the tuning-curve row at tt is
+met by the committed circuit only as long as its rings keep their present frequencies, and attempt 4
+can come back once the bench resolves the kickback's beat (its change is in the history of this
+branch).
+
+The two regulators drew 18 uA more (22 uW at tt), and their tails put about 1 pF more gate on the
+converter's bias line, which the start-up run at tt did not notice. The regulator's feedback device
+kept 52 mV or more of VDS - Vdsat at 1.1 FS (it was in triode by 14 mV at ss_cold and 43 mV at
+ff_hot with 1 uA), but the tail kept only 10 mV at ss_cold (converter deck, operating points at Y of
+0.45 and 0.8 V). A 12 or 16 um pair gave the tail 40 to 61 mV, took the feedback device to 19 to 46
+mV and lagged Y by 0.5 to 1.1 degrees more, so the 8 um pair was kept. The pulse row stays open.
+
+**What remains is the ring stalling at the start of the rise.** In a full-range pulse at tt Y of
+loop A falls 0.255 V below VR and the mirror drain 85 mV below the diode (0.14 V in run
+pulse/b2_base_tt), in run pulse/a4_probe_tt, the pulse deck with these nodes saved on the 25.8 um
+circuit. Ring A then makes no cycle for 38 ns, falls 2.9 cycles behind its DC transfer, and ends
+0.07 to 0.11 cycle short. The ring gets the starving device's current less what RY carries from VR
+to Y, and 0.255 V across RY is 16 uA, more than the 13.5 uA that ring A draws at -FS (I0 and modulation of run pulse/a4_conv_tt), so for a while
+the ring runs on nothing, which no later excess makes up exactly. At ss_cold Y falls 0.273 V below
+VR, to 0.215 V, RY (about 13 kohm there) carries about 21 uA against roughly 13 uA of ring current,
+and ring A stops for 55 ns and falls 4.4 cycles behind (run pulse/a4_probe_ss_cold). The cascode
+then loses its headroom too (mirror drain 130 mV below the diode). A fast rise from -FS stays linear
+only while Y - VR stays below the lowest ring current times RY, about 0.22 V at tt and 0.17 V at
+ss_cold, and that needs MC's current to move as fast as the converter's. That is a task of the loop
+amplifier, which attempt 4 did not change. A bound on Y alone does not serve: a clamp from VR or
+from the supply to Y takes its charge from the ring, or from a source that the ring never sees, so
+it loses what it carries.
+
+**Not run on attempt 4:** tcnl at ss_cold and ff_hot, tcnl_mismatch, steps, over-range, kick,
+counter, start-up at ss_cold and ff_hot, and the loop at tt. With the change taken back, the channel
+is the committed circuit of run ci6, and only the pulse deck's tolerance differs from it.
+
+## Samplers' kickback, fourth cut
+
+Figures below come in two kinds. The runs named saff_edge/* (`make saff-edge`) and edge/* are one
+schematic saff on benches/saff_edge.sp: each input driven through the ring core's 1/2.5 um output
+buffer from an ideal VR of 0.6 V, 10 fF of wire on each input, clock edges of 110 ps; the charge is
+that into the VR source over the 10 ns after a rising clock edge, positive when the buffers return
+charge to VR. The runs named kick/* are the channel's own benches, schematic with the ring core
+extracted from its layout, one at a time at one corner, sharing the machine with other runs.
+
+**Dummies of 0.5 um cancel the kickback at every corner (attempt 2 of RV-8).** The saff's input pair
+went from 1.2 to 0.6 um, and each input drives a 0.5/0.13 um PMOS with source and drain on clock_bar
+and its well on VDDD, on in reset and off in evaluation, opposite to the input device. The charge
+per rising edge into VR went from +1.29, +0.96 and +1.65 fC (1.2 um pair, runs edge/base10p at tt,
+ss_cold and ff_hot) to +0.63, +0.37 and +0.81 fC with the 0.6 um pair alone (runs edge/p06d0) and to
++0.03, -0.13 and +0.09 fC with the dummies (runs saff_edge/tt, saff_edge/ss_cold, saff_edge/ff_hot);
+over the reset half-period it is -0.004, +0.15 and -0.06 fC. 0.45 um dummies left up to +0.16 fC
+(ff_hot, runs edge/p06d045), 0.55 um up to -0.18 fC (ss_cold, runs edge/p06d055): the ratio of dummy
+to input charge moves with the corner, and 0.5 um holds the largest residue smallest. The third
+cut's -1.26 fC at tt is this deck's +1.29 fC with the opposite sign convention. With the dummies a
+saff input takes 1.40 fF in reset and 1.48 fF while it evaluates (`make saff-cin`, tt; 1.18 and 1.95
+fF with the 1.2 um pair), which the light sampler (benches/sampler_front.inc) now gives the count
+lines.
+
+**Clock to Q.** From the 50% point of CLK at the saff to the 50% point of Q, 12 fF on Q: 3.64 ns at
+most for 10 uV at 0.3 V at ss_cold (3.06 ns with the 1.2 um pair), 1.51 ns at tt and 0.94 ns at
+ff_hot; for a full-swing input through the ring buffers 0.39 ns at least at ff_hot, 0.56 ns at tt
+and 0.93 ns at ss_cold (runs saff_edge/*). The dummies themselves add under 0.02 ns; the narrower
+pair adds the rest. The clock buffer's delay from CLKIN is not in these figures.
+
+**Both kick rows are met at tt.** The kick bench read a shift of 0.094% (row 0.35%) and a wander of
+0.142% (row 0.18%), against 0.635% and 0.282% in run ci6 (run kick/kick_tt, 626 s). The worst wander
+is ring B at 35.5 MHz, whose four-cycle wander is 0.088% with the clock held, the simulator's own
+scatter at reltol 1e-4.
+
+**The tuning curve's resolution is 0.071% at tt, 0.050% at ss_cold and 0.037% at ff_hot.** Against
+0.388, 0.074 and 0.753% in run ci6 (runs kick/tcnl_tt, kick/tcnl_ss_cold, kick/tcnl_ff_hot, reltol
+2e-4, 555, 760 and 582 s). Nonlinearity 0.147, 0.229 and 0.102%; span 29.93 to 106.51 MHz at tt,
+15.26 to 102.47 MHz at ss_cold and 49.44 to 114.17 MHz at ff_hot (the span rows hold at tt only).
+Two mismatch samples at tt read a resolution of 0.072 and 0.047% with a nonlinearity of 0.146 and
+0.170%, against 0.153 to 0.571% and 0.149 to 0.271% in the ten samples of ci6 (run kick/tcnl_mc2_tt,
+seed as signoff draws it, the three runs one after the other in 1560 s). At reltol 1e-4 the run at
+tt read 0.059% (nonlinearity 0.139%, run kick/tcnl_rt1_tt, 604 s, a diagnosis only). The halves no
+longer differ by a beat whose sign changes from level to level: at 1e-4 the second half of every
+inner level lies above the first by 0.018 to 0.059% of span, most at levels 4 and 5 near mid-scale,
+where both rings move by 0.02 to 0.05 MHz within the window in opposite directions. Since every
+level is a step up, this reads as a slow tail of the settling after each step rather than kickback;
+a plan with steps down as well would tell. Not fixed.
+
+**The other ring benches at tt.** The loop bench read phase margin 59.3 to 71.4 deg, unity gain 9.57
+to 18.6 MHz and pair margin 0.274 V (run kick/loop_tt, 308 s; 59.3 to 71.6 deg, 9.52 to 18.7 MHz and
+0.273 V in ci6). The pulse bench read 0.436% against 0.811% in ci6 (run kick/pulse_tt, 240 s; row
+0.3%), and 0.869% at ff_hot against 0.927% (run kick/pulse_ff_hot, 261 s). The start-up bench, at
+the default tolerance, read a drift of 0.133% (cold start) and 0.147% (dead start) against 0.025 to
+0.085% in ci6 (run kick/startup_tt, 188 s); at that tolerance the simulator's own scatter of a
+ring's frequency is of the same size (section Settling within a tuning-curve level, second cut), so
+this run does not say whether the dummies moved it.
+
+**The full-sampler decks at the default tolerance stop more often (not fixed).** The counter and
+steps runs at tt stopped at the same point, 345.682 ns into their common start at -FS, on a too
+small time step reported at node ibias (runs kick/counter_tt, 53 s, and kick/steps_tt, 59 s). The
+sampling clock crossed half the supply at the saffs 0.44 ns before (345.244 ns), and the saffs were
+regenerating: at the last good point out_p and out_n of each of the twelve probed stood 0.12 to 0.41
+V apart, the count inputs C and CN 7 to 19 mV apart at 0.14 to 0.16 V, VR at 0.42 V while the loops
+still started up, and ibias rose smoothly, by 32 uV over the last 6 ns (run kick/probe_tt). The time
+step had grown to 100 ps through the regeneration, and the next step failed at every size down to
+6e-22 s. In reset the difference out_p - out_n alternated in sign from step to step by about 1 mV,
+the trapezoidal rule's ringing. The over-range run at tt, at the default tolerance and with its own
+start, ran through (recover_cycles 14 against 12, run kick/overrange_tt, 435 s), where ci6 stopped
+at 1.085 us. On the first 600 ns of the counter deck at the default tolerance, with the supply ramp
+at 16 to 23 ns, the saff of this cut stopped in five start-ups of eight and the second cut's saff in
+two of eight (runs kick/fam/new_*, kick/fam/old_*, ngspice on the counter deck as signoff wrote it;
+every stop 0.68 to 0.78 ns after a rising clock edge): the stop is not the dummies' alone, but in
+this sample they made it more frequent. As a diagnosis only, reltol 2e-4 ran all eight start-ups of
+this cut through (runs kick/fam/rt2_*, 95 to 111 s each), ran the counter bench through with a
+margin of 2.57 steps and a top ratio of 1.129 (run kick/counter_rt2_tt, 578 s; 2.46 and 1.129 in
+ci6), and ran the steps bench through with an error of 0.146% of full scale, 0.784 mW and a span of
+42.9 LSB, as in ci6 (run kick/steps_rt2_tt, 1325 s). Not fixed: the counter and steps decks keep the
+default tolerance, so at tt they give no figure with this saff.
+
+**Stops at ss_cold and ff_hot (not fixed).** At reltol 2e-4 the loop bench at ss_cold stopped on a
+too small time step reported at node ibias at 252.417 ns (run kick/loop_ss_cold, 26 s), where ci6
+ran through with the second cut's saff. This stop is not at a clock edge: the saffs' clock had risen
+7.1 ns before (245.31 ns) and would fall 2.6 ns later, every probed saff had decided (outputs at the
+rails), and the time step stood at its 0.5 ns maximum. Both rings were still starting from power-up,
+each at a VR of 0.922 V and identical to three digits, their node pairs 0.03 to 0.38 V apart (run
+kick/loop_probe_ss_cold). As a diagnosis only, reltol 1e-4 ran through: phase margin 57.3 to 72.0
+deg, unity gain 6.30 to 16.9 MHz, pair margin 0.106 V (run kick/loop_rt1_ss_cold, 437 s; 57.4 to
+77.0 deg, 5.93 to 16.9 MHz and 0.105 V in ci6). At ff_hot the bench ran through at 2e-4: 61.3 to
+72.8 deg, 11.7 to 18.4 MHz, 0.453 V (run kick/loop_ff_hot, 340 s). The counter bench at ss_cold, at
+the default tolerance, ran through: margin 2.21 steps, top ratio 1.149 (run kick/counter_ss_cold,
+309 s; 2.16 and 1.150 in ci6). At ff_hot it stopped at 1.20528 us, node ibias, 0.28 ns after the
+clock source's rising edge and 3 ns after the input's step from -FS to +FS (run kick/counter_ff_hot,
+157 s). The over-range run at ss_cold stopped at 2.1803 us, node ibias, 0.2 ns after the clock
+source fell (the saffs going into reset), in the -2 FS phase (run kick/overrange_ss_cold, 369 s; ci6
+stopped at 2.111 us). The steps run at ss_cold ran through at the default tolerance: 0.510% of full
+scale, 49 LSB, 0.680 mW (run kick/steps_ss_cold, 758 s; 0.477% and 48.7 LSB in ci6); its over-range
+flag is raised in 55 of the samples the post reads: all 28 of the -FS level, 5 in the settling after
+the first step and 22 of the 28 of the +FS level, where the faster ring advances 28 to 30 steps a
+sample at 102 MHz; the codes of those levels stay right. Whether ci6 raised them too was not
+checked. At ff_hot the steps run stopped at 2.38529 us, node ibias, 0.29 ns after the clock source
+rose, in the second level (run kick/steps_ff_hot, 287 s); as a diagnosis only, at reltol 2e-4 it ran
+through with an error of 0.271% of full scale, 36.2 LSB and 0.893 mW (run kick/steps_rt2_ff_hot,
+1371 s; 0.493% and 36.2 LSB in ci6), and the over-range run ran through with recover_cycles 9 (row
+12; run kick/overrange_ff_hot, 349 s), where ci6 refused the run because the starved ring B
+restarted at +2 FS.
+
 ## Start-up drift, fifth cut
 
 **The start-up drift is the kickback's beat and the simulator's scatter, not a slow tail.** The
@@ -663,3 +990,41 @@ circuit has settled to 0.001% of span; with the clock running the samplers' kick
 the clock (RV-8) and the 0.3 us window holds one or two periods of the beat, so the fit reads what
 is left of it at the window's ends; at the default tolerance the simulator's own scatter adds as
 much again. The clock also slows the ring at mid-scale by 0.4 MHz (0.57%), the kick bench's shift.
+
+## The fifth cut put together
+
+Figures below come from the channel's benches on the circuit that the fifth cut releases: the
+saff's 0.6 um input pair with its 0.5 um dummies (section Samplers' kickback, fourth cut), the
+converter's hold capacitors and 10 uA regulators (attempt 4 of section Pulse energy, fourth cut),
+the over-range post of section Over-range recovery, fourth cut, and the tolerances below;
+schematic with the ring core extracted from its layout, one corner a run (runs int_*).
+
+**The converter's change is taken with the dummies.** Alone, on the second cut's saff, it moved the
+tuning curve at tt to 0.311% (run pulse/a4b_tcnl_tt), at the levels where the kickback's beat
+was largest, and was taken back. With the dummies the tuning curve read 0.155% at tt, 0.224% at
+ss_cold and 0.088% at ff_hot, resolution 0.067, 0.051 and 0.063% (runs int_tcnl_tt,
+int_tcnl_ss_cold, int_tcnl_ff_hot). Its faster regulators also end the converter's slow restart
+after a clipped output, which set the over-range recovery: recover_cycles 11 at tt, 11 at ss_cold
+and 7 to 8 at ff_hot (runs int_or_tt, int_or_ss_cold, int_or_ff_hot; 14 and 15 before, runs
+over/or_tt1, over/or_ss1). The loop at ss_cold read 56.6 to 70.5 degrees, 6.38 to 17.5 MHz and a
+pair margin of 0.107 V (run int_loop_ss_cold), against 57.4 degrees, 5.93 MHz and 0.105 V in ci6.
+The pulse bench read 0.345% at tt and 2.09% at ss_cold (runs int_pulse_tt, int_pulse_ss_cold):
+the pulse row stays open.
+
+**Tolerances.** With the dummies the full-sampler decks stopped more often at the default
+tolerance and the loop deck at ss_cold at 2e-4 (section Samplers' kickback, fourth cut). The
+counter and steps decks now run at reltol 2e-4 and the loop deck at 1e-4; the counter bench at
+ff_hot, which stopped at the default tolerance, read a margin of 2.94 steps and a top ratio of 1.103
+(run int_cnt_ff_hot). The start-up deck runs at 1e-4 (section Start-up drift, fifth cut): with the
+dummies and the second cut's converter it read a drift of 0.007 to 0.014% at tt, 0.0005 to 0.0013%
+at ff_hot and up to 0.023% at ss_cold, against 0.025 to 0.185% in ci6 (runs st_d_tt, st_d_ff,
+st_d_ss, 8 minutes a run).
+
+**The start-up drift left at ss_cold is the beat again.** With the converter's change the dead
+start at ss_cold read 0.078% (run int_st_ss_cold). The same start alone, every node saved, read
+0.068% with the clock running and 0.003% with the clock held low, and from 1.2 to 1.8 us TUNE, the
+converter's regulator and hold-capacitor nodes and the loop amplifier's bias moved by under 2 uV
+(runs x_dead, x_deadnoclk, reltol 1e-4, `build/` copies of the start-up deck). The circuit has
+settled; the dummies' residue at ss_cold (-0.13 fC a rising edge, the largest of the three corners)
+still beats with the clock, and the change moved the ring by 0.35 MHz, where the 0.3 us window
+meets another phase of the beat. Not fixed: startup_drift stays open at ss_cold.
