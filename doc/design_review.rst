@@ -407,3 +407,39 @@ extracted) and from the single-bench runs named in ``signoff/pending`` and ``doc
   rising output is where the charge goes (Design failures, section Pulse energy, third cut); an
   input filter that halves Y's excursion read 0.354% at tt and was not taken.
 * The drawn core: its configuration ends SIGNOFF PASS in ci6.
+
+Status after the fifth cut
+--------------------------
+
+Figures are from run ``ci7`` (the whole CI on a clean clone at commit a236a8c, ring core
+extracted) and from the single-bench runs named in ``signoff/pending`` and ``doc/failures.md``.
+No run of ci7 stopped.
+
+* RV-1: met at every corner and in mismatch: tcnl reads 0.155%, 0.224% and 0.088% at tt, ss_cold
+  and ff_hot, below the open-loop reference's 0.204%, 0.286% and 0.105%, and 0.132 to 0.155% in the
+  ten mismatch samples (ci7). ``tcnl_resolution`` is open at 0.051 to 0.067% (0.388 to 0.753% in
+  ci6): with the kickback cancelled, what remains reads as a slow tail after each step up.
+* RV-2: start-up settles within 0.56 to 0.59 us at every corner in its fundamental mode (ci7).
+  ``startup_drift`` reads 0.005 to 0.043% at tt and ff_hot and 0.078% after the dead start at
+  ss_cold. With the clock held low that start reads 0.003% and every slow node is still: the drift
+  is the residue of the kickback's beat with the clock and the simulator's scatter, not a slow mode
+  (Design failures, sections Start-up drift, fifth cut, and The fifth cut put together).
+* RV-3: noise 81 to 130 uV (ci7).
+* RV-4: met at every corner: phase margin 56.6 degrees or more and unity gain 6.38 MHz or more
+  (ci7); the aim of 60 degrees is not reached at tt (58.3) or ss_cold (56.6).
+* RV-5: no run stopped in ci7. The stops were not root-caused; the benches that clock the samplers
+  run at reltol 2e-4 or 1e-4, which ran every start-up of a sample of eight through (Design
+  failures, section Samplers' kickback, fourth cut).
+* RV-6: met (counter margin 2.22 to 2.94 steps, ci7).
+* RV-7: the whole CI took 56 minutes in ci7 (``doc/simulation_cost.md``).
+* RV-8: met at tt: kick_shift_pct 0.080% and kick_wander_pct 0.157% (ci7). The saff's input pair
+  went from 1.2 to 0.6 um and each input drives a 0.5 um PMOS dummy whose channel opens and closes
+  opposite to it; the charge into VR per rising clock edge went from +0.96 to +1.65 fC to -0.13 to
+  +0.09 fC over the three corners (``make saff-edge``).
+* RV-9: open: 0.345% at tt, 2.09% at ss_cold and 0.145% at ff_hot (ci7). The converter's cascode
+  regulators run at 10 uA behind 1 pF hold capacitors, so the converter's output now keeps its
+  charge; what remains is the loop, whose Y falls far enough below VR in a full-range rise that RY
+  carries more than the ring draws at -FS and the ring stops for 38 to 55 ns.
+* Over-range (DR-7): recover_cycles 11, 11 and 7 to 8 at tt, ss_cold and ff_hot (ci7); the
+  converter's faster regulators end its slow restart after a clipped output.
+* The drawn core: its configuration ends SIGNOFF PASS in ci7.

@@ -18,6 +18,24 @@ proc phase_samples {rows from to} {
     return $samples
 }
 
+# Edges inside (from, to] that follow the edge before within 46.7 ns, the period of the lowest
+# in-range frequency (an advance of 6 of 14 steps per 20 ns sample, 21.4 MHz). A crossing within
+# 5 ns of the one before is not an edge: a clock edge's kickback on a real edge makes it.
+proc in_range_edges {crossings from to} {
+    set edges {}
+    set previous ""
+    foreach time $crossings {
+        if {$previous ne "" && $time - $previous < 5e-9} {
+            continue
+        }
+        if {$time > $from && $time <= $to && $previous ne "" && $time - $previous < 46.7e-9} {
+            lappend edges $time
+        }
+        set previous $time
+    }
+    return $edges
+}
+
 measure::main overrange {
     set folder [measure::run_folder $argv]
     set params [measure::run_params $folder]
@@ -82,19 +100,9 @@ measure::main overrange {
                 $name $ring [expr {($last - $before) * 1e3}] $last]
         }
         # The starved ring is out of range from its last cycle faster than the lowest in-range
-        # frequency, an advance of 6 of 14 steps per 20 ns sample (21.4 MHz). A crossing within
-        # 5 ns of the one before is not an edge.
-        set slow $from
-        set previous ""
-        foreach time $crossings($ring) {
-            if {$previous ne "" && $time - $previous < 5e-9} {
-                continue
-            }
-            if {$time > $from && $time <= $to && $previous ne "" && $time - $previous < 46.7e-9} {
-                set slow $time
-            }
-            set previous $time
-        }
+        # frequency.
+        set edges [in_range_edges $crossings($ring) $from $to]
+        set slow [expr {[llength $edges] ? [lindex $edges end] : $from}]
         if {$slow > $to - 0.1e-6} {
             error [format "at %s FS, ring %s still runs in range in the last 100 ns of the phase (edge at %.3f us)" $name $ring [expr {$slow * 1e6}]]
         }
@@ -103,18 +111,7 @@ measure::main overrange {
         # the start-up bench's row. So the phase is judged from the running ring's first cycle in
         # range (at once in the -2 FS phase, whose running ring has run all along).
         set other [expr {$ring eq "A" ? "B" : "A"}]
-        set started ""
-        set previous ""
-        foreach time $crossings($other) {
-            if {$previous ne "" && $time - $previous < 5e-9} {
-                continue
-            }
-            if {$time > $from && $time <= $to && $previous ne "" && $time - $previous < 46.7e-9} {
-                set started $time
-                break
-            }
-            set previous $time
-        }
+        set started [lindex [in_range_edges $crossings($other) $from $to] 0]
         if {$started eq ""} {
             error "at $name FS, ring $other never runs in range"
         }

@@ -23,48 +23,50 @@ ring A.
 ## Results
 
 Figures come from `signoff run` and `signoff sim` on the schematic with the ring core extracted
-from its layout (it is drawn; `doc/ring_core.png`). Each names its run: `ci6` is the whole CI on a
-clean clone at commit 8902480, `ci5` the one before it at commit 05736bd, and the other names are
+from its layout (it is drawn; `doc/ring_core.png`). Each names its run: `ci7` is the whole CI on a
+clean clone at commit a236a8c, `ci6` the one before it at commit 8902480, and the other names are
 single-bench runs made at the corner given. The corners are the specification's: tt (1.2 V,
 25 C), ss_cold (ss, 1.08 V, 0 C, rsil lowest) and ff_hot (ff, 1.32 V, 85 C, rsil highest). Every
 row not met, and every part not built yet, is listed in `signoff/pending` with its best figure.
 
-The core's configuration ends SIGNOFF PASS in ci6 (and in run core3): DRC, LVS, extraction and
-the core's own tuning curve (the drawn core alone with ideal loops, reltol 1e-4, resolution 0.036
-to 0.044% in core3) hold at every corner. The channel's ends SIGNOFF OPEN: all that fails is on the
-pending list.
+The core's configuration ends SIGNOFF PASS in ci7: DRC, LVS, extraction and the core's own tuning
+curve (the drawn core alone with ideal loops, reltol 1e-4) hold at every corner. The channel's ends
+SIGNOFF OPEN: all that fails is on the pending list.
 
-The tuning-curve and loop benches run at reltol 2e-4, the kick bench at 1e-4, and these benches,
-with start-up and pulse, clock only the samplers' front ends (`benches/sampler_front.inc`). In ci6
-none of them stopped; the over-range runs at tt and ss_cold and the pulse run at ss_cold, at the
-default tolerance, still stopped on a too small time step (`doc/failures.md`, Time-step stops).
+The saff's input pair carries charge-cancelling dummies, which keep its kickback off the rings'
+supply (RV-8), and the converter's cascode regulators run at 10 uA behind hold capacitors (RV-9).
+The benches that clock the samplers run at a tighter tolerance than ngspice's default: kick,
+start-up and loop at reltol 1e-4, tuning curve, steps, counter, over-range and pulse at 2e-4; the
+tuning-curve, loop, kick, start-up and pulse benches clock only the samplers' front ends
+(`benches/sampler_front.inc`). No run stopped in ci7 (`doc/failures.md`, section The fifth cut put
+together).
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| steps, eight DC steps, error from the endpoint line | 1% of FS | 0.146% (ci6) | 0.477% (ci6) | 0.493% (ci6) | met |
-| power, analog channel and samplers | 2 mW | 0.784 mW (ci6) | | | met |
-| steps_span (project row, tt) | 38 LSB | 42.9 LSB (ci6) | 48.7 LSB | 36.2 LSB | met |
-| tcnl: tuning-curve nonlinearity, loops closed, sampler front ends clocked | 0.3% of span | 0.138% (ci6) | 0.237% (ci6) | 0.203% (ci6) | met |
-| tcnl_mismatch, ten samples at tt | 0.3% | 0.149 to 0.271% (ci6) | | | met |
-| tcnl_open: no loops, samplers as capacitors (reference) | printed | 0.199% (ci6) | 0.330% | 0.126% | reference |
-| tcnl_core: the drawn core alone, extracted, ideal loops (core configuration) | 0.3% | 0.205% (core3) | 0.164% (core3) | 0.264% (core3) | met |
-| tcnl_resolution (project row) | 0.05% | 0.388%; 0.153 to 0.571% in the mismatch samples (ci6) | 0.074% | 0.753% | open |
-| ring_span_low, ring_span_high | 40 / 100 MHz | 29.8 and 106.1 MHz (ci6) | | | met |
-| loop_pm, phase margin at +FS and -FS | 55 deg | 59.3 to 71.6 deg (ci6) | 57.4 to 77.0 deg (ci6) | 61.7 to 72.1 deg (ci6) | met |
-| loop_ugf, unity-gain frequency | 5 MHz | 9.52 to 18.7 MHz (ci6) | 5.93 to 16.9 MHz | 11.6 to 18.4 MHz | met |
-| loop_pair_margin (project row) | 0.05 V | 0.273 V (ci6) | 0.105 V | 0.451 V | met |
-| noise, converter and loops, 1 Hz to 1 MHz | 200 uV | 100 uV (ci6) | 82 uV | 133 uV | met |
-| startup, settling to 1% | 2 us | 0.58 to 0.59 us (ci6) | 0.60 to 0.62 us | 0.57 to 0.58 us | met |
-| startup_mode, frequency at mid-scale | 40 to 100 MHz | 70.0 MHz (ci6) | 61.3 MHz | 83.0 MHz | met |
-| startup_drift (project row) | 0.05% | 0.025 to 0.085% (ci6) | 0.043 to 0.109% | 0.124 to 0.185% | open |
-| counter_margin_steps (project row) | 1 step | 2.46 (ci6) | 2.16 | 2.75 | met |
-| counter_top_ratio (project row) | 1.1 | 1.129 (ci6) | 1.150 | 1.105 | met |
-| kick_shift_pct, kick_wander_pct (project rows, tt) | 0.35%, 0.18% | 0.635%, 0.282% (ci6) | | | open |
-| pulse_energy_nl_pct (project row) | 0.3% | 0.811% (ci6) | stopped at 0.254 us | 0.927% | open |
-| recover_cycles (project row) | 12 cycles | stopped (ci6); 14 at reltol 1e-4 (s2/over4_tt) | stopped | refused: ring B restarted at +2 FS | open |
-| conv_nl, converter alone (stretch) | 0.10% | 0.045% (ci6) | 0.038% | 0.037% | met |
-| conv_tail_margin, conv_load_margin (project rows) | 0.05 V, 0 V | 0.22 V, 0.097 V (ci6) | 0.059 V, 0.147 V | 0.40 V, 0.014 V | met |
-| DRC, LVS, extraction of the drawn core | zero errors, match | area 5260 um2 (ci6) | | | met |
+| steps, eight DC steps, error from the endpoint line | 1% of FS | 0.292% (ci7) | 0.348% (ci7) | 0.246% (ci7) | met |
+| power, analog channel and samplers | 2 mW | 0.804 mW (ci7) | | | met |
+| steps_span (project row, tt) | 38 LSB | 42.9 LSB (ci7) | 48.7 LSB | 36.3 LSB | met |
+| tcnl: tuning-curve nonlinearity, loops closed, sampler front ends clocked | 0.3% of span | 0.155% (ci7) | 0.224% (ci7) | 0.088% (ci7) | met |
+| tcnl_open: no loops, samplers as capacitors (reference) | above tcnl | 0.204% (ci7) | 0.286% (ci7) | 0.105% (ci7) | tcnl below it at every corner |
+| tcnl_mismatch, ten samples at tt | 0.3% | 0.132 to 0.155% (ci7) | | | met |
+| tcnl_core: the drawn core alone, extracted, ideal loops (core configuration) | 0.3% | 0.200% (ci7) | 0.175% (ci7) | 0.264% (ci7) | met |
+| tcnl_resolution (project row) | 0.05% | 0.067%; 0.037 to 0.122% in the mismatch samples (ci7) | 0.051% | 0.063% | open |
+| ring_span_low, ring_span_high | 40 / 100 MHz | 29.7 and 106.1 MHz (ci7) | | | met |
+| loop_pm, phase margin at +FS and -FS | 55 deg | 58.3 to 71.0 deg (ci7) | 56.6 to 70.5 deg (ci7) | 59.9 to 71.2 deg (ci7) | met |
+| loop_ugf, unity-gain frequency | 5 MHz | 9.79 to 19.3 MHz (ci7) | 6.38 to 17.5 MHz | 12.1 to 19.4 MHz | met |
+| loop_pair_margin (project row) | 0.05 V | 0.275 V (ci7) | 0.107 V | 0.453 V | met |
+| noise, converter and loops, 1 Hz to 1 MHz | 200 uV | 99 uV (ci7) | 81 uV | 130 uV | met |
+| startup, settling to 1% | 2 us | 0.56 to 0.58 us (ci7) | 0.57 to 0.59 us | 0.57 to 0.58 us | met |
+| startup_mode, frequency at mid-scale | 40 to 100 MHz | 69.9 MHz (ci7) | 61.3 MHz | 83.0 MHz | met |
+| startup_drift (project row) | 0.05% | 0.011 to 0.043% (ci7) | 0.005 to 0.078% | 0.005 to 0.016% | open at ss_cold |
+| counter_margin_steps (project row) | 1 step | 2.58 (ci7) | 2.22 | 2.94 | met |
+| counter_top_ratio (project row) | 1.1 | 1.129 (ci7) | 1.149 | 1.103 | met |
+| kick_shift_pct, kick_wander_pct (project rows, tt) | 0.35%, 0.18% | 0.080%, 0.157% (ci7) | | | met |
+| pulse_energy_nl_pct (project row) | 0.3% | 0.345% (ci7) | 2.09% | 0.145% | open |
+| recover_cycles (project row) | 12 cycles | 11 (ci7) | 11 | 7 to 8 | met |
+| conv_nl, converter alone (stretch) | 0.10% | 0.044% (ci7) | 0.039% | 0.037% | met |
+| conv_tail_margin, conv_load_margin (project rows) | 0.05 V, 0 V | 0.22 V, 0.097 V (ci7) | 0.059 V, 0.147 V | 0.40 V, 0.014 V | met |
+| DRC, LVS, extraction of the drawn core | zero errors, match | 106 devices and 36 ports match, area 5260 um2 (ci7) | | | met |
 | sndr, model_agreement, logic rows, flow rows | | | | | not built |
 
 The crossed corners are in `doc/corners.md`, and `doc/design_review.rst` lists what each row's
@@ -91,14 +93,15 @@ make picture  # doc/ring_core.png from the drawn core
 make test     # measurement and logic tests, then signoff run on every configuration
 make crossed  # the shortest bench of each block at the crossed corners (outside CI)
 make saff-cin # a sampler's input capacitance at tt, the load that the core's own benches use
+make saff-edge # one sampler's kickback charge per clock edge and its clock to Q at tt, ss_cold and ff_hot
 ```
 
 `make bench BENCH=tcnl CORNER=ss_cold` runs one bench at one corner. `make test` runs the two
 configurations one after the other, each on every core: `signoff/core.toml` (kind analog: DRC,
 LVS and extraction of the drawn core, and the tuning curve of the drawn core alone with ideal
 loops) and `signoff/channel.toml` (kind models, the whole channel with the ring core
-extracted from its layout and the samplers clocked). The whole CI took 72 minutes on eight cores in
-run ci6; `doc/simulation_cost.md` gives the time of each bench.
+extracted from its layout and the samplers clocked). The whole CI took 56 minutes on eight cores in
+run ci7; `doc/simulation_cost.md` gives the time of each bench.
 
 ## Interface
 

@@ -57,3 +57,37 @@ What failed:
 - The converter's loads keep only 10 to 13 mV of saturation margin at the fast and hot corners
   with low supply or lowest rsil, as at ff_hot; the project row asks for 0 V and the aim is
   50 mV, which the converter's headroom does not give (see Design failures, section Corners).
+
+## Fifth cut
+
+The fifth cut changed the saff (a 0.6 um input pair with kickback dummies), the converter (10 uA
+cascode regulators behind 1 pF hold capacitors) and the benches' tolerances, so the same four
+benches ran again at the five crossings, in one `signoff sim corners/crossed.toml conv noise
+counter loop --corner ... -j 8` on commit a236a8c (run `crossed5`, ring core extracted):
+
+| corner | conv_nl | tail margin | load margin | noise | loop phase margin | loop unity gain | pair margin | counter margin | counter top ratio |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_hot_high | 0.028% | 0.299 V | 0.075 V | 131 uV | 60.0 to 69.7 deg | 11.7 to 18.9 MHz | 0.329 V | 2.72 steps | 1.108 |
+| ss_cold_passives | 0.024% | 0.054 V | 0.151 V | no operating point | 56.9 to 64.6 deg | 12.2 to 21.5 MHz | 0.117 V | 2.04 steps | 1.131 |
+| ff_cold_low | 0.072% | 0.156 V | 0.086 V | 82 uV | 55.5 to 73.6 deg | 7.2 to 18.3 MHz | 0.221 V | 2.47 steps | 1.143 |
+| ff_hot_low | 0.027% | 0.163 V | 0.013 V | 159 uV | 58.8 to 71.4 deg | 11.6 to 18.5 MHz | 0.236 V | 2.47 steps | 1.104 |
+| ff_hot_passives | 0.059% | 0.406 V | 0.011 V | no operating point | 59.6 to 70.8 deg | 8.3 to 15.7 MHz | 0.445 V | 3.05 steps | 1.120 |
+
+Every row that these benches judge holds where the bench gave a figure: converter nonlinearity at
+most 0.072% (row 0.10%), tail margin at least 0.054 V (row 0.05 V), noise at most 159 uV (row
+200 uV), phase margin at least 55.5 degrees (row 55), unity gain at least 7.2 MHz (row 5 MHz),
+input pair margin at least 0.117 V (row 0.05 V), counter margin at least 2.04 steps (row 1 step)
+and the counter judged at 1.104 times the top of the span or more (row 1.1). The loop ran through
+at every crossing, ss_hot_high included.
+
+What failed:
+- The noise bench found no operating point at ss_cold_passives and ff_hot_passives ("Transient op
+  failed, timestep too small", run crossed5), where the fourth cut's converter gave 100 and 109 uV.
+  The locked corners converge (ci7). Not mended: listed in `signoff/pending` (crossed_noise_op);
+  the converter's regulators are the cell that changed.
+- Noise at ff_hot_low rose from 133 to 159 uV with the fifth cut's converter; the row holds, the
+  aim of 120 uV does not.
+- Phase margin at ff_cold_low is 55.5 degrees, 0.5 above its row (56.7 with the fourth cut).
+- The converter's loads keep 11 to 13 mV of saturation margin at the fast and hot corners, as
+  before; the row (0 V) holds and the aim (50 mV) does not.
+- The logic was not run at these corners (its shortest bench is the whole-channel steps run).

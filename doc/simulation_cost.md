@@ -138,3 +138,30 @@ its 66 minutes. The whole sign-off run, core and channel, took about 71 minutes 
 (run ci6). The pulse run at ss_cold and the over-range runs at tt and ss_cold, which stopped, would
 have added about 20 minutes of runs; at reltol 2e-4 and 1e-4 a run costs about 1.5 and 1.9 times
 its time at 1e-3 (the 0.6 us pieces above, and runs s2/tcnl2_tt and s2/tcnl_tt).
+
+## Run time of the fifth cut
+
+Run `ci7` is the whole `.ci/run` on a clean clone at commit a236a8c: the saff with its kickback
+dummies, the converter's hold capacitors and 10 uA regulators, and the tolerances below; ring core
+extracted. It took 56 minutes from start to verdict (00:50 to 01:46): the core's configuration
+ended SIGNOFF PASS within the first minutes, the channel's rows took 2969 s (49 minutes) and its
+fault 39 s. Wall minutes of each run, from its deck's start to its last file, eight runs sharing the
+eight cores; no run stopped:
+
+| bench | simulated | tolerance | tt | ss_cold | ff_hot | runs |
+|---|---|---|---|---|---|---|
+| steps | 5.48 us | 2e-4 | 25 | 26 | 24 | 3 |
+| tcnl (sampler front ends) | 4.06 us, 5.03 us at ss_cold | 2e-4 | 9 | 12 | 9 | 3, and 10 mismatch samples of 9 to 10 |
+| tcnl_open (samplers as capacitors) | as tcnl | 1e-3 | 2 | 3 | 2 | 3 |
+| loop (sampler front ends) | 2.4 us | 1e-4 | 8 | 8 | 7 | 3 |
+| startup (sampler front ends) | 2 x 1.8 us | 1e-4 | 8 | 9 | 8 | 3 |
+| pulse (sampler front ends) | 3.76 us | 2e-4 | 9 | 9 | 9 | 3 |
+| counter | 2.0 us | 2e-4 | 9 | 10 | 8 | 3 |
+| overrange | 2.75 us | 2e-4 | 14 | 15 | 13 | 3 |
+| kick (sampler front ends) | 2 x 2.4 us | 1e-4 | 10 | | | 1 |
+| noise, conv | .noise, .dc | | under 1 | under 1 | under 1 | 3 each |
+
+The channel's runs add up to about 360 wall minutes, 7.3 runs on the eight cores on average over
+its 49 minutes. The tighter tolerances cost less than feared: with the dummies the tuning-curve
+runs took about half their time in ci6 at the same tolerance, and the steps run at 2e-4 about
+what it took at 1e-3 (run kick/steps_rt2_tt, 1325 s, against 21 to 25 minutes in ci6).
