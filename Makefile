@@ -53,33 +53,32 @@ CROSSED := ss_hot_high,ss_cold_passives,ff_cold_low,ff_hot_low,ff_hot_passives
 crossed: logic layout
 	signoff sim corners/crossed.toml conv noise counter loop --corner $(CROSSED) --out build/crossed
 
-# sampler input capacitance at tt, the load of each ring buffer in the core's own bench
+# One cell deck at one corner, outside signoff: $(call cell_deck,FOLDER,TITLE,PROCESS,TEMP,SUPPLY,DECK)
+# writes FOLDER/run.sp (the corner's MOS library, temperature and VDDD, then DECK) and runs it.
 SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+define cell_deck
+mkdir -p $(1)
+cp $(SPICEINIT) $(1)/.spiceinit
+echo 'setcs sourcepath = ( $$sourcepath $(CURDIR) )' >> $(1)/.spiceinit
+printf '%s\n' '* $(2)' \
+  '.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_$(3)' \
+  '.temp $(4)' '.param vddd=$(5)' '.include $(CURDIR)/$(6)' > $(1)/run.sp
+cd $(1) && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1 || { cat run.log; exit 1; }
+endef
+
+# sampler input capacitance at tt, the load of each ring buffer in the core's own bench
 saff-cin:
-	rm -rf build/saff_cin && mkdir -p build/saff_cin
-	cp $(SPICEINIT) build/saff_cin/.spiceinit
-	echo 'setcs sourcepath = ( $$sourcepath $(CURDIR) )' >> build/saff_cin/.spiceinit
-	printf '%s\n' '* sampler input capacitance at tt' \
-	  '.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt' \
-	  '.param vddd=1.2' '.include $(CURDIR)/benches/saff_cin.sp' > build/saff_cin/run.sp
-	cd build/saff_cin && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1 || { cat run.log; exit 1; }
+	rm -rf build/saff_cin
+	$(call cell_deck,build/saff_cin,sampler input capacitance at tt,tt,25,1.2,benches/saff_cin.sp)
 	grep '^cin_' build/saff_cin/run.log
 
 # one saff's kickback on VR and its clock to Q at tt, ss_cold and ff_hot (benches/saff_edge.sp)
-EDGE_CORNERS := tt:tt:25:1.2 ss_cold:ss:0:1.08 ff_hot:ff:85:1.32
 saff-edge:
 	rm -rf build/saff_edge
-	for spec in $(EDGE_CORNERS); do \
-	  IFS=: read corner process temp supply <<< "$$spec"; \
-	  mkdir -p build/saff_edge/$$corner; \
-	  cp $(SPICEINIT) build/saff_edge/$$corner/.spiceinit; \
-	  echo 'setcs sourcepath = ( $$sourcepath $(CURDIR) )' >> build/saff_edge/$$corner/.spiceinit; \
-	  printf '%s\n' "* saff kickback and clock to Q, $$corner" \
-	    ".lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_$$process" \
-	    ".temp $$temp" ".param vddd=$$supply" '.include $(CURDIR)/benches/saff_edge.sp' \
-	    > build/saff_edge/$$corner/run.sp; \
-	  (cd build/saff_edge/$$corner && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1) || \
-	    { cat build/saff_edge/$$corner/run.log; exit 1; }; \
+	$(call cell_deck,build/saff_edge/tt,saff kickback and clock to Q at tt,tt,25,1.2,benches/saff_edge.sp)
+	$(call cell_deck,build/saff_edge/ss_cold,saff kickback and clock to Q at ss_cold,ss,0,1.08,benches/saff_edge.sp)
+	$(call cell_deck,build/saff_edge/ff_hot,saff kickback and clock to Q at ff_hot,ff,85,1.32,benches/saff_edge.sp)
+	@for corner in tt ss_cold ff_hot; do \
 	  echo "$$corner:"; grep -E '^(kick|clk_q)_[a-z_]* = ' build/saff_edge/$$corner/run.log; \
 	done
 
