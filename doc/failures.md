@@ -1028,3 +1028,11 @@ converter's regulator and hold-capacitor nodes and the loop amplifier's bias mov
 settled; the dummies' residue at ss_cold (-0.13 fC a rising edge, the largest of the three corners)
 still beats with the clock, and the change moved the ring by 0.35 MHz, where the 0.3 us window
 meets another phase of the beat. Not fixed: startup_drift stays open at ss_cold.
+
+**The noise bench lost its operating point at two crossed corners.** With the fifth cut's converter
+the noise deck found no operating point at ss_cold_passives and ff_hot_passives ("Transient op
+failed, timestep too small"; run crossed5, `doc/corners.md`, section Fifth cut), where the fourth
+cut's converter gave 100 and 109 uV. The converter's 10 uA regulator tails are the part that
+changed; at ss_cold the tail keeps only about 10 mV of VDS - Vdsat (section Pulse energy, fourth
+cut), which may leave the operating-point search without a clean path. Cause not confirmed and not
+fixed; listed in `signoff/pending` (crossed_noise_op). The locked corners converge (run ci7).
