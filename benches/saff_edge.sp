@@ -7,12 +7,14 @@
 * drawn from it), the larger of the two input states by magnitude; kick_fall_fc the same over the
 * reset half-period. A second saff samples an ideal 10 uV difference at 0.3 V, the buffers'
 * crossing, whose sign flips each cycle: clk_q_small_ns is its slowest clock to Q, clk_q_large_ns
-* the buffered saff's fastest one after its input changed side. Clock edges 110 ps, as the clock
-* buffer gives at tt. Included after .lib of a corner, .temp and .param vddd (`make saff-edge`).
+* the buffered saff's fastest one after its input changed side. A third saff samples 15 mV the same
+* way (clk_q_mid_ns), the smallest input at which the logic needs the sampled bit. Clock edges 110
+* ps, as the clock buffer gives at tt. Included after .lib of a corner, .temp and .param vddd
+* (`make saff-edge`).
 .include cells/saff_front.spice
 .include cells/saff.spice
 
-.param vr=0.6 vcm=0.3 vsmall=10u
+.param vr=0.6 vcm=0.3 vsmall=10u vmid=15m
 Vdd vddd 0 {vddd}
 Vvr vr 0 {vr}
 
@@ -41,6 +43,13 @@ Vsmall_n small_n 0 pulse({vcm+vsmall/2} {vcm-vsmall/2} 20n 10p 10p 19.99n 40n)
 Xsmall vddd 0 clk small_p small_n q_small qn_small saff
 Cq_small q_small 0 12f
 Cqn_small qn_small 0 12f
+
+* 15 mV at the crossing, same pattern
+Vmid_p mid_p 0 pulse({vcm-vmid/2} {vcm+vmid/2} 20n 10p 10p 19.99n 40n)
+Vmid_n mid_n 0 pulse({vcm+vmid/2} {vcm-vmid/2} 20n 10p 10p 19.99n 40n)
+Xmid vddd 0 clk mid_p mid_n q_mid qn_mid saff
+Cq_mid q_mid 0 12f
+Cqn_mid qn_mid 0 12f
 
 .tran 10p 160n 0 10p
 
@@ -100,6 +109,20 @@ let clk_q_small[4] = small125 - edge125
 let clk_q_small[5] = small145 - edge145
 let clk_q_small_ns = vecmax(clk_q_small) * 1e9
 let clk_q_small_min_ns = vecmin(clk_q_small) * 1e9
+meas tran mid45 when v(q_mid)=half cross=1 from=44n to=64n
+meas tran mid65 when v(q_mid)=half cross=1 from=64n to=84n
+meas tran mid85 when v(q_mid)=half cross=1 from=84n to=104n
+meas tran mid105 when v(q_mid)=half cross=1 from=104n to=124n
+meas tran mid125 when v(q_mid)=half cross=1 from=124n to=144n
+meas tran mid145 when v(q_mid)=half cross=1 from=144n to=160n
+let clk_q_mid = vector(6)
+let clk_q_mid[0] = mid45 - edge45
+let clk_q_mid[1] = mid65 - edge65
+let clk_q_mid[2] = mid85 - edge85
+let clk_q_mid[3] = mid105 - edge105
+let clk_q_mid[4] = mid125 - edge125
+let clk_q_mid[5] = mid145 - edge145
+let clk_q_mid_ns = vecmax(clk_q_mid) * 1e9
 let clk_q_large = vector(2)
 let clk_q_large[0] = large65 - edge65
 let clk_q_large[1] = large125 - edge125
@@ -107,5 +130,6 @@ let clk_q_large_ns = vecmin(clk_q_large) * 1e9
 echo "clk_q_small_ns = $&clk_q_small_ns"
 echo "clk_q_small_min_ns = $&clk_q_small_min_ns"
 echo "clk_q_large_ns = $&clk_q_large_ns"
+echo "clk_q_mid_ns = $&clk_q_mid_ns"
 .endc
 .end
