@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FIRST := $(filter-out signoff/channel.toml,$(CONFIGS))
 CORES := $(shell nproc)
 
-.PHONY: all logic layout picture channel bench crossed saff-cin saff-edge test test-scripts test-rtl signoff clean
+.PHONY: all logic layout picture channel bench crossed saff-cin saff-edge flow test test-scripts test-rtl signoff clean
 
 # whole channel at the typical corner
 all: channel
@@ -81,6 +81,10 @@ saff-edge:
 	@for corner in tt ss_cold ff_hot; do \
 	  echo "$$corner:"; grep -E '^(kick|clk_q)_[a-z_]* = ' build/saff_edge/$$corner/run.log; \
 	done
+
+# the logic through the stock OpenROAD flow, timed at the slow and fast corners (flow/run.tcl)
+flow:
+	tclsh flow/run.tcl build/flow
 
 # script and logic tests, then every sign-off configuration
 test: test-scripts test-rtl signoff
