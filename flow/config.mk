@@ -22,10 +22,11 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
 # floorplan
-# The kit's power ring needs a core of 100 um or more, 20 um inside the die.
-export DIE_AREA = 0 0 150 150
-export CORE_AREA = 20 20 130 130
-export PLACE_DENSITY = 0.5
+# The kit's power ring needs a core of 100 um or more, 20 um inside the die. The core leaves the
+# logic room to grow by a third.
+export DIE_AREA = 0 0 170 170
+export CORE_AREA = 20 20 150 150
+export PLACE_DENSITY = 0.65
 
 # Decap cells break the kit's rule M1.b, so only fill cells fill the rows.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -1,7 +1,8 @@
 # Logic through the stock flow
-# tclsh flow/run.tcl [FOLDER], from the project's root. FOLDER defaults to $SIGNOFF_DIR/flow under
-# signoff and to build/flow otherwise; it is emptied first.
-set root [pwd]
+# tclsh flow/run.tcl [FOLDER]: a relative FOLDER counts from the project's root, and defaults to
+# $SIGNOFF_DIR/flow under signoff and to build/flow otherwise. It is emptied first.
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
 source [file join $root flow reports.tcl]
 
 # run folder

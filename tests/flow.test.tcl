@@ -120,4 +120,25 @@ check route_log_without_count_fails {
         {*no violation count}
 }
 
+# The script must stop with an error when the flow itself fails
+check run_fails_when_the_flow_fails {
+    set root [file normalize [file join $here ..]]
+    set folder [file join build flow_test_[pid]]
+    set saved $::env(FLOW_HOME)
+    set ::env(FLOW_HOME) [file join $scratch no_flow]
+    set code [catch {exec tclsh [file join $root flow run.tcl] $folder 2>@1} output]
+    set ::env(FLOW_HOME) $saved
+    file delete -force [file join $root $folder]
+    if {!$code} { error "passed: $output" }
+    if {![string match "*the flow failed*" $output]} { error "failed for another reason: $output" }
+    if {[string match "*setup_slack_ns*" $output]} { error "printed a figure: $output" }
+}
+
+check run_refuses_a_folder_outside_the_project {
+    set root [file normalize [file join $here ..]]
+    set code [catch {exec tclsh [file join $root flow run.tcl] [file join $scratch outside] 2>@1} output]
+    if {!$code} { error "passed: $output" }
+    if {![string match "*must lie inside the project*" $output]} { error "failed for another reason: $output" }
+}
+
 finish flow
