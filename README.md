@@ -67,10 +67,47 @@ together).
 | conv_nl, converter alone (stretch) | 0.10% | 0.044% (ci7) | 0.039% | 0.037% | met |
 | conv_tail_margin, conv_load_margin (project rows) | 0.05 V, 0 V | 0.22 V, 0.097 V (ci7) | 0.059 V, 0.147 V | 0.40 V, 0.014 V | met |
 | DRC, LVS, extraction of the drawn core | zero errors, match | 106 devices and 36 ports match, area 5260 um2 (ci7) | | | met |
-| sndr, model_agreement, logic rows, flow rows | | | | | not built |
+| flow_setup: worst setup slack of the routed logic, slow and fast Liberty, 5% derate | 0 ns | 4.119 ns (f3) | | | met |
+| flow_hold: worst hold slack, same corners | 0 ns | 0.119 ns (f3) | | | met |
+| flow_violations: routing DRC and antenna violations | 0 | 0 (f3) | | | met |
+| sndr, model_agreement, logic_bench, logic_reset | | | | | not built |
 
 The crossed corners are in `doc/corners.md`, and `doc/design_review.rst` lists what each row's
 bench covers.
+
+## Logic flow
+
+`make flow`, and the bench `flow` in `signoff/channel.toml`, take `vco_logic` through the stock
+OpenROAD flow on sg13g2_stdcell at 50 MHz with the cell library's slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) corners, a hold margin of 0.1 ns and a 5% derate on cells and nets. The routed
+block is then timed at each corner alone in OpenSTA with the flow's extracted parasitics, and the
+script prints the worst setup and hold slack and the routing violations.
+
+The sample words are registered on CLK's falling edge. Their input delay counts from CLK's rising
+edge at the samplers, taken as CLK at the logic's clock port: 1.83 ns late, the clock to Q of a
+15 mV input at ss_cold, and 0.39 ns early, a full-swing input at ff_hot (runs saff_edge/ss_cold
+and saff_edge/ff_hot, schematic saff). A StrongARM's clock to Q grows without bound as its input
+goes to zero (3.64 ns at 10 uV at ss_cold), so the late bound is taken at the smallest input at
+which the bit matters. A buffered ring node swings at least 0.3 V within two ring steps, so below
+15 mV the node crosses within 0.1 step of the sampling instant, and either reading leaves the
+position within 0.6 step of the truth. A bit that resolves later than the bound can reach the
+sample register while it changes, and that register then has half a period to settle before the
+decode registers read it.
+
+A bound from how rarely a sampler sees a small input does not serve. At ss_cold the clock to Q grows
+by 0.25 ns for each factor e less input (1 mV against 10 uV, the deck with `vmid=1m`, run
+saff_edge_1mv/ss_cold). The two rings present an input below V to some sampler with a probability
+of about V / 19 mV at each sampling instant, so a bit late once a year at 50 MS/s would take about
+10.5 ns, more than the half period.
+
+The outputs d, s, ovr and valid leave half the period (10 ns) to their reader, and rst_n is taken
+as 2 ns from a register on CLK's rising edge.
+
+Run f3 (`signoff sim signoff/channel.toml flow --corner tt`, commit f6013f4) read a worst setup
+slack of 4.119 ns at the slow corner (the half-period path from the sample registers through the
+decode to the advance registers), a worst hold slack of 0.119 ns at the fast corner and no routing
+violation, on the routed layout with its extracted parasitics. The block has 787 cells without
+fill, 63% of its 130 um square core, and the run took 5.3 minutes on two cores.
 
 ## Tools
 
@@ -82,7 +119,9 @@ pending list.
 It also needs ngspice 45 with the IHP SG13G2 kit's OSDI models (under `$PDK_ROOT/ihp-sg13g2`),
 Icarus Verilog 13 (the steps and over-range posts replay the recorded sampler outputs through the
 logic), Magic with the kit's device
-generators, Netgen and KLayout (which `signoff` drives for LVS and DRC), Tcl 8.6 and GNU make.
+generators, Netgen and KLayout (which `signoff` drives for LVS and DRC), Tcl 8.6 and GNU make. The
+logic's flow needs OpenROAD-flow-scripts in `$FLOW_HOME` with its ihp-sg13g2 platform, OpenROAD and
+Yosys with `read_slang`.
 
 ## Use
 
@@ -94,6 +133,7 @@ make test     # measurement and logic tests, then signoff run on every configura
 make crossed  # the shortest bench of each block at the crossed corners (outside CI)
 make saff-cin # a sampler's input capacitance at tt, the load that the core's own benches use
 make saff-edge # one sampler's kickback charge per clock edge and its clock to Q at tt, ss_cold and ff_hot
+make flow     # the logic through the stock OpenROAD flow in build/flow, timed at the slow and fast corners
 ```
 
 `make bench BENCH=tcnl CORNER=ss_cold` runs one bench at one corner. `make test` runs the two
@@ -130,6 +170,7 @@ The logic `vco_logic` takes QA and QB and gives `d` (signed, A - B, in ring step
 | `benches/` | ngspice decks, one for each row of the specification; the ring and loop benches clock only the samplers' front ends (`sampler_front.inc`) |
 | `scripts/` | Tcl measurements that the benches' post steps run |
 | `rtl/` | the logic in SystemVerilog, its wrapper and the bench that replays recorded sample words through it |
+| `flow/` | the logic's OpenROAD flow: `run.tcl`, its configuration, constraints, routing grid and the timing run at each corner |
 | `tests/` | tests of the measurements and of the logic; `tests/cases/` holds their inputs |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design failures, crossed corners, simulation cost and the core's picture |

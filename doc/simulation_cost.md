@@ -165,3 +165,11 @@ The channel's runs add up to about 360 wall minutes, 7.3 runs on the eight cores
 its 49 minutes. The tighter tolerances cost less than feared: with the dummies the tuning-curve
 runs took about half their time in ci6 at the same tolerance, and the steps run at 2e-4 about
 what it took at 1e-3 (run kick/steps_rt2_tt, 1325 s, against 21 to 25 minutes in ci6).
+
+## The logic's flow
+
+The flow bench runs OpenROAD with two threads. Run f3 (commit f6013f4) took 5.3 minutes from start
+to figures, 316 s of them in the flow from synthesis to the final report (787 cells, 130 um square
+core), while other runs shared the eight cores. Run f1 (commit 5f948ec), on a 110 um core at 88% of
+its area, took 7.6 minutes.
+
