@@ -25,6 +25,10 @@ file mkdir $folder
 set depth [llength [file split [string range $folder [string length $root/] end]]]
 set project [file join {*}[lrepeat $depth ..]]
 
+if {![info exists ::env(FLOW_HOME)]} {
+    puts stderr "flow: FLOW_HOME is not set"
+    exit 1
+}
 set platform [file join $::env(FLOW_HOME) platforms ihp-sg13g2]
 set results [file join results ihp-sg13g2 vco_logic base]
 set logs [file join logs ihp-sg13g2 vco_logic base]

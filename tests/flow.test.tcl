@@ -124,10 +124,11 @@ check route_log_without_count_fails {
 check run_fails_when_the_flow_fails {
     set root [file normalize [file join $here ..]]
     set folder [file join build flow_test_[pid]]
-    set saved $::env(FLOW_HOME)
+    set saved [array get ::env FLOW_HOME]
     set ::env(FLOW_HOME) [file join $scratch no_flow]
     set code [catch {exec tclsh [file join $root flow run.tcl] $folder 2>@1} output]
-    set ::env(FLOW_HOME) $saved
+    unset ::env(FLOW_HOME)
+    array set ::env $saved
     file delete -force [file join $root $folder]
     if {!$code} { error "passed: $output" }
     if {![string match "*the flow failed*" $output]} { error "failed for another reason: $output" }
