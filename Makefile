@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FIRST := $(filter-out signoff/channel.toml,$(CONFIGS))
 CORES := $(shell nproc)
 
-.PHONY: all logic layout picture channel bench crossed saff-cin saff-edge test test-scripts test-rtl signoff clean
+.PHONY: all logic layout picture channel bench model crossed saff-cin saff-edge test test-scripts test-rtl signoff clean
 
 # whole channel at the typical corner
 all: channel
@@ -47,6 +47,10 @@ BENCH ?= steps
 CORNER ?= tt
 bench: logic layout
 	signoff sim signoff/channel.toml $(BENCH) --corner $(CORNER) --out build/signoff/bench.$(BENCH).$(CORNER)
+
+# the model bench at one corner: make model CORNER=ss_cold
+model: layout
+	signoff sim signoff/channel.toml model --corner $(CORNER) --out build/signoff/model.$(CORNER)
 
 # crossed corners, outside CI: the shortest bench of each block
 CROSSED := ss_hot_high,ss_cold_passives,ff_cold_low,ff_hot_low,ff_hot_passives
