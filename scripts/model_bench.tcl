@@ -144,13 +144,14 @@ proc bench::converter_current {params side x} {
 # Schedule of the ring run
 # Both rings start at the mid-scale currents, which are measured at the end of the start-up. A
 # quarter-scale step then gives the loops' settling, and the levels at -1.05 to +1.05 full scale
-# follow, each ring at its converter current. A window holds six cycles of the slower ring at
-# 1.5 MHz/uA, below every corner's frequency per microamp, so that four whole cycles fit.
+# follow, each ring at its converter current. A window holds five cycles of the slower ring at
+# 1.4 MHz/uA, below every corner's frequency per microamp, so that four whole cycles fit. A level
+# settles 100 ns, more than ten of the loops' time constants at tt.
 proc bench::ring_schedule {params} {
-    set start 0.5e-6
+    set start 0.46e-6
     set step_length 100e-9
     set edge 1e-9
-    set settle 120e-9
+    set settle 100e-9
     # A converter that gives less than 15% of its mid-scale current (none at any corner) would
     # stop a ring; the bench current stays at that floor so that the run still measures.
     set floor_a [expr {0.15 * [converter_current $params A 0.0]}]
@@ -163,7 +164,7 @@ proc bench::ring_schedule {params} {
         set current_a [expr {max([converter_current $params A $x], $floor_a)}]
         set current_b [expr {max([converter_current $params B $x], $floor_b)}]
         set slower [expr {min($current_a, $current_b)}]
-        set window [expr {6.0 / (1.5e6 * $slower)}]
+        set window [expr {5.0 / (1.4e6 * $slower)}]
         lappend levels [dict create x $x a $current_a b $current_b window $window]
     }
     set middle [lindex $levels 3]
