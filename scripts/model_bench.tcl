@@ -143,42 +143,56 @@ proc bench::converter_current {params side x} {
 
 # Schedule of the ring run
 # Both rings start at the mid-scale currents, which are measured at the end of the start-up. A
-# quarter-scale step then gives the loops' settling, and the levels at -1.05 to +1.05 full scale
-# follow, each ring at its converter current. A window holds five cycles of the slower ring at
-# 1.4 MHz/uA, below every corner's frequency per microamp, so that four whole cycles fit. A level
-# settles 100 ns, more than ten of the loops' time constants at tt.
+# quarter-scale step then gives the loops' settling, and the levels at -1.05, -0.5, +0.5 and +1.05
+# full scale follow, each ring at its converter current. A window holds five cycles of the slower
+# ring at 1.7 MHz/uA; every ring ran at 1.9 MHz/uA or more at its lowest level, so that four whole
+# cycles fit. A level settles 100 ns, more than ten of the loops' time constants at tt.
+# A converter that gives less than 15% of its mid-scale current at a level would stop the ring;
+# that ring then runs at mid-scale there and the level is left out of its fit.
 proc bench::ring_schedule {params} {
-    set start 0.46e-6
+    set start 0.55e-6
     set step_length 100e-9
     set edge 1e-9
     set settle 100e-9
-    # A converter that gives less than 15% of its mid-scale current (none at any corner) would
-    # stop a ring; the bench current stays at that floor so that the run still measures.
-    set floor_a [expr {0.15 * [converter_current $params A 0.0]}]
-    set floor_b [expr {0.15 * [converter_current $params B 0.0]}]
-    if {$floor_a <= 0 || $floor_b <= 0} {
-        error "the converter gives no current at mid-scale"
+    foreach side {A B} {
+        set middle($side) [converter_current $params $side 0.0]
+        if {$middle($side) <= 0} {
+            error "the converter gives no current at mid-scale"
+        }
     }
     set levels {}
-    foreach x {-1.05 -0.7 -0.35 0.0 0.35 0.7 1.05} {
-        set current_a [expr {max([converter_current $params A $x], $floor_a)}]
-        set current_b [expr {max([converter_current $params B $x], $floor_b)}]
-        set slower [expr {min($current_a, $current_b)}]
-        set window [expr {5.0 / (1.4e6 * $slower)}]
-        lappend levels [dict create x $x a $current_a b $current_b window $window]
+    foreach x {-1.05 -0.5 0.0 0.5 1.05} {
+        set level [dict create x $x]
+        set slower ""
+        foreach side {A B} {
+            set key [string tolower $side]
+            set current [converter_current $params $side $x]
+            if {$current >= 0.15 * $middle($side)} {
+                dict set level $key $current
+                dict set level use_$key 1
+                set slower [expr {$slower eq "" ? $current : min($slower, $current)}]
+            } else {
+                dict set level $key $middle($side)
+                dict set level use_$key 0
+            }
+        }
+        if {$slower eq ""} {
+            set slower [expr {min($middle(A), $middle(B))}]
+        }
+        dict set level window [expr {5.0 / (1.7e6 * $slower)}]
+        lappend levels $level
     }
-    set middle [lindex $levels 3]
+    set middle_level [lindex $levels 2]
     set step_a [converter_current $params A 0.25]
     set step_b [converter_current $params B 0.25]
 
     # points of the piecewise-linear bench currents
-    set points_a [list 0 0 20e-9 [dict get $middle a] $start [dict get $middle a] [expr {$start + $edge}] $step_a]
-    set points_b [list 0 0 20e-9 [dict get $middle b] $start [dict get $middle b] [expr {$start + $edge}] $step_b]
+    set points_a [list 0 0 20e-9 [dict get $middle_level a] $start [dict get $middle_level a] [expr {$start + $edge}] $step_a]
+    set points_b [list 0 0 20e-9 [dict get $middle_level b] $start [dict get $middle_level b] [expr {$start + $edge}] $step_b]
     set time [expr {$start + $step_length}]
-    set measured {}
-    dict set middle from [expr {$start - [dict get $middle window]}]
-    dict set middle to $start
-    foreach index {0 1 2 4 5 6} {
+    dict set middle_level from [expr {$start - [dict get $middle_level window]}]
+    dict set middle_level to $start
+    foreach index {0 1 3 4} {
         set level [lindex $levels $index]
         lappend points_a $time [lindex $points_a end] [expr {$time + $edge}] [dict get $level a]
         lappend points_b $time [lindex $points_b end] [expr {$time + $edge}] [dict get $level b]
@@ -187,10 +201,10 @@ proc bench::ring_schedule {params} {
         dict set level to $time
         lset levels $index $level
     }
-    lset levels 3 $middle
+    lset levels 2 $middle_level
     return [dict create levels $levels points_a $points_a points_b $points_b stop $time \
         step [dict create start $start stop [expr {$start + $step_length}] edge $edge \
-            a [list [dict get $middle a] $step_a] b [list [dict get $middle b] $step_b]]]
+            a [list [dict get $middle_level a] $step_a] b [list [dict get $middle_level b] $step_b]]]
 }
 
 proc bench::pwl {name node points} {
@@ -236,6 +250,10 @@ proc bench::fit_rings {folder schedule} {
         set frequencies {}
         set errors {}
         foreach level [dict get $schedule levels] {
+            if {![dict get $level use_$key]} {
+                say [format "ring %s at %+.2f FS: left out, the converter's current is below 15%% of mid-scale" $side [dict get $level x]]
+                continue
+            }
             lassign [window_frequency $crossings [dict get $level from] [dict get $level to]] frequency first last
             set input [dict get $level $key]
             set copy_mean [model::window_mean $times $copies $first $last]
@@ -250,7 +268,7 @@ proc bench::fit_rings {folder schedule} {
         }
 
         # ring: cubic about mid-scale
-        set middle [lindex $inputs 3]
+        set middle [dict get [lindex [dict get $schedule levels] 2] $key]
         lassign [model::polyfit $drives $frequencies 3 $middle] f0 f1 f2 f3
         set worst 0.0
         foreach drive $drives frequency $frequencies {
@@ -274,7 +292,7 @@ proc bench::fit_rings {folder schedule} {
         lassign [dict get $step $key] before target
         set start [dict get $step start]
         set stop [dict get $step stop]
-        set middle_level [lindex [dict get $schedule levels] 3]
+        set middle_level [lindex [dict get $schedule levels] 2]
         set initial [model::window_mean $times $copies [dict get $middle_level from] $start]
         set final [model::window_mean $times $copies [expr {$stop - 40e-9}] $stop]
         set tau [model::settling_tau $times $copies $start $stop $initial $final [dict get $step edge]]

@@ -1,0 +1,111 @@
+# Real-number model
+
+The model in `model/` follows the channel from the differential input to the logic's output `d`
+in Icarus Verilog. A converter gives each side its current, a loop per side turns that current
+into the current that its ring draws, each ring advances its phase at the frequency that this
+current sets, and the ring samplers hand their words to the logic of `rtl/`. Every parameter is
+a plain `real` with its unit in its name, and the model bench (`scripts/model_bench.tcl`) fits
+them afresh at each corner from block runs on the transistors. Nothing is cached between runs.
+
+## Equations
+
+| module | equation |
+|---|---|
+| `vi_conv_model` | I_A = I0_A + g1_A v + g2_A v^2 + g3_A v^3 and the same for I_B, with v the input plus a seeded white noise n |
+| `loop_model` | I_MC follows I_conv (1 + e1) + e0 with time constant tau; the ring draws I_ring = max(0, 2 I_MC - I_conv) |
+| `ring_model` | dphi/dt = 14 f(I_ring) steps, f = F0 + F1 x + F2 x^2 + F3 x^3 with x = I_ring - I_mid; at each clock edge phi changes by -14 f dQ / I_ring |
+| `ring_sampler` | the ring's word at the rising clock edge: phi quantized to 14 steps a cycle, the round counts C and D, after the clock to Q |
+| `vco_logic` (`rtl/`) | decode, first difference and A - B |
+
+The noise n has the rms in 1 MHz that `.noise` gives for the converter and loops. ngspice's
+devices are silent in transient, so this noise is an estimate from `.noise`, white over the
+model's 2 ns steps (sigma = v_n sqrt(250 MHz / 1 MHz)).
+
+The ring draws 2 I_MC - I_conv because the starving device MS carries I_MC and the sense
+resistor RY carries the difference I_MC - I_conv from Y into the ring's supply. At DC the ring
+draws I_conv (1 + 2 e1) + 2 e0. While the loop lags a fast input the ring first moves the other
+way, and a ring whose current would fall below zero stops, which is the large-signal loss of the
+design review's finding RV-9.
+
+Each edge of the sampling clock takes the samplers' charge dQ from VR, charge that the ring would
+otherwise have spent advancing, so the ring loses 14 f dQ / I_ring steps at that edge.
+
+## Where the parameters come from
+
+The model bench runs these decks through the corner's header and netlist (the ring core is
+extracted from its layout), each in its own folder of the run:
+
+| parameters | block run | fit |
+---|---|---|
+| `CONV_*` | `benches/model_conv.sp`: bias and converter, DC sweep to 1.1 times full scale, each output held at 0.6 V | least-squares cubic of each output current against input |
+| `NOISE_UV` | `benches/model_noise.sp`: bias, converter, loops, ring core and counters, clock held, `.noise` from 1 Hz to 1 MHz | the input-referred rms |
+| `RING_*` | `benches/model_rings.sp`: each ring with its loop, counter, sampler inputs (1.48 fF each) and wire estimates, a bench current at Y at -1.05, -0.5, 0, +0.5 and +1.05 times full scale of the converter's current | frequency of ring phase 0 over four whole cycles (the counter's load repeats every four) against 2 I_MC - I_in, least-squares cubic |
+| `LOOP_ERROR_*`, `LOOP_GAIN_*` | the same run, I_MC measured by a 0 V source at the copy device's drain | line through I_MC - I_in against I_in |
+| `LOOP_TAU_*` | the same run, a quarter-scale step at mid-scale | area between I_MC and its final value, over the step |
+| `KICK_RISE_FC`, `KICK_FALL_FC` | `benches/model_kick.sp`: one `saff_front` driven by the ring's output buffers on an ideal VR of 0.6 V | charge per edge, mean of the two input states, times the 11 samplers of a ring |
+
+The clock to Q is 1.5 ns, as the saff bench gives it at tt; the logic registers the words half a
+clock period later, so it does not change `d`. The round counts settle 2 steps after their edges,
+inside the 4 steps that the decode allows, and a bit reads at random within 0.01 step of its
+transition. These three are fixed, not fitted.
+
+## Comparison with the transistors
+
+A separate run (`benches/model_channel.sp`) holds bias, converter, both loops and the ring core
+together, with the counters and the sampler inputs as their capacitance and the clock held, so
+that no kickback beat scatters the frequencies. The input steps from mid-scale to -0.2 and then
++0.2 times full scale, and a 0 V source at each Y measures the converter's current. The model runs
+at the same three inputs with its clock stopped and its noise off. For each ring, kf is the
+change of frequency over the change of converter current between the two outer levels, and the
+bench prints `kf_error_pct = 100 |kf_model - kf_transistors| / kf_transistors`, once for ring A
+and once for ring B. The fit never sees this run.
+
+## Spectrum
+
+The model runs a -1 dBFS sine (0.2228 V peak differential) at 99.945 kHz, 131 cycles in 65536
+samples at 50 MS/s, with seed 1. `scripts/spectrum.tcl` removes the mean, applies a 4-term
+Blackman-Harris window and takes each tone as the 9 bins of its main lobe. `sndr_db` is the tone
+against everything else from the fifth bin to 1 MHz. `sfdr_db` is the tone's peak bin against the
+largest other bin in the same band: the shaped quantization noise rises toward 25 MHz, so a bin
+outside the band is noise that decimation removes, while the harmonics of 100 kHz up to the ninth
+lie inside it.
+
+## What the model leaves out
+
+- The rings' own noise and jitter. The model's only noise is the `.noise` estimate at the input.
+- The kickback's dependence on the ring's phase. The block run gives the same charge for both
+  input states of a saff, so the model takes the same charge at every edge. It shifts the mean
+  frequency and leaves out the beat that a node in mid-transition at the edge gives (the kick
+  bench's wander row).
+- The loop's second-order response and the VR pole near 10 MHz: the loop is first-order with the
+  step's time constant, and the ring follows its current at once.
+- The loop amplifier's slewing and any DC error that is not linear in the current.
+- The converter's output resistance: it is fitted with Y at 0.6 V.
+- Mismatch: each corner is one nominal run.
+
+## Results
+
+All figures below are from the model, with its parameters from the block runs of the same run
+(schematic, ring core extracted from its layout).
+
+| corner | run | sndr_db | sfdr_db | kf_error_pct (A, B) | CPU time |
+|---|---|---|---|---|---|
+| tt | | | | | |
+| ss_cold | | | | | |
+| ff_hot | | | | | |
+
+## Planted fault
+
+`tests/faults/subtraction_fingers.patch` draws the converter's subtraction sources with twelve
+fingers instead of nine. The outputs' mid-scale current falls to about 19 uA, an output reaches
+zero near negative full scale, and the model's SNDR row fails.
+
+## Running it
+
+```
+make model CORNER=tt
+```
+
+runs `signoff sim signoff/channel.toml model --corner tt --out build/signoff/model.tt`. Each block
+run, the parameter file `model.params`, the model's words and the logs are in
+`build/signoff/model.tt/spec/model/tt/`.
