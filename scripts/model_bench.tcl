@@ -320,7 +320,7 @@ proc bench::transistor_kf {folder windows} {
             lassign [window_frequency $crossings $from $to] frequency first last
             lappend points [model::window_mean $times $currents $first $last] [expr {$frequency / 1e6}]
         }
-        lassign $points - - low_current low_frequency high_current high_frequency
+        lassign $points low_current low_frequency high_current high_frequency
         set kf [expr {($high_frequency - $low_frequency) / ($high_current - $low_current)}]
         say [format "transistors, ring %s: %.4f MHz at %.3f uA, %.4f MHz at %.3f uA, %.5f MHz/uA" \
             $side $low_frequency $low_current $high_frequency $high_current $kf]
@@ -366,11 +366,11 @@ proc bench::main {} {
     environment SIGNOFF_NETLIST
     say "corner $corner in $folder"
 
-    # comparison run: inputs at mid-scale, then a fifth of full scale either side
-    # Each level settles 120 ns and is measured over 180 ns, 12 cycles at mid-scale at tt; at
-    # a tenth of full scale the run at tt scattered the two rings' figures by 1.4%.
+    # comparison run: inputs at mid-scale, then a fifth of full scale below and above it
+    # Each of the two levels settles 120 ns and is measured over 180 ns, 12 cycles at mid-scale at
+    # tt; at a tenth of full scale the run at tt scattered the two rings' figures by 1.4%.
     set delta [expr {0.2 * $full_scale}]
-    set windows {{0.40e-6 0.50e-6} {0.621e-6 0.80e-6} {0.921e-6 1.10e-6}}
+    set windows {{0.621e-6 0.80e-6} {0.921e-6 1.10e-6}}
     set comparison [file join $folder comparison]
     prepare $comparison "model comparison at $corner: converter, loops and ring core" model_channel.sp [list \
         ".param tstop=1.1u vcm=0.2" \
