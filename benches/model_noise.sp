@@ -35,10 +35,12 @@ Cw_tunea tunea 0 10f
 Cw_tuneb tuneb 0 10f
 
 * bench loads on the ring supplies, as in the noise bench
-* The static rings draw little; 20 kohm from each VR carries most of the mid-scale current so that
-* the loops sit near the VR of the running rings.
-XRloada vra 0 0 rsil w=0.5u l=1428.6u
-XRloadb vrb 0 0 rsil w=0.5u l=1428.6u
+* The static rings draw little; a load from each VR carries most of the mid-scale current so that
+* the loops sit near the VR of the running rings. The model bench sets its length lload so that
+* it carries 87% of the converter's mid-scale current at 0.6 V, as the noise bench's 20 kohm does
+* at tt (1428.6 um of 0.5 um rsil).
+XRloada vra 0 0 rsil w=0.5u l={lload}
+XRloadb vrb 0 0 rsil w=0.5u l={lload}
 
 * Gear integration and a 10 Gohm shunt on every node, as in the noise bench, for the operating
 * point of the static rings at ss_cold.

@@ -397,7 +397,11 @@ proc bench::main {} {
 
     # noise, then the samplers' charge
     set noise [file join $folder noise]
-    prepare $noise "model block run at $corner: input-referred noise" model_noise.sp
+    # the supply loads' length, scaled from the noise bench's 1428.6 um for 34.4 uA at tt
+    set middle [expr {([converter_current $params A 0.0] + [converter_current $params B 0.0]) / 2.0}]
+    set length [expr {1428.6 * 34.4 / $middle}]
+    prepare $noise "model block run at $corner: input-referred noise" model_noise.sp \
+        [list [format ".param lload=%.1fu" $length]]
     set log [simulate $noise]
     dict set params NOISE_UV [echoed $log noise_vin_uv]
     say [format "noise: %.2f uV in 1 MHz" [dict get $params NOISE_UV]]

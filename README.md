@@ -81,7 +81,7 @@ pending list.
 
 It also needs ngspice 45 with the IHP SG13G2 kit's OSDI models (under `$PDK_ROOT/ihp-sg13g2`),
 Icarus Verilog 13 (the steps and over-range posts replay the recorded sampler outputs through the
-logic), Magic with the kit's device
+logic, and the real-number model runs in it), Magic with the kit's device
 generators, Netgen and KLayout (which `signoff` drives for LVS and DRC), Tcl 8.6 and GNU make.
 
 ## Use
@@ -94,6 +94,7 @@ make test     # measurement and logic tests, then signoff run on every configura
 make crossed  # the shortest bench of each block at the crossed corners (outside CI)
 make saff-cin # a sampler's input capacitance at tt, the load that the core's own benches use
 make saff-edge # one sampler's kickback charge per clock edge and its clock to Q at tt, ss_cold and ff_hot
+make model CORNER=tt # the model bench: block runs, the model's fit, its comparison and its spectrum
 ```
 
 `make bench BENCH=tcnl CORNER=ss_cold` runs one bench at one corner. `make test` runs the two
@@ -130,6 +131,7 @@ The logic `vco_logic` takes QA and QB and gives `d` (signed, A - B, in ring step
 | `benches/` | ngspice decks, one for each row of the specification; the ring and loop benches clock only the samplers' front ends (`sampler_front.inc`) |
 | `scripts/` | Tcl measurements that the benches' post steps run |
 | `rtl/` | the logic in SystemVerilog, its wrapper and the bench that replays recorded sample words through it |
+| `model/` | the real-number model of converter, loops, rings and samplers, and its Icarus bench (`doc/model.md`) |
 | `tests/` | tests of the measurements and of the logic; `tests/cases/` holds their inputs |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design failures, crossed corners, simulation cost and the core's picture |
+| `doc/` | design review, design failures, crossed corners, simulation cost, the model's guide and the core's picture |
