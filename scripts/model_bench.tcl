@@ -145,8 +145,8 @@ proc bench::converter_current {params side x} {
 # Both rings start at the mid-scale currents, which are measured at the end of the start-up. A
 # quarter-scale step then gives the loops' settling, and the levels at -1.05, -0.5, +0.5 and +1.05
 # full scale follow, each ring at its converter current. A window holds five cycles of the slower
-# ring at 1.7 MHz/uA; every ring ran at 1.9 MHz/uA or more at its lowest level, so that four whole
-# cycles fit. A level settles 100 ns, more than ten of the loops' time constants at tt.
+# ring at 1.7 MHz/uA; every ring ran at 1.8 MHz/uA or more at every level at the three corners, so
+# that four whole cycles fit. A level settles 100 ns, more than ten of the loops' time constants.
 # A converter that gives less than 15% of its mid-scale current at a level would stop the ring;
 # that ring then runs at mid-scale there and the level is left out of its fit.
 proc bench::ring_schedule {params} {
@@ -395,15 +395,14 @@ proc bench::main {} {
     say [format "ring run started, %.3f us" [expr {[dict get $schedule stop] * 1e6}]]
     set rings_pipe [start $rings]
 
-    # noise, then the samplers' charge
+    # noise: the noise bench's deck and measurement, the converter's and loops' devices
     set noise [file join $folder noise]
-    # the supply loads' length, scaled from the noise bench's 1428.6 um for 34.4 uA at tt
-    set middle [expr {([converter_current $params A 0.0] + [converter_current $params B 0.0]) / 2.0}]
-    set length [expr {1428.6 * 34.4 / $middle}]
-    prepare $noise "model block run at $corner: input-referred noise" model_noise.sp \
-        [list [format ".param lload=%.1fu" $length]]
-    set log [simulate $noise]
-    dict set params NOISE_UV [echoed $log noise_vin_uv]
+    prepare $noise "model block run at $corner: input-referred noise, as the noise bench" noise.sp
+    simulate $noise
+    if {[catch {exec tclsh [file join $bench::root scripts noise_post.tcl] $noise 2>@1} output]} {
+        error "the noise measurement failed: $output"
+    }
+    dict set params NOISE_UV [echoed $output vin_uv]
     say [format "noise: %.2f uV in 1 MHz" [dict get $params NOISE_UV]]
     set kick [file join $folder kick]
     prepare $kick "model block run at $corner: saff front end's charge per edge" model_kick.sp
