@@ -395,9 +395,12 @@ proc bench::main {} {
     say [format "ring run started, %.3f us" [expr {[dict get $schedule stop] * 1e6}]]
     set rings_pipe [start $rings]
 
-    # noise: the noise bench's deck and measurement, the converter's and loops' devices
+    # noise: the noise bench's measurement, the converter's and loops' devices
+    # The supply loads' length is scaled from the noise bench's 1428.6 um for 34.4 uA at tt.
+    set middle [expr {([converter_current $params A 0.0] + [converter_current $params B 0.0]) / 2.0}]
     set noise [file join $folder noise]
-    prepare $noise "model block run at $corner: input-referred noise, as the noise bench" noise.sp
+    prepare $noise "model block run at $corner: input-referred noise" model_noise.sp \
+        [list [format ".param lload=%.1fu" [expr {1428.6 * 34.4 / $middle}]]]
     simulate $noise
     if {[catch {exec tclsh [file join $bench::root scripts noise_post.tcl] $noise 2>@1} output]} {
         error "the noise measurement failed: $output"

@@ -38,7 +38,7 @@ extracted from its layout), each in its own folder of the run:
 | parameters | block run | fit |
 |---|---|---|
 | `CONV_*` | `benches/model_conv.sp`: bias and converter, DC sweep to 1.1 times full scale, each output held at 0.6 V | least-squares cubic of each output current against input |
-| `NOISE_UV` | `benches/noise.sp`, the noise bench's own deck: the whole channel with the clock held, `.noise` from 1 Hz to 1 MHz | the noise bench's measurement (`scripts/noise_post.tcl`): the input-referred rms of the converter's, bias's and loops' devices and of the starving and copy devices |
+| `NOISE_UV` | `benches/model_noise.sp`: bias, converter, loops, ring core and counters as in the noise bench, with the sampler inputs as their capacitance and the clock held, `.noise` from 1 Hz to 1 MHz | the noise bench's measurement (`scripts/noise_post.tcl`): the input-referred rms of the converter's, bias's and loops' devices and of the starving and copy devices |
 | `RING_*` | `benches/model_rings.sp`: each ring with its loop, counter, sampler inputs (1.48 fF each) and wire estimates, a bench current at Y at -1.05, -0.5, 0, +0.5 and +1.05 times full scale of the converter's current | frequency of ring phase 0 over four whole cycles (the counter's load repeats every four) against 2 I_MC - I_in, least-squares cubic |
 | `LOOP_ERROR_*`, `LOOP_GAIN_*` | the same run, I_MC measured by a 0 V source at the copy device's drain | line through I_MC - I_in against I_in |
 | `LOOP_TAU_*` | the same run, a quarter-scale step at mid-scale | area between I_MC and its final value, over the step |
