@@ -146,7 +146,8 @@ proc bench::converter_current {params side x} {
 # quarter-scale step then gives the loops' settling, and the levels at -1.05, -0.5, +0.5 and +1.05
 # full scale follow, each ring at its converter current. A window holds five cycles of the slower
 # ring at 1.7 MHz/uA; every ring ran at 1.8 MHz/uA or more at every level at the three corners, so
-# that four whole cycles fit. A level settles 100 ns, more than ten of the loops' time constants.
+# that four whole cycles fit. A level settles 100 ns, eleven or more of the loops' time constants
+# (6.7 to 9.1 ns at the three corners).
 # A converter that gives less than 15% of its mid-scale current at a level would stop the ring;
 # that ring then runs at mid-scale there and the level is left out of its fit.
 proc bench::ring_schedule {params} {

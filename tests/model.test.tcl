@@ -2,6 +2,7 @@
 source [file join [file dirname [file normalize [info script]]] harness.tcl]
 source [file join $scripts spectrum.tcl]
 source [file join $scripts model_fit.tcl]
+source [file join $scripts model_bench.tcl]
 
 # coherent sine with harmonics {order amplitude ...} and white noise of rms sigma
 proc tone_codes {count cycles amplitude harmonics sigma seed} {
@@ -171,6 +172,58 @@ check settling_tau_of_falling_step {
 
 check window_mean_of_ramp {
     near [model::window_mean {0 1 2 3 4} {0 1 2 3 4} 1 3] 2.0 1e-12 mean
+}
+
+# bench: frequency over whole four-cycle groups, and the ring run's schedule
+check window_frequency_of_pattern_repeating_every_four {
+    # periods of 10.3, 9.7, 10.1 and 9.9 ns, mean 10 ns, from 5 ns on
+    set crossings {}
+    set time 5e-9
+    for {set cycle 0} {$cycle < 14} {incr cycle} {
+        lappend crossings $time
+        set time [expr {$time + [lindex {10.3e-9 9.7e-9 10.1e-9 9.9e-9} [expr {$cycle % 4}]]}]
+    }
+    lassign [bench::window_frequency $crossings 0 95e-9] frequency first last
+    near $frequency 100e6 1e-3 frequency
+    near [expr {$last - $first}] 80e-9 1e-15 span
+}
+
+check window_frequency_refuses_three_cycles {
+    refuses {bench::window_frequency {1e-8 2e-8 3e-8 4e-8} 0 1e-6} {*fewer than four cycles*}
+}
+
+proc converter {i0 g1 g3} {
+    return [dict create CONV_I0_A_UA $i0 CONV_G1_A_UA_V $g1 CONV_G2_A_UA_V2 0.0 CONV_G3_A_UA_V3 [expr {-$g3}] \
+        CONV_I0_B_UA $i0 CONV_G1_B_UA_V [expr {-$g1}] CONV_G2_B_UA_V2 0.0 CONV_G3_B_UA_V3 $g3]
+}
+
+check ring_schedule_levels_in_antiphase {
+    set schedule [bench::ring_schedule [converter 34.4 83.7 3.1]]
+    set levels [dict get $schedule levels]
+    near [llength $levels] 5 0 levels
+    set low [lindex $levels 0]
+    near [dict get $low a] [expr {34.4 - 83.7 * 0.2625 + 3.1 * 0.2625 ** 3}] 1e-9 "ring A at -1.05 FS"
+    near [dict get $low b] [expr {34.4 + 83.7 * 0.2625 - 3.1 * 0.2625 ** 3}] 1e-9 "ring B at -1.05 FS"
+    near [dict get $low window] [expr {5.0 / (1.7e6 * [dict get $low a])}] 1e-15 window
+    foreach level $levels {
+        if {![dict get $level use_a] || ![dict get $level use_b]} {
+            error "a level left out: $level"
+        }
+        if {[dict get $level to] <= [dict get $level from]} {
+            error "a window ends before it starts: $level"
+        }
+    }
+    near [dict get $schedule stop] [dict get [lindex $levels end] to] 1e-15 stop
+}
+
+check ring_schedule_leaves_out_a_stopped_ring {
+    # 19 uA at mid-scale and 86 uA/V: ring A gets less than 15% of 19 uA at -1.05 FS
+    set levels [dict get [bench::ring_schedule [converter 19.0 86.0 0.0]] levels]
+    set low [lindex $levels 0]
+    near [dict get $low use_a] 0 0 "ring A at -1.05 FS used"
+    near [dict get $low a] 19.0 1e-9 "ring A's bench current there"
+    near [dict get $low use_b] 1 0 "ring B at -1.05 FS used"
+    near [dict get [lindex $levels end] use_b] 0 0 "ring B at +1.05 FS used"
 }
 
 # parameter file
