@@ -165,3 +165,21 @@ The channel's runs add up to about 360 wall minutes, 7.3 runs on the eight cores
 its 49 minutes. The tighter tolerances cost less than feared: with the dummies the tuning-curve
 runs took about half their time in ci6 at the same tolerance, and the steps run at 2e-4 about
 what it took at 1e-3 (run kick/steps_rt2_tt, 1325 s, against 21 to 25 minutes in ci6).
+
+## Model bench
+
+The model bench runs once a corner: the converter's sweep, the noise and kickback runs and the
+Icarus model take under two CPU-minutes together, and the two transient runs take the rest (the
+rings with their loops, 1.6 to 2.3 us simulated, and the comparison run, 1.1 us). The CPU time
+below is the user time of the whole bench, ngspice and Icarus, with five other runs sharing the
+eight cores:
+
+| run | corner | wall | CPU |
+|---|---|---|---|
+| model_tt | tt | 5.8 min | 8.1 min |
+| model_ss_cold | ss_cold | 6.1 min | 8.3 min |
+| model_ff_hot | ff_hot | FFWALL min | FFCPU min |
+| fault_tt (the planted converter fault) | tt | FAULTWALL min | FAULTCPU min |
+
+The same ring run took 178 s at tt with fewer runs beside it (run m3) and 300 s in run model_tt,
+so these times move with the machine's load.
