@@ -7,7 +7,8 @@ module channel_model_tb;
 
   `include "model_params.svh"
 
-  // 2 ns steps gave the SNDR of 1 ns steps within 0.03 dB at tt, in half the time
+  // 2 ns steps gave the SNDR of 1 ns steps within 0.03 dB with run m2's parameters (tt), in half
+  // the time
   localparam real STEP_NS = 2.0;
 
 `ifdef LEVELS

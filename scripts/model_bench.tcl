@@ -369,7 +369,7 @@ proc bench::main {} {
 
     # comparison run: inputs at mid-scale, then a fifth of full scale below and above it
     # Each of the two levels settles 120 ns and is measured over 180 ns, 12 cycles at mid-scale at
-    # tt; at a tenth of full scale the run at tt scattered the two rings' figures by 1.4%.
+    # tt; at a tenth of full scale the two rings' figures differed by 1.4% at tt (run m1).
     set delta [expr {0.2 * $full_scale}]
     set windows {{0.621e-6 0.80e-6} {0.921e-6 1.10e-6}}
     set comparison [file join $folder comparison]

@@ -69,10 +69,10 @@ together).
 | conv_nl, converter alone (stretch) | 0.10% | 0.044% (ci7) | 0.039% | 0.037% | met |
 | conv_tail_margin, conv_load_margin (project rows) | 0.05 V, 0 V | 0.22 V, 0.097 V (ci7) | 0.059 V, 0.147 V | 0.40 V, 0.014 V | met |
 | DRC, LVS, extraction of the drawn core | zero errors, match | 106 devices and 36 ports match, area 5260 um2 (ci7) | | | met |
-| sndr, model, 1 MHz band, -1 dBFS 100 kHz sine | 46 dB | 55.09 dB (model_tt) | 51.23 dB (model_ss_cold) | FFSNDR dB (model_ff_hot) | met |
-| sndr_stretch (stretch) | 52 dB | 55.09 dB (model_tt) | 51.23 dB (model_ss_cold) | FFSNDR dB (model_ff_hot) | missed at ss_cold |
-| sfdr_stretch, model, 1 MHz band (stretch) | 60 dB | 55.99 dB (model_tt) | 51.46 dB (model_ss_cold) | FFSFDR dB (model_ff_hot) | FFSFDRSTATE |
-| model_agreement, ring frequency per uA at mid-scale, model against transistors | 3% | 0.198%, 0.013% (model_tt) | 0.130%, 0.192% (model_ss_cold) | FFKF (model_ff_hot) | met |
+| sndr, model, 1 MHz band, -1 dBFS 100 kHz sine | 46 dB | 55.09 dB (model_tt) | 51.23 dB (model_ss_cold) | 57.09 dB (model_ff_hot) | met |
+| sndr_stretch (stretch) | 52 dB | 55.09 dB (model_tt) | 51.23 dB (model_ss_cold) | 57.09 dB (model_ff_hot) | missed at ss_cold |
+| sfdr_stretch, model, 1 MHz band (stretch) | 60 dB | 55.99 dB (model_tt) | 51.46 dB (model_ss_cold) | 60.72 dB (model_ff_hot) | met at ff_hot only |
+| model_agreement, ring frequency per uA at mid-scale, model against transistors | 3% | 0.198%, 0.013% (model_tt) | 0.130%, 0.192% (model_ss_cold) | 0.156%, 0.146% (model_ff_hot) | met |
 | logic rows, flow rows | | | | | not built |
 
 The crossed corners are in `doc/corners.md`, and `doc/design_review.rst` lists what each row's

@@ -90,15 +90,37 @@ All figures below are from the model, with its parameters from the block runs of
 
 | corner | run | sndr_db | sfdr_db | kf_error_pct (A, B) | CPU time |
 |---|---|---|---|---|---|
-| tt | | | | | |
-| ss_cold | | | | | |
-| ff_hot | | | | | |
+| tt | model_tt | 55.09 | 55.99 | 0.198, 0.013 | 8.1 min |
+| ss_cold | model_ss_cold | 51.23 | 51.46 | 0.130, 0.192 | 8.3 min |
+| ff_hot | model_ff_hot | 57.09 | 60.72 | 0.156, 0.146 | 5.2 min |
+
+The specification's SNDR of 46 dB holds at every corner, and the agreement of 3% with a wide
+margin. At tt and ss_cold the third harmonic sets both SNDR and SFDR: -56.0 dBc at tt and
+-51.5 dBc at ss_cold, where the converter's wider span drives the rings further along their
+curvature. Without it the noise and the shaped quantization leave about 62 dB at tt. At ff_hot,
+where the span is narrowest, the third harmonic falls to -60.7 dBc and the noise (130 uV) and the
+quantization set the SNDR. The stretch SNDR of 52 dB is missed at ss_cold, and the stretch SFDR
+of 60 dB is met at ff_hot only.
+
+The block runs behind these figures (schematic, ring core extracted, in the same three runs):
+
+| block run | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| converter, mid-scale current and gain | 34.39 uA, 83.73 uA/V | 33.57 uA, 103.39 uA/V | 35.07 uA, 63.05 uA/V |
+| noise, 1 Hz to 1 MHz | 99.1 uV | 81.5 uV | 130.2 uV |
+| ring A at mid-scale, F0 and F1 | 70.74 MHz, 1.810 MHz/uA | 62.26 MHz, 1.659 MHz/uA | 83.96 MHz, 2.043 MHz/uA |
+| loop time constant, ring A and B | 7.0, 7.8 ns | 8.2, 9.1 ns | 6.7, 6.9 ns |
+| loop DC error at mid-scale | -0.24 uA | -0.29 uA | -0.24 uA |
+| samplers' charge per ring, rising and falling edge (drawn from VR) | -0.34, 0.04 fC | 1.41, -1.67 fC | -0.94, 0.64 fC |
+| kf, transistors, ring A and B | 1.815, 1.811 MHz/uA | 1.662, 1.658 MHz/uA | 2.049, 2.046 MHz/uA |
 
 ## Planted fault
 
 `tests/faults/subtraction_fingers.patch` draws the converter's subtraction sources with twelve
-fingers instead of nine. The outputs' mid-scale current falls to about 19 uA, an output reaches
-zero near negative full scale, and the model's SNDR row fails.
+fingers instead of nine. The outputs' mid-scale current falls to 19.1 uA, an output reaches zero
+near negative full scale, the ring run leaves that ring's level out of its fit, and the model's
+SNDR falls to 38.30 dB at tt (run fault_tt, on a copy of the project with the patch applied),
+while the model still agrees with the transistors (0.09% and 0.39%).
 
 ## Running it
 

@@ -178,8 +178,8 @@ eight cores:
 |---|---|---|---|
 | model_tt | tt | 5.8 min | 8.1 min |
 | model_ss_cold | ss_cold | 6.1 min | 8.3 min |
-| model_ff_hot | ff_hot | FFWALL min | FFCPU min |
-| fault_tt (the planted converter fault) | tt | FAULTWALL min | FAULTCPU min |
+| model_ff_hot | ff_hot | 3.5 min | 5.2 min |
+| fault_tt (the planted converter fault) | tt | 3.5 min | 4.4 min |
 
 The same ring run took 178 s at tt with fewer runs beside it (run m3) and 300 s in run model_tt,
 so these times move with the machine's load.
