@@ -98,8 +98,8 @@ The specification's SNDR of 46 dB holds at every corner, and the agreement of 3%
 margin. At tt and ss_cold the third harmonic sets both SNDR and SFDR: -56.0 dBc at tt and
 -51.5 dBc at ss_cold, where the converter's wider span drives the rings further along their
 curvature. Without it the noise and the shaped quantization leave about 62 dB at tt. At ff_hot,
-where the span is narrowest, the third harmonic falls to -60.7 dBc and the noise (130 uV) and the
-quantization set the SNDR. The stretch SNDR of 52 dB is missed at ss_cold, and the stretch SFDR
+where the span is narrowest, the third harmonic falls to -60.7 dBc, about as large as the noise
+(130 uV, -61.7 dB against the tone), and the two with the quantization make up the SNDR. The stretch SNDR of 52 dB is missed at ss_cold, and the stretch SFDR
 of 60 dB is met at ff_hot only.
 
 The block runs behind these figures (schematic, ring core extracted, in the same three runs):
