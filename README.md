@@ -23,9 +23,11 @@ ring A.
 ## Results
 
 Figures come from `signoff run` and `signoff sim` on the schematic with the ring core extracted
-from its layout (it is drawn; `doc/ring_core.png`). Each names its run: `ci7` is the whole CI on a
-clean clone at commit a236a8c, `ci6` the one before it at commit 8902480, and the other names are
-single-bench runs made at the corner given. The corners are the specification's: tt (1.2 V,
+from its layout (it is drawn; `doc/ring_core.png`). The sndr, sfdr and model_agreement figures
+come from the real-number model (`doc/model.md`), fitted at each corner to block runs on those
+netlists. Each names its run: `ci7` is the whole CI on a clean clone at commit a236a8c, `ci6` the
+one before it at commit 8902480, and the other names are single-bench runs made at the corner
+given. The corners are the specification's: tt (1.2 V,
 25 C), ss_cold (ss, 1.08 V, 0 C, rsil lowest) and ff_hot (ff, 1.32 V, 85 C, rsil highest). Every
 row not met, and every part not built yet, is listed in `signoff/pending` with its best figure.
 
@@ -67,10 +69,14 @@ together).
 | conv_nl, converter alone (stretch) | 0.10% | 0.044% (ci7) | 0.039% | 0.037% | met |
 | conv_tail_margin, conv_load_margin (project rows) | 0.05 V, 0 V | 0.22 V, 0.097 V (ci7) | 0.059 V, 0.147 V | 0.40 V, 0.014 V | met |
 | DRC, LVS, extraction of the drawn core | zero errors, match | 106 devices and 36 ports match, area 5260 um2 (ci7) | | | met |
+| sndr, model, 1 MHz band, -1 dBFS 100 kHz sine | 46 dB | 55.09 dB (model_tt) | 51.23 dB (model_ss_cold) | 57.09 dB (model_ff_hot) | met |
+| sndr_stretch (stretch) | 52 dB | 55.09 dB (model_tt) | 51.23 dB (model_ss_cold) | 57.09 dB (model_ff_hot) | missed at ss_cold |
+| sfdr_stretch, model, 1 MHz band (stretch) | 60 dB | 55.99 dB (model_tt) | 51.46 dB (model_ss_cold) | 60.72 dB (model_ff_hot) | met at ff_hot only |
+| model_agreement, ring frequency per uA at mid-scale, model against transistors | 3% | 0.198%, 0.013% (model_tt) | 0.130%, 0.192% (model_ss_cold) | 0.156%, 0.146% (model_ff_hot) | met |
 | flow_setup: worst setup slack of the routed logic, slow and fast Liberty, 5% derate | 0 ns | 4.119 ns (f3) | | | met |
 | flow_hold: worst hold slack, same corners | 0 ns | 0.119 ns (f3) | | | met |
 | flow_violations: routing DRC and antenna violations | 0 | 0 (f3) | | | met |
-| sndr, model_agreement, logic_bench, logic_reset | | | | | not built |
+| logic_bench, logic_reset | | | | | not built |
 
 The crossed corners are in `doc/corners.md`, and `doc/design_review.rst` lists what each row's
 bench covers.
@@ -118,7 +124,7 @@ pending list.
 
 It also needs ngspice 45 with the IHP SG13G2 kit's OSDI models (under `$PDK_ROOT/ihp-sg13g2`),
 Icarus Verilog 13 (the steps and over-range posts replay the recorded sampler outputs through the
-logic), Magic with the kit's device
+logic, and the real-number model runs in it), Magic with the kit's device
 generators, Netgen and KLayout (which `signoff` drives for LVS and DRC), Tcl 8.6 and GNU make. The
 logic's flow needs OpenROAD-flow-scripts in `$FLOW_HOME` with its ihp-sg13g2 platform, OpenROAD and
 Yosys with `read_slang`.
@@ -134,6 +140,7 @@ make crossed  # the shortest bench of each block at the crossed corners (outside
 make saff-cin # a sampler's input capacitance at tt, the load that the core's own benches use
 make saff-edge # one sampler's kickback charge per clock edge and its clock to Q at tt, ss_cold and ff_hot
 make flow     # the logic through the stock OpenROAD flow in build/flow, timed at the slow and fast corners
+make model CORNER=tt # the model bench: block runs, the model's fit, its comparison and its spectrum
 ```
 
 `make bench BENCH=tcnl CORNER=ss_cold` runs one bench at one corner. `make test` runs the two
@@ -171,6 +178,7 @@ The logic `vco_logic` takes QA and QB and gives `d` (signed, A - B, in ring step
 | `scripts/` | Tcl measurements that the benches' post steps run |
 | `rtl/` | the logic in SystemVerilog, its wrapper and the bench that replays recorded sample words through it |
 | `flow/` | the logic's OpenROAD flow: `run.tcl`, its configuration, constraints, routing grid and the timing run at each corner |
+| `model/` | the real-number model of converter, loops, rings and samplers, and its Icarus bench (`doc/model.md`) |
 | `tests/` | tests of the measurements and of the logic; `tests/cases/` holds their inputs |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design failures, crossed corners, simulation cost and the core's picture |
+| `doc/` | design review, design failures, crossed corners, simulation cost, the model's guide and the core's picture |

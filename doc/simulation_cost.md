@@ -173,3 +173,20 @@ to figures, 316 s of them in the flow from synthesis to the final report (787 ce
 core), while other runs shared the eight cores. Run f1 (commit 5f948ec), on a 110 um core at 88% of
 its area, took 7.6 minutes.
 
+## Model bench
+
+The model bench runs once a corner: the converter's sweep, the noise and kickback runs and the
+Icarus model take under two CPU-minutes together, and the two transient runs take the rest (the
+rings with their loops, 1.6 to 2.3 us simulated, and the comparison run, 1.1 us). The CPU time
+below is the user time of the whole bench, ngspice and Icarus, with five other runs sharing the
+eight cores:
+
+| run | corner | wall | CPU |
+|---|---|---|---|
+| model_tt | tt | 5.8 min | 8.1 min |
+| model_ss_cold | ss_cold | 6.1 min | 8.3 min |
+| model_ff_hot | ff_hot | 3.5 min | 5.2 min |
+| fault_tt (the planted converter fault) | tt | 3.5 min | 4.4 min |
+
+The same ring run took 178 s at tt with fewer runs beside it (run m3) and 300 s in run model_tt,
+so these times move with the machine's load.
