@@ -304,6 +304,39 @@ proc bench::fit_rings {folder schedule} {
     return $params
 }
 
+# Schedule of the comparison run
+# Mid-scale until 0.5 us, then the input x full scale below mid-scale, then x above it. Each level
+# settles 120 ns and is measured over 180 ns (12 cycles at mid-scale at tt; at a tenth of full
+# scale the two rings' figures differed by 1.4% at tt, run m1), or longer where eight cycles of the
+# slower ring at 1.7 MHz/uA take longer, as where a slow corner and a low converter current meet.
+proc bench::comparison_plan {params x} {
+    set slower ""
+    foreach side {A B} {
+        foreach level [list [expr {-$x}] $x] {
+            set current [converter_current $params $side $level]
+            set slower [expr {$slower eq "" ? $current : min($slower, $current)}]
+        }
+    }
+    if {$slower <= 0} {
+        error [format "the converter gives no current at %.2f full scale of mid-scale" $x]
+    }
+    set window [expr {max(180e-9, 8.0 / (1.7e6 * $slower))}]
+    set settle 120e-9
+    set first [expr {0.5e-6 + 1e-9}]
+    set second [expr {$first + $settle + $window}]
+    set stop [expr {$second + $settle + $window}]
+    return [dict create window $window first $first second $second stop $stop \
+        windows [list [list [expr {$first + $settle}] $second] [list [expr {$second + $settle}] $stop]]]
+}
+
+# One input's source for the comparison run: sign -1 goes below vcm first, +1 above it
+proc bench::comparison_source {name node sign half plan} {
+    set first [dict get $plan first]
+    set second [dict get $plan second]
+    return [format "%s %s 0 pwl(0 {vcm} 0.5u {vcm} %.6g {vcm%+g} %.6g {vcm%+g} %.6g {vcm%+g})" $name $node \
+        $first [expr {$sign * $half}] $second [expr {$sign * $half}] [expr {$second + 1e-9}] [expr {-$sign * $half}]]
+}
+
 # Comparison run: frequency per microamp of converter current at mid-scale, each ring
 proc bench::transistor_kf {folder windows} {
     set rows [measure::read_table [file join $folder channel_wave.txt] 5]
@@ -367,24 +400,24 @@ proc bench::main {} {
     environment SIGNOFF_NETLIST
     say "corner $corner in $folder"
 
-    # comparison run: inputs at mid-scale, then a fifth of full scale below and above it
-    # Each of the two levels settles 120 ns and is measured over 180 ns, 12 cycles at mid-scale at
-    # tt; at a tenth of full scale the two rings' figures differed by 1.4% at tt (run m1).
-    set delta [expr {0.2 * $full_scale}]
-    set windows {{0.621e-6 0.80e-6} {0.921e-6 1.10e-6}}
-    set comparison [file join $folder comparison]
-    prepare $comparison "model comparison at $corner: converter, loops and ring core" model_channel.sp [list \
-        ".param tstop=1.1u vcm=0.2" \
-        [format "Vinp inp_src 0 pwl(0 {vcm} 0.5u {vcm} 0.501u {vcm-%g} 0.8u {vcm-%g} 0.801u {vcm+%g})" [expr {$delta / 2}] [expr {$delta / 2}] [expr {$delta / 2}]] \
-        [format "Vinn inn_src 0 pwl(0 {vcm} 0.5u {vcm} 0.501u {vcm+%g} 0.8u {vcm+%g} 0.801u {vcm-%g})" [expr {$delta / 2}] [expr {$delta / 2}] [expr {$delta / 2}]]]
-    say "comparison run started (bias, converter, loops, ring core)"
-    set comparison_pipe [start $comparison]
-
     # converter
     set conv [file join $folder conv]
     prepare $conv "model block run at $corner: converter" model_conv.sp
     simulate $conv
     set params [fit_converter $conv]
+
+    # comparison run: inputs at mid-scale, then a fifth of full scale below and above it
+    set delta [expr {0.2 * $full_scale}]
+    set plan [comparison_plan $params [expr {$delta / $full_scale}]]
+    set windows [dict get $plan windows]
+    set comparison [file join $folder comparison]
+    prepare $comparison "model comparison at $corner: converter, loops and ring core" model_channel.sp [list \
+        [format ".param tstop=%.6g vcm=0.2" [dict get $plan stop]] \
+        [comparison_source Vinp inp_src -1 [expr {$delta / 2}] $plan] \
+        [comparison_source Vinn inn_src 1 [expr {$delta / 2}] $plan]]
+    say [format "comparison run started (bias, converter, loops, ring core), %.3f us, windows of %.0f ns" \
+        [expr {[dict get $plan stop] * 1e6}] [expr {[dict get $plan window] * 1e9}]]
+    set comparison_pipe [start $comparison]
 
     # rings with their loops
     set schedule [ring_schedule $params]

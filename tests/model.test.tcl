@@ -226,6 +226,35 @@ check ring_schedule_leaves_out_a_stopped_ring {
     near [dict get [lindex $levels end] use_b] 0 0 "ring B at +1.05 FS used"
 }
 
+check comparison_plan_keeps_180_ns_windows_at_tt {
+    # 34.4 uA at mid-scale, 83.7 uA/V: 30.2 uA at 0.2 FS, eight cycles take 156 ns at 1.7 MHz/uA
+    set plan [bench::comparison_plan [converter 34.4 83.7 3.1] 0.2]
+    near [dict get $plan window] 180e-9 1e-15 window
+    near [lindex [dict get $plan windows] 0 0] 0.621e-6 1e-12 "first window's start"
+    near [lindex [dict get $plan windows] 0 1] 0.801e-6 1e-12 "first window's end"
+    near [lindex [dict get $plan windows] 1 0] 0.921e-6 1e-12 "second window's start"
+    near [dict get $plan stop] 1.101e-6 1e-12 stop
+}
+
+check comparison_plan_lengthens_windows_for_a_slow_ring {
+    # 19 uA at mid-scale, 86 uA/V: 14.7 uA on the lower side at 0.2 FS, eight cycles take 320 ns
+    set plan [bench::comparison_plan [converter 19.0 86.0 0.0] 0.2]
+    near [dict get $plan window] [expr {8.0 / (1.7e6 * (19.0 - 86.0 * 0.05))}] 1e-15 window
+    near [dict get $plan stop] [expr {0.501e-6 + 2 * (120e-9 + [dict get $plan window])}] 1e-12 stop
+}
+
+check comparison_plan_refuses_a_converter_without_current {
+    refuses {bench::comparison_plan [converter 3.0 86.0 0.0] 0.2} {*no current*}
+}
+
+check comparison_sources_in_antiphase {
+    set plan [bench::comparison_plan [converter 34.4 83.7 3.1] 0.2]
+    set text [bench::comparison_source Vinp inp_src -1 0.025 $plan]
+    near [regexp {0\.5u \{vcm\} 5\.01e-07 \{vcm-0\.025\} 8\.01e-07 \{vcm-0\.025\} 8\.02e-07 \{vcm\+0\.025\}\)$} $text] 1 0 "inp low, then high: $text"
+    set text [bench::comparison_source Vinn inn_src 1 0.025 $plan]
+    near [regexp {\{vcm\+0\.025\}.*\{vcm-0\.025\}\)$} $text] 1 0 "inn high, then low: $text"
+}
+
 # parameter file
 proc good_params {} {
     set params [dict create]
