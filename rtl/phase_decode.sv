@@ -1,10 +1,12 @@
 // Ring phase decode
-// One ring's sample word to its position modulo 56 (14 steps a cycle, 4 cycles).
+// One ring's sample word to its position modulo 56 (14 steps a cycle, 4 cycles), and whether the
+// word is a state that a running ring can be in.
 // q[6:0] ring node levels, q[8:7] round count C, q[10:9] count D taken at node 0's fall.
 `timescale 1ns/1ps
 module phase_decode (
   input  logic [10:0] q,
-  output logic [5:0]  position
+  output logic [5:0]  position,
+  output logic        doubtful
 );
 
   // node levels against the reset pattern
@@ -15,6 +17,15 @@ module phase_decode (
   logic [2:0] count;
   assign count = ((3'(changed[0]) + 3'(changed[1])) + (3'(changed[2]) + 3'(changed[3])))
                + ((3'(changed[4]) + 3'(changed[5])) + 3'(changed[6]));
+
+  // A ring's edge runs from node 0 to node 6, so the changed nodes are 0 to k-1 (rising half) or
+  // k to 6 (falling half): read from node 0 to node 6 they switch value at most once. A node
+  // caught mid-transition sits where they switch and keeps the word a ring state; a word with
+  // more switches comes from samplers that did not see a running ring (nodes of a starved ring
+  // near each other's levels) and its position means nothing.
+  logic [5:0] switches;
+  assign switches = changed[5:0] ^ changed[6:1];
+  assign doubtful = (switches & (switches - 6'd1)) != 6'd0;
 
   // phase within the cycle, 0..13
   logic [3:0] phase;

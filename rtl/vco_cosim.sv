@@ -12,7 +12,7 @@ module vco_cosim (
   wire        clk   = din[22];
   wire [10:0] qb    = din[21:11];
   wire [10:0] qa    = din[10:0];
-  wire [7:0]  d, s;
+  wire signed [7:0] d, s;
   wire        ovr, valid;
 
   vco_logic core (
@@ -30,8 +30,8 @@ module vco_cosim (
   end
 
   // advances and positions behind this edge's d
-  reg [5:0] adv_a, adv_b, pos_a, pos_b;
-  wire signed [7:0] d_signed = d;
+  reg signed [6:0] adv_a, adv_b;
+  reg [5:0] pos_a, pos_b;
   always @(posedge clk) begin
     adv_a <= core.adv_a;
     adv_b <= core.adv_b;
@@ -39,7 +39,7 @@ module vco_cosim (
     pos_b <= core.previous_b;
     // printed at the end of the time step, after the outputs update
     $fstrobe(codes, "%0.3f %0d %0d %0d %0d %0d %0d %0d %0d", $realtime, valid, ovr,
-             d_signed, s, adv_a, adv_b, pos_a, pos_b);
+             d, s, adv_a, adv_b, pos_a, pos_b);
     // the previous line reaches the file
     $fflush(codes);
   end
