@@ -18,17 +18,33 @@ proc phase_samples {rows from to} {
     return $samples
 }
 
-# Edges inside (from, to] that follow the edge before within 46.7 ns, the period of the lowest
-# in-range frequency (an advance of 6 of 14 steps per 20 ns sample, 21.4 MHz). A crossing within
-# 5 ns of the one before is not an edge: a clock edge's kickback on a real edge makes it.
-proc in_range_edges {crossings from to} {
+# The logic's in-range window: its bottom ADV_MIN, steps a sample, as rtl/vco_logic.sv sets it
+proc logic_window_bottom {} {
+    set path [file join [file dirname [file normalize [info script]]] .. rtl vco_logic.sv]
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    if {![regexp {parameter int ADV_MIN = (\d+)} $text -> bottom] || $bottom < 2} {
+        error "no ADV_MIN of 2 or more in $path"
+    }
+    return $bottom
+}
+
+# Period of a ring that advances a given number of steps a 20 ns sample (14 steps a cycle)
+proc period_at {steps} {
+    return [expr {14.0 / ($steps * 50e6)}]
+}
+
+# Edges inside (from, to] that follow the edge before within a period. A crossing within 5 ns of
+# the one before is not an edge: a clock edge's kickback on a real edge makes it.
+proc edges_within {crossings from to period} {
     set edges {}
     set previous ""
     foreach time $crossings {
         if {$previous ne "" && $time - $previous < 5e-9} {
             continue
         }
-        if {$time > $from && $time <= $to && $previous ne "" && $time - $previous < 46.7e-9} {
+        if {$time > $from && $time <= $to && $previous ne "" && $time - $previous < $period} {
             lappend edges $time
         }
         set previous $time
@@ -58,6 +74,12 @@ measure::main overrange {
     set crossings(B) [measure::rising_crossings $times [measure::column $wave 2] 0.0 $overrange_hysteresis]
     set tune(A) [measure::column $wave 3]
     set tune(B) [measure::column $wave 4]
+    # A ring in range advances ADV_MIN steps a sample or more. One that advances less than one
+    # step a sample reads an advance of 1 at most, whatever the samplers' quantization, and the
+    # logic must flag it: that is a ring with more than 14 / (ADV_MIN - 1) samples between edges.
+    set bottom [logic_window_bottom]
+    set in_range_period [period_at $bottom]
+    set crawl_period [period_at [expr {$bottom - 1}]]
 
     # d is the difference of the advances on every valid sample, never held
     set valid 0
@@ -99,9 +121,9 @@ measure::main overrange {
             error [format "at %s FS, TUNE %s still rises by %.1f mV in the last 100 ns, to %.3f V: the phase is too short" \
                 $name $ring [expr {($last - $before) * 1e3}] $last]
         }
-        # The starved ring is out of range from its last cycle faster than the lowest in-range
-        # frequency.
-        set edges [in_range_edges $crossings($ring) $from $to]
+        # The starved ring, slowing with its TUNE at the rail, reads out of range from its last
+        # cycle of one step a sample or faster.
+        set edges [edges_within $crossings($ring) $from $to $crawl_period]
         set slow [expr {[llength $edges] ? [lindex $edges end] : $from}]
         if {$slow > $to - 0.1e-6} {
             error [format "at %s FS, ring %s still runs in range in the last 100 ns of the phase (edge at %.3f us)" $name $ring [expr {$slow * 1e6}]]
@@ -111,13 +133,13 @@ measure::main overrange {
         # the start-up bench's row. So the phase is judged from the running ring's first cycle in
         # range (at once in the -2 FS phase, whose running ring has run all along).
         set other [expr {$ring eq "A" ? "B" : "A"}]
-        set started [lindex [in_range_edges $crossings($other) $from $to] 0]
+        set started [lindex [edges_within $crossings($other) $from $to $in_range_period] 0]
         if {$started eq ""} {
             error "at $name FS, ring $other never runs in range"
         }
-        # The ring is out of range once it has gone 46.7 ns without an edge; the check starts two
+        # The ring is out of range once it has gone that long without an edge; the check starts two
         # clock periods later, since a sample judges the advance over the 20 ns before it.
-        set out [expr {max($slow + 46.7e-9, $started)}]
+        set out [expr {max($slow + $crawl_period, $started)}]
         set flagged 0
         set invalid 0
         foreach sample [phase_samples $rows [expr {$out + 40e-9}] $to] {
@@ -134,8 +156,8 @@ measure::main overrange {
         if {$flagged < 4} {
             error "at $name FS, $flagged valid samples after ring $ring left the range, need 4 or more"
         }
-        puts [format "%s FS: ring %s below 21.4 MHz from %.3f us, ring %s in range from %.3f us, TUNE %s at its %.3f V rail, ovr on all %d valid samples after (%d not valid)" \
-            $name $ring [expr {($slow + 46.7e-9) * 1e6}] $other [expr {$started * 1e6}] $ring $last $flagged $invalid]
+        puts [format "%s FS: ring %s below %.2f MHz from %.3f us, ring %s in range from %.3f us, TUNE %s at its %.3f V rail, ovr on all %d valid samples after (%d not valid)" \
+            $name $ring [expr {1e-6 / $crawl_period}] [expr {($slow + $crawl_period) * 1e6}] $other [expr {$started * 1e6}] $ring $last $flagged $invalid]
     }
 
     # recovery at mid-scale

@@ -7,9 +7,10 @@ measure::main steps {
     lassign [measure::require $params tstart tdwell nlevels nsettle nmean] start dwell levels settle count
     set rows [measure::read_table [file join $folder codes.txt] 9]
 
-    # codes at each sample
+    # codes at each sample from the first level's last dwell, after start-up: every input lies
+    # within +-FS, so no sample may carry ovr
     set samples {}
-    set unflagged 0
+    set flagged 0
     foreach row $rows {
         lassign $row time valid overrange code
         if {$time * 1e-9 > $start - $dwell} {
@@ -17,12 +18,15 @@ measure::main steps {
                 error "sample at $time ns is not valid"
             }
             if {$overrange} {
-                incr unflagged
+                incr flagged
+                if {$flagged <= 5} {
+                    puts [format "ovr at %.1f ns inside +-FS: advances %s and %s" $time [lindex $row 5] [lindex $row 6]]
+                }
             }
             lappend samples [list [expr {$time * 1e-9}] $code]
         }
     }
-    puts "over-range flags in the measured steps: $unflagged"
+    puts "over-range flags inside +-FS after start-up: $flagged of [llength $samples] samples"
 
     # means against the endpoint line, and the first and last halves of each mean
     set kept [measure::step_samples $samples [expr {$start - $dwell}] $dwell [expr {int($levels)}] [expr {int($settle)}] [expr {int($count)}]]
@@ -51,4 +55,5 @@ measure::main steps {
     measure::figure error_pct_fs $percent
     measure::figure quant_bound_pct [expr {100.0 * 0.25 / $span}]
     measure::figure span_lsb $span
+    measure::figure ovr_in_range $flagged
 }

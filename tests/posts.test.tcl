@@ -194,6 +194,28 @@ check steps_known_error {
     # means -10, 1/3, 10: line 0, span 20 LSB, error 1/3 LSB = 1.667%
     near [lindex [figures $output error_pct_fs] 0] [expr {100.0 / 3 / 20}] 1e-4 error_pct_fs
     near [lindex [figures $output quant_bound_pct] 0] 1.25 1e-6 quant_bound_pct
+    near [lindex [figures $output ovr_in_range] 0] 0 0 ovr_in_range
+}
+check steps_counts_ovr_inside_the_range {
+    # the same codes, ovr on the sample at 90 ns (before the first level's last dwell, not
+    # counted) and on those at 130 and 250 ns
+    set folder [file join $scratch steps_ovr]
+    file mkdir $folder
+    write [file join $folder run.sp] ".param tstart=0.2u tdwell=100n nlevels=3 nsettle=2 nmean=3\n"
+    set lines "90 1 1 9 40 20 20 0 0\n"
+    foreach {level codes} {0 {9 9 -10 -10 -10} 1 {0 5 0 1 0} 2 {-9 0 10 10 10}} {
+        set index 0
+        foreach code $codes {
+            set time [expr {100 + $level * 100 + 10 + 20 * $index}]
+            set flag [expr {$time == 130 || $time == 250}]
+            append lines "$time 1 $flag $code 40 20 20 0 0\n"
+            incr index
+        }
+    }
+    write [file join $folder codes.txt] $lines
+    lassign [post_script steps_post.tcl $folder] status output
+    if {$status} { error "exit $status: $output" }
+    near [lindex [figures $output ovr_in_range] 0] 2 0 ovr_in_range
 }
 check steps_prints_first_and_last_halves {
     # four measured cycles a level: level 1 climbs from 1 to 3, level 2 falls from 13 to 11
@@ -348,7 +370,7 @@ check startup_refuses_dead_ring {
     if {$status == 0} { error "passed with rings that never ran" }
 }
 
-# Over-range run: +2 FS to 0.4 us, mid-scale to 1.0 us, -2 FS to 1.3 us, mid-scale to 1.9 us
+# Over-range run: +2 FS to 0.8 us, mid-scale to 1.4 us, -2 FS to 2.1 us, mid-scale to 2.7 us
 # Options: codes after each return to mid-scale, a ring stopped in the last phase, ring A running
 # through -2 FS, TUNE A still rising at its end, and changes {index column value} to code lines.
 proc overrange_case {name args} {
@@ -359,34 +381,34 @@ proc overrange_case {name args} {
     } $args]
     set folder [file join $scratch $name]
     file mkdir $folder
-    write [file join $folder run.sp] ".param vdd=1.2\n.param tplus=0.4u tminus=0.3u tmid=0.6u\n"
+    write [file join $folder run.sp] ".param vdd=1.2\n.param tplus=0.8u tminus=0.7u tmid=0.6u\n"
 
     # waves: rings at 50 and 55 MHz, but for the starved ring, stopped with its TUNE at 1.19 V, from
-    # 0.2 us in each over-range phase
+    # 0.1 us after the start of each over-range phase
     set handle [open [file join $folder overrange_wave.txt] w]
     puts $handle "time ring_a ring_b tune_a tune_b vr_a vr_b"
-    for {set step 0} {$step <= 3800} {incr step} {
+    for {set step 0} {$step <= 5400} {incr step} {
         set time [expr {$step * 0.5e-9}]
         set ring_a [expr {[dict get $options swing] * sin(2 * acos(-1) * 50e6 * $time)}]
         set ring_b [expr {sin(2 * acos(-1) * 55e6 * $time)}]
-        if {[dict get $options stopped] eq "B" && $step > 2600} { set ring_b -0.5 }
-        if {$step > 400 && $step <= 800} { set ring_b -0.5 }
-        if {$step > 2200 && $step <= 2600 && ![dict get $options running]} {
+        if {[dict get $options stopped] eq "B" && $step > 4200} { set ring_b -0.5 }
+        if {$step > 400 && $step <= 1600} { set ring_b -0.5 }
+        if {$step > 3000 && $step <= 4200 && ![dict get $options running]} {
             # stopped; with kick, its phase rests 10 mV below zero and each clock edge (every
-            # 10 ns, from 1.1025 us) lifts it by 16 mV for 2 ns: plain crossings 10 ns apart
-            set ring_a [expr {[dict get $options kick] ? (($step - 2205) % 20 < 4 ? 0.006 : -0.010) : -0.5}]
+            # 10 ns, from 1.5025 us) lifts it by 16 mV for 2 ns: plain crossings 10 ns apart
+            set ring_a [expr {[dict get $options kick] ? (($step - 3005) % 20 < 4 ? 0.006 : -0.010) : -0.5}]
         }
         if {[dict get $options power_up] && $step <= 200} {
             # power-up: both rings stopped until 0.1 us
             set ring_a -0.5
             set ring_b -0.5
         }
-        if {[dict get $options power_up] && $step <= 800} { set ring_b -0.5 }
+        if {[dict get $options power_up] && $step <= 1600} { set ring_b -0.5 }
         set tune_a 0.6
         set tune_b 0.6
-        if {$step > 400 && $step <= 800} { set tune_b 1.19 }
-        if {$step > 2200 && $step <= 2600} {
-            set tune_a [expr {[dict get $options tune_low] ? 0.6 + 0.4 * ($step - 2200) / 400.0 : 1.19}]
+        if {$step > 400 && $step <= 1600} { set tune_b 1.19 }
+        if {$step > 3000 && $step <= 4200} {
+            set tune_a [expr {[dict get $options tune_low] ? 0.6 + 0.4 * max(0, $step - 3800) / 400.0 : 1.19}]
         }
         puts $handle [format "%.4e %.5f %.5f %.4f %.4f 0.6 0.6" $time $ring_a $ring_b $tune_a $tune_b]
     }
@@ -394,16 +416,16 @@ proc overrange_case {name args} {
 
     # codes every 20 ns from 10 ns: over-range codes flagged, recovery, then +-1 around 0
     set lines [list "# time_ns valid ovr d s adv_a adv_b pos_a pos_b"]
-    for {set index 0} {$index < 95} {incr index} {
+    for {set index 0} {$index < 135} {incr index} {
         set time [expr {10 + 20 * $index}]
         set valid [expr {$time > 50}]
-        if {$time < 400} {
+        if {$time < 800} {
             lassign {1 40 0} overrange advance_a advance_b
-        } elseif {$time > 1000 && $time < 1300} {
+        } elseif {$time > 1400 && $time < 2100} {
             lassign {1 0 40} overrange advance_a advance_b
         } else {
-            set after [expr {$time < 1000 ? ($time - 390) / 20 : ($time - 1290) / 20}]
-            set recovery [dict get $options [expr {$time < 1000 ? "first" : "second"}]]
+            set after [expr {$time < 1400 ? ($time - 790) / 20 : ($time - 2090) / 20}]
+            set recovery [dict get $options [expr {$time < 1400 ? "first" : "second"}]]
             set code [expr {$after <= [llength $recovery] ? [lindex $recovery [expr {$after - 1}]] : ($after % 2 ? 1 : -1)}]
             lassign [list 0 [expr {20 + $code}] 20] overrange advance_a advance_b
         }
@@ -434,42 +456,42 @@ check overrange_known_recovery_other_order {
     near [lindex $cycles 1] 5 0 "after -2 FS"
 }
 check overrange_refuses_held_code {
-    # line 60 is the sample at 1190 ns, at -2 FS: d kept at -25 while the advances give -40
-    lassign [post_script overrange_post.tcl [overrange_case overrange_held edits {60 3 -25}]] status output
-    if {$status == 0 || ![string match "*d is -25 at 1190 ns*held*" $output]} { error "exit $status: $output" }
+    # line 85 is the sample at 1690 ns, at -2 FS: d kept at -25 while the advances give -40
+    lassign [post_script overrange_post.tcl [overrange_case overrange_held edits {85 3 -25}]] status output
+    if {$status == 0 || ![string match "*d is -25 at 1690 ns*held*" $output]} { error "exit $status: $output" }
 }
 check overrange_refuses_missing_flag {
-    # line 62, 1230 ns, at -2 FS after TUNE A reached the rail, without ovr
-    lassign [post_script overrange_post.tcl [overrange_case overrange_flag edits {62 2 0}]] status output
-    if {$status == 0 || ![string match "*1230.0 ns is out of range and carries no ovr*" $output]} { error "exit $status: $output" }
+    # line 97, 1930 ns, at -2 FS 430 ns after ring A's last edge, without ovr
+    lassign [post_script overrange_post.tcl [overrange_case overrange_flag edits {97 2 0}]] status output
+    if {$status == 0 || ![string match "*1930.0 ns is out of range and carries no ovr*" $output]} { error "exit $status: $output" }
 }
 check overrange_refuses_tune_short_of_rail {
-    # TUNE A climbs 0.4 V over 200 ns to the end of -2 FS: about 200 mV in the last 100 ns
+    # TUNE A climbs 0.4 V over the last 200 ns of -2 FS: about 200 mV in the last 100 ns
     lassign [post_script overrange_post.tcl [overrange_case overrange_tune tune_low 1]] status output
-    if {$status == 0 || ![string match "*at -2 FS, TUNE A still rises by 19?.? mV*" $output]} { error "exit $status: $output" }
+    if {$status == 0 || ![string match "*at -2 FS, TUNE A still rises by 200.0 mV*" $output]} { error "exit $status: $output" }
 }
 check overrange_refuses_starved_ring_running {
     lassign [post_script overrange_post.tcl [overrange_case overrange_running running 1]] status output
     if {$status == 0 || ![string match "*at -2 FS, ring A still runs in range in the last 100 ns*" $output]} { error "exit $status: $output" }
 }
 check overrange_ignores_a_lone_edge_of_a_stopped_ring {
-    # two crossings of ring A 1 ns apart at 1.25 us, 150 ns after it stopped, as a clock edge's
-    # kickback makes
+    # two crossings of ring A 1 ns apart at 1.8 us, 300 ns after its last edge (1.5 us), as a
+    # clock edge's kickback makes
     set folder [overrange_case overrange_glitch]
     set handle [open [file join $folder overrange_wave.txt]]
     set lines [split [string trim [read $handle]] \n]
     close $handle
-    lset lines 2501 1 0.2
-    lset lines 2502 1 -0.2
-    lset lines 2503 1 0.2
+    lset lines 3601 1 0.2
+    lset lines 3602 1 -0.2
+    lset lines 3603 1 0.2
     write [file join $folder overrange_wave.txt] [join $lines \n]\n
     lassign [post_script overrange_post.tcl $folder] status output
-    if {$status || ![string match "*-2 FS: ring A below 21.4 MHz from 1.14*" $output]} { error "exit $status: $output" }
+    if {$status || ![string match "*-2 FS: ring A below 3.57 MHz from 1.780 us*" $output]} { error "exit $status: $output" }
 }
 check overrange_ignores_kickback_on_a_stopped_ring {
-    # ring A stopped from 1.1 us with its phase near zero, kicked across it every 10 ns
+    # ring A stopped from 1.5 us with its phase near zero, kicked across it every 10 ns
     lassign [post_script overrange_post.tcl [overrange_case overrange_kick kick 1]] status output
-    if {$status || ![string match "*-2 FS: ring A below 21.4 MHz from 1.14*" $output]} { error "exit $status: $output" }
+    if {$status || ![string match "*-2 FS: ring A below 3.57 MHz from 1.780 us*" $output]} { error "exit $status: $output" }
     set cycles [figures $output recover_cycles]
     near [lindex $cycles 1] 3 0 "after -2 FS"
 }
@@ -480,16 +502,16 @@ check overrange_counts_a_ring_with_a_small_swing {
 }
 check overrange_judges_from_the_running_ring_start {
     # both rings stopped until 0.1 us, ring B through +2 FS: the sample at 90 ns (line 5) is not
-    # judged, ring A running in range from 0.12 us
+    # judged, ring A running in range from 0.12 us and ring B out of range from 0.28 us
     set folder [overrange_case overrange_power power_up 1 edits {5 2 0}]
     lassign [post_script overrange_post.tcl $folder] status output
-    if {$status || ![string match "*+2 FS: ring B below 21.4 MHz from 0.047 us, ring A in range from 0.12*" $output]} { error "exit $status: $output" }
+    if {$status || ![string match "*+2 FS: ring B below 3.57 MHz from 0.280 us, ring A in range from 0.12*" $output]} { error "exit $status: $output" }
     near [lindex [figures $output recover_cycles] 0] 5 0 "after +2 FS"
 }
 check overrange_refuses_missing_flag_after_the_running_ring_starts {
-    # the same, with the sample at 210 ns (line 11) unflagged
-    lassign [post_script overrange_post.tcl [overrange_case overrange_power_flag power_up 1 edits {11 2 0}]] status output
-    if {$status == 0 || ![string match "*210.0 ns is out of range and carries no ovr*" $output]} { error "exit $status: $output" }
+    # the same, with the sample at 350 ns (line 18) unflagged
+    lassign [post_script overrange_post.tcl [overrange_case overrange_power_flag power_up 1 edits {18 2 0}]] status output
+    if {$status == 0 || ![string match "*350.0 ns is out of range and carries no ovr*" $output]} { error "exit $status: $output" }
 }
 check overrange_refuses_a_running_ring_that_never_runs {
     # ring A stopped all through +2 FS as well as ring B
@@ -497,7 +519,7 @@ check overrange_refuses_a_running_ring_that_never_runs {
     set handle [open [file join $folder overrange_wave.txt]]
     set lines [split [string trim [read $handle]] \n]
     close $handle
-    for {set index 1} {$index <= 801} {incr index} {
+    for {set index 1} {$index <= 1601} {incr index} {
         lset lines $index 1 -0.5
     }
     write [file join $folder overrange_wave.txt] [join $lines \n]\n
@@ -505,8 +527,8 @@ check overrange_refuses_a_running_ring_that_never_runs {
     if {$status == 0 || ![string match "*at +2 FS, ring A never runs in range*" $output]} { error "exit $status: $output" }
 }
 check overrange_flags_only_after_the_ring_stops {
-    # the sample at 1110 ns (line 56) lies within 40 ns of ring A's last edge, about 1.1 us: not judged
-    lassign [post_script overrange_post.tcl [overrange_case overrange_early edits {56 2 0}]] status output
+    # the sample at 1790 ns (line 90) lies within 320 ns of ring A's last edge, 1.5 us: not judged
+    lassign [post_script overrange_post.tcl [overrange_case overrange_early edits {90 2 0}]] status output
     if {$status} { error "exit $status: $output" }
 }
 check overrange_refuses_stopped_ring {
