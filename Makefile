@@ -99,8 +99,10 @@ test-scripts: logic
 	  tclsh $$test || exit 1; \
 	done
 
+# the logic bench around the model and the reset test (RTL and gates), outside signoff
 test-rtl:
-	tclsh tests/rtl/run.tcl
+	tclsh scripts/logic_bench.tcl build/logic_bench
+	tclsh scripts/logic_reset.tcl build/logic_reset
 
 # The configurations run one after the other, each on every core, so that no more ngspice runs
 # than cores share the machine; the short ones (the drawn core) first, the channel last.
