@@ -279,6 +279,8 @@ module logic_bench;
     // what the logic read of a stopped or slow ring
     if (case_now == 5 && a_high <= 1 && dut.adv_a >= -1 && dut.adv_a <= 1)
       jitter_reads[dut.adv_a + 1]++;
+    if (case_now == 5 && b_high <= 1 && dut.adv_b >= -1 && dut.adv_b <= 1)
+      jitter_reads[dut.adv_b + 1]++;
   endtask
 
   always @(posedge clk) begin
@@ -348,10 +350,31 @@ module logic_bench;
       end
   endtask
 
-  // +-2 FS: one ring's converter current clips to zero and it stops, the other runs past its top;
-  // from mid-scale to +2 FS, -2 FS and back without a reset between
+  // ring frequency and converter current of the model at a corner, MHz and uA
+  function automatic real model_mhz(input int c, input bit b);
+    case (c)
+      0: return b ? corner[0].f_b_mhz : corner[0].f_a_mhz;
+      1: return b ? corner[1].f_b_mhz : corner[1].f_a_mhz;
+      default: return b ? corner[2].f_b_mhz : corner[2].f_a_mhz;
+    endcase
+  endfunction
+  function automatic real model_ua(input int c, input bit b);
+    case (c)
+      0: return b ? corner[0].i_conv_b : corner[0].i_conv_a;
+      1: return b ? corner[1].i_conv_b : corner[1].i_conv_a;
+      default: return b ? corner[2].i_conv_b : corner[2].i_conv_a;
+    endcase
+  endfunction
+
+  // +-2 FS: the starved ring's converter current clips to zero where the fit reaches it (tt and
+  // ss_cold; at ff_hot the linear fit leaves a few uA and the ring runs slowly) and it stops, the
+  // other runs past its top; from mid-scale to +2 FS, -2 FS and back without a reset between. A
+  // level whose fast ring stays within ADV_MAX, a clipped ring that runs, or a case in which no
+  // ring stopped tests nothing and fails.
   task automatic run_overdrive();
     real levels [4] = '{0.0, 2.0, -2.0, 0.0};
+    real slow, fast, starved;
+    int stopped = 0;
     plain_samplers();
     for (int c = 0; c < 3; c++) begin
       source = 1 + c;
@@ -360,8 +383,20 @@ module logic_bench;
       foreach (levels[k]) begin
         vin = levels[k] * FULL_SCALE_V;
         samples(40);
+        if (levels[k] != 0.0) begin
+          slow = levels[k] > 0.0 ? model_mhz(c, 1) : model_mhz(c, 0);
+          fast = levels[k] > 0.0 ? model_mhz(c, 0) : model_mhz(c, 1);
+          starved = levels[k] > 0.0 ? model_ua(c, 1) : model_ua(c, 0);
+          if (steps(fast) <= real'(adv_max))
+            fail($sformatf("at %.0f FS the fast ring runs at %.1f MHz, within the window", levels[k], fast));
+          if (starved <= 0.0 && slow != 0.0)
+            fail($sformatf("at %.0f FS the converter current is %.2f uA and the ring still runs at %.1f MHz",
+                           levels[k], starved, slow));
+          stopped += (slow == 0.0);
+        end
       end
     end
+    if (stopped == 0) fail("no ring stopped at +-2 FS");
   endtask
 
   // sines of 0.95 FS at each corner, and of 2 FS at tt
