@@ -6,7 +6,7 @@
 // are settled by then, and the logic's clock tree stays away from the sampling instant.
 `timescale 1ns/1ps
 module vco_logic #(
-  // in-range advance, steps a sample (14 f / 50 MHz): see the window's derivation below
+  // in-range advance, steps a sample (14 f / 50 MHz), derived at the range flag below
   parameter int ADV_MIN = 2,
   parameter int ADV_MAX = 36,
   // a difference within BACKWARD of 56 reads as a ring that went back
@@ -68,9 +68,14 @@ module vco_logic #(
   localparam logic signed [6:0] LOW = 7'(ADV_MIN);
   localparam logic signed [6:0] HIGH = 7'(ADV_MAX);
   logic out_of_range;
-  // The window holds every ring's advance inside +-FS at every corner, crossing and mismatch
-  // sample with margin: WINDOW_NOTE. A ring below ADV_MIN is slower than any in-range ring
-  // (stopped, starting, or starved past -FS), and below zero it went back.
+  // The window holds every ring's advance inside +-FS with margin at every corner. The slowest
+  // ring inside +-FS runs at 15.0 MHz (ss_cold at -FS, tuning-curve run of ci8: 4.2 steps a
+  // sample, read as 3 to 5), the fastest at 123.7 MHz (ff_cold_low, a crossed corner, at 1.05 FS
+  // in the model bench's ring run of run crossed_model: 34.6 steps, read as 34 or 35); the ten
+  // mismatch samples at tt lie within 29.3 to 106.7 MHz. So two steps separate each end's
+  // readings from the first flagged advance, 1 and 37. A ring below ADV_MIN is slower than any
+  // in-range ring (stopped, starting, or starved past -FS) and one below zero went back; both
+  // are flagged.
   assign out_of_range = (adv_a < LOW) || (adv_a > HIGH)
                      || (adv_b < LOW) || (adv_b > HIGH)
                      || advance_doubtful_a || advance_doubtful_b;
