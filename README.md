@@ -164,8 +164,27 @@ run ci7; `doc/simulation_cost.md` gives the time of each bench.
 | QA0..QA10, QB0..QB10 | output | samples of each ring: Q0..Q6 the phases, Q7, Q8 the round count C, Q9, Q10 its copy D |
 
 The logic `vco_logic` takes QA and QB and gives `d` (signed, A - B, in ring steps per sample),
-`s` (A + B, a monitor), `ovr` (either ring's advance outside 6 to 34 steps; `d` is never held) and
-`valid`.
+`s` (signed, A + B, a monitor), `ovr` and `valid`. Each ring's advance is signed: a difference of
+positions within 8 steps of 56 is a ring that went back (a stopped ring whose node jitters across
+its threshold reads -1, never 55). `ovr` flags a sample whose advance on either ring lies outside
+2 to 36 steps, the span's ends at every corner, crossed corner and mismatch sample with two steps
+of margin (15.0 MHz at ss_cold's -FS reads 3 to 5 steps; 122.5 MHz at ff_cold_low's +FS, 34.3
+steps, reads up to 35), or whose word, or the word before it, is no state that a running ring gives (its node
+bits switch value more than once from node 0 to node 6). `d` is never held.
+
+## Logic bench and reset test
+
+The bench `logic` (`benches/logic_bench.sv`, `scripts/logic_bench.tcl`) drives `vco_logic` from
+the model's ring samplers, with the model's converter, loops and rings at tt, ss_cold and ff_hot
+or with ring phases that the bench moves itself: DC and sine inputs, +-2 FS, ring frequencies
+from a stopped ring to 1.2 times the fastest top of span, the round counts' settling from 0 to
+4 steps, a node jittering across its threshold in a slow and in a stopped ring, reset in mid-stream,
+and words that no running ring gives. Every `d`, `s`, `ovr` and `valid` is checked against the
+true ring phases at the sampling instants, never against the words, with the window read from the
+logic's parameters. It prints `logic.failures` and fails without a figure if it ran no case. The
+bench `logic_reset` (`benches/logic_reset.sv`) resets the logic from unknown inputs, at power-up
+and in mid-stream, on the RTL and on a Yosys netlist of the kit's cells, and prints
+`logic_reset.unknown_outputs`. `make test-rtl` runs both outside signoff.
 
 ## Files
 
@@ -174,11 +193,11 @@ The logic `vco_logic` takes QA and QB and gives `d` (signed, A - B, in ring step
 | `cells/` | one SPICE subcircuit a block (`saff.spice` holds `saff_front.spice`); `channel.spice`, `rings.spice` and `sampler.spice` are levels |
 | `layout/` | `ring_core.tcl`, the Magic script that draws the ring core with the kit's device generators |
 | `corners/` | the crossed-corner configuration that `make crossed` runs outside CI |
-| `benches/` | ngspice decks, one for each row of the specification; the ring and loop benches clock only the samplers' front ends (`sampler_front.inc`) |
+| `benches/` | ngspice decks, one for each row of the specification (the ring and loop benches clock only the samplers' front ends, `sampler_front.inc`), and the logic's Icarus bench and reset test |
 | `scripts/` | Tcl measurements that the benches' post steps run |
 | `rtl/` | the logic in SystemVerilog, its wrapper and the bench that replays recorded sample words through it |
 | `flow/` | the logic's OpenROAD flow: `run.tcl`, its configuration, constraints, routing grid and the timing run at each corner |
 | `model/` | the real-number model of converter, loops, rings and samplers, and its Icarus bench (`doc/model.md`) |
-| `tests/` | tests of the measurements and of the logic; `tests/cases/` holds their inputs |
+| `tests/` | tests of the measurements and of the logic's runners; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design failures, crossed corners, simulation cost, the model's guide and the core's picture |

@@ -1036,3 +1036,27 @@ cut's converter gave 100 and 109 uV. The converter's 10 uA regulator tails are t
 changed; at ss_cold the tail keeps only about 10 mV of VDS - Vdsat (section Pulse energy, fourth
 cut), which may leave the operating-point search without a clean path. Cause not confirmed and not
 fixed; listed in `signoff/pending` (crossed_noise_op). The locked corners converge (run ci7).
+
+## The model and logic
+
+**The planted converter fault gave no figure at ss_cold.** Symptom: in the CI run of the model's
+first cut the fault check failed, not because the fault went uncaught (sndr fell from 55 to 38 dB
+at tt) but because the model bench exited at ss_cold: "4 ring edges between 0.9210 and 1.1000 us,
+fewer than four cycles". Cause: the comparison run measured each level over a fixed 180 ns; with
+twelve subtraction fingers the converter's mid-scale current at ss_cold is 18 uA and a ring at
+-0.2 FS runs at 26 MHz. Fix: the comparison's windows hold eight cycles of the slower ring at
+1.7 MHz/uA of the fitted converter current, 180 ns at least, so the comparison starts after the
+converter's sweep. Run fault_ss_cold (the patch on a copy, model bench at ss_cold): windows of
+372 ns, sndr 20.76 dB, agreement 0.45 and 0.51%; new tests for the windows in
+tests/model.test.tcl.
+
+**The logic's window did not follow the corners (RV-10, RV-11).** Symptom: ovr on 86 of 261 valid
+samples of the steps run at ss_cold inside +-FS (ci7), and a stopped ring read an in-window advance
+at power-up (run over/or_tt1). Cause: the window of 6 to 34 steps was set at tt, where the slowest
+ring advances 8 steps a sample, and the unsigned difference modulo 56 read a step back as 55.
+Fix: the advance is signed (a difference within 8 of 56 reads as a ring that went back), the
+window is 2 to 36 steps from the span's ends at every corner, crossing and mismatch sample
+(its derivation stands beside the range flag in the logic), and a word that no running ring gives
+flags its sample. The over-range post takes the window's bottom from the logic. Runs: the logic
+bench (logic.failures 0 in 12677 checks) and the replays of ci8's steps and over-range runs
+(Design review, section Status after the third stage).

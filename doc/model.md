@@ -54,7 +54,12 @@ transition. These three are fixed, not fitted.
 A separate run (`benches/model_channel.sp`) holds bias, converter, both loops and the ring core
 together, with the counters and the sampler inputs as their capacitance and the clock held, so
 that no kickback beat scatters the frequencies. The input steps from mid-scale to -0.2 and then
-+0.2 times full scale, and a 0 V source at each Y measures the converter's current. The model runs
++0.2 times full scale, and a 0 V source at each Y measures the converter's current. Each level
+settles 120 ns and is measured over 180 ns, or over eight cycles of the slower ring where these
+take longer (at 1.7 MHz/uA of the converter's fitted current at that level), so the comparison
+starts after the converter's sweep. With the planted fault below at ss_cold a ring ran at 26 MHz,
+and a fixed 180 ns window held four of its edges, one fewer than four whole cycles need (Design
+failures, section The model and logic). The model runs
 at the same three inputs with its clock stopped and its noise off. For each ring, kf is the
 change of frequency over the change of converter current between the two outer levels, and the
 bench prints `kf_error_pct = 100 |kf_model - kf_transistors| / kf_transistors`, once for ring A
@@ -120,7 +125,9 @@ The block runs behind these figures (schematic, ring core extracted, in the same
 fingers instead of nine. The outputs' mid-scale current falls to 19.1 uA, an output reaches zero
 near negative full scale, the ring run leaves that ring's level out of its fit, and the model's
 SNDR falls to 38.30 dB at tt (run fault_tt, on a copy of the project with the patch applied),
-while the model still agrees with the transistors (0.09% and 0.39%).
+while the model still agrees with the transistors (0.09% and 0.39%). At ss_cold it reads 20.76 dB
+with the comparison's longer windows (372 ns) and an agreement of 0.45 and 0.51% (run
+fault_ss_cold).
 
 ## Running it
 
