@@ -257,6 +257,29 @@ does not have are the project's own rows in ``signoff/channel.toml``.
      - costs
      - The loop amplifier kept linear for a full-range step in under 10 ns.
      - ``pulse`` at every corner (project row ``pulse_energy_nl_pct`` at most 0.3%).
+   * - RV-10
+     - The steps run at ss_cold (ci7): ring A at -FS and ring B at +FS advance 3 to 5 steps a
+       sample, under the logic's window of 6 to 34, so 86 of 261 valid samples inside +-FS carry
+       ovr. The window's top was never checked against a crossed corner's fastest ring.
+     - costs
+     - The window is 2 to 36 steps, from the span's ends at every corner, crossed corner and
+       mismatch sample with two steps of margin (the derivation stands beside the range flag in
+       ``rtl/vco_logic.sv``); the over-range post takes its bottom from the logic.
+     - ``steps`` prints the flags inside +-FS after start-up (project row
+       ``steps_ovr_in_range`` = 0, every corner); ``overrange`` still requires ovr at +-2 FS at
+       every corner; the ``logic`` bench sweeps ring frequencies from a stopped ring to 1.2 times
+       the fastest top of span.
+   * - RV-11
+     - A stopped ring rests with one node near its threshold; that node read changed and then
+       unchanged gives an advance of -1, which the difference modulo 56 made 55. One in-window
+       false advance with no ovr was seen at power-up (run over/or_tt1).
+     - costs
+     - The advance is signed: a difference within 8 steps of 56 is a ring that went back. A ring
+       below 2 steps a sample is flagged, and so is a sample whose word, or the word before it,
+       is no state that a running ring gives.
+     - ``logic`` bench: a node jittering across its threshold in a stopped ring at each of the 56
+       positions and in rings at 0.05 to 0.5 steps a sample (read -1, 0 or 1, each flagged), and
+       random words; the planted fault ``backward_wrap`` (the wrap dropped) fails it.
 
 Review of the round-trip counter on VDDD
 ----------------------------------------
