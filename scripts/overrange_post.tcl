@@ -18,8 +18,8 @@ proc phase_samples {rows from to} {
     return $samples
 }
 
-# The logic's in-range window: its bottom ADV_MIN, steps a sample, as rtl/vco_logic.sv sets it
-proc logic_window_bottom {} {
+# The logic's in-range window, {ADV_MIN ADV_MAX} in steps a sample, as rtl/vco_logic.sv sets it
+proc logic_window {} {
     set path [file join [file dirname [file normalize [info script]]] .. rtl vco_logic.sv]
     set handle [open $path r]
     set text [read $handle]
@@ -27,12 +27,43 @@ proc logic_window_bottom {} {
     if {![regexp {parameter int ADV_MIN = (\d+)} $text -> bottom] || $bottom < 2} {
         error "no ADV_MIN of 2 or more in $path"
     }
-    return $bottom
+    if {![regexp {parameter int ADV_MAX = (\d+)} $text -> top] || $top <= $bottom} {
+        error "no ADV_MAX above ADV_MIN in $path"
+    }
+    return [list $bottom $top]
 }
 
 # Period of a ring that advances a given number of steps a 20 ns sample (14 steps a cycle)
 proc period_at {steps} {
     return [expr {14.0 / ($steps * 50e6)}]
+}
+
+# Start of the last run of periods shorter than a period that lasts to the phase's end: the edge
+# from which the ring runs that fast to the end, or "" where its last period inside (from, to] is
+# longer, or it has fewer than two edges there. Crossings within 5 ns of the one before are skipped.
+proc fast_from {crossings from to period} {
+    set edges {}
+    set previous ""
+    foreach time $crossings {
+        if {$previous ne "" && $time - $previous < 5e-9} {
+            continue
+        }
+        if {$time > $from && $time <= $to} {
+            lappend edges $time
+        }
+        set previous $time
+    }
+    if {[llength $edges] < 2} {
+        return ""
+    }
+    set start ""
+    for {set index [expr {[llength $edges] - 1}]} {$index > 0} {incr index -1} {
+        if {[lindex $edges $index] - [lindex $edges [expr {$index - 1}]] >= $period} {
+            break
+        }
+        set start [lindex $edges [expr {$index - 1}]]
+    }
+    return $start
 }
 
 # Edges inside (from, to] that follow the edge before within a period. A crossing within 5 ns of
@@ -74,12 +105,15 @@ measure::main overrange {
     set crossings(B) [measure::rising_crossings $times [measure::column $wave 2] 0.0 $overrange_hysteresis]
     set tune(A) [measure::column $wave 3]
     set tune(B) [measure::column $wave 4]
-    # A ring in range advances ADV_MIN steps a sample or more. One that advances less than one
-    # step a sample reads an advance of 1 at most, whatever the samplers' quantization, and the
-    # logic must flag it: that is a ring with more than 14 / (ADV_MIN - 1) samples between edges.
-    set bottom [logic_window_bottom]
+    # A ring in range advances ADV_MIN to ADV_MAX steps a sample. One that advances less than
+    # ADV_MIN - 1 steps a sample reads ADV_MIN - 1 at most, whatever the samplers' quantization,
+    # and one that advances more than ADV_MAX + 2 reads ADV_MAX + 1 or more: the logic must flag
+    # both. A slow ring shows more than 14 / (ADV_MIN - 1) samples between edges, a fast one fewer
+    # than 14 / (ADV_MAX + 2).
+    lassign [logic_window] bottom top
     set in_range_period [period_at $bottom]
     set crawl_period [period_at [expr {$bottom - 1}]]
+    set racing_period [period_at [expr {$top + 2}]]
 
     # d is the difference of the advances on every valid sample, never held
     set valid 0
@@ -121,25 +155,36 @@ measure::main overrange {
             error [format "at %s FS, TUNE %s still rises by %.1f mV in the last 100 ns, to %.3f V: the phase is too short" \
                 $name $ring [expr {($last - $before) * 1e3}] $last]
         }
-        # The starved ring, slowing with its TUNE at the rail, reads out of range from its last
-        # cycle of one step a sample or faster.
+        # The phase is out of range once the starved ring, slowing with its TUNE at the rail, has
+        # gone a slow period without an edge, or once the other ring runs faster than the window's
+        # top, whichever comes first and lasts to the phase's end.
+        set other [expr {$ring eq "A" ? "B" : "A"}]
         set edges [edges_within $crossings($ring) $from $to $crawl_period]
-        set slow [expr {[llength $edges] ? [lindex $edges end] : $from}]
-        if {$slow > $to - 0.1e-6} {
-            error [format "at %s FS, ring %s still runs in range in the last 100 ns of the phase (edge at %.3f us)" $name $ring [expr {$slow * 1e6}]]
+        set slow [expr {([llength $edges] ? [lindex $edges end] : $from) + $crawl_period}]
+        set racing [fast_from $crossings($other) $from $to $racing_period]
+        set reasons {}
+        if {$slow <= $to - 0.1e-6} {
+            lappend reasons [format "ring %s below %.2f MHz from %.3f us" $ring [expr {1e-6 / $crawl_period}] [expr {$slow * 1e6}]]
         }
+        if {$racing ne "" && $racing <= $to - 0.1e-6} {
+            lappend reasons [format "ring %s above %.1f MHz from %.3f us" $other [expr {1e-6 / $racing_period}] [expr {$racing * 1e6}]]
+        }
+        if {[llength $reasons] == 0} {
+            error [format "at %s FS, ring %s still runs in range in the last 100 ns of the phase (edge at %.3f us) and ring %s runs no faster than the window's top" \
+                $name $ring [expr {($slow - $crawl_period) * 1e6}] $other]
+        }
+        set leaves [expr {$racing ne "" && $racing < $slow ? $racing : $slow}]
         # The first phase begins at power-up, where both rings are still stopped: a stopped ring's
         # phase rests near its trip point, its sampled position is not an advance, and start-up is
         # the start-up bench's row. So the phase is judged from the running ring's first cycle in
         # range (at once in the -2 FS phase, whose running ring has run all along).
-        set other [expr {$ring eq "A" ? "B" : "A"}]
         set started [lindex [edges_within $crossings($other) $from $to $in_range_period] 0]
         if {$started eq ""} {
             error "at $name FS, ring $other never runs in range"
         }
-        # The ring is out of range once it has gone that long without an edge; the check starts two
-        # clock periods later, since a sample judges the advance over the 20 ns before it.
-        set out [expr {max($slow + $crawl_period, $started)}]
+        # The check starts two clock periods later, since a sample judges the advance over the
+        # 20 ns before it.
+        set out [expr {max($leaves, $started)}]
         set flagged 0
         set invalid 0
         foreach sample [phase_samples $rows [expr {$out + 40e-9}] $to] {
@@ -156,8 +201,8 @@ measure::main overrange {
         if {$flagged < 4} {
             error "at $name FS, $flagged valid samples after ring $ring left the range, need 4 or more"
         }
-        puts [format "%s FS: ring %s below %.2f MHz from %.3f us, ring %s in range from %.3f us, TUNE %s at its %.3f V rail, ovr on all %d valid samples after (%d not valid)" \
-            $name $ring [expr {1e-6 / $crawl_period}] [expr {($slow + $crawl_period) * 1e6}] $other [expr {$started * 1e6}] $ring $last $flagged $invalid]
+        puts [format "%s FS: %s, ring %s in range from %.3f us, TUNE %s at its %.3f V rail, ovr on all %d valid samples after (%d not valid)" \
+            $name [join $reasons ", "] $other [expr {$started * 1e6}] $ring $last $flagged $invalid]
     }
 
     # recovery at mid-scale

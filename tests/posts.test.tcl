@@ -377,7 +377,7 @@ proc overrange_case {name args} {
     global scratch
     set options [dict merge {
         first {12 9 6 4} second {-9 -5 0} stopped "" running 0 tune_low 0 edits {}
-        kick 0 swing 1.0 power_up 0
+        kick 0 swing 1.0 power_up 0 crawl 0 race 0
     } $args]
     set folder [file join $scratch $name]
     file mkdir $folder
@@ -393,7 +393,14 @@ proc overrange_case {name args} {
         set ring_b [expr {sin(2 * acos(-1) * 55e6 * $time)}]
         if {[dict get $options stopped] eq "B" && $step > 4200} { set ring_b -0.5 }
         if {$step > 400 && $step <= 1600} { set ring_b -0.5 }
-        if {$step > 3000 && $step <= 4200 && ![dict get $options running]} {
+        if {$step > 3000 && $step <= 4200 && [dict get $options race] > 0} {
+            # ring B runs at the given frequency through -2 FS
+            set ring_b [expr {sin(2 * acos(-1) * [dict get $options race] * $time)}]
+        }
+        if {$step > 3000 && $step <= 4200 && [dict get $options crawl]} {
+            # ring A crawls at 11 MHz through -2 FS, 3.1 steps a sample, inside the window
+            set ring_a [expr {sin(2 * acos(-1) * 11e6 * $time)}]
+        } elseif {$step > 3000 && $step <= 4200 && ![dict get $options running]} {
             # stopped; with kick, its phase rests 10 mV below zero and each clock edge (every
             # 10 ns, from 1.5025 us) lifts it by 16 mV for 2 ns: plain crossings 10 ns apart
             set ring_a [expr {[dict get $options kick] ? (($step - 3005) % 20 < 4 ? 0.006 : -0.010) : -0.5}]
@@ -530,6 +537,22 @@ check overrange_flags_only_after_the_ring_stops {
     # the sample at 1790 ns (line 90) lies within 320 ns of ring A's last edge, 1.5 us: not judged
     lassign [post_script overrange_post.tcl [overrange_case overrange_early edits {90 2 0}]] status output
     if {$status} { error "exit $status: $output" }
+}
+check overrange_flags_a_racing_ring_beside_a_crawling_one {
+    # ring A crawls at 11 MHz through -2 FS and ring B races at 143 MHz, 40 steps a sample, above
+    # the window's top of 36 (38 steps, 135.7 MHz, reads 37 or more)
+    lassign [post_script overrange_post.tcl [overrange_case overrange_race crawl 1 race 143e6]] status output
+    if {$status || ![string match "*-2 FS: ring B above 135.7 MHz from 1.50*ovr on all*" $output]} { error "exit $status: $output" }
+}
+check overrange_refuses_a_crawling_ring_without_a_racing_one {
+    # the same crawl, ring B at 130 MHz: 36.4 steps may read 36, inside the window
+    lassign [post_script overrange_post.tcl [overrange_case overrange_crawl crawl 1 race 130e6]] status output
+    if {$status == 0 || ![string match "*at -2 FS, ring A still runs in range in the last 100 ns*ring B runs no faster than the window's top*" $output]} { error "exit $status: $output" }
+}
+check overrange_refuses_a_racing_ring_without_ovr {
+    # racing ring B, the sample at 1690 ns (line 85) unflagged
+    lassign [post_script overrange_post.tcl [overrange_case overrange_race_flag crawl 1 race 143e6 edits {85 2 0}]] status output
+    if {$status == 0 || ![string match "*1690.0 ns is out of range and carries no ovr*" $output]} { error "exit $status: $output" }
 }
 check overrange_refuses_stopped_ring {
     lassign [post_script overrange_post.tcl [overrange_case overrange_stopped stopped B]] status output
