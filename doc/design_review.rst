@@ -466,3 +466,24 @@ No run of ci7 stopped.
 * Over-range (DR-7): recover_cycles 11, 11 and 7 to 8 at tt, ss_cold and ff_hot (ci7); the
   converter's faster regulators end its slow restart after a clipped output.
 * The drawn core: its configuration ends SIGNOFF PASS in ci7.
+
+Status after the third stage
+----------------------------
+
+Figures are from run ``ci9`` (the whole CI on a clean clone at commit c2794df, ring core
+extracted), from ``ci8`` (the same at commit 46ebf05, with the logic before its repair) and from
+the single runs named.
+
+* RV-1 to RV-9 stand as after the fifth cut: the analog circuit and its benches did not change.
+* RV-10: met. The steps run carries no ovr inside +-FS after start-up at any corner (project row
+  ``steps_ovr_in_range``, ci9); the same samples of ci8 through the logic before its repair
+  carried ovr on 56 samples at ss_cold, where the rings read advances of 3 to 30 steps. The
+  over-range run flags +-2 FS at every corner (ci9). At ff_hot the starved ring does not stop:
+  it crawls at about 11 MHz, 3 steps a sample, inside the window, while the other ring reads 39
+  to 40 steps, above it, and that flags every sample; the over-range post now judges the phase out
+  of range from whichever ring leaves the window first.
+* RV-11: met in the logic bench (``logic.failures`` 0, ci9): a stopped ring read -1, 0 or 1 at
+  every one of the 56 positions and every such sample carried ovr. In the over-range run at
+  ss_cold the power-up samples that read 54 and 52 steps through the old logic read -2 and -4
+  and carry ovr (ci8's samples replayed through the repaired logic). The pulse run of RV-12 is
+  not built yet.

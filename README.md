@@ -27,7 +27,8 @@ from its layout (it is drawn; `doc/ring_core.png`). The sndr, sfdr and model_agr
 come from the real-number model (`doc/model.md`), fitted at each corner to block runs on those
 netlists. Each names its run: `ci7` is the whole CI on a clean clone at commit a236a8c, `ci6` the
 one before it at commit 8902480, and the other names are single-bench runs made at the corner
-given. The corners are the specification's: tt (1.2 V,
+given; `ci9` is the whole CI on a clean clone at commit c2794df, with the repaired logic, and its
+analog runs give ci7's figures, for the circuit and benches are the same. The corners are the specification's: tt (1.2 V,
 25 C), ss_cold (ss, 1.08 V, 0 C, rsil lowest) and ff_hot (ff, 1.32 V, 85 C, rsil highest). Every
 row not met, and every part not built yet, is listed in `signoff/pending` with its best figure.
 
@@ -69,14 +70,16 @@ together).
 | conv_nl, converter alone (stretch) | 0.10% | 0.044% (ci7) | 0.039% | 0.037% | met |
 | conv_tail_margin, conv_load_margin (project rows) | 0.05 V, 0 V | 0.22 V, 0.097 V (ci7) | 0.059 V, 0.147 V | 0.40 V, 0.014 V | met |
 | DRC, LVS, extraction of the drawn core | zero errors, match | 106 devices and 36 ports match, area 5260 um2 (ci7) | | | met |
-| sndr, model, 1 MHz band, -1 dBFS 100 kHz sine | 46 dB | 55.09 dB (model_tt) | 51.23 dB (model_ss_cold) | 57.09 dB (model_ff_hot) | met |
-| sndr_stretch (stretch) | 52 dB | 55.09 dB (model_tt) | 51.23 dB (model_ss_cold) | 57.09 dB (model_ff_hot) | missed at ss_cold |
-| sfdr_stretch, model, 1 MHz band (stretch) | 60 dB | 55.99 dB (model_tt) | 51.46 dB (model_ss_cold) | 60.72 dB (model_ff_hot) | met at ff_hot only |
-| model_agreement, ring frequency per uA at mid-scale, model against transistors | 3% | 0.198%, 0.013% (model_tt) | 0.130%, 0.192% (model_ss_cold) | 0.156%, 0.146% (model_ff_hot) | met |
-| flow_setup: worst setup slack of the routed logic, slow and fast Liberty, 5% derate | 0 ns | 4.119 ns (f3) | | | met |
-| flow_hold: worst hold slack, same corners | 0 ns | 0.119 ns (f3) | | | met |
-| flow_violations: routing DRC and antenna violations | 0 | 0 (f3) | | | met |
-| logic_bench, logic_reset | | | | | not built |
+| steps_ovr_in_range (project row): samples of the steps run that carry ovr after start-up, inputs inside +-FS | 0 | 0 (ci9) | 0 (ci9; 56 with the logic's old window in ci8) | 0 (ci9) | met |
+| sndr, model, 1 MHz band, -1 dBFS 100 kHz sine | 46 dB | 55.09 dB (ci9) | 51.23 dB, the worst corner (ci9) | 57.09 dB (ci9) | met |
+| sndr_stretch (stretch) | 52 dB | 55.09 dB (ci9) | 51.23 dB (ci9) | 57.09 dB (ci9) | missed at ss_cold |
+| sfdr_stretch, model, 1 MHz band (stretch) | 60 dB | 55.99 dB (ci9) | 51.46 dB (ci9) | 60.72 dB (ci9) | met at ff_hot only |
+| model_agreement, ring frequency per uA at mid-scale, model against transistors, rings A and B | 3% | 0.224%, 0.018% (ci9) | 0.155%, 0.181% (ci9) | 0.211%, 0.126% (ci9) | met |
+| logic_bench: failures of the logic's self-checking bench around the model | 0 | 0 of 12677 checks (ci9) | | | met |
+| logic_reset: outputs unknown after reset, RTL and gates | 0 | 0 of 358 checks (ci9) | | | met |
+| flow_setup: worst setup slack of the routed logic, slow and fast Liberty, 5% derate | 0 ns | 5.133 ns (ci9) | | | met |
+| flow_hold: worst hold slack, same corners | 0 ns | 0.129 ns (ci9) | | | met |
+| flow_violations: routing DRC and antenna violations | 0 | 0 (ci9) | | | met |
 
 The crossed corners are in `doc/corners.md`, and `doc/design_review.rst` lists what each row's
 bench covers.
@@ -109,11 +112,14 @@ of about V / 19 mV at each sampling instant, so a bit late once a year at 50 MS/
 The outputs d, s, ovr and valid leave half the period (10 ns) to their reader, and rst_n is taken
 as 2 ns from a register on CLK's rising edge.
 
-Run f3 (`signoff sim signoff/channel.toml flow --corner tt`, commit f6013f4) read a worst setup
-slack of 4.119 ns at the slow corner (the half-period path from the sample registers through the
-decode to the advance registers), a worst hold slack of 0.119 ns at the fast corner and no routing
-violation, on the routed layout with its extracted parasitics. The block has 787 cells without
-fill, 63% of its 130 um square core, and the run took 5.3 minutes on two cores.
+With the repaired logic (signed advances, the window of 2 to 36 steps and the check of each word),
+run ci9 read a worst setup slack of 5.133 ns at the slow corner (the half-period path from the
+sample registers through the decode to the advance registers), a worst hold slack of 0.129 ns at
+the fast corner and no routing violation, on the routed layout with its extracted parasitics; the
+block has 742 cells without fill in its 130 um square core. The same logic alone (run flow_r1,
+`signoff sim signoff/channel.toml flow --corner tt` at commit dbe289c, whose logic differs only in
+its comments) routed in 176 s on two cores. The
+logic before its repair read 4.119 ns and 0.119 ns with 787 cells (run f3, commit f6013f4).
 
 ## Tools
 

@@ -91,3 +91,27 @@ What failed:
 - The converter's loads keep 11 to 13 mV of saturation margin at the fast and hot corners, as
   before; the row (0 V) holds and the aim (50 mV) does not.
 - The logic was not run at these corners (its shortest bench is the whole-channel steps run).
+
+## Model and the logic's window
+
+The model bench ran once at each crossing, by hand and outside CI (`signoff sim
+corners/crossed.toml model --corner ... -j 2` at commit dbe289c, run `crossed_model`, ring core
+extracted, while other runs shared the machine). Its ring run gives each ring's frequency at
++-1.05 full scale with the converter's own current there, which sets the logic's window:
+
+| corner | sndr | sfdr | agreement, rings A and B | ring at -1.05 FS | ring at +1.05 FS |
+|---|---|---|---|---|---|
+| ss_hot_high | 57.93 dB | 62.35 dB | 0.04 to 0.44% | 37.4 MHz | 95.3 MHz |
+| ss_cold_passives | 52.98 dB | 53.53 dB | 0.004 to 0.14% | 24.1 MHz | 97.8 MHz |
+| ff_cold_low | 50.66 dB | 50.86 dB | 0.02 to 0.06% | 17.8 MHz | 123.7 MHz |
+| ff_hot_low | 56.13 dB | 58.23 dB | 0.05 to 0.36% | 47.7 MHz | 118.0 MHz |
+| ff_hot_passives | 54.16 dB | 54.98 dB | 0.04 to 0.37% | 35.7 MHz | 120.5 MHz |
+
+The SNDR row (46 dB) and the agreement row (3%) hold at every crossing; the stretch SNDR (52 dB)
+is missed at ff_cold_low, whose wide span (the lowest rsil with the fastest transistors) drives
+the rings furthest along their curvature, and the stretch SFDR (60 dB) is met at ss_hot_high only.
+The fastest ring inside +-FS is ff_cold_low's: 122.5 MHz at +FS from the ring's fit, 34.3 steps a
+sample against the window's top of 36. The slowest is ss_cold's, a locked corner (15.0 MHz at
+-FS). The logic itself ran at the crossings only as its bench sets ring frequencies (`logic`
+covers a stopped ring to 1.2 times the fastest top of span); the whole-channel steps run was not
+run there.

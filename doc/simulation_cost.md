@@ -190,3 +190,38 @@ eight cores:
 
 The same ring run took 178 s at tt with fewer runs beside it (run m3) and 300 s in run model_tt,
 so these times move with the machine's load.
+
+## Run time of the third stage
+
+Run `ci8` is the whole `.ci/run` on a clean clone at commit 46ebf05 (the model with its
+comparison windows sized from the converter's fit, the flow; the logic before its repair), with an
+empty HOME. It took 55 minutes from start to verdict (13:26 to 14:21), while for about ten of
+those minutes a flow run and five model runs at the crossed corners (two ngspice runs each) also
+shared the eight cores. The core's configuration ended SIGNOFF PASS within two minutes, the
+channel's rows took about 51 minutes and its two faults 142 s. Wall minutes of each run, from its
+deck's start to its last file:
+
+| bench | tt | ss_cold | ff_hot | runs |
+|---|---|---|---|---|
+| steps | 26 | 28 | 25 | 3 |
+| tcnl | 9 | 12 | 9 | 3, and 10 mismatch samples of 9 to 11 |
+| tcnl_open | 2 | 3 | 2 | 3 |
+| loop | 7 | 7 | 7 | 3 |
+| startup | 8 | 8 | 8 | 3 |
+| model (two ngspice runs at once, then Icarus) | 2 | 3 | 2 | 3 |
+| flow (OpenROAD on two threads) | 3 | | | 1 |
+| overrange | 13 | 14 | 12 | 3 |
+| kick | 10 | | | 1 |
+| pulse | 8 | 9 | 8 | 3 |
+| counter | 9 | 9 | 8 | 3 |
+| noise, conv | under 1 | under 1 | under 1 | 3 each |
+
+The model bench at one corner takes 1.5 to 2.6 minutes on a quiet machine (runs fault_ss_cold and
+crossed_model): its ring run holds 2.2 us of rings and loops, the comparison 1.1 to 1.5 us, and the
+Icarus model 17 s. The logic bench takes about 20 s of one core and the reset test under 2 s, with
+its Yosys synthesis (the runs of the logic's branch, `signoff sim` of logic and logic_reset).
+
+The CI run before ci8, on the model's first cut, was recorded by CI at 6801 s, and failed on the
+fault whose model bench gave no figure at ss_cold (Design failures, section The model and logic).
+Its log's tail shows no time-out; what made it twice ci8's time was not found here, and the run
+times above come from this machine.
