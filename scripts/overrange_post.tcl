@@ -38,10 +38,10 @@ proc period_at {steps} {
     return [expr {14.0 / ($steps * 50e6)}]
 }
 
-# Start of the last run of periods shorter than a period that lasts to the phase's end: the edge
-# from which the ring runs that fast to the end, or "" where its last period inside (from, to] is
-# longer, or it has fewer than two edges there. Crossings within 5 ns of the one before are skipped.
-proc fast_from {crossings from to period} {
+# Edges inside (from, to], each with the time since the edge before it ("" for the first of the
+# wave). A crossing within 5 ns of the one before is not an edge: a clock edge's kickback on a
+# real edge makes it.
+proc edge_gaps {crossings from to} {
     set edges {}
     set previous ""
     foreach time $crossings {
@@ -49,38 +49,37 @@ proc fast_from {crossings from to period} {
             continue
         }
         if {$time > $from && $time <= $to} {
-            lappend edges $time
-        }
-        set previous $time
-    }
-    if {[llength $edges] < 2} {
-        return ""
-    }
-    set start ""
-    for {set index [expr {[llength $edges] - 1}]} {$index > 0} {incr index -1} {
-        if {[lindex $edges $index] - [lindex $edges [expr {$index - 1}]] >= $period} {
-            break
-        }
-        set start [lindex $edges [expr {$index - 1}]]
-    }
-    return $start
-}
-
-# Edges inside (from, to] that follow the edge before within a period. A crossing within 5 ns of
-# the one before is not an edge: a clock edge's kickback on a real edge makes it.
-proc edges_within {crossings from to period} {
-    set edges {}
-    set previous ""
-    foreach time $crossings {
-        if {$previous ne "" && $time - $previous < 5e-9} {
-            continue
-        }
-        if {$time > $from && $time <= $to && $previous ne "" && $time - $previous < $period} {
-            lappend edges $time
+            lappend edges [list $time [expr {$previous eq "" ? "" : $time - $previous}]]
         }
         set previous $time
     }
     return $edges
+}
+
+# Edges inside (from, to] that follow the edge before within a period
+proc edges_within {crossings from to period} {
+    set edges {}
+    foreach edge [edge_gaps $crossings $from $to] {
+        lassign $edge time gap
+        if {$gap ne "" && $gap < $period} {
+            lappend edges $time
+        }
+    }
+    return $edges
+}
+
+# The edge from which a ring runs with every period shorter than a period to the phase's end, or
+# "" where its last period inside (from, to] is longer or it has fewer than two edges there
+proc fast_from {crossings from to period} {
+    set start ""
+    set edges [edge_gaps $crossings $from $to]
+    for {set index [expr {[llength $edges] - 1}]} {$index > 0} {incr index -1} {
+        if {[lindex $edges $index 1] >= $period} {
+            break
+        }
+        set start [lindex $edges [expr {$index - 1}] 0]
+    }
+    return $start
 }
 
 measure::main overrange {
