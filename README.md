@@ -130,10 +130,10 @@ pending list.
 
 It also needs ngspice 45 with the IHP SG13G2 kit's OSDI models (under `$PDK_ROOT/ihp-sg13g2`),
 Icarus Verilog 13 (the steps and over-range posts replay the recorded sampler outputs through the
-logic, and the real-number model runs in it), Magic with the kit's device
+logic, and the real-number model, the logic bench and the reset test run in it), Magic with the kit's device
 generators, Netgen and KLayout (which `signoff` drives for LVS and DRC), Tcl 8.6 and GNU make. The
 logic's flow needs OpenROAD-flow-scripts in `$FLOW_HOME` with its ihp-sg13g2 platform, OpenROAD and
-Yosys with `read_slang`.
+Yosys with `read_slang`, which also makes the reset test's gate netlist.
 
 ## Use
 
