@@ -99,6 +99,11 @@ All figures below are from the model, with its parameters from the block runs of
 | ss_cold | model_ss_cold | 51.23 | 51.46 | 0.130, 0.192 | 8.3 min |
 | ff_hot | model_ff_hot | 57.09 | 60.72 | 0.156, 0.146 | 5.2 min |
 
+Runs ci8 and ci9 (the whole CI at commits 46ebf05 and c2794df) read the same SNDR and SFDR at each
+corner, and an agreement of 0.224 and 0.018% at tt, 0.155 and 0.181% at ss_cold and 0.211 and
+0.126% at ff_hot: their comparison windows start 1 ns later than in the runs above. The model's
+CPU time in those runs was 1.5 to 2.5 minutes a corner.
+
 The specification's SNDR of 46 dB holds at every corner, and the agreement of 3% with a wide
 margin. At tt and ss_cold the third harmonic sets both SNDR and SFDR: -56.0 dBc at tt and
 -51.5 dBc at ss_cold, where the converter's wider span drives the rings further along their
