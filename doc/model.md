@@ -102,7 +102,7 @@ All figures below are from the model, with its parameters from the block runs of
 Runs ci8 and ci9 (the whole CI at commits 46ebf05 and c2794df) read the same SNDR and SFDR at each
 corner, and an agreement of 0.224 and 0.018% at tt, 0.155 and 0.181% at ss_cold and 0.211 and
 0.126% at ff_hot: their comparison windows start 1 ns later than in the runs above. The model's
-CPU time in those runs was 1.5 to 2.5 minutes a corner.
+wall time in ci8 was 2 to 3 minutes a corner.
 
 The specification's SNDR of 46 dB holds at every corner, and the agreement of 3% with a wide
 margin. At tt and ss_cold the third harmonic sets both SNDR and SFDR: -56.0 dBc at tt and
