@@ -474,7 +474,8 @@ Figures are from run ``ci9`` (the whole CI on a clean clone at commit c2794df, r
 extracted), from ``ci8`` (the same at commit 46ebf05, with the logic before its repair) and from
 the single runs named.
 
-* RV-1 to RV-9 stand as after the fifth cut: the analog circuit and its benches did not change.
+* RV-1 to RV-9 stand as after the fifth cut: the analog circuit and its benches did not change,
+  and ci9's analog figures equal ci7's. RV-7: the whole CI took 55 minutes in ci9.
 * RV-10: met. The steps run carries no ovr inside +-FS after start-up at any corner (project row
   ``steps_ovr_in_range``, ci9); the same samples of ci8 through the logic before its repair
   carried ovr on 56 samples at ss_cold, where the rings read advances of 3 to 30 steps. The

@@ -32,9 +32,10 @@ analog runs give ci7's figures, for the circuit and benches are the same. The co
 25 C), ss_cold (ss, 1.08 V, 0 C, rsil lowest) and ff_hot (ff, 1.32 V, 85 C, rsil highest). Every
 row not met, and every part not built yet, is listed in `signoff/pending` with its best figure.
 
-The core's configuration ends SIGNOFF PASS in ci7: DRC, LVS, extraction and the core's own tuning
-curve (the drawn core alone with ideal loops, reltol 1e-4) hold at every corner. The channel's ends
-SIGNOFF OPEN: all that fails is on the pending list.
+The core's configuration ends SIGNOFF PASS in ci9 (and ci7): DRC, LVS, extraction and the core's
+own tuning curve (the drawn core alone with ideal loops, reltol 1e-4) hold at every corner. The
+channel's ends SIGNOFF OPEN in ci9: all that fails is on the pending list, and its three planted
+faults are caught.
 
 The saff's input pair carries charge-cancelling dummies, which keep its kickback off the rings'
 supply (RV-8), and the converter's cascode regulators run at 10 uA behind hold capacitors (RV-9).
@@ -153,8 +154,8 @@ make model CORNER=tt # the model bench: block runs, the model's fit, its compari
 configurations one after the other, each on every core: `signoff/core.toml` (kind analog: DRC,
 LVS and extraction of the drawn core, and the tuning curve of the drawn core alone with ideal
 loops) and `signoff/channel.toml` (kind models, the whole channel with the ring core
-extracted from its layout and the samplers clocked). The whole CI took 56 minutes on eight cores in
-run ci7; `doc/simulation_cost.md` gives the time of each bench.
+extracted from its layout and the samplers clocked). The whole CI took 55 minutes on eight cores in
+run ci9; `doc/simulation_cost.md` gives the time of each bench.
 
 ## Interface
 

@@ -225,3 +225,11 @@ The CI run before ci8, on the model's first cut, was recorded by CI at 6801 s, a
 fault whose model bench gave no figure at ss_cold (Design failures, section The model and logic).
 Its log's tail shows no time-out; what made it twice ci8's time was not found here, and the run
 times above come from this machine.
+
+Run `ci9` is the whole `.ci/run` on a clean clone at commit c2794df (the repaired logic, its bench,
+reset test and planted fault), with an empty HOME and nothing else running. It took 55 minutes
+(3286 s, 14:22 to 15:17): the core's configuration SIGNOFF PASS within two minutes, the channel's
+rows about 49 minutes and its three faults 228 s. Each run took the wall minutes of ci8's table
+within a minute or two (steps 24, 26 and 23 minutes; the logic bench and the reset test under a
+minute each, the flow 2 minutes, the model 2 minutes a corner). The whole sign-off run, core and
+channel, stays within the 90 minutes allowed on eight cores.
