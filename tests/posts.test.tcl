@@ -174,22 +174,31 @@ check tcnl_refuses_wave_cut_short {
     if {$status == 0} { error "passed on a wave that ends early: $output" }
 }
 
-# steps: three levels of codes, the middle one 0.2 LSB above the line
-check steps_known_error {
-    set folder [file join $scratch steps]
+# A steps run of three 100 ns levels from 0.1 us, codes every 20 ns from 10 ns into each level:
+# {level codes ...}, ovr on the samples at the times in flagged, and lines put before them
+proc steps_case {name settle mean levels {flagged {}} {before ""}} {
+    global scratch
+    set folder [file join $scratch $name]
     file mkdir $folder
-    write [file join $folder run.sp] ".param tstart=0.2u tdwell=100n nlevels=3 nsettle=2 nmean=3\n"
-    set lines "# time_ns valid ovr d s adv_a adv_b pos_a pos_b\n"
-    foreach {level codes} {0 {9 9 -10 -10 -10} 1 {0 5 0 1 0} 2 {-9 0 10 10 10}} {
+    write [file join $folder run.sp] ".param tstart=0.2u tdwell=100n nlevels=3 nsettle=$settle nmean=$mean\n"
+    set lines "# time_ns valid ovr d s adv_a adv_b pos_a pos_b\n$before"
+    foreach {level codes} $levels {
         set index 0
         foreach code $codes {
             set time [expr {100 + $level * 100 + 10 + 20 * $index}]
-            append lines "$time 1 0 $code 40 20 20 0 0\n"
+            set flag [expr {$time in $flagged}]
+            append lines "$time 1 $flag $code 40 20 20 0 0\n"
             incr index
         }
     }
     write [file join $folder codes.txt] $lines
-    lassign [post_script steps_post.tcl $folder] status output
+    return $folder
+}
+
+# steps: three levels of codes, the middle one 0.2 LSB above the line
+set steps_levels {0 {9 9 -10 -10 -10} 1 {0 5 0 1 0} 2 {-9 0 10 10 10}}
+check steps_known_error {
+    lassign [post_script steps_post.tcl [steps_case steps 2 3 $::steps_levels]] status output
     if {$status} { error "exit $status: $output" }
     # means -10, 1/3, 10: line 0, span 20 LSB, error 1/3 LSB = 1.667%
     near [lindex [figures $output error_pct_fs] 0] [expr {100.0 / 3 / 20}] 1e-4 error_pct_fs
@@ -199,38 +208,14 @@ check steps_known_error {
 check steps_counts_ovr_inside_the_range {
     # the same codes, ovr on the sample at 90 ns (before the first level's last dwell, not
     # counted) and on those at 130 and 250 ns
-    set folder [file join $scratch steps_ovr]
-    file mkdir $folder
-    write [file join $folder run.sp] ".param tstart=0.2u tdwell=100n nlevels=3 nsettle=2 nmean=3\n"
-    set lines "90 1 1 9 40 20 20 0 0\n"
-    foreach {level codes} {0 {9 9 -10 -10 -10} 1 {0 5 0 1 0} 2 {-9 0 10 10 10}} {
-        set index 0
-        foreach code $codes {
-            set time [expr {100 + $level * 100 + 10 + 20 * $index}]
-            set flag [expr {$time == 130 || $time == 250}]
-            append lines "$time 1 $flag $code 40 20 20 0 0\n"
-            incr index
-        }
-    }
-    write [file join $folder codes.txt] $lines
+    set folder [steps_case steps_ovr 2 3 $::steps_levels {130 250} "90 1 1 9 40 20 20 0 0\n"]
     lassign [post_script steps_post.tcl $folder] status output
     if {$status} { error "exit $status: $output" }
     near [lindex [figures $output ovr_in_range] 0] 2 0 ovr_in_range
 }
 check steps_prints_first_and_last_halves {
     # four measured cycles a level: level 1 climbs from 1 to 3, level 2 falls from 13 to 11
-    set folder [file join $scratch steps_halves]
-    file mkdir $folder
-    write [file join $folder run.sp] ".param tstart=0.2u tdwell=100n nlevels=3 nsettle=1 nmean=4\n"
-    set lines ""
-    foreach {level codes} {0 {0 -10 -10 -10 -10} 1 {9 1 1 3 3} 2 {0 13 13 11 11}} {
-        set index 0
-        foreach code $codes {
-            append lines "[expr {100 + $level * 100 + 10 + 20 * $index}] 1 0 $code 40 20 20 0 0\n"
-            incr index
-        }
-    }
-    write [file join $folder codes.txt] $lines
+    set folder [steps_case steps_halves 1 4 {0 {0 -10 -10 -10 -10} 1 {9 1 1 3 3} 2 {0 13 13 11 11}}]
     lassign [post_script steps_post.tcl $folder] status output
     if {$status} { error "exit $status: $output" }
     if {![string match "*level 1: mean code +2.0000, first 2 cycles +1.0000, last 2 cycles +3.0000, change +2.0000*" $output]} {
