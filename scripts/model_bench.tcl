@@ -318,7 +318,7 @@ proc bench::comparison_plan {params x} {
         }
     }
     if {$slower <= 0} {
-        error [format "the converter gives no current at %.2f full scale of mid-scale" $x]
+        error [format "the converter gives no current at +-%.2f of full scale" $x]
     }
     set window [expr {max(180e-9, 8.0 / (1.7e6 * $slower))}]
     set settle 120e-9
