@@ -70,12 +70,13 @@ module vco_logic #(
   logic out_of_range;
   // The window holds every ring's advance inside +-FS with margin at every corner. The slowest
   // ring inside +-FS runs at 15.0 MHz (ss_cold at -FS, tuning-curve run of ci8): 4.2 steps a
-  // sample, which the samplers read as 3 to 5 (steps run of ci8, replayed). The fastest runs at 122.5 MHz
-  // (ff_cold_low, a crossed corner, at +FS in the model's fit of run crossed_model): 34.3 steps,
-  // read up to 35, as ff_hot's 31.9-step ring read up to 33 (steps run of ci8). The ten mismatch
-  // samples at tt lie within 28.8 to 106.9 MHz. So two steps separate each end's readings from
-  // the first flagged advance, 1 and 37. A ring below ADV_MIN is slower than any in-range ring
-  // (stopped, starting, or starved past -FS) and one below zero went back; both are flagged.
+  // sample, which the samplers read as 3 to 5 (steps run of ci8, replayed). The fastest runs at
+  // 122.5 MHz (ff_cold_low, a crossed corner, at +FS in the model's fit of run crossed_model):
+  // 34.3 steps, read up to 35, as ff_hot's 31.9-step ring read up to 33 (steps run of ci8). The
+  // ten mismatch samples at tt lie within 28.8 to 106.9 MHz. So two steps separate each end's
+  // readings from the first flagged advance, 1 and 37. A ring below ADV_MIN is slower than any
+  // in-range ring (stopped, starting, or starved past -FS) and one below zero went back; both
+  // are flagged.
   assign out_of_range = (adv_a < LOW) || (adv_a > HIGH)
                      || (adv_b < LOW) || (adv_b > HIGH)
                      || advance_doubtful_a || advance_doubtful_b;
