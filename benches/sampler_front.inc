@@ -1,11 +1,10 @@
 * Ring phase sampler as the ring sees it, for the benches that judge the rings and loops
-* The same ports as cells/sampler.spice. Each ring node drives the StrongARM front end of its saff
-* (cells/saff_front.spice), clocked as in the channel, so the ring carries the samplers' real
-* kickback. What the ring cannot see is left out: the set-reset latches and output buffers behind
-* the isolating inverters (their gates stay as capacitors), and the four saff on the count outputs,
-* which load the round-trip counter and the clock by their input and clock-pin capacitance. This
-* takes 400 of the channel's 1085 devices out of a run; steps, overrange and counter keep the
-* whole sampler because they read its outputs.
+* The same ports as cells/sampler.spice. Each ring node and each count line drives the StrongARM
+* front end of its saff (cells/saff_front.spice), clocked as in the channel, so the ring and its
+* counter carry the samplers' real kickback. What the ring cannot see is left out: the set-reset
+* latches and output buffers behind the isolating inverters (their gates stay as capacitors), which
+* takes 264 devices of the 22 saffs out of a run. Steps, overrange, counter and pulse keep the whole
+* sampler because they read its outputs.
 .subckt sampler VDDD VSS CLK B0 B1 B2 B3 B4 B5 B6 BN0 BN1 BN2 BN3 BN4 BN5 BN6 C0 C0N C1 C1N D0 D0N D1 D1N
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10
 
@@ -36,17 +35,19 @@ Creset4 reset4 VSS 1.8f
 Creset5 reset5 VSS 1.8f
 Creset6 reset6 VSS 1.8f
 
-* round count and its half-cycle copy: one saff input on each line, 1.48 fF while it evaluates
-* (0.6 um input and its 0.5 um dummy, `make saff-cin`; 1.40 fF in reset), and four clock pins of 2.3 fF (cells/saff_front.spice)
-Cin_c0 C0 VSS 1.48f
-Cin_c0n C0N VSS 1.48f
-Cin_c1 C1 VSS 1.48f
-Cin_c1n C1N VSS 1.48f
-Cin_d0 D0 VSS 1.48f
-Cin_d0n D0N VSS 1.48f
-Cin_d1 D1 VSS 1.48f
-Cin_d1n D1N VSS 1.48f
-Cclock_pins CLK VSS 9.2f
+* round count and its half-cycle copy
+Xcount0 VDDD VSS CLK C0 C0N set7 reset7 saff_front
+Xcount1 VDDD VSS CLK C1 C1N set8 reset8 saff_front
+Xdelayed0 VDDD VSS CLK D0 D0N set9 reset9 saff_front
+Xdelayed1 VDDD VSS CLK D1 D1N set10 reset10 saff_front
+Cset7 set7 VSS 1.8f
+Cset8 set8 VSS 1.8f
+Cset9 set9 VSS 1.8f
+Cset10 set10 VSS 1.8f
+Creset7 reset7 VSS 1.8f
+Creset8 reset8 VSS 1.8f
+Creset9 reset9 VSS 1.8f
+Creset10 reset10 VSS 1.8f
 
 * the outputs are not modelled: each is held at VSS so that a bench's output load stays defined
 Rq0 Q0 VSS 1meg
