@@ -115,8 +115,8 @@ Second reading
        count by 13 steps.
      - blocks
      - Each latch compares a ring buffer with its own complement (both polarities leave
-       ``ring_core``); the decoder reads C only between 4 and 10 steps after phase 0 rises and D
-       elsewhere, a quarter cycle from the edges at which each changes.
+       ``ring_core``); the decoder reads C only between 6 and 12 steps after phase 0 rises and D
+       elsewhere, at least 2 steps from the edges at which each changes (``rtl/phase_decode.sv``).
      - Logic test samples nodes mid-transition as random bits; ``steps``.
    * - R2-2
      - The rings' charge per cycle rises with frequency, which leaves an odd-order error of about
@@ -233,8 +233,10 @@ does not have are the project's own rows in ``signoff/channel.toml``.
      - At ss_cold the counter on VR (about 0.6 V, near the NMOS threshold) settled 2.6 to 3.1 ns
        after the edge, 4.6 steps at 107 MHz, 0.4 step short of the read window's margin.
      - blocks
-     - The counter moves to VDDD behind a PMOS-input comparator that restores phase 0 from its
-       0..VR swing; the decoder's windows stay.
+     - The counter stays on VR: wider NMOS keepers on the count outputs and wider pass gates into
+       the count masters, and the decoder's windows one step later (C read 6 to 12 steps after
+       the rise). An attempt that moved the counter to VDDD was taken back (section Review of the
+       round-trip counter on VDDD).
      - ``counter`` at -FS, +FS and 1.3 FS (project row ``counter_margin_steps`` at least 1 step,
        every corner).
    * - RV-7
