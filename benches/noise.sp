@@ -37,6 +37,12 @@ XRloadb xdut.vrb 0 0 rsil w=0.5u l=1428.6u
 * A 10 Gohm shunt on every node and Gear integration let the operating point converge at ss_cold,
 * where the static rings otherwise stop gmin and source stepping; the shunts add 1.3 fA/rtHz.
 .option method=gear rshunt=1e10
+
+* Start the loops' operating point near a running ring's: without it the point was not found at
+* ss_cold_passives (ss, 1.08 V, 0 C, highest rsil), and with it that corner reads 99.5 uV while
+* tt, ss_cold and ff_hot read the same as before (run crossed_noise6). At ff_hot_passives the
+* iteration still runs to NaN from its first steps at ibias and the input resistors.
+.nodeset v(xdut.vra)=0.5 v(xdut.vrb)=0.5 v(xdut.ya)=0.5 v(xdut.yb)=0.5 v(xdut.tunea)=0.49 v(xdut.tuneb)=0.49
 .noise v(xdut.vra, xdut.vrb) vinp dec 20 1 1meg 1
 
 .control
