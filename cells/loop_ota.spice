@@ -48,10 +48,12 @@ Xnulling OUT zero VSS rsil w=0.5u l=228.6u $ 3.2 kohm, about 2 / gm2
 Xmiller zero first cap_cmim w=45.5u l=45.5u $ 3.1 pF, 6.6 MHz at the lowest ring current, ss_cold
 
 * recovery leg
-* Detector trips at 0.37 V at tt, 0.29 V at ff_hot and 0.45 V at ss_cold, the
-* spread of one NMOS threshold.
+* Detector trips at 0.30 V at tt, 0.21 V at ff_hot and 0.36 V at ss_cold, the
+* spread of one NMOS threshold. It must stay 0.1 V under the lowest VR inside
+* +-FS, which a full-range rise takes to 0.49 V at ss_cold, and above where VR
+* falls once the ring has stopped and the converter drains it through RY.
 Xdetector_source detect IB VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.5 uA
-Xdetector detect VR VSS VSS sg13_lv_nmos w=0.25u l=2u as=0.085p ad=0.085p ps=1.18u pd=1.18u $ 4 uA per square at trip
+Xdetector detect VR VSS VSS sg13_lv_nmos w=0.8u l=2u as=0.27p ad=0.27p ps=2.28u pd=2.28u $ 1.25 uA per square at trip, 90 mV under the 0.25 um device at ss_cold
 Xinverter_p release detect VDD VDD sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, idle at the rails
 Xinverter_n release detect VSS VSS sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, idle at the rails
 Xpull_down OUT detect VSS VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ pulls TUNE low
