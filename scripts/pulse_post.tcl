@@ -331,8 +331,8 @@ measure::main pulse {
         foreach got $edge_energies want $expected {
             set edge_worst [expr {max($edge_worst, abs(100.0 * ($got - $edge_gain * $want) / [lindex $edge_energies end]))}]
         }
-        puts [format "edges: %s steps, %.4f%% of the largest after correction" \
-            [join [lmap value $edge_energies {format %.3f $value}] " "] $edge_worst]
+        puts [format "edges: %s steps" [join [lmap value $edge_energies {format %.3f $value}] " "]]
+        measure::figure edges_nl_pct $edge_worst
     }
 
     # summed d over each pulse's window against the rings' phase-0 edges, and ovr inside
@@ -383,6 +383,8 @@ measure::main pulse {
         puts [format "pulse %d, %.3f to %.3f us: summed d %d over %d samples, 14 x (%.3f - %.3f) edges = %.3f, ovr on %d" \
             [expr {$pulse + 1}] [expr {$opening * 1e6}] [expr {$closing * 1e6}] $summed $inside \
             $edges_a $edges_b $counted $carried]
+        measure::figure summed_d_[expr {$pulse + 1}] $summed
+        measure::figure edge_steps_[expr {$pulse + 1}] $counted
         set mismatch [expr {max($mismatch, abs($summed - $counted))}]
         incr flagged $carried
     }

@@ -171,6 +171,10 @@ check bent_transfer_without_loss_reads_zero {
     near [figure $output energy_nl_pct] 0 0.2 "energy_nl_pct"
     if {[figure $output sum_mismatch_steps] >= 2} { error "mismatch [figure $output sum_mismatch_steps]: $output" }
     near [figure $output ovr_in_pulse] 0 0 "ovr_in_pulse"
+    foreach pulse {1 2 3} {
+        near [figure $output summed_d_$pulse] [figure $output edge_steps_$pulse] 2 "pulse $pulse's summed d against its edges"
+    }
+    near [figure $output edges_nl_pct] 0 0.2 "edges_nl_pct"
     # A - B over the full pulse, in steps: 14 x 2 x 0.5 V x 160 MHz/V x 102.5 ns = 230, plus the bends
     if {![regexp {d pulse of 1.00 of the range: (\S+) steps} $output -> steps]} { error "no largest pulse: $output" }
     if {$steps < 200 || $steps > 280} { error "largest pulse $steps steps" }
@@ -182,6 +186,7 @@ check growing_loss_worst_at_the_middle_pulse {
     lassign [post $folder] status output
     if {$status} { error "exit $status: $output" }
     near [figure $output energy_nl_pct] [want_deviation {0.2 0.6 1.0} $losses] 0.15 "energy_nl_pct"
+    near [figure $output edges_nl_pct] [want_deviation {0.2 0.6 1.0} $losses] 0.15 "edges_nl_pct"
 }
 check loss_worst_at_the_smallest_pulse {
     set folder [file join $scratch smallest]
@@ -260,6 +265,26 @@ check refuses_detector_that_never_trips {
     run_folder $folder $straight_a $straight_b {0 0 0} trip 0.9
     lassign [post $folder] status output
     if {$status == 0 || ![string match "*never falls*" $output]} { error "exit $status: $output" }
+}
+check refuses_garbled_sweep {
+    set folder [file join $scratch garbled_sweep]
+    file mkdir $folder
+    foreach name {run.sp pulse_wave.txt codes.txt} {
+        file copy -force [file join $scratch bent $name] $folder
+    }
+    write [file join $folder detector_sweep.txt] "v-sweep probe_vr probe_detect probe_supply\n0.1 0.1 1.2 1.2\n0.2 0.2 nan 1.2\n"
+    lassign [post $folder] status output
+    if {$status == 0 || ![string match "*not a number*" $output]} { error "exit $status: $output" }
+}
+check refuses_detector_that_rises_with_vr {
+    set folder [file join $scratch rising_sweep]
+    file mkdir $folder
+    foreach name {run.sp pulse_wave.txt codes.txt} {
+        file copy -force [file join $scratch bent $name] $folder
+    }
+    write [file join $folder detector_sweep.txt] "v-sweep probe_vr probe_detect probe_supply\n0.1 0.1 0.0 1.2\n0.2 0.2 1.2 1.2\n0.3 0.3 1.2 1.2\n"
+    lassign [post $folder] status output
+    if {$status == 0 || ![string match "*rises with VR*" $output]} { error "exit $status: $output" }
 }
 check refuses_garbled_codes {
     set folder [file join $scratch garbled]
