@@ -10,8 +10,13 @@
 * ss_cold stopped on a too small time step at 0.254 us during power-up (run ci6).
 .option reltol=2e-4
 
-* plan: start-up at the middle height, DC levels at the top and the bottom height, -FS, three pulses
-* The rings start at 0.6 of the range, where both run by 0.42 us at tt; ring B still moved by 1.7%
+* plan: start-up at mid-scale, then the middle height, DC levels at the top and the bottom height,
+* -FS, three pulses
+* The input holds mid-scale until tmid, before the rings run: from 0.6 of the range at once the run
+* at ss_cold stopped on a too small time step at node ibias at 188 ns (run pz2_ss_cold), a rare
+* stop of the numerics (Design failures, section Time-step stops and bench cost, fourth cut) that
+* the same deck passes from mid-scale. The rings run by 0.42 us at tt and 0.52 us at ss_cold at 0.6
+* of the range (runs pz1_tt, pz1_ss_cold); ring B still moved by 1.7%
 * between 0.45 and 0.6 us (run pz1_tt), so the start-up level is read over 0.55 to 0.7 us. From
 * 0 V at -FS ring A first ran 0.59 us after the supply at tt (run pulse/core_base_tt). Each later
 * level settles for 120 ns (4.5 time constants of a 6 MHz loop) and is read from the rings'
@@ -20,18 +25,21 @@
 * the round-trip counter's four-cycle pattern. Each pulse rises from -FS in trise and returns
 * linearly over tfall, as a shaped charge amplifier output does; after tsettle the rest of tperiod
 * is flat -FS, over which the post averages the logic's sum: the logic reads a ring in steps of a
-* fourteenth of a cycle, and five samples a side take that to about 0.15% of the largest pulse.
+* fourteenth of a cycle, and five samples a side take that to about 0.15% of the largest pulse
+* while both rings run fast at -FS; a ring near 15 MHz there (ss_cold) shows under half of the
+* round-trip counter's four-cycle pattern in a flat, and the bench then resolves about 0.5%
+* (tests/pulse.test.tcl).
 * What the loops have not settled by then is in proportion to the pulse and leaves with the
 * two-point correction.
 * The whole channel with its samplers ran 2.55 us in 12.0 CPU-minutes at tt (run pz1_tt); this
-* plan of 2.83 us takes about 13.3.
-.param tup=0.7u tmeasup=0.15u ttop=0.38u tmeastop=0.26u tlow=0.25u tmeaslow=0.13u
+* plan of 2.83 us took 15.2 at tt (run pz2_tt), over the 12 a corner, for the flats above.
+.param tmid=0.3u tup=0.7u tmeasup=0.15u ttop=0.38u tmeastop=0.26u tlow=0.25u tmeaslow=0.13u
 .param tbase=0.45u tpre=0.33u tperiod=0.35u trise=5n tfall=200n tsettle=40n tedge=2n
 .param vfs=0.25 vcm=0.2 h1=0.2 h2=0.6 h3=1.0
 .param tback={tup+ttop+tlow} tfirst={tback+tbase} tstop={tfirst+3*tperiod}
 
 * differential input, heights as a share of the range from -FS to +FS
-Vinp inp_src 0 pwl(0 {vcm+(-vfs+h2*2*vfs)/2}
+Vinp inp_src 0 pwl(0 {vcm} {tmid} {vcm} {tmid+tedge} {vcm+(-vfs+h2*2*vfs)/2}
 + {tup} {vcm+(-vfs+h2*2*vfs)/2}
 + {tup+tedge} {vcm+(-vfs+h3*2*vfs)/2}
 + {tup+ttop} {vcm+(-vfs+h3*2*vfs)/2}
@@ -47,7 +55,7 @@ Vinp inp_src 0 pwl(0 {vcm+(-vfs+h2*2*vfs)/2}
 + {tfirst+2*tperiod} {vcm+(-vfs)/2}
 + {tfirst+2*tperiod+trise} {vcm+(-vfs+h3*2*vfs)/2}
 + {tfirst+2*tperiod+trise+tfall} {vcm+(-vfs)/2})
-Vinn inn_src 0 pwl(0 {vcm-(-vfs+h2*2*vfs)/2}
+Vinn inn_src 0 pwl(0 {vcm} {tmid} {vcm} {tmid+tedge} {vcm-(-vfs+h2*2*vfs)/2}
 + {tup} {vcm-(-vfs+h2*2*vfs)/2}
 + {tup+tedge} {vcm-(-vfs+h3*2*vfs)/2}
 + {tup+ttop} {vcm-(-vfs+h3*2*vfs)/2}

@@ -14,7 +14,7 @@ proc figure {output name} {
 }
 
 # The deck's plan, as in benches/pulse.sp
-set plan {tup 0.7e-6 tmeasup 0.15e-6 ttop 0.38e-6 tmeastop 0.26e-6 tlow 0.25e-6 tmeaslow 0.13e-6
+set plan {tmid 0.3e-6 tup 0.7e-6 tmeasup 0.15e-6 ttop 0.38e-6 tmeastop 0.26e-6 tlow 0.25e-6 tmeaslow 0.13e-6
     tbase 0.45e-6 tpre 0.33e-6 tperiod 0.35e-6 trise 5e-9 tfall 200e-9 tsettle 40e-9 tedge 2e-9
     vfs 0.25 h1 0.2 h2 0.6 h3 1.0}
 
@@ -26,9 +26,9 @@ proc input_at {time} {
         set range [expr {2 * $vfs}]
         set levels [list $h2 $h3 $h1]
         set level_edges [list $tup [expr {$tup + $ttop}] [expr {$tup + $ttop + $tlow}]]
-        set share $h2
-        set previous $h2
-        foreach edge $level_edges next [list $h3 $h1 0.0] {
+        set share 0.5
+        set previous 0.5
+        foreach edge [concat [list $tmid] $level_edges] next [list $h2 $h3 $h1 0.0] {
             if {$time > $edge} {
                 set share [expr {$previous + min(1.0, ($time - $edge) / $tedge) * ($next - $previous)}]
             }
@@ -168,7 +168,8 @@ check bent_transfer_without_loss_reads_zero {
     run_folder $folder $bent_a $bent_b {0 0 0}
     lassign [post $folder] status output
     if {$status} { error "exit $status: $output" }
-    near [figure $output energy_nl_pct] 0 0.2 "energy_nl_pct"
+    # the bench's resolution: five samples a side, the counter's pattern over 105 ns flats
+    near [figure $output energy_nl_pct] 0 0.25 "energy_nl_pct"
     if {[figure $output sum_mismatch_steps] >= 2} { error "mismatch [figure $output sum_mismatch_steps]: $output" }
     near [figure $output ovr_in_pulse] 0 0 "ovr_in_pulse"
     foreach pulse {1 2 3} {
@@ -197,13 +198,15 @@ check loss_worst_at_the_smallest_pulse {
     near [figure $output energy_nl_pct] [want_deviation {0.2 0.6 1.0} $losses] 0.15 "energy_nl_pct"
 }
 check slow_ring_at_the_ends {
-    # ring A at 14 MHz at -FS and ring B at 12 MHz at +FS, as at ss_cold: 4 and 3.4 steps a sample
+    # ring A at 14 MHz at -FS and ring B at 12 MHz at +FS, as at ss_cold: 4 and 3.4 steps a sample.
+    # A flat of 105 ns holds under half of ring A's four-cycle pattern (286 ns), whose 0.02 cycle
+    # then moves each pulse's reading by up to 0.5 step: the bench resolves about 0.5% here.
     set folder [file join $scratch slow]
     set losses {0.01 0.03 0.055}
     run_folder $folder {{x} {expr {60e6 + 184e6 * $x}}} {{x} {expr {60e6 - 192e6 * $x}}} $losses
     lassign [post $folder] status output
     if {$status} { error "exit $status: $output" }
-    near [figure $output energy_nl_pct] [want_deviation {0.2 0.6 1.0} $losses] 0.15 "energy_nl_pct"
+    near [figure $output energy_nl_pct] [want_deviation {0.2 0.6 1.0} $losses] 0.5 "energy_nl_pct"
     if {[figure $output sum_mismatch_steps] >= 2} { error "mismatch [figure $output sum_mismatch_steps]: $output" }
 }
 check lost_cycle_in_the_logic_shows_as_mismatch {
