@@ -116,3 +116,18 @@ signoff: logic layout
 
 clean:
 	rm -rf build
+
+# loop gain means at full and at half tone amplitude, outside CI: both amplitudes run side by side
+# (one ngspice run each), and the post compares their figures (1 degree, 3%)
+HALF := ss_cold,ff_hot,ff_cold_low
+.PHONY: loop-half
+loop-half: logic layout
+	@mkdir -p build/loop_half; status=0; \
+	signoff sim corners/crossed.toml loop --corner $(HALF) -j 1 --out build/loop_half/full \
+	  > build/loop_half/full.log 2>&1 & full=$$!; \
+	signoff sim corners/crossed.toml loop --corner $(HALF) -j 1 --at tonescale=0.5 --out build/loop_half/half \
+	  > build/loop_half/half.log 2>&1 & half=$$!; \
+	wait $$full || status=1; wait $$half || status=1; \
+	tail -n 3 build/loop_half/full.log build/loop_half/half.log; \
+	tclsh scripts/loop_post.tcl --compare build/loop_half/full build/loop_half/half || status=1; \
+	exit $$status
