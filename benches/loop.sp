@@ -19,6 +19,8 @@
 * 0.3 MHz off every multiple of a quarter of either ring's frequency at both ends of the span at
 * tt, ss_cold, ff_hot and ff_cold_low (the round-trip counter's lines); the post refuses a run where
 * one lies within a quarter of a bin of such a line.
+* Start-up 0.8 us and 0.3 us after the switch, against 1 and 0.4 us with 0.5 us windows, keep the
+* two runs near 16 CPU-minutes: what still drifts is the same in both runs and leaves the mean.
 .param tfirst=0.8u tswitch=0.3u tmeas=1u vfs=0.25 vcm=0.2 vtone=1.5m itone=1u tonescale=1 tonesign=1
 .csparam tstop={tfirst+tmeas+tswitch+tmeas}
 .param vtone1=3meg vtone2=7meg vtone3=13meg vtone4=21meg vtone5=31meg

@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] measure.tcl]
 # Share of a bin that a tone must keep from every multiple of a quarter of a ring's frequency, where
 # the round-trip counter's lines lie; rectangular windows leak a line this close almost whole.
 set quarter_guard 0.25
-# Largest half-sum of the two runs' load-side phasors, of their half-difference, for a run counted
+# Largest half-sum of the two runs' injected phasors, of their half-difference, for a run counted
 # as inverted
 set inversion_limit 0.5
 
@@ -75,12 +75,18 @@ proc turned_back {inverted} {
     return $back
 }
 
-# Refuse an inverted run whose load-side tone did not turn: half-sum against half-difference
-proc check_inverted {plain inverted tones column what} {
+# Refuse an inverted run whose injected tones did not turn: half-sum against half-difference of
+# the injected phasor, the sum of the four signals' phasors with the given weights (load less driver
+# voltage for a voltage tone, the currents into driver and load for a current tone)
+proc check_inverted {plain inverted tones weights what} {
     global inversion_limit
     foreach tone $tones one $plain other $inverted {
-        set a [lindex $one $column]
-        set b [lindex $other $column]
+        set a {0 0}
+        set b {0 0}
+        foreach weight $weights x $one y $other {
+            set a [add $a [scale $x $weight]]
+            set b [add $b [scale $y $weight]]
+        }
         set sum [measure::magnitude [add $a $b]]
         set difference [measure::magnitude [add $a [scale $b -1]]]
         if {$difference == 0 || $sum > $inversion_limit * $difference} {
@@ -263,8 +269,8 @@ measure::main loop {
             set voltage_inverted [tone_phasors $inverted $base $voltage_tones $start $stop]
             set current_plain [tone_phasors $plain $base $current_tones $start $stop]
             set current_inverted [tone_phasors $inverted $base $current_tones $start $stop]
-            check_inverted $voltage_plain $voltage_inverted $voltage_tones 1 "loop $ring voltage"
-            check_inverted $current_plain $current_inverted $current_tones 3 "loop $ring current"
+            check_inverted $voltage_plain $voltage_inverted $voltage_tones {-1 1 0 0} "loop $ring voltage"
+            check_inverted $current_plain $current_inverted $current_tones {0 0 1 1} "loop $ring current"
 
             set runs [dict create]
             dict set runs mean [loop_points $voltage_tones $current_tones \
