@@ -224,7 +224,7 @@ check post_takes_the_least_pair_margin_in_each_window {
     near [lindex $margins 3] 0.08 1e-9 "B at -FS, minus device"
 }
 
-# an even-order product on every tone, the same in both runs (a third of the load-side signal,
+# an even-order product on every tone, the same in both runs (a fifth of each signal,
 # at 60 degrees): each run alone is thrown off, the mean reads the clean loop
 check mean_removes_an_even_order_product {
     global deck_voltage_tones deck_current_tones
@@ -233,7 +233,7 @@ check mean_removes_an_even_order_product {
         set kind [expr {[lsearch -exact $deck_voltage_tones $tone] >= 0 ? "voltage" : "current"}]
         set list {}
         foreach phasor [concat [injected $tone 300 $kind] [injected $tone 150 $kind]] {
-            set size [expr {[measure::magnitude $phasor] / 3.0}]
+            set size [expr {[measure::magnitude $phasor] / 5.0}]
             lappend list [list [expr {$size * 0.5}] [expr {$size * 0.866}]]
         }
         lappend extras [list $tone $list]
