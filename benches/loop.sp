@@ -19,9 +19,11 @@
 * 0.3 MHz off every multiple of a quarter of either ring's frequency at both ends of the span at
 * tt, ss_cold, ff_hot and ff_cold_low (the round-trip counter's lines); the post refuses a run where
 * one lies within a quarter of a bin of such a line.
-* Start-up 0.8 us and 0.3 us after the switch, against 1 and 0.4 us with 0.5 us windows, keep the
-* two runs near 16 CPU-minutes: what still drifts is the same in both runs and leaves the mean.
-.param tfirst=0.8u tswitch=0.3u tmeas=1u vfs=0.25 vcm=0.2 vtone=1.5m itone=1u tonescale=1 tonesign=1
+* Start-up 1 us: with 0.8 us the slow ring's loop at +FS at ss_cold read 2.3 degrees less at full
+* tone amplitude than at half, 1.8 with 1 us, while its mirror at -FS agreed within 0.3. 0.3 us
+* after the switch (0.4 us with 0.5 us windows) saves CPU time: what still drifts is the same in both
+* runs and leaves the mean.
+.param tfirst=1u tswitch=0.3u tmeas=1u vfs=0.25 vcm=0.2 vtone=1.5m itone=1u tonescale=1 tonesign=1
 .csparam tstop={tfirst+tmeas+tswitch+tmeas}
 .param vtone1=3meg vtone2=7meg vtone3=13meg vtone4=21meg vtone5=31meg
 .param itone1=1meg itone2=5meg itone3=9meg itone4=17meg itone5=23meg itone6=35meg
