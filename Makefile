@@ -57,6 +57,32 @@ CROSSED := ss_hot_high,ss_cold_passives,ff_cold_low,ff_hot_low,ff_hot_passives
 crossed: logic layout
 	signoff sim corners/crossed.toml conv noise counter loop --corner $(CROSSED) --out build/crossed
 
+# supply rejection, outside CI: 10 mV on VDD at 1 and 2.7 MHz, with and without the loops, the
+# tone in the rings' difference in dBFS (corners/psrr.toml)
+# (corner, frequency, with loops, without loops); a run without its figure fails the target
+.PHONY: psrr psrr-table
+PSRR_RUNS := build/psrr/spec
+psrr: logic layout
+	-signoff sim corners/psrr.toml psrr psrr_open --corner tt,ss_cold,ff_hot \
+	  --at ripple_hz=1e6,2.7e6 -j 2 --out build/psrr
+	$(MAKE) --no-print-directory psrr-table
+
+psrr-table:
+	@printf '%-8s %-10s %-18s %s\n' corner frequency 'with loops, dBFS' 'without loops, dBFS'; \
+	status=0; \
+	for corner in tt ss_cold ff_hot; do \
+	  for hz in 1000000.0 2700000.0; do \
+	    row=""; \
+	    for bench in psrr psrr_open; do \
+	      value=$$(sed -n 's/^tone_dbfs = //p' $(PSRR_RUNS)/$$bench/$${corner}_ripple_hz_$$hz/run.log 2>/dev/null); \
+	      [ -n "$$value" ] || { value=missing; status=1; }; \
+	      row="$$row $$(printf '%-18s' $$value)"; \
+	    done; \
+	    printf '%-8s %-10s%s\n' $$corner "$$(awk "BEGIN { print $$hz / 1e6 }") MHz" "$$row"; \
+	  done; \
+	done; \
+	exit $$status
+
 # One cell deck at one corner, outside signoff: $(call cell_deck,FOLDER,TITLE,PROCESS,TEMP,SUPPLY,DECK)
 # writes FOLDER/run.sp (the corner's MOS library, temperature and VDDD, then DECK) and runs it.
 SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit

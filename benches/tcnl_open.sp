@@ -1,14 +1,20 @@
 * Tuning-curve nonlinearity, reference without loops
-* Converter, bias and the ring core with its counters, sampler inputs as capacitors
-* (benches/buffer_load.inc, benches/counter_load.inc), and plain starving mirrors: TUNE tied to Y,
-* so MC is the diode of the mirror and RY is absent. Without the samplers it holds no kickback.
+* The closed bench (benches/tcnl.sp) with only the loops taken out: the same converter, bias, rings,
+* counters, clocked sampler front ends, clock, sources and tolerance, and plain starving mirrors.
+* TUNE is tied to Y, so MC is the diode of the mirror and MS its copy; RY and the amplifiers are
+* absent. cells/channel.spice stays the product, so the channel without its two amplifiers is
+* written here.
+.include cells/rings.spice
+.include benches/sampler_front.inc
 .include benches/sources.inc
+.include benches/qload.inc
 .include benches/tcnl_windows.inc
 .include benches/levels9.inc
-.include benches/buffer_load.inc
-.include benches/counter_load.inc
 
-* converter and bias as in the channel
+* Relative tolerance 2e-4 as in benches/tcnl.sp, so that the loops are the only difference.
+.option reltol=2e-4
+
+* bias and converter as in the channel
 Xbias vdd 0 ibias ibconv ibotaa ibotab bias
 Xconv vdd 0 inp inn ibconv ya_conv yb_conv vi_conv
 
@@ -16,20 +22,24 @@ Xconv vdd 0 inp inn ibconv ya_conv yb_conv vi_conv
 Vmirror_a ya ya_conv 0
 Vmirror_b yb yb_conv 0
 
-* the core on its own supply source, which gives the ring current
-Vcore vcore 0 {vdd}
-Xcore vcore 0 ya yb ya yb vra vrb ba0 ba1 ba2 ba3 ba4 ba5 ba6 ban0 ban1 ban2 ban3 ban4 ban5 ban6
-+ bb0 bb1 bb2 bb3 bb4 bb5 bb6 bbn0 bbn1 bbn2 bbn3 bbn4 bbn5 bbn6 ring_core
+* rings, counters and samplers, TUNE tied to Y; the core's supply through a probe
+Vcore vcore vdd 0
+Xrings vcore vddd 0 ya yb ya yb vra vrb clkin clk qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 qa10
++ qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 rings
 
-* wire estimates between blocks
+* wire estimates between blocks, as in the channel
 Cw_ibias ibias 0 10f
 Cw_ibconv ibconv 0 10f
+Cw_ibotaa ibotaa 0 10f
+Cw_ibotab ibotab 0 10f
 Cw_ya ya 0 10f
 Cw_yb yb 0 10f
 Cw_vra vra 0 10f
 Cw_vrb vrb 0 10f
+Cw_tunea ya 0 10f
+Cw_tuneb yb 0 10f
 
-.save v(ba0) v(ban0) v(bb0) v(bbn0) i(vmirror_a) i(vmirror_b) i(vcore)
+.save v(xrings.ba0) v(xrings.ban0) v(xrings.bb0) v(xrings.bbn0) i(vmirror_a) i(vmirror_b) i(vcore)
 .tran 0.5n {tstop}
 
 * mid-scale window for the gain
@@ -38,14 +48,14 @@ Cw_vrb vrb 0 10f
 .control
 run
 
-* ring phase 0 as the samplers would see it
-let ring_a = v(ba0) - v(ban0)
-let ring_b = v(bb0) - v(bbn0)
+* ring phase 0 as the samplers see it
+let ring_a = v(xrings.ba0) - v(xrings.ban0)
+let ring_b = v(xrings.bb0) - v(xrings.bbn0)
 set wr_singlescale
 set wr_vecnames
 wrdata tcnl_wave.txt ring_a ring_b
 
-* ring current per converter current at mid-scale
+* ring current per converter current at mid-scale: MS against its diode MC
 let mirror_sum = i(vmirror_a) + i(vmirror_b)
 let ring_sum = -i(vcore) - mirror_sum
 meas tran mirror_avg avg mirror_sum from=$&gain_from to=$&gain_to

@@ -722,3 +722,122 @@ proc measure::replay_logic {folder params {lead 1e-9}} {
     }
     return $replayed
 }
+
+# Four-cycle frequencies of a ring
+# For every run of group + 1 crossings inside [start, stop]: group cycles over their time, at the
+# middle of that time. The round-trip counter's pattern repeats every four cycles and drops out.
+# Returns {times frequencies}.
+proc measure::group_frequencies {crossings start stop {group 4}} {
+    set inside {}
+    foreach time $crossings {
+        if {$time >= $start && $time <= $stop} {
+            lappend inside $time
+        }
+    }
+    if {[llength $inside] < $group + 8} {
+        error "measure: [llength $inside] crossings between $start and $stop, too few for eight groups of $group cycles"
+    }
+    set times {}
+    set frequencies {}
+    foreach first [lrange $inside 0 end-$group] last [lrange $inside $group end] {
+        if {$last <= $first} {
+            error "measure: crossings do not ascend at $first"
+        }
+        lappend times [expr {0.5 * ($first + $last)}]
+        lappend frequencies [expr {$group / ($last - $first)}]
+    }
+    return [list $times $frequencies]
+}
+
+# Tone of a known frequency by least squares
+# Fits v = mean + slope (t - middle) + a cos(wt) + b sin(wt), so that a drift does not leak into the
+# tone and the window need not hold whole periods; it must hold one period or more. The samples
+# need not be evenly spaced. Returns the tone's amplitude hypot(a, b), the rms of what the fit
+# leaves, and a and b.
+proc measure::tone_fit {times values frequency} {
+    set count [llength $times]
+    if {$count != [llength $values] || $count < 8} {
+        error "measure: a tone fit needs 8 or more samples with their times"
+    }
+    if {![string is double -strict $frequency] || $frequency <= 0} {
+        error "measure: '$frequency' is not a tone frequency"
+    }
+    set start [lindex $times 0]
+    set stop [lindex $times end]
+    if {($stop - $start) * $frequency < 1.0} {
+        error "measure: the window holds less than one period of $frequency Hz"
+    }
+    set middle [expr {0.5 * ($start + $stop)}]
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+
+    # normal equations of the four regressors
+    set rows {}
+    foreach time $times {
+        lappend rows [list 1.0 [expr {($time - $middle) / ($stop - $start)}] \
+            [expr {cos($omega * $time)}] [expr {sin($omega * $time)}]]
+    }
+    for {set i 0} {$i < 4} {incr i} {
+        set right($i) 0.0
+        for {set j 0} {$j < 4} {incr j} {
+            set normal($i,$j) 0.0
+        }
+    }
+    foreach row $rows value $values {
+        for {set i 0} {$i < 4} {incr i} {
+            set ri [lindex $row $i]
+            set right($i) [expr {$right($i) + $ri * $value}]
+            for {set j 0} {$j < 4} {incr j} {
+                set normal($i,$j) [expr {$normal($i,$j) + $ri * [lindex $row $j]}]
+            }
+        }
+    }
+
+    # Gauss-Jordan elimination with partial pivoting
+    for {set column 0} {$column < 4} {incr column} {
+        set pivot $column
+        for {set i [expr {$column + 1}]} {$i < 4} {incr i} {
+            if {abs($normal($i,$column)) > abs($normal($pivot,$column))} {
+                set pivot $i
+            }
+        }
+        if {abs($normal($pivot,$column)) < 1e-9 * $count} {
+            error "measure: the tone fit is singular"
+        }
+        if {$pivot != $column} {
+            for {set j 0} {$j < 4} {incr j} {
+                set swap $normal($column,$j)
+                set normal($column,$j) $normal($pivot,$j)
+                set normal($pivot,$j) $swap
+            }
+            set swap $right($column)
+            set right($column) $right($pivot)
+            set right($pivot) $swap
+        }
+        for {set i 0} {$i < 4} {incr i} {
+            if {$i == $column} {
+                continue
+            }
+            set share [expr {$normal($i,$column) / $normal($column,$column)}]
+            for {set j 0} {$j < 4} {incr j} {
+                set normal($i,$j) [expr {$normal($i,$j) - $share * $normal($column,$j)}]
+            }
+            set right($i) [expr {$right($i) - $share * $right($column)}]
+        }
+    }
+    set solution {}
+    for {set i 0} {$i < 4} {incr i} {
+        lappend solution [expr {$right($i) / $normal($i,$i)}]
+    }
+
+    # what the fit leaves
+    set squares 0.0
+    foreach row $rows value $values {
+        set fitted 0.0
+        foreach regressor $row coefficient $solution {
+            set fitted [expr {$fitted + $regressor * $coefficient}]
+        }
+        set squares [expr {$squares + ($value - $fitted) ** 2}]
+    }
+    lassign $solution - - a b
+    return [list [expr {hypot($a, $b)}] [expr {sqrt($squares / $count)}] $a $b]
+}
