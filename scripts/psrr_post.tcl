@@ -7,7 +7,8 @@
 # Full scale is the difference's span from -FS to +FS, so a sine from -FS to +FS reads 0 dBFS.
 source [file join [file dirname [info script]] measure.tcl]
 
-# Tone phasor of one ring's four-cycle frequency: {re im floor count}
+# Tone phasor of one ring's four-cycle frequency: {re im floor count}, the tone being
+# re cos(wt) + im sin(wt)
 proc ring_tone {crossings start stop ripple} {
     lassign [measure::group_frequencies $crossings $start $stop 4] times frequencies
     lassign [measure::tone_fit $times $frequencies $ripple] - floor a b
@@ -74,7 +75,10 @@ measure::main psrr {
         [expr {$common / 1e3}] [expr {$floor / 1e3}] $groups(A) $groups(B)]
     measure::figure ripple_mhz [expr {$ripple / 1e6}]
     measure::figure tone_dbfs [expr {20.0 * log10(max($tone, 1e-30) / $full)}]
+    # the tone's phase against the ripple's sine, so that the tones of the blocks' supplies add up
+    measure::figure tone_deg [expr {atan2($re(A) - $re(B), $im(A) - $im(B)) * 180.0 / acos(-1)}]
     measure::figure common_dbfs [expr {20.0 * log10(max($common, 1e-30) / $full)}]
+    measure::figure common_deg [expr {atan2($re(A) + $re(B), $im(A) + $im(B)) * 180.0 / acos(-1)}]
     # the difference's four-cycle scatter, rms; a tone read from n groups is uncertain by about
     # this times sqrt(2 / n)
     measure::figure floor_dbfs [expr {20.0 * log10(max($floor, 1e-30) / $full)}]

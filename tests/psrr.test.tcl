@@ -10,8 +10,8 @@ set psrr_edges {2.332e-6 2.584e-6}
 # Each ring's phase in cycles: frequencies {window -FS +FS} in Hz, and a tone of amplitude tone Hz
 # at tone_hz on the ring's frequency throughout; 0 (stopped) before run_from. A pattern that repeats
 # every four cycles moves each edge by up to 3% of a cycle, as the round-trip counter does.
-proc ring_phase {frequencies tone tone_hz {run_from 0.0}} {
-    return [list apply {{frequencies tone tone_hz run_from time} {
+proc ring_phase {frequencies tone tone_hz {run_from 0.0} {lead 0.0}} {
+    return [list apply {{frequencies tone tone_hz run_from lead time} {
         global psrr_edges
         if {$time < $run_from} {
             return 0
@@ -26,23 +26,23 @@ proc ring_phase {frequencies tone tone_hz {run_from 0.0}} {
             set phase [expr {$phase + $high * ($time - $second)}]
         }
         set omega [expr {2 * acos(-1) * $tone_hz}]
-        set phase [expr {$phase + 0.013 + $tone * sin($omega * $time) / $omega}]
+        set phase [expr {$phase + 0.013 + $tone * sin($omega * ($time + $lead)) / $omega}]
         return [expr {$phase + 0.03 * sin(acos(-1) * $phase / 2) + 0.01 * cos(acos(-1) * $phase)}]
-    }} $frequencies $tone $tone_hz $run_from]
+    }} $frequencies $tone $tone_hz $run_from $lead]
 }
 
 # A run folder: ring A 85, 40 and 100 MHz, ring B 55, 100 and 40 MHz (span 120 MHz, 0.75 at
 # +FS/2); the difference's tone of amplitude tone Hz at tone_hz split between the rings, a tone of
-# amplitude common Hz on both
-proc psrr_case {name tone {tone_hz 1e6} {common 0.0} {plan ""} {stop ""} {late 0.0}} {
+# amplitude common Hz on both, each lead seconds early
+proc psrr_case {name tone {tone_hz 1e6} {common 0.0} {plan ""} {stop ""} {late 0.0} {lead 0.0}} {
     global scratch psrr_plan psrr_end
     if {$plan eq ""} { set plan $psrr_plan }
     if {$stop eq ""} { set stop $psrr_end }
     set folder [file join $scratch $name]
     file mkdir $folder
     write [file join $folder run.sp] $plan
-    set phase_a [ring_phase {85e6 40e6 100e6} [expr {$common + 0.5 * $tone}] $tone_hz]
-    set phase_b [ring_phase {55e6 100e6 40e6} [expr {$common - 0.5 * $tone}] $tone_hz $late]
+    set phase_a [ring_phase {85e6 40e6 100e6} [expr {$common + 0.5 * $tone}] $tone_hz 0.0 $lead]
+    set phase_b [ring_phase {55e6 100e6 40e6} [expr {$common - 0.5 * $tone}] $tone_hz $late $lead]
     set handle [open [file join $folder psrr_wave.txt] w]
     puts $handle "time ring_a ring_b"
     set step 50e-12
@@ -77,6 +77,21 @@ check psrr_known_tone {
     if {[psrr_figure $output common_dbfs] > -90} { error "a differential tone read as common: $output" }
 }
 
+# the tone's phase against the ripple's sine: the cases' frequency tone is a cosine, 90 degrees;
+# the rings swapped in their tone, -90 degrees; three quarters of a period early, a sine, 0 degrees
+check psrr_tone_phase {
+    set folder [psrr_case psrr_known 60e3]
+    lassign [post_script psrr_post.tcl $folder] status output
+    near [psrr_figure $output tone_deg] 90.0 0.5 "tone_deg of a cosine"
+    set folder [psrr_case psrr_inverted -60e3]
+    lassign [post_script psrr_post.tcl $folder] status output
+    near [psrr_figure $output tone_deg] -90.0 0.5 "tone_deg inverted"
+    set folder [psrr_case psrr_sine 60e3 1e6 0.0 "" "" 0.0 0.75e-6]
+    lassign [post_script psrr_post.tcl $folder] status output
+    near [psrr_figure $output tone_deg] 0.0 0.5 "tone_deg of a sine"
+    near [psrr_figure $output tone_dbfs] -60.0 0.1 "tone_dbfs of a sine"
+}
+
 # twice the tone reads 6 dB higher
 check psrr_factor_two {
     set folder [psrr_case psrr_double 120e3]
@@ -105,6 +120,10 @@ check psrr_common_tone_apart {
     if {$status} { error "exit $status: $output" }
     if {[psrr_figure $output tone_dbfs] > -90} { error "a common tone read as differential: $output" }
     near [psrr_figure $output common_dbfs] -60.0 0.1 common_dbfs
+    near [psrr_figure $output common_deg] 90.0 0.5 common_deg
+    set folder [psrr_case psrr_common_inverted 0.0 1e6 -60e3]
+    lassign [post_script psrr_post.tcl $folder] status output
+    near [psrr_figure $output common_deg] -90.0 0.5 "common_deg inverted"
 }
 
 # the rings swapped: the difference falls from -FS to +FS, which is refused
