@@ -282,6 +282,64 @@ does not have are the project's own rows in ``signoff/channel.toml``.
      - ``logic`` bench: a node jittering across its threshold in a stopped ring at each of the 56
        positions and in rings at 0.05 to 0.5 steps a sample (read -1, 0 or 1, each flagged), and
        random words; the planted fault ``backward_wrap`` (the wrap dropped) fails it.
+   * - RV-12
+     - The pulse bench counted phase-0 edges with the samplers as front ends only, so the energy
+       that the product outputs, the logic's d summed over a pulse, was never formed on
+       transistors.
+     - costs
+     - The pulse bench runs the whole channel with its samplers, replays the words through the
+       logic and takes ``pulse_energy_nl_pct`` from the summed d.
+     - ``pulse`` at every corner prints each pulse's summed d beside 14 times the rings' edge
+       difference (project row ``pulse_sum_mismatch`` at most 2 steps) and the ovr flags inside
+       the pulses (project row ``pulse_ovr`` = 0).
+   * - RV-13
+     - The recovery detector tripped at 0.45 V at ss_cold, 37 mV under the lowest VR that an
+       in-range pulse gives (0.487 V).
+     - costs
+     - The detector NMOS is 0.8/2 um instead of 0.25/2 um: it trips at 0.30, 0.36 and 0.21 V at
+       tt, ss_cold and ff_hot.
+     - ``pulse`` sweeps the detector at the corner and prints the least margin to VR over the run
+       (project row ``pulse_detector_margin`` at least 0.1 V); ``overrange`` still recovers
+       within 12 samples.
+   * - RV-14
+     - The reference without loops ran at the default tolerance with the samplers as capacitors,
+       while the closed bench ran at 2e-4 with clocked front ends; the claimed difference was
+       below either bench's resolution.
+     - costs
+     - ``tcnl_open`` is the closed bench with only the loops taken out (TUNE tied to Y), at the
+       same tolerance and with the same clocked front ends, and prints its resolution.
+     - ``tcnl_open`` at every corner; the datasheet gives both figures with both resolutions.
+   * - RV-15
+     - The loop bench's tones lay on one 2 MHz grid, so second-order products landed on tones
+       and the counter's lines at a quarter of the slow ring's frequency lay near four of them;
+       inverting every tone moved the least phase margin by 3.5 degrees at ss_cold.
+     - costs
+     - Each end is the mean of the run with the tones as they are and the run with every tone
+       inverted, on odd 1 MHz bins clear of every quarter line; the half-difference is printed.
+     - ``loop`` at every corner; ``make loop-half`` repeats the means at half amplitude at
+       ss_cold, ff_hot and ff_cold_low.
+   * - RV-16
+     - The kick rows ran at tt only, and the count lines were plain capacitors in the benches
+       that clock the samplers' front ends.
+     - costs
+     - Every count line drives a saff front end, and the kick bench sets its levels at each
+       corner from a probe run so that ring A sits at 98, 100 and 102 MHz.
+     - ``kick`` at tt, ss_cold and ff_hot, both rows at every corner.
+   * - RV-17
+     - The review's R2-1 and RV-6 rows, the design failures and the pending list no longer said
+       what the circuit does.
+     - costs
+     - The rows corrected, the design failures made short notes, the pending list rewritten from
+       the last whole run.
+     - Read at the next review.
+   * - RV-18
+     - A 10 mV ripple on VDD reached the rings' difference at about -60 to -65 dBFS away from
+       mid-scale, 1.5 to 4 dB worse with the loops than with plain starving mirrors; the path was
+       not known.
+     - costs
+     - The ripple is moved onto one block's supply at a time to find the path; a redesign that
+       it calls for comes later.
+     - ``make psrr`` at tt, ss_cold and ff_hot with and without the loops (datasheet).
 
 Review of the round-trip counter on VDDD
 ----------------------------------------

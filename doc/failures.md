@@ -384,3 +384,57 @@ fault_ss_cold; tests/model.test.tcl).
 ovr on 86 of 261 samples inside +-FS (ci7), since the window of 6 to 34 steps was set at tt and the
 unsigned advance read a step back as 55. The advance is now signed, the window is 2 to 36 steps, and
 a word that no running ring gives flags its sample (logic bench, 12677 checks; ci9).
+
+## Bench repairs, sixth cut
+
+**The recovery detector sat 36 mV under the lowest in-range VR at ss_cold.** In a full-range pulse
+VR of ring A fell to 0.486 V against a trip at 0.450 V (run pz1_ss_cold). The detector NMOS went
+from 0.25/2 to 0.8/2 um, which trips at 0.30, 0.36 and 0.21 V at tt, ss_cold and ff_hot and leaves
+0.122 V at ss_cold (run pz3_ss_cold). Recovery after +-2 FS then takes 12 samples at tt and
+ss_cold, at the row's limit (runs ov5_tt, pzo_ss_cold).
+
+**The logic's steps blurred the pulse energy.** Summed d over a plain window is off by up to 2
+steps, about 1% of the largest pulse, and three-sample flats read 0.3 to 0.5% on a lossless
+synthetic pulse. The post now takes each energy between the means of five flat samples on either
+side, as a flat-top filter does (tests/pulse.test.tcl).
+
+**The ring still stalls in a fast pulse at ss_cold.** Ring A gives an advance of 1 and 0 steps 35
+and 45 ns into the two larger pulses, so the logic flags them (pulse_ovr 2) and ring A keeps
+92.6% of the full-range pulse (run pz3_ss_cold). This is the loop's stall of section Pulse
+energy, fourth cut, now seen through the logic. Not fixed.
+
+**A pulse run at ss_cold stopped at 188 ns on a too small time step at ibias (run pz2_ss_cold).**
+The plan started at 0.6 of the range. It now holds mid-scale until 0.3 us, and the run goes
+through (run pz3_ss_cold).
+
+**The loop bench's tones could not all clear the slow ring's lines on a 2 MHz grid.** At ss_cold
+the lines at a quarter of a 15 MHz ring lie 3.76 MHz apart. The bench now uses 1 us windows (1 MHz
+bins) and tones on odd bins, each at least 0.3 MHz from every quarter line at both ends of the
+span at every corner, at 24 to 28 CPU-minutes a corner for the two polarities. Loop gain is taken at
+the voltage tones only, because the points at the current tones read up to 3 degrees wrong on a
+known loop (tests/loop.test.tcl).
+
+**Loop B at +FS at ss_cold moves 1.77 degrees between full and half tone amplitude.** Its 7 MHz
+tone lies half a bin from the slow ring's 7.5 MHz line, where this loop crosses (runs
+loop_half/full, loop_half/half). Not fixed; listed as loop_half_agreement.
+
+**The first supply-rejection post read the counter's pattern as ripple.** Per-sample advances
+alias the four-cycle pattern near the ripple (ring B at 50.39 MHz lands at 0.39 MHz), and the
+first post read -62.1 dBFS over a -40.6 dBFS residual (run psrr_tt_1m). Four-cycle frequencies
+with their sin(x)/x correction read -63.3 dBFS over a -74.8 dBFS scatter.
+
+**The kick bench's fixed levels put ring A at 100 MHz at tt only.** The span moves with rsil, so
+100 MHz lies at 0.54 FS at ff_hot and 0.94 FS at ss_cold. A probe run now reads ring A at half and
+full scale and sets the levels for 98, 100 and 102 MHz (runs kick2_ss, kick4_ff_hot). At ss_cold
+ring B then runs at 15.3 MHz at the top level, so each window is 0.62 us long, and the first level
+settles 0.2 us after its step: after 0.1 us ring B's first group still read 1.5% slow and gave a
+false wander of 0.73% (run kick2_ss). The mid-scale window opens 0.88 us after the supply, because
+from 0.58 us it still held the start-up's tail (0.3 to 0.4% of wander with the clock held, runs
+kick4_ss_cold, kick4_ff_hot).
+
+**The noise bench found no operating point at ss_cold_passives.** Nodesets that start the loops
+near a running ring's operating point (0.5 V on VR and Y, 0.49 V on TUNE) let it converge (99.5 uV,
+run crossed_noise6) and leave tt, ss_cold and ff_hot unchanged. At ff_hot_passives the iteration
+runs to NaN from its first steps at ibias and the input resistors, also with ff's own nodesets,
+more gmin and source steps and a 1 Gohm shunt (runs crossed_noise3 to crossed_noise5). Not fixed;
+listed as crossed_noise_op.
