@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FIRST := $(filter-out signoff/channel.toml,$(CONFIGS))
 CORES := $(shell nproc)
 
-.PHONY: all logic layout picture channel bench model crossed saff-cin saff-edge flow test test-scripts test-rtl signoff clean
+.PHONY: all logic layout picture plots channel bench model crossed saff-cin saff-edge flow test test-scripts test-rtl signoff clean
 
 # whole channel at the typical corner
 all: channel
@@ -38,6 +38,20 @@ layout:
 picture: layout
 	$(KLAYOUT) -zz -r scripts/layout_png.py -rd gds=build/layout/ring_core.gds \
 	  -rd lyp=$(LAYERS) -rd png=doc/ring_core.png
+
+# datasheet curves and results table from a whole run, outside CI:
+# make plots RUN=ci10 BUILD=/path/to/clone/build/signoff PSRR=psrr_table.txt
+# Matplotlib comes from PyPI into a virtual environment under build/.
+PLOTENV := build/plotenv
+$(PLOTENV)/bin/python:
+	python3 -m venv $(PLOTENV)
+	$(PLOTENV)/bin/pip install --quiet matplotlib numpy
+
+plots: $(PLOTENV)/bin/python
+	test -n "$(RUN)" && test -d "$(BUILD)" && test -f "$(PSRR)"
+	$(PLOTENV)/bin/python scripts/datasheet_plots.py --spec $(BUILD)/channel/spec --run $(RUN) \
+	  --psrr $(PSRR),$(PSRR_RUN) --out doc/plots
+	python3 scripts/results_table.py --run $(RUN) --build $(BUILD) README.md doc/datasheet.md
 
 channel: logic layout
 	signoff sim signoff/channel.toml steps --corner tt
