@@ -548,3 +548,31 @@ the single runs named.
   ss_cold the power-up samples that read 54 and 52 steps through the old logic read -2 and -4
   and carry ovr (ci8's samples replayed through the repaired logic). The pulse run of RV-12 is
   not built yet.
+
+Status after the bench repairs
+------------------------------
+
+Figures are from run ``ci10`` (the whole CI on a clean clone at commit 63d5053, ring core
+extracted) and from the single runs named, on the same circuit.
+
+* RV-12: built. The pulse run forms the energy from the logic's summed d at every corner. The
+  summed d agrees with 14 times the rings' edge difference within 1.83 steps (project
+  row 2 steps). At ss_cold ring A stalls at the start of the two larger pulses and the logic flags
+  two samples, so ``pulse_ovr`` and ``pulse_energy_nl_pct`` stay open (``signoff/pending``).
+* RV-13: met. The detector trips 0.1 V or more under VR over the whole pulse run at every corner
+  (least margin 0.122 V at ss_cold); recovery after +-2 FS takes 7 to 12 samples, at the row's limit of
+  12 at tt and ss_cold.
+* RV-14: met. ``tcnl_open`` runs as ``tcnl`` does, without the loops, and prints its resolution;
+  the datasheet gives both figures with both resolutions. The loops buy no tuning-curve linearity
+  beyond either bench's resolution.
+* RV-15: met in CI; ``make loop-half`` agrees within 1 degree and 3% at ff_hot but not at ss_cold,
+  where loop B at +FS moves 1.77 degrees (runs loop_half/full and loop_half/half), listed as
+  loop_half_agreement. ff_cold_low was not run.
+* RV-16: both kick rows run at every corner with the count lines on saff front ends. The shift holds
+  everywhere; the wander misses at tt (0.194%, ring B at 35 MHz), most of it the two rings' own
+  beat (0.161% with the clock held), listed in ``signoff/pending``. The model takes its kickback
+  at each corner from its own block run, as before.
+* RV-17: the R2-1 and RV-6 rows corrected, the design failures rewritten as short notes, the pending
+  list rewritten from the runs named in it.
+* RV-18: the path is found, not mended. With the ripple on one block's supply at a time the ring
+  core's supply carries the tone (datasheet, section What the loops buy).

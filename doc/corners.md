@@ -92,6 +92,16 @@ What failed:
   before; the row (0 V) holds and the aim (50 mV) does not.
 - The logic was not run at these corners (its shortest bench is the whole-channel steps run).
 
+## Noise bench's operating point
+
+The noise bench starts the loops' operating point near a running ring's (nodesets of 0.5 V on VR
+and Y and 0.49 V on TUNE). With them it finds one at ss_cold_passives, 99.5 uV (row 200 uV), and
+tt, ss_cold and ff_hot read 99.0, 80.9 and 130.2 uV as without them (run `crossed_noise6`,
+`signoff sim corners/crossed.toml noise --corner tt,ss_cold,ff_hot,ss_cold_passives`). At
+ff_hot_passives the iteration still runs to NaN from its first steps, at ibias and at the input
+resistors, also with ff's own nodesets, more gmin and source steps and a 1 Gohm shunt (runs
+`crossed_noise3` to `crossed_noise5`), so it stays listed in `signoff/pending` (crossed_noise_op).
+
 ## Model and the logic's window
 
 The model bench ran once at each crossing, by hand and outside CI (`signoff sim

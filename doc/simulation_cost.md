@@ -233,3 +233,43 @@ rows about 49 minutes and its three faults 228 s. Each run took the wall minutes
 within a minute or two (steps 24, 26 and 23 minutes; the logic bench and the reset test under a
 minute each, the flow 2 minutes, the model 2 minutes a corner). The whole sign-off run, core and
 channel, stays within the 90 minutes allowed on eight cores.
+
+## Run time after the bench repairs
+
+Run `ci10` is the whole `.ci/run` on a clean clone at commit 63d5053 (the pulse bench with the
+whole sampler and the logic's replay, the reference without loops with clocked front ends, the loop
+bench with both tone polarities, the kick bench at every corner), with an empty HOME and nothing
+else running. It took 87 minutes (19:08 to 20:35): the core's configuration about 2 minutes, the
+channel's rows 79 minutes (4729 s) and its three faults 259 s. That is within the 90 minutes
+allowed, with 3 minutes to spare. Wall minutes of each run, from its deck's start to its last file:
+
+| bench | simulated | tolerance | tt | ss_cold | ff_hot | runs |
+|---|---|---|---|---|---|---|
+| steps | 5.48 us | 2e-4 | 24 | 25 | 24 | 3 |
+| tcnl | 4.06 us, 5.03 us at ss_cold | 2e-4 | 12 | 16 | 12 | 3, and 10 mismatch samples of 11 to 12 |
+| tcnl_open (clocked front ends, no loops) | as tcnl | 2e-4 | 10 | 14 | 10 | 3 |
+| loop (two tone polarities, 1 us windows) | 2 x 3 us | 1e-4 | 24 | 26 | 24 | 3 |
+| kick (probe, then clock running and held) | 1.6 + 2 x 3.96 us | 1e-4 | 28 | 32 | 28 | 3 |
+| pulse (whole sampler, logic replay) | 2.83 us | 2e-4 | 12 | 13 | 12 | 3 |
+| overrange | 2.75 us | 2e-4 | 13 | 14 | 12 | 3 |
+| startup | 2 x 1.8 us | 1e-4 | 10 | 11 | 10 | 3 |
+| counter | 2.0 us | 2e-4 | 9 | 10 | 9 | 3 |
+| model | | | 2 | 3 | 2 | 3 |
+| flow, logic, logic_reset, noise, conv | | | 2 or less | | | |
+
+The channel's runs add up to about 570 wall minutes. The long project benches (kick, pulse,
+over-range, counter) start only after every locked row's runs, because signoff starts runs in the
+order of the rows and the project's rows follow the locked ones; the kick runs, started about 55
+minutes in, set the end.
+
+What would bring the whole run to the 30 minutes that the specification aims at, in the order of
+what each saves:
+- The ten tuning-curve mismatch samples (about 115 CPU-minutes) are the largest item. The locked
+  row asks for them; they could run the drawn core alone with its loops (as the core's own bench
+  does, about 5 minutes each) if the mismatch that matters is the core's.
+- The kick bench's two runs (clock running and held) could share one start-up, and its probe run
+  could be taken from the first run's own mid-scale level: about 40 CPU-minutes.
+- The loop bench's two polarities at 1 MHz bins cost twice the old bench. Tones chosen per corner
+  from the probe frequencies, on 2 MHz bins, would halve it: about 35 CPU-minutes.
+- The steps run (73 CPU-minutes) could end each level after its 28 samples of the logic's window
+  are read, and start at mid-scale, saving about a fifth.
