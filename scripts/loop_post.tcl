@@ -170,12 +170,7 @@ proc compare_amplitudes {full half} {
         incr corners
         foreach side [list $folder $partner] key {full half} {
             set path [file join $side post.log]
-            if {![file readable $path]} {
-                error "cannot read $path"
-            }
-            set handle [open $path r]
-            set text [read $handle]
-            close $handle
+            set text [measure::read_text $path]
             foreach name {pm_deg ugf_mhz pm_half_diff_deg ugf_half_diff_pct} {
                 set values {}
                 foreach line [split $text \n] {

@@ -12,6 +12,17 @@ namespace eval measure {
     variable ring_hysteresis 0.1
 }
 
+# Read a whole text file, refusing one that is not there
+proc measure::read_text {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # Read a numeric table
 # Lines starting with '#' and one leading header line of names are skipped. Every other line must
 # hold exactly the same number of numbers, else the file is refused.

@@ -4,12 +4,7 @@ source [file join [file dirname [info script]] measure.tcl]
 measure::main noise {
     set folder [measure::run_folder $argv]
     set path [file join $folder run.log]
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [measure::read_text $path]
 
     # input-referred noise of each device
     # ngspice lists a device's total first, under the bare device name, then each source. The

@@ -75,6 +75,20 @@ proc post_refuses {script folder pattern} {
     }
 }
 
+# Differential ring waves, each ring's phase in cycles a command prefix of time (0 while stopped)
+proc phase_waves {path stop phase_a phase_b {step 20e-12}} {
+    set handle [open $path w]
+    puts $handle "time ring_a ring_b"
+    for {set index 0} {$index * $step <= $stop + 1e-15} {incr index} {
+        set time [expr {$index * $step}]
+        set a [{*}$phase_a $time]
+        set b [{*}$phase_b $time]
+        puts $handle [format "%.6e %.5f %.5f" $time [expr {$a != 0 ? sin(2 * acos(-1) * $a) : -1}] \
+            [expr {$b != 0 ? sin(2 * acos(-1) * $b) : -1}]]
+    }
+    close $handle
+}
+
 # Summary line, and the exit status
 proc finish {suite} {
     global passed failed scratch

@@ -1,21 +1,6 @@
 # Bench post-script tests
 source [file join [file dirname [file normalize [info script]]] harness.tcl]
 
-# Differential ring waves, each ring's phase in cycles a command prefix of time (0 while stopped)
-proc phase_waves {path stop phase_a phase_b} {
-    set handle [open $path w]
-    puts $handle "time ring_a ring_b"
-    set step 20e-12
-    for {set index 0} {$index * $step <= $stop + 1e-15} {incr index} {
-        set time [expr {$index * $step}]
-        set a [{*}$phase_a $time]
-        set b [{*}$phase_b $time]
-        puts $handle [format "%.6e %.5f %.5f" $time [expr {$a != 0 ? sin(2 * acos(-1) * $a) : -1}] \
-            [expr {$b != 0 ? sin(2 * acos(-1) * $b) : -1}]]
-    }
-    close $handle
-}
-
 # Tuning-curve plan of five levels: level starts 0.3, 0.602, 0.874, 1.126, 1.398 us, end 1.7 us
 set tcnl_plan ".param tstart=0.3u tsettle=50n tmeas=0.2u tmeas_near=0.22u tmeas_end=0.25u nlevels=5\n.param vfs=0.25 tedge=2n\n"
 set tcnl_starts {0.3e-6 0.602e-6 0.874e-6 1.126e-6 1.398e-6 1.7e-6}

@@ -43,17 +43,7 @@ proc psrr_case {name tone {tone_hz 1e6} {common 0.0} {plan ""} {stop ""} {late 0
     write [file join $folder run.sp] $plan
     set phase_a [ring_phase {85e6 40e6 100e6} [expr {$common + 0.5 * $tone}] $tone_hz 0.0 $lead]
     set phase_b [ring_phase {55e6 100e6 40e6} [expr {$common - 0.5 * $tone}] $tone_hz $late $lead]
-    set handle [open [file join $folder psrr_wave.txt] w]
-    puts $handle "time ring_a ring_b"
-    set step 50e-12
-    for {set index 0} {$index * $step <= $stop + 1e-15} {incr index} {
-        set time [expr {$index * $step}]
-        set a [{*}$phase_a $time]
-        set b [{*}$phase_b $time]
-        puts $handle [format "%.6e %.5f %.5f" $time [expr {$a != 0 ? sin(2 * acos(-1) * $a) : -1}] \
-            [expr {$b != 0 ? sin(2 * acos(-1) * $b) : -1}]]
-    }
-    close $handle
+    phase_waves [file join $folder psrr_wave.txt] $stop $phase_a $phase_b 50e-12
     return $folder
 }
 
