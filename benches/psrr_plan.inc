@@ -1,6 +1,6 @@
 * Supply-rejection plan: sources, ripple, input levels and the rings' phases
 * The deck sets ripple_conv, ripple_amps and ripple_core (1 puts the ripple on that block's supply,
-* 0 keeps it clean) and includes the channel (benches/psrr_loops.inc or benches/psrr_mirrors.inc).
+* 0 keeps it clean) and includes the channel (benches/psrr_loops.inc or benches/channel_open.inc).
 * The ripple's frequency ripple_hz comes from the run (signoff sim --at ripple_hz=1e6).
 * The sampling clock is held low: the samplers' front ends sit in reset as the rings' load, and
 * their kickback, whose beat with the rings would lie in the difference, stays out.

@@ -130,7 +130,10 @@ largest change of one level's deviation between the two halves of its window.
 | ss_cold | 0.225% | 0.075% | 0.229% | 0.043% |
 | ff_hot | 0.104% | 0.067% | 0.105% | 0.096% |
 
-All figures are of span, from run ci10 (schematic, core extracted).
+All figures are of span, from run ci10 (schematic, core extracted). After ci10 the reference's
+netlist moved into `benches/channel_open.inc`, which the supply-rejection bench shares; the circuit
+is the same, and the reference then read 0.170/0.033%, 0.231/0.047% and 0.107/0.105% at tt, ss_cold
+and ff_hot (run open_share), within its resolution of ci10's figures.
 
 On the tuning curve the loops take off 0.001 to 0.022% of span, no more than either bench's resolution.
 The 40/2 um starving devices already hold the mirror's error small, and what both benches keep is
