@@ -227,32 +227,7 @@ check steps_refuses_garbled_codes {
     if {$status == 0} { error "passed on a garbled code" }
 }
 
-# noise: contributions grouped by block, squares added
-check noise_groups_blocks {
-    set folder [file join $scratch noise]
-    file mkdir $folder
-    file copy -force [file join $cases noise_run.log] [file join $folder run.log]
-    lassign [post_script noise_post.tcl $folder] status output
-    if {$status} { error "exit $status: $output" }
-    if {![regexp {contributor xdut.xconv\s+(\S+) uV} $output -> converter]} { error "no converter line: $output" }
-    # device totals, not their sources: 31 and 42 uV
-    near $converter [expr {hypot(31, 42)}] 0.01 "converter 31 and 42 uV"
-    if {![regexp {contributor xdut.xloopa\s+(\S+) uV} $output -> loop]} { error "no loop line: $output" }
-    near $loop [expr {hypot(13, 9)}] 0.01 "loop 13 and 9 uV"
-    if {![regexp {contributor xdut.xrings.xcore\s+(\S+) uV rms, input-referred, not counted} $output -> ring]} { error "ring not listed apart: $output" }
-    near $ring 91.0 0.01 "ring inverter"
-    set first [lindex [regexp -inline -line {^contributor (\S+)} $output] 1]
-    if {$first ne "xdut.xrings.xcore"} { error "largest listed first is $first" }
-    # converter, loop and starving device totals; the ring's 91 uV left out
-    near [lindex [figures $output vin_uv] 0] [expr {sqrt(31 ** 2 + 42 ** 2 + 13 ** 2 + 9 ** 2 + 21 ** 2)}] 0.01 vin_uv
-}
-check noise_refuses_log_without_total {
-    set folder [file join $scratch noise_empty]
-    file mkdir $folder
-    write [file join $folder run.log] "Circuit: noise\n"
-    lassign [post_script noise_post.tcl $folder] status output
-    if {$status == 0} { error "passed without a total" }
-}
+# noise: tests/noise.test.tcl
 
 # loop gain: tests/loop.test.tcl
 
