@@ -50,21 +50,21 @@ module logic_bench;
     vi_conv_model #(
       .I0_A_UA(pick(c, 34.39, 33.57, 35.07)), .G1_A_UA_V(pick(c, 83.73, 103.39, 63.05)),
       .I0_B_UA(pick(c, 34.39, 33.57, 35.07)), .G1_B_UA_V(pick(c, -83.73, -103.39, -63.05)),
-      .NOISE_UV(pick(c, 99.1, 81.5, 130.2)), .STEP_NS(STEP_NS), .SEED(41 + c)
+      .NOISE_UV(pick(c, 112.2, 91.9, 148.4)), .STEP_NS(STEP_NS), .SEED(41 + c)
     ) conv (.tick, .vin, .i_a(i_conv_a), .i_b(i_conv_b));
-    loop_model #(.TAU_NS(pick(c, 7.0, 8.2, 6.7)), .ERROR_UA(pick(c, -0.24, -0.29, -0.24)), .STEP_NS(STEP_NS))
+    loop_model #(.TAU_NS(pick(c, 7.1, 8.2, 6.6)), .ERROR_UA(pick(c, -0.24, -0.29, -0.24)), .STEP_NS(STEP_NS))
       loop_a (.tick, .i_conv(i_conv_a), .i_copy(i_copy_a), .i_ring(i_ring_a));
-    loop_model #(.TAU_NS(pick(c, 7.8, 9.1, 6.9)), .ERROR_UA(pick(c, -0.24, -0.29, -0.24)), .STEP_NS(STEP_NS))
+    loop_model #(.TAU_NS(pick(c, 7.8, 9.1, 7.0)), .ERROR_UA(pick(c, -0.24, -0.29, -0.24)), .STEP_NS(STEP_NS))
       loop_b (.tick, .i_conv(i_conv_b), .i_copy(i_copy_b), .i_ring(i_ring_b));
     ring_model #(
-      .I_MID_UA(pick(c, 34.39, 33.57, 35.07)), .F0_MHZ(pick(c, 70.74, 62.26, 83.96)),
-      .F1_MHZ_UA(pick(c, 1.810, 1.659, 2.043)),
+      .I_MID_UA(pick(c, 34.39, 33.57, 35.07)), .F0_MHZ(pick(c, 70.74, 62.27, 83.97)),
+      .F1_MHZ_UA(pick(c, 1.810, 1.659, 2.042)),
       .KICK_RISE_FC(pick(c, -0.34, 1.41, -0.94)), .KICK_FALL_FC(pick(c, 0.04, -1.67, 0.64)),
       .STEP_NS(STEP_NS)
     ) ring_a (.tick, .clk, .i_ring(i_ring_a), .phase(phase_a), .f_mhz(f_a_mhz));
     ring_model #(
-      .I_MID_UA(pick(c, 34.39, 33.57, 35.07)), .F0_MHZ(pick(c, 70.74, 62.26, 83.96)),
-      .F1_MHZ_UA(pick(c, 1.811, 1.658, 2.046)),
+      .I_MID_UA(pick(c, 34.39, 33.57, 35.07)), .F0_MHZ(pick(c, 70.74, 62.27, 83.97)),
+      .F1_MHZ_UA(pick(c, 1.810, 1.657, 2.044)),
       .KICK_RISE_FC(pick(c, -0.34, 1.41, -0.94)), .KICK_FALL_FC(pick(c, 0.04, -1.67, 0.64)),
       .PHASE_START(23.0), .STEP_NS(STEP_NS)
     ) ring_b (.tick, .clk, .i_ring(i_ring_b), .phase(phase_b), .f_mhz(f_b_mhz));

@@ -576,3 +576,5 @@ extracted) and from the single runs named, on the same circuit.
   list rewritten from the runs named in it.
 * RV-18: the path is found, not mended. With the ripple on one block's supply at a time the ring
   core's supply carries the tone (datasheet, section What the loops buy).
+* RV-3: the noise figure left out the extracted core's starving and copy devices (fingers x0,
+  x2 ...). Found now by their gate on TUNEA or TUNEB, noise reads 91 to 148 uV (run noise7).

@@ -11,18 +11,20 @@ energy is the sum of `d` over a pulse.
 
 Every figure below names the run that made it and whether it comes from the real-number model,
 from the schematic with the ring core extracted from its layout, or from the drawn core alone.
-Run ci10 is the whole sign-off (`.ci/run`) on a clean clone at commit 63d5053; the other runs
-are named where they appear. What is not met yet is listed in `signoff/pending` and under Open
+Run ci10 is the whole sign-off (`.ci/run`) on a clean clone at commit 63d5053. Runs noise7 and
+model7 are the noise and model benches at tt, ss_cold and ff_hot on the same circuit, with the
+noise measurement that counts the ring core's starving and copy devices (ci10 left them out, and
+its noise and model rows read low); the other runs are named where they appear. What is not met yet is listed in `signoff/pending` and under Open
 items.
 
 ## Main figures
 
 | figure | value | source |
 |---|---|---|
-| SNDR, 1 MHz band, -1 dBFS 100 kHz sine, 50 MS/s | 55.2 dB at tt, 51.1 dB at ss_cold (worst), 57.7 dB at ff_hot | model, ci10 |
+| SNDR, 1 MHz band, -1 dBFS 100 kHz sine, 50 MS/s | 55.0 dB at tt, 51.2 dB at ss_cold (worst), 57.0 dB at ff_hot | model, run model7 |
 | code span, -FS to +FS | 42.75 LSB at tt | schematic, ci10 |
 | power, analog channel and samplers, tt | 0.804 mW | schematic, ci10 |
-| input-referred noise, 1 Hz to 1 MHz | 99 uV at tt, 130 uV at ff_hot (worst) | schematic, .noise estimate, ci10 |
+| input-referred noise, 1 Hz to 1 MHz | 112 uV at tt, 148 uV at ff_hot (worst); of it 53 and 71 uV from the starving and copy devices | schematic, core extracted, .noise estimate, run noise7 |
 | DC steps, error from the endpoint line | 0.23% of full scale at tt, 0.44% at ss_cold (worst) | schematic, ci10 |
 
 ## Pins
@@ -214,7 +216,7 @@ The rows below are not met in ci10 and stand in `signoff/pending` with their rea
 | `kick_wander_pct` | 0.194% at tt | 0.18% | mostly the two rings' own beat (0.161% with the clock held) |
 
 Outside CI, `make loop-half` disagrees by 1.77 degrees for loop B at +FS at ss_cold (1 degree
-allowed), and the noise bench finds no operating point at the crossed corner ff_hot_passives. The
+allowed), and the noise bench finds no operating point at the crossed corner ss_cold_passives. The
 saff decks' measurements (`benches/saff_edge.sp`, `benches/saff_cin.sp`) have no tests of their
-own. The stretch rows: SNDR 52 dB is missed at ss_cold (51.1 dB) and SFDR 60 dB is met at ff_hot
-only (61.4 dB; 56.2 dB at tt, 51.4 dB at ss_cold).
+own. The stretch rows: SNDR 52 dB is missed at ss_cold (51.2 dB) and SFDR 60 dB is met at ff_hot
+only (61.3 dB; 56.1 dB at tt, 51.4 dB at ss_cold; run model7).

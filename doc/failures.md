@@ -437,4 +437,16 @@ near a running ring's operating point (0.5 V on VR and Y, 0.49 V on TUNE) let it
 run crossed_noise6) and leave tt, ss_cold and ff_hot unchanged. At ff_hot_passives the iteration
 runs to NaN from its first steps at ibias and the input resistors, also with ff's own nodesets,
 more gmin and source steps and a 1 Gohm shunt (runs crossed_noise3 to crossed_noise5). Not fixed;
-listed as crossed_noise_op.
+listed as crossed_noise_op; where it stands now is in section Noise measurement.
+
+## Noise measurement
+
+**The noise figure left out the extracted core's starving and copy devices.** The post counted
+core devices named `xm[sc]*` (the schematic's XMSA, XMCA); the extracted core names its 32
+fingers x0, x2 and so on, so 52.8 uV at tt went to the ring's uncounted share and the row read
+99.0, 80.9 and 130 uV at tt, ss_cold and ff_hot. The post's test had schematic names only, and the
+post never required a starving device. Fix: the post finds the core's PMOS with the gate on TUNEA
+or TUNEB in the netlist of the run, prints their share, and fails when it finds none or the log
+lacks one (tests/noise.test.tcl). Now 112.2, 91.4 and 148.4 uV (run noise7); the model's SNDR
+reads 55.05, 51.17 and 56.97 dB (run model7) against 55.2, 51.1 and 57.7 dB in ci10. The crossed runs now find ff_hot_passives' operating point
+(120.9 uV) but no longer ss_cold_passives' (run crossed_noise7); the cause is not traced.

@@ -91,38 +91,36 @@ lie inside it.
 ## Results
 
 All figures below are from the model, with its parameters from the block runs of the same run
-(schematic, ring core extracted from its layout).
+(schematic, ring core extracted from its layout): run model7, `signoff sim signoff/channel.toml
+model --corner tt,ss_cold,ff_hot -j 3`. The wall time is the bench's own clock, with the three
+corners sharing the machine.
 
-| corner | run | sndr_db | sfdr_db | kf_error_pct (A, B) | CPU time |
+| corner | run | sndr_db | sfdr_db | kf_error_pct (A, B) | wall time |
 |---|---|---|---|---|---|
-| tt | model_tt | 55.09 | 55.99 | 0.198, 0.013 | 8.1 min |
-| ss_cold | model_ss_cold | 51.23 | 51.46 | 0.130, 0.192 | 8.3 min |
-| ff_hot | model_ff_hot | 57.09 | 60.72 | 0.156, 0.146 | 5.2 min |
-
-Runs ci8 and ci9 (the whole CI at commits 46ebf05 and c2794df) read the same SNDR and SFDR at each
-corner, and an agreement of 0.224 and 0.018% at tt, 0.155 and 0.181% at ss_cold and 0.211 and
-0.126% at ff_hot: their comparison windows start 1 ns later than in the runs above. The model's
-wall time in ci8 was 2 to 3 minutes a corner.
+| tt | model7_tt | 55.05 | 56.11 | 0.166, 0.111 | 4.1 min |
+| ss_cold | model7_ss_cold | 51.17 | 51.44 | 0.090, 0.177 | 5.3 min |
+| ff_hot | model7_ff_hot | 56.97 | 61.34 | 0.326, 0.087 | 3.7 min |
 
 The specification's SNDR of 46 dB holds at every corner, and the agreement of 3% with a wide
-margin. At tt and ss_cold the third harmonic sets both SNDR and SFDR: -56.0 dBc at tt and
--51.5 dBc at ss_cold, where the converter's wider span drives the rings further along their
-curvature. Without it the noise and the shaped quantization leave about 62 dB at tt. At ff_hot,
-where the span is narrowest, the third harmonic falls to -60.7 dBc, about as large as the noise
-(130 uV, -61.7 dB against the tone), and the two with the quantization make up the SNDR. The stretch SNDR of 52 dB is missed at ss_cold, and the stretch SFDR
-of 60 dB is met at ff_hot only.
+margin. At tt and ss_cold the third harmonic sets both SNDR and SFDR: -56.1 dBc at tt and
+-51.4 dBc at ss_cold, where the converter's wider span drives the rings further along their
+curvature. Without it the noise and the shaped quantization leave about 61.7 dB at tt (the SNDR's
+power less the third harmonic's). At ff_hot, where the span is narrowest, the third harmonic falls
+to -61.3 dBc, about as large as the noise (148 uV, -60.5 dB against the tone), and the two with the
+quantization make up the SNDR. The stretch SNDR of 52 dB is missed at ss_cold, and the stretch
+SFDR of 60 dB is met at ff_hot only.
 
 The block runs behind these figures (schematic, ring core extracted, in the same three runs):
 
 | block run | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | converter, mid-scale current and gain | 34.39 uA, 83.73 uA/V | 33.57 uA, 103.39 uA/V | 35.07 uA, 63.05 uA/V |
-| noise, 1 Hz to 1 MHz | 99.1 uV | 81.5 uV | 130.2 uV |
-| ring A at mid-scale, F0 and F1 | 70.74 MHz, 1.810 MHz/uA | 62.26 MHz, 1.659 MHz/uA | 83.96 MHz, 2.043 MHz/uA |
-| loop time constant, ring A and B | 7.0, 7.8 ns | 8.2, 9.1 ns | 6.7, 6.9 ns |
+| noise, 1 Hz to 1 MHz | 112.2 uV | 91.9 uV | 148.4 uV |
+| ring A at mid-scale, F0 and F1 | 70.74 MHz, 1.810 MHz/uA | 62.27 MHz, 1.659 MHz/uA | 83.97 MHz, 2.042 MHz/uA |
+| loop time constant, ring A and B | 7.1, 7.8 ns | 8.2, 9.1 ns | 6.6, 7.0 ns |
 | loop DC error at mid-scale | -0.24 uA | -0.29 uA | -0.24 uA |
 | samplers' charge per ring, rising and falling edge (drawn from VR) | -0.34, 0.04 fC | 1.41, -1.67 fC | -0.94, 0.64 fC |
-| kf, transistors, ring A and B | 1.815, 1.811 MHz/uA | 1.662, 1.658 MHz/uA | 2.049, 2.046 MHz/uA |
+| kf, transistors, ring A and B | 1.815, 1.810 MHz/uA | 1.662, 1.657 MHz/uA | 2.052, 2.044 MHz/uA |
 
 ## Planted fault
 
