@@ -14,8 +14,8 @@ from the schematic with the ring core extracted from its layout, or from the dra
 Run ci10 is the whole sign-off (`.ci/run`) on a clean clone at commit 63d5053. Runs noise7 and
 model7 are the noise and model benches at tt, ss_cold and ff_hot on the same circuit, with the
 noise measurement that counts the ring core's starving and copy devices (ci10 left them out, and
-its noise and model rows read low); the other runs are named where they appear. What is not met yet is listed in `signoff/pending` and under Open
-items.
+its noise and model rows read low); the other runs are named where they appear. What is not met
+yet is listed in `signoff/pending` and under Open items.
 
 ## Main figures
 
