@@ -273,3 +273,32 @@ what each saves:
   from the probe frequencies, on 2 MHz bins, would halve it: about 35 CPU-minutes.
 - The steps run (73 CPU-minutes) could end each level after its 28 samples of the logic's window
   are read, and start at mid-scale, saving about a fifth.
+
+## Run time of ci12
+
+Run `ci12` is the whole `.ci/run` on a clean clone at commit d8bcadf (the noise post that counts
+the ring core's starving and copy devices; the reference's netlist shared with the supply-rejection
+bench; the same circuit as ci10), with an empty HOME and nothing else running. It took 108 minutes
+(16:38 to 18:26): the tests 1.5 minutes, the core's configuration 1.6 minutes, the channel's rows
+100 minutes (6026 s) and its three faults 272 s. The `signoff run` of both configurations took
+106 minutes, over the 90 minutes allowed; it stands in `signoff/pending` (signoff_run_minutes).
+Wall minutes of each run, from its deck to its last file:
+
+| bench | tt | ss_cold | ff_hot | against ci10 |
+|---|---|---|---|---|
+| steps | 30 | 31 | 29 | 24, 25, 24 |
+| tcnl | 13 | 19 | 13, and 13 to 16 for each of the 10 mismatch samples | 12, 16, 12 |
+| tcnl_open | 13 | 17 | 12 | 10, 14, 10 |
+| loop | 33 | 35 | 34 | 24, 26, 24 |
+| kick | 35 | 38 | 34 | 28, 32, 28 |
+| pulse | 17 | 17 | 16 | 12, 13, 12 |
+| overrange | 16 | 19 | 18 | 13, 14, 12 |
+| startup | 14 | 15 | 14 | 10, 11, 10 |
+| counter | 11 | 12 | 10 | 9, 10, 9 |
+| model | 2 | 3 | 2 | 2, 3, 2 |
+
+The channel's runs add up to about 720 wall minutes against ci10's 570. The transistor benches ran 8
+to 50% longer on the same circuit (the reference's netlist moved into an include file, the noise
+deck's comments changed); the cause was not found, and no bench was timed alone on this machine to find it. The
+kick runs started 60 minutes in and set the end, as in ci10. The cuts listed above are what would
+bring the run back within its budget; none has been made.
