@@ -447,6 +447,14 @@ fingers x0, x2 and so on, so 52.8 uV at tt went to the ring's uncounted share an
 99.0, 80.9 and 130 uV at tt, ss_cold and ff_hot. The post's test had schematic names only, and the
 post never required a starving device. Fix: the post finds the core's PMOS with the gate on TUNEA
 or TUNEB in the netlist of the run, prints their share, and fails when it finds none or the log
-lacks one (tests/noise.test.tcl). Now 112.2, 91.4 and 148.4 uV (run noise7); the model's SNDR
-reads 55.05, 51.17 and 56.97 dB (run model7) against 55.2, 51.1 and 57.7 dB in ci10. The crossed runs now find ff_hot_passives' operating point
-(120.9 uV) but no longer ss_cold_passives' (run crossed_noise7); the cause is not traced.
+lacks one (tests/noise.test.tcl). Now 112.2, 91.4 and 148.4 uV (run noise7, and the same in
+ci12); the model's SNDR reads 55.05, 51.17 and 56.97 dB (run model7) against 55.2, 51.1 and
+57.7 dB in ci10. The crossed runs now find ff_hot_passives' operating point (120.9 uV) but no
+longer ss_cold_passives' (run crossed_noise7); the cause is not traced.
+
+## Run time
+
+**The whole signoff run took 106 minutes, over the 90 allowed.** In ci12 (clean clone, nothing
+else running) each transistor bench ran 8 to 50% longer than in ci10 (85 minutes) on the same
+circuit; the cause was not found. No fix yet: listed as signoff_run_minutes, with the
+cuts that would save most in Simulation cost, section Run time after the bench repairs.
