@@ -340,6 +340,12 @@ does not have are the project's own rows in ``signoff/channel.toml``.
      - The ripple is moved onto one block's supply at a time to find the path; a redesign that
        it calls for comes later.
      - ``make psrr`` at tt, ss_cold and ff_hot with and without the loops (datasheet).
+   * - RV-19
+     - Inside +-FS, 5 ns full-range steps raise ovr on 3 samples at ss_cold, 2 at ff_cold_low
+       (schematic, core extracted, outside the benches); the documents did not say so.
+     - costs
+     - README and datasheet say so.
+     - Read at the next review.
 
 Review of the round-trip counter on VDDD
 ----------------------------------------

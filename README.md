@@ -79,7 +79,7 @@ their figures are in the datasheet and `doc/corners.md`.
 | `loop_pair_margin` | Loop amplifier input pair: VDS less Vdsat at +FS and -FS, both loops | at least 0.05 V | 0.280 to 0.363 V | 0.112 to 0.220 V | 0.458 to 0.522 V | schematic, core extracted | met |
 | `counter_margin_steps` | Round-trip counter: ring steps between its settling and the decoder's read window, at the lowest and at 1.1 times the highest ring frequency | at least 1 steps | 2.55 steps | 2.23 steps | 2.93 steps | schematic, core extracted | met |
 | `counter_top_ratio` | The counter bench's last level against the top of the span: the counter is judged at 1.1 times the highest ring frequency or more | at least 1.1 | 1.13 | 1.15 | 1.10 | schematic, core extracted | met |
-| `steps_ovr_in_range` | Samples of the steps run that carry ovr from the first level's last dwell on, after start-up, with every input inside +-FS | at most 0 | 0 | 0 | 0 | schematic, core extracted | met |
+| `steps_ovr_in_range` | Samples of the steps run, a rising staircase of 2/7 FS steps, that carry ovr from the first level's last dwell on, after start-up, with every input inside +-FS | at most 0 | 0 | 0 | 0 | schematic, core extracted | met |
 | `steps_span` | Code span from -FS to +FS, wide enough that 0.25 LSB of quantization stays under 0.8% of full scale at ff_hot | at least 38 LSB | 42.8 LSB |  |  | schematic, core extracted | met |
 | `conv_nl` | Converter alone: differential output current against input, two-point corrected, of span | at most 0.1 % | 0.0442 % | 0.0387 % | 0.0365 % | schematic, core extracted | stretch, met |
 | `conv_tail_margin` | Converter tails: VSD less Vdsat at +-1.1 full scale | at least 0.05 V | 0.223 V | 0.0589 V | 0.401 V | schematic, core extracted | met |
@@ -189,7 +189,11 @@ its threshold reads -1, never 55). `ovr` flags a sample whose advance on either 
 2 to 36 steps, the span's ends at every corner, crossed corner and mismatch sample with two steps
 of margin (15.0 MHz at ss_cold's -FS reads 3 to 5 steps; 122.5 MHz at ff_cold_low's +FS, 34.3
 steps, reads up to 35), or whose word, or the word before it, is no state that a running ring gives (its node
-bits switch value more than once from node 0 to node 6). `d` is never held.
+bits switch value more than once from node 0 to node 6). With every input inside +-FS, `ovr`
+can still flag a few samples while a loop settles after a fast step across the whole range: a
+ring first stalls and then runs past 36 steps. This fails at ss_cold and at ff_cold_low for 5 ns
+steps between the ends of the range. The steps bench, a rising staircase, does not show it. `d` is
+never held.
 
 ## Logic bench and reset test
 

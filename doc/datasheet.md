@@ -46,7 +46,7 @@ The logic `vco_logic` (`rtl/`) takes CLK, QA and QB and gives:
 |---|---|---|
 | `d` | 8 bits, signed | advance of ring A less advance of ring B, ring steps a sample (14 steps a ring cycle) |
 | `s` | 8 bits, signed | sum of the advances, a monitor of the common frequency |
-| `ovr` | 1 | an advance outside 2 to 36 steps, or a word that no running ring gives |
+| `ovr` | 1 | an advance outside 2 to 36 steps, or a word that no running ring gives. It is also raised for a few samples after a fast full-range step at ss_cold and ff_cold_low. |
 | `valid` | 1 | both rings have an advance: set from the second sample after reset |
 
 ## Operating conditions
@@ -110,7 +110,7 @@ netlists (`doc/model.md`).
 | `loop_pair_margin` | Loop amplifier input pair: VDS less Vdsat at +FS and -FS, both loops | at least 0.05 V | 0.280 to 0.363 V | 0.112 to 0.220 V | 0.458 to 0.522 V | schematic, core extracted | met |
 | `counter_margin_steps` | Round-trip counter: ring steps between its settling and the decoder's read window, at the lowest and at 1.1 times the highest ring frequency | at least 1 steps | 2.55 steps | 2.23 steps | 2.93 steps | schematic, core extracted | met |
 | `counter_top_ratio` | The counter bench's last level against the top of the span: the counter is judged at 1.1 times the highest ring frequency or more | at least 1.1 | 1.13 | 1.15 | 1.10 | schematic, core extracted | met |
-| `steps_ovr_in_range` | Samples of the steps run that carry ovr from the first level's last dwell on, after start-up, with every input inside +-FS | at most 0 | 0 | 0 | 0 | schematic, core extracted | met |
+| `steps_ovr_in_range` | Samples of the steps run, a rising staircase of 2/7 FS steps, that carry ovr from the first level's last dwell on, after start-up, with every input inside +-FS | at most 0 | 0 | 0 | 0 | schematic, core extracted | met |
 | `steps_span` | Code span from -FS to +FS, wide enough that 0.25 LSB of quantization stays under 0.8% of full scale at ff_hot | at least 38 LSB | 42.8 LSB |  |  | schematic, core extracted | met |
 | `conv_nl` | Converter alone: differential output current against input, two-point corrected, of span | at most 0.1 % | 0.0442 % | 0.0387 % | 0.0365 % | schematic, core extracted | stretch, met |
 | `conv_tail_margin` | Converter tails: VSD less Vdsat at +-1.1 full scale | at least 0.05 V | 0.223 V | 0.0589 V | 0.401 V | schematic, core extracted | met |
