@@ -164,10 +164,10 @@ make model CORNER=tt # the model bench: block runs, the model's fit, its compari
 configurations one after the other, each on every core: `signoff/core.toml` (kind analog: DRC,
 LVS and extraction of the drawn core, and the tuning curve of the drawn core alone with ideal
 loops) and `signoff/channel.toml` (kind models, the whole channel with the ring core
-extracted from its layout and the samplers clocked). The whole CI took 108
-minutes on eight cores in run ci12, and its `signoff run` 106 of them, over the 90 minutes allowed
-(listed in `signoff/pending`): each transistor bench ran 8 to 50% longer than in ci10 (87 and 85
-minutes) on the same circuit; `doc/simulation_cost.md` gives the time of each bench.
+extracted from its layout and the samplers clocked). The whole CI took 108 minutes
+on eight cores in run ci12, and its `signoff run` 106 of them, over the 90 minutes allowed (listed
+in `signoff/pending`): each transistor bench ran 8 to 50% longer than in ci10 (87 and 85 minutes)
+on the same circuit; `doc/simulation_cost.md` gives the time of each bench.
 
 ## Interface
 

@@ -106,8 +106,8 @@ corners:
 The row (200 uV) holds where the bench gave a figure; the budget of 120 uV (Architecture, section
 Accuracy) does not at the hot corners. At ss_cold_passives the deck's own `op` finds a point by
 source stepping (VR 0.66 V, TUNE 0.49 V), but the noise analysis's operating point fails gmin and
-source stepping and its transient operating point stops on a too small step. This stays listed in `signoff/pending`
-(crossed_noise_op). The model's block run of the same devices, a smaller deck, converges there and
+source stepping and its transient operating point stops on a too small step. This stays listed in
+`signoff/pending` (crossed_noise_op). The model's block run of the same devices, a smaller deck, converges there and
 reads 113.3 uV (run `crossed_model7`, below).
 
 ## Model and the logic's window

@@ -299,6 +299,12 @@ Wall minutes of each run, from its deck to its last file:
 
 The channel's runs add up to about 720 wall minutes against ci10's 570. The transistor benches ran 8
 to 50% longer on the same circuit (the reference's netlist moved into an include file, the noise
-deck's comments changed); the cause was not found, and no bench was timed alone on this machine to find it. The
-kick runs started 60 minutes in and set the end, as in ci10. The cuts listed above are what would
-bring the run back within its budget; none has been made.
+deck's comments changed); the cause was not found, and no bench was timed alone on this machine to
+find it. The kick runs started 60 minutes in and set the end, as in ci10. The cuts listed in the
+section Run time after the bench repairs are what would bring the run back within its budget; none
+has been made.
+
+Run `ci13`, the whole `.ci/run` on a clean clone at commit 70e4dd4 (documents changed only, the
+same circuit and benches), took 110 minutes (20:47 to 22:37); its `signoff run` took 108 minutes
+(20:49 to 22:37), the channel's rows 6138 s and its three faults 267 s. Its benches were not timed
+one by one.
